@@ -1,0 +1,48 @@
+# Budlin build and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG := signoff/budlin.toml
+
+CELLS := budlin_rfin budlin_gm budlin_aux budlin_bleed budlin_quad budlin_load \
+         budlin_limiter budlin_ifbuf budlin_bias budlin_dsbias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists test check typical margin gsweep clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem keeps its state under HOME and fails without it, and parallel
+# runs need the in-memory undo buffer.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(dir $@)) $(abspath $<) > $@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*; see $@.log"; rm -f $@; exit 1; }
+
+# Every configuration in signoff/, less the files that they include
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "Open items, from signoff/pending:"; cat signoff/pending; exit $$status
+
+typical: netlists
+	signoff sim $(CONFIG) conv ds --corner tt
+
+margin: netlists
+	signoff sim $(CONFIG) margin --corner tt,ss_cold,ff_hot
+
+gsweep: netlists
+	signoff sim $(CONFIG) gsweep --corner tt,ss_cold,ff_hot
+
+clean:
+	rm -rf build

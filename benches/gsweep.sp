@@ -1,0 +1,232 @@
+* Budlin core: g1 and g3 sweeps of the main pair, the aux pair and the composite
+
+.option reltol=1e-6 abstol=1e-13 vntol=1e-8
+
+* LO high level, one quad threshold above the lowest OP at each corner supply
+.param lohigh = {vdd - (vdd < 1.7 ? 0.42 : (vdd > 1.9 ? 0.33 : 0.39))}
+
+vdd vdd 0 {vdd}
+vqp qp 0 {lohigh}
+vqn qn 0 0
+
+* main gate replica, one 4 um finger at 125 uA
+* Its drain is held at the SP/SN level by an ideal loop, because a plain
+* diode at L 0.15 sets the pair 17 % low through DIBL.
+ibgm vdd rdm 125u
+xref rdm vbgm 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ebgm vbgm 0 vol='max(0, min(1.2, 0.85 + 200 * (v(rdm) - 0.5 * (v(sp) + v(sn)))))'
+
+* bleed reference, one 25 uA unit
+ibp vbp 0 25u
+xrefp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+vaux vbaux 0 0
+
+* start the replica loop on its stable solution; SP at zero is a second one
+.nodeset v(vbgm)=0.85 v(rdm)=0.6 v(sp)=0.6 v(sn)=0.6
+
+* P side gates both follow x, the N side stays at bias
+vx x 0 0
+egmp gmp vbgm x 0 1
+eaxp axp vbaux x 0 1
+
+xgm gmp vbgm spm snm 0 budlin_gm
+xaux axp vbaux spa sna 0 budlin_aux
+xbleed vdd vbp sp sn budlin_bleed
+xquad spq sn qp qn op on 0 budlin_quad
+xload vdd op on 0 budlin_load
+
+* main and aux pairs alone, drains held at the SP level
+vdm dm 0 0.55
+vda da 0 0.55
+edn dn 0 dm 0 1
+xgm0 gmp vbgm dm dn 0 budlin_gm
+xaux0 axp vbaux da dn 0 budlin_aux
+
+* ammeters at SP, reading the main, aux and quad currents with a minus sign
+vim spm sp 0
+via spa sp 0
+viq sp spq 0
+vimn snm sn 0
+vian sna sn 0
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(x) v(sp) v(sn) v(vbgm) v(vbaux) i(vim) i(via) i(viq) i(vdm) i(vda)
+
+* drains of the lone pairs at the SP level
+alter vx dc = 0
+alter vaux dc = 0.5
+op
+let vsp = v(sp)
+set vsp = "$&vsp"
+alter vdm dc = $vsp
+alter vda dc = $vsp
+
+* n VT of the aux pair, from its gm/Id deep in weak inversion
+dc vaux 0.15 0.35 0.002
+let gmid = deriv(i(vda)) / i(vda)
+let nvt = 1 / vecmax(gmid)
+set nvt = "$&nvt"
+
+* composite with the aux pair off
+alter vaux dc = 0
+dc vx -0.150 0.150 0.001
+let g3o = -deriv(deriv(deriv(i(viq)))) / 6
+let g3_comp_off = g3o[150]
+set g3off = "$&g3_comp_off"
+wrdata gsweep_off.txt -i(vdm) -i(vda) -i(vim) -i(via) -i(viq) v(sp)
+
+* composite g3 against aux current, with the null and the +-25 % trim ends
+let tl = 0.25 * ($g3off)
+let th = -0.25 * ($g3off)
+set tlo = "$&tl"
+set thi = "$&th"
+set hitlo = 0
+set hitnull = 0
+set hithi = 0
+set started = 0
+set vb = 0.30
+repeat 56
+  alter vaux dc = $vb
+  dc vx -0.150 0.150 0.001
+  let g3q = -deriv(deriv(deriv(i(viq)))) / 6
+  let gq = g3q[150]
+  let ia = -i(via)
+  let ib = ia[150]
+  let ibm = ib * 1000
+  echo "table vbaux $vb iaux_ma $&ibm g3_comp $&gq"
+  if $started = 1
+    let d0 = ($gprev) - ($tlo)
+    let d1 = gq - ($tlo)
+    if d0 * d1 <= 0
+      if $hitlo = 0
+        let fr = d0 / (d0 - d1)
+        let ix = ($iprev) + fr * (ib - ($iprev))
+        let vq = ($vprev) + fr * ($vb - ($vprev))
+        set ilo = "$&ix"
+        set vlo = "$&vq"
+        set hitlo = 1
+      end
+    end
+    let d0 = ($gprev) - (0)
+    let d1 = gq - (0)
+    if d0 * d1 <= 0
+      if $hitnull = 0
+        let fr = d0 / (d0 - d1)
+        let ix = ($iprev) + fr * (ib - ($iprev))
+        let vq = ($vprev) + fr * ($vb - ($vprev))
+        set inull = "$&ix"
+        set vnull = "$&vq"
+        set hitnull = 1
+      end
+    end
+    let d0 = ($gprev) - ($thi)
+    let d1 = gq - ($thi)
+    if d0 * d1 <= 0
+      if $hithi = 0
+        let fr = d0 / (d0 - d1)
+        let ix = ($iprev) + fr * (ib - ($iprev))
+        let vq = ($vprev) + fr * ($vb - ($vprev))
+        set ihi = "$&ix"
+        set vhi = "$&vq"
+        set hithi = 1
+      end
+    end
+  end
+  set started = 1
+  set gprev = "$&gq"
+  set iprev = "$&ib"
+  set vprev = $vb
+  let vbnext = $vb + 0.01
+  set vb = "$&vbnext"
+  if $hithi = 1
+    break
+  end
+end
+if $hitlo = 0
+  echo "gsweep: the aux range does not reach the low trim end"
+  quit 1
+end
+if $hitnull = 0
+  echo "gsweep: the aux range does not reach the null"
+  quit 1
+end
+if $hithi = 0
+  echo "gsweep: the aux range does not reach the high trim end"
+  quit 1
+end
+let itrimlo = $ilo * 1000
+let itrimhi = $ihi * 1000
+set itrimlo = "$&itrimlo"
+set itrimhi = "$&itrimhi"
+set vtrimlo = $vlo
+set vtrimhi = $vhi
+
+* figures at the null
+alter vaux dc = $vnull
+op
+let vsp = v(sp)
+set vsp = "$&vsp"
+alter vdm dc = $vsp
+alter vda dc = $vsp
+dc vx -0.150 0.150 0.001
+let g1m = -deriv(i(vdm))
+let g3m = deriv(deriv(g1m)) / 6
+let g1a = -deriv(i(vda))
+let g3a = deriv(deriv(g1a)) / 6
+let g1s = -deriv(i(via))
+let g3s = deriv(deriv(g1s)) / 6
+let g1q = -deriv(i(viq))
+let g3q = deriv(deriv(g1q)) / 6
+let ia = -i(vda)
+let im = -i(vim)
+let iq = -i(viq)
+let spv = v(sp)
+let vbg = v(vbgm)
+
+* IC from the normalised gm/Id: x = (gm/Id) n VT, IC = ((2/x - 1)^2 - 1) / 4
+let xn = (g1a[150] / ia[150]) * $nvt
+let ic_aux = ((2 / xn - 1)^2 - 1) / 4
+let g3_share_aux = g3a[150] / (ia[150] / (6 * $nvt^3))
+
+let g1_main = g1m[150]
+let g3_main = g3m[150]
+let g1_aux = g1a[150]
+let g3_aux = g3a[150]
+let g1_aux_in_place = g1s[150]
+let g3_aux_in_place = g3s[150]
+let g1_comp = g1q[150]
+let g3_comp = g3q[150]
+let iaux_ma = ia[150] * 1000
+let imain_ma = im[150] * 1000
+let iquad_ma = iq[150] * 1000
+let vbgm_v = vbg[150]
+let sp_v = spv[150]
+echo "g1_main = $&g1_main"
+echo "g3_main = $&g3_main"
+echo "g1_aux = $&g1_aux"
+echo "g3_aux = $&g3_aux"
+echo "g1_aux_in_place = $&g1_aux_in_place"
+echo "g3_aux_in_place = $&g3_aux_in_place"
+echo "g1_comp = $&g1_comp"
+echo "g3_comp = $&g3_comp"
+echo "g3_comp_off = $g3off"
+echo "ic_aux = $&ic_aux"
+echo "g3_share_aux = $&g3_share_aux"
+echo "nvt_aux = $nvt"
+echo "iaux_ma = $&iaux_ma"
+echo "iaux_trim_lo_ma = $itrimlo"
+echo "iaux_trim_hi_ma = $itrimhi"
+echo "vbaux_null = $vnull"
+echo "vbaux_trim_lo = $vtrimlo"
+echo "vbaux_trim_hi = $vtrimhi"
+echo "imain_ma = $&imain_ma"
+echo "iquad_ma = $&iquad_ma"
+echo "vbgm_v = $&vbgm_v"
+echo "sp_v = $&sp_v"
+wrdata gsweep_null.txt -i(vdm) -i(vda) -i(vim) -i(via) -i(viq) v(sp)
+
+.endc
+.end

@@ -1,0 +1,117 @@
+* Budlin core: headroom margins at the two-tone peak with the LO held static
+
+.include ../spice/budlin_core.spice
+
+* LO high level, one quad threshold above the lowest OP at each corner supply
+.param lohigh = {vdd - (vdd < 1.7 ? 0.42 : (vdd > 1.9 ? 0.33 : 0.39))}
+
+* aux current per side at the g3 null of each corner, from gsweep
+.param iaux = {vdd < 1.7 ? 137u : (vdd > 1.9 ? 128u : 133u)}
+
+* combined peak of two -20 dBm tones at matched pins, per side
+.param vpeak = 44.7m
+
+vdd vdd 0 {vdd}
+vqp qp 0 {lohigh}
+vqn qn 0 0
+
+* RF from 50 ohm per side, DC at VSS
+vrfp rfsp 0 dc 0 ac 1
+vrfn rfsn 0 dc 0 ac -1
+rsp rfsp rfp 50
+rsn rfsn rfn 50
+
+* main gate replica, one 4 um finger at 125 uA, drain held at the SP/SN level
+ibgm vdd rdm 125u
+xref rdm vbgm 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ebgm vbgm 0 vol='max(0, min(1.2, 0.85 + 200 * (v(rdm) - 0.5 * (v(sp) + v(sn)))))'
+
+* aux gate replica, 24 fingers of 5 um at a tenth of the pair's current
+iabx vdd rda {iaux / 10}
+xrefa rda vbaux 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=34.8 as=34.8 pd=265.92 ps=265.92
+ebax vbaux 0 vol='max(0, min(1.0, 0.5 + 200 * (v(rda) - 0.5 * (v(sp) + v(sn)))))'
+
+* bleed reference, one 25 uA unit
+ibp vbp 0 25u
+xrefp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* DC stand-in for the RF peak, in series with the gate-bias resistors
+vpkm pkm 0 0
+vpka pka 0 0
+egbp gbp vbgm pkm 0 1
+egbn gbn vbgm pkm 0 -1
+eabp abp vbaux pka 0 1
+eabn abn vbaux pka 0 -1
+
+xcore vdd 0 rfp rfn qp qn op on sp sn vbp gbp gbn abp abn budlin_core
+
+.nodeset v(vbgm)=0.85 v(rdm)=0.6 v(rda)=0.6 v(sp)=0.6 v(sn)=0.6
+
+.control
+set num_threads=1
+save all @m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[id]
+
+* gate over pin at 1.01 GHz for each path
+ac lin 1 1.01e9 1.01e9
+let div_main = mag(v(xcore.gmp)) / mag(v(rfp))
+let div_aux = mag(v(xcore.axp)) / mag(v(rfp))
+let div_mismatch = div_aux / div_main - 1
+set divm = "$&div_main"
+set diva = "$&div_aux"
+echo "div_main = $&div_main"
+echo "div_aux = $&div_aux"
+echo "div_mismatch = $&div_mismatch"
+
+* bias point
+op
+let iq0 = @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[id]
+let sp_cm = 0.5 * (v(sp) + v(sn))
+let op0 = v(op) - v(on)
+let vbaux_v = v(vbaux)
+set iq0 = "$&iq0"
+set op0 = "$&op0"
+echo "sp_cm = $&sp_cm"
+echo "vbaux_v = $&vbaux_v"
+
+* small offset for the static transfer
+let smallm = 1m * $divm
+let smalla = 1m * $diva
+alter vpkm dc = $&smallm
+alter vpka dc = $&smalla
+op
+let static_gain = (v(op) - v(on) - ($op0)) / (-2m)
+set sgain = "$&static_gain"
+
+* two-tone peak
+let peakm = 44.7m * $divm
+let peaka = 44.7m * $diva
+alter vpkm dc = $&peakm
+alter vpka dc = $&peaka
+op
+let vdsat_main = @m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let vth_quad = @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vth]
+let iqpk = @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[id]
+let m_main_vds = v(sp) - vdsat_main
+let m_quad = v(op) - (v(qp) - vth_quad)
+let m_rf_ratio = (iqpk - ($iq0)) / ($iq0)
+let sp_peak = v(sp)
+let op_peak = v(op)
+let sp_cm_peak = 0.5 * (v(sp) + v(sn))
+let iquad_ma = $iq0 * 1000
+echo "m_main_vds = $&m_main_vds"
+echo "m_quad = $&m_quad"
+echo "m_rf_ratio = $&m_rf_ratio"
+echo "sp_peak = $&sp_peak"
+echo "op_peak = $&op_peak"
+echo "sp_cm_peak = $&sp_cm_peak"
+echo "vdsat_main = $&vdsat_main"
+echo "vth_quad = $&vth_quad"
+echo "iquad_ma = $&iquad_ma"
+
+* conversion gain estimate: square-wave fundamental of the static transfer, less
+* 0.8 dB of commutation loss at 1 GHz and 1.6 dB for the follower
+let conv_gain_est_db = 20 * log10(2 / pi * ($sgain)) - 0.8 - 1.6
+echo "static_gain = $sgain"
+echo "conv_gain_est_db = $&conv_gain_est_db"
+.endc
+.end

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before any transistor was sized, by reading and hand
+calculation only. Each finding below was taken into the plan, and each row
+names the bench, test or run that now covers it. Bench names refer to
+``signoff/budlin.toml``, tests to ``tests/``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The core stack does not fit 1.62 V
+     - ss_cold at the two-tone peak: the load, IF peak, quad and main pair
+       add up to about 1.84 V, so the conducting quad device leaves
+       saturation and SP/SN follow OP
+     - serious
+     - Design point moved to ss_cold at the two-tone peak, quad widened,
+       bleed carrying about half of the main plus aux current, LO high level
+       taken from a res_high_po replica of the load drop
+     - ``margin`` bench at tt, ss_cold and ff_hot (``make margin``)
+   * - 2
+     - The aux pair sat in moderate inversion and could not cancel the
+       budgeted g3
+     - tt: 0.25 mA in 240 um is an inversion coefficient of about 0.3, aux
+       g3 near 0.3 A/V3 against about 1.4 A/V3 for the main pair, so the
+       improvement is about 2 dB
+     - serious
+     - Main pair swept and sized first, aux pair sized from the g3 it must
+       cancel at an inversion coefficient of 0.1 or less, trim DAC uniform
+       in g3
+     - ``gsweep`` bench at three corners (``make gsweep``), ``trimtable``
+       bench
+   * - 3
+     - Power-down did not gate the reference
+     - Any corner: IREF was shunted to VSS, so 50 uA still flowed
+     - serious
+     - Series switch opens IREF, bias lines pulled to their off rails, every
+       bench feeds IREF from a pfet mirror on the bench supply and counts it
+     - ``pd`` bench at every corner, ``wake`` bench starting from that state
+   * - 4
+     - The trim search swept through open coupling capacitors
+     - ds bench: a DC sweep at the RF pins moves only the terminations
+     - serious
+     - Differential DC source in series with the main and aux gate-bias
+       resistors, scaled by each path's gate amplitude, quad held static
+     - ``ds`` bench; ``tests/test_post.py`` finds a planted null at a known
+       code
+   * - 5
+     - The small-signal DC null is not the IM3 null at -20 dBm and 1 GHz
+     - ss_cold and ff_hot: aux g5, unequal coupling dividers and drift leave
+       33 to 40 % of the IM3, 4.6 to 5.5 dB of improvement
+     - serious
+     - Code chosen on the two-tone IM3 of the swept transfer at the test
+       amplitude, each path's amplitude from an .ac run, dividers equalised,
+       temperature share fitted at the extreme corners
+     - ``ds`` bench at every corner; ``tests/test_post.py`` shows that the
+       fifth order moves the chosen code
+   * - 6
+     - The replica loop could not have 45 degrees and a fast wake with 2 pF
+       to ground
+     - Code 0 at ff_hot: the replica drain pole limits the OTA, which then
+       slews the aux-gate network in 1.4 to 8 us
+     - serious
+     - Compensation across the replica, or a VBAUX follower, with both poles
+       computed with the aux-gate network
+     - ``loop`` bench at codes 0 and 7 at every corner, ``wake`` bench
+       starting with VBAUX at VSS
+   * - 7
+     - The two-tone settling was shorter than the bias settling
+     - ds bench: SP/SN step when the LO starts and the aux current settles
+       into the window, so the half-grid floor rises to near the aux-on IM3
+     - serious
+     - LO from t = 0, tones after 1 us, run refused if the window halves
+       differ by more than 0.01 dB or VBAUX drifts more than 0.1 mV
+     - ``ds`` bench; ``tests/test_tones.py`` refuses a drifting tone,
+       ``tests/test_post.py`` a drifting VBAUX
+   * - 8
+     - Current split at SP/SN and commutation loss were missing from the
+       gain budget and the model
+     - ff_hot, aux off: about 9 dB, and a model fitted at a fixed drain
+       voltage reads 0.55 dB high
+     - moderate
+     - Gain budgeted per corner and DSEN state, model fitted to the current
+       into the quad sources with a commutation term
+     - ``conv`` bench at every corner; the model bench is not built yet
+       (listed in ``signoff/pending``)
+   * - 9
+     - CI time was about half the real cost, and the wake window was too
+       short
+     - wake needs 4.2 us, about 840 k steps
+     - moderate
+     - CPU table revised, wake gets 20 minutes and starts first, faults on
+       short rows
+     - CI wall time recorded in the README
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A mixer that wakes with its aux bias latched high passes the wake row
+     - PD released, the main pair conducts before the quad and bleed, SP/SN
+       near 0 V, the OTA drives VBAUX to its top and the aux pair holds
+       SP/SN low; supply current and IF tone settle to their own wrong
+       final values
+     - serious
+     - VBAUX clamped just above its highest working value, and the wake
+       bench refuses a run whose final supply current, IF tone or VBAUX
+       differ from a run that never left normal operation
+     - ``wake`` bench; ``tests/test_post.py`` refuses a wrong final state
+       and a latched VBAUX
+   * - 2
+     - The half-grid floor can't see numerical errors on the IM3 bins
+     - LO and tones repeat every 200 ns, so errors from a bounded step
+       repeat too and land on 5 MHz multiples, where neither the half-grid
+       bins nor the window halves see them
+     - moderate
+     - The two-tone runs are repeated with half the step and tighter
+       tolerances, and IIP3 and its improvement must agree
+     - ``make ds-fine``; see the listing in ``signoff/pending``

@@ -1,0 +1,34 @@
+* Budlin mixer macro
+
+.include budlin_core.spice
+
+* budlin_open is the macro less its limiter. It brings out the quad gates, the
+* gate-bias ends of the core and the auxiliary replica gate (RGATE), so that
+* the trim search and the noise estimate can hold the quad static and a bench
+* can break the replica loop.
+.subckt budlin_open VDD VSS RFP RFN IFP IFN IREF PD DSEN TRIM2 TRIM1 TRIM0
++ QP QN VBNLO GBP GBN ABP ABN VBGM VBAUX RGATE
+xcore VDD VSS RFP RFN QP QN OP ON SP SN VBP GBP GBN ABP ABN budlin_core
+xifbuf VDD VSS OP ON IFP IFN VBNIF budlin_ifbuf
+xbias VDD VSS IREF PD VBGM VBP VBNLO VBNIF IDS budlin_bias
+xdsbias VDD VSS PD DSEN TRIM2 TRIM1 TRIM0 SP SN VBAUX RGATE IDS budlin_dsbias
+
+* wire estimates
+cw_ifp IFP VSS 20f
+cw_ifn IFN VSS 20f
+cw_vbgm VBGM VSS 20f
+cw_vbaux VBAUX VSS 30f
+cw_vbp VBP VSS 20f
+cw_vbnlo VBNLO VSS 20f
+cw_vbnif VBNIF VSS 20f
+.ends budlin_open
+
+.subckt budlin VDD VSS RFP RFN LOP LON IFP IFN IREF PD DSEN TRIM2 TRIM1 TRIM0
+xopen VDD VSS RFP RFN IFP IFN IREF PD DSEN TRIM2 TRIM1 TRIM0
++ QP QN VBNLO VBGM VBGM VBAUX VBAUX VBGM VBAUX VBAUX budlin_open
+xlimiter VDD VSS LOP LON QP QN VBNLO budlin_limiter
+
+* wire estimates
+cw_qp QP VSS 30f
+cw_qn QN VSS 30f
+.ends budlin

@@ -1,0 +1,23 @@
+* Budlin Gilbert core: input network, main and auxiliary pairs, bleed, quad and loads
+
+* GBP/GBN and ABP/ABN are the far ends of the main and auxiliary gate-bias
+* resistors. The macro ties them to VBGM and VBAUX; the trim search drives
+* them through a differential source.
+.subckt budlin_core VDD VSS RFP RFN QP QN OP ON SP SN VBP GBP GBN ABP ABN
+xrfin RFP RFN GBP GBN ABP ABN GMP GMN AXP AXN VSS budlin_rfin
+xgm GMP GMN SP SN VSS budlin_gm
+xaux AXP AXN SP SN VSS budlin_aux
+xbleed VDD VBP SP SN budlin_bleed
+xquad SP SN QP QN OP ON VSS budlin_quad
+xload VDD OP ON VSS budlin_load
+
+* wire estimates
+cw_gmp GMP VSS 10f
+cw_gmn GMN VSS 10f
+cw_axp AXP VSS 40f
+cw_axn AXN VSS 40f
+cw_sp SP VSS 60f
+cw_sn SN VSS 60f
+cw_op OP VSS 20f
+cw_on ON VSS 20f
+.ends budlin_core

@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from meas import post, tones
+
+
+def write_sweeps(folder, null_code, fifth=0.0):
+    """Transfer curves y = x - c x^3 - e x^5 with c crossing zero at null_code."""
+    paths = []
+    voltage = np.linspace(-0.2, 0.2, 801)
+    for code in range(8):
+        cubic = 0.8 * (code - null_code)
+        output = 3.0 * voltage - cubic * voltage ** 3 - fifth * voltage ** 5
+        path = folder / f"sweep_code_{code}.txt"
+        np.savetxt(path, np.column_stack([voltage, output]))
+        paths.append(str(path))
+    return paths
+
+
+@pytest.mark.parametrize("null_code", [0, 3, 5, 7])
+def test_search_finds_a_planted_null(tmp_path, capsys, null_code):
+    paths = write_sweeps(tmp_path, null_code)
+    assert post.main(["search", "--amplitude", "0.0447", *paths]) == 0
+    assert f"search_code = {null_code}" in capsys.readouterr().out.splitlines()
+
+
+def test_search_does_not_depend_on_file_order(tmp_path, capsys):
+    paths = write_sweeps(tmp_path, 2)
+    assert post.main(["search", "--amplitude", "0.0447", *reversed(paths)]) == 0
+    assert "search_code = 2" in capsys.readouterr().out.splitlines()
+
+
+def test_search_counts_the_fifth_order(tmp_path, capsys):
+    # A fifth-order term moves the IM3 null away from the code where g3 alone is zero.
+    paths = write_sweeps(tmp_path, 4, fifth=-400.0)
+    assert post.main(["search", "--amplitude", "0.0447", *paths]) == 0
+    chosen = [line for line in capsys.readouterr().out.splitlines() if line.startswith("search_code")]
+    assert chosen != ["search_code = 4"]
+
+
+def test_search_fails_on_a_missing_sweep(tmp_path):
+    paths = write_sweeps(tmp_path, 3)
+    paths[2] = str(tmp_path / "sweep_code_9.txt")
+    assert post.main(["search", "--amplitude", "0.0447", *paths]) == 1
+
+
+def test_search_fails_with_no_sweep():
+    assert post.main(["search", "--amplitude", "0.0447"]) == 1
+
+
+def test_conv_gain_from_a_written_record(tmp_path, capsys, monkeypatch):
+    rate, count = 40e9, 24000
+    time = np.arange(count) / rate
+    output = 0.5 * np.cos(2 * np.pi * 10e6 * time)
+    pins = 0.1 * np.sin(2 * np.pi * 1.01e9 * time)
+    np.savetxt(tmp_path / "conv.txt", np.column_stack([time, output, pins]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["conv"]) == 0
+    gain = float(capsys.readouterr().out.split("=")[1])
+    assert gain == pytest.approx(20 * np.log10(5), abs=1e-6)
+
+
+def test_conv_swapped_columns_give_the_inverse_gain(tmp_path, capsys, monkeypatch):
+    rate, count = 40e9, 24000
+    time = np.arange(count) / rate
+    np.savetxt(tmp_path / "conv.txt", np.column_stack([time, 0.1 * np.cos(2 * np.pi * 1.01e9 * time),
+                                                       0.5 * np.cos(2 * np.pi * 10e6 * time)]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["conv"]) == 1  # the pins column holds no RF tone
+
+
+
+
+def wake_records(folder, tau, final_ma=10.0, reference_ma=10.0, vbaux=0.45, reference_vbaux=0.45):
+    rate = 40e9
+    time = np.arange(int(2.2e-6 * rate)) / rate
+    rising = np.where(time > 0.2e-6, 1 - np.exp(-(time - 0.2e-6) / tau), 0.0)
+    current = final_ma * 1e-3 * rising
+    output = 0.2 * rising * np.cos(2 * np.pi * 10e6 * time)
+    np.savetxt(folder / "wake.txt", np.column_stack([time, current, output, vbaux * rising]))
+    steady_time = time[: int(1e-6 * rate)]
+    np.savetxt(folder / "steady.txt", np.column_stack([steady_time, np.full_like(steady_time, reference_ma * 1e-3),
+                                                        0.2 * np.cos(2 * np.pi * 10e6 * steady_time),
+                                                        np.full_like(steady_time, reference_vbaux)]))
+
+
+def figure(text, name):
+    return float(next(line for line in text.splitlines() if line.startswith(name)).split("=")[1])
+
+
+@pytest.mark.parametrize("tau", [0.1e-6, 0.2e-6])
+def test_wake_time_of_a_known_rise(tmp_path, capsys, monkeypatch, tau):
+    wake_records(tmp_path, tau)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["wake"]) == 0
+    # The current is within 2 % after tau ln 50; windows of 100 ns stepped by 50 ns round it up.
+    assert figure(capsys.readouterr().out, "wake_us") == pytest.approx(tau * np.log(50) * 1e6, abs=0.1)
+
+
+def test_wake_refuses_a_wrong_final_state(tmp_path, monkeypatch):
+    wake_records(tmp_path, 0.1e-6, final_ma=10.0, reference_ma=11.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["wake"]) == 1
+
+
+def test_wake_refuses_a_latched_aux_bias(tmp_path, monkeypatch):
+    wake_records(tmp_path, 0.1e-6, vbaux=1.2, reference_vbaux=0.45)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["wake"]) == 1
+
+
+def twotone_record(folder, vbaux_ramp):
+    rate = 40e9
+    time = np.arange(int(1.5e-6 * rate)) / rate
+    output = (0.1 * np.cos(2 * np.pi * 10e6 * time) + 0.1 * np.cos(2 * np.pi * 15e6 * time)
+              + 1e-4 * np.cos(2 * np.pi * 5e6 * time) + 1e-4 * np.cos(2 * np.pi * 20e6 * time))
+    vbaux = 0.45 + vbaux_ramp * time / time[-1]
+    np.savetxt(folder / "on.txt", np.column_stack([time, output, vbaux]))
+
+
+def test_twotone_reads_iip3(tmp_path, capsys):
+    twotone_record(tmp_path, 0.0)
+    assert post.main(["twotone", str(tmp_path / "on.txt"), "--name", "on"]) == 0
+    assert figure(capsys.readouterr().out, "on_iip3_dbm") == pytest.approx(10.0, abs=1e-3)
+
+
+def test_twotone_refuses_a_drifting_aux_bias(tmp_path):
+    twotone_record(tmp_path, 0.5e-3)
+    assert post.main(["twotone", str(tmp_path / "on.txt"), "--name", "on"]) == 1
+
+
+def test_lofeed_level(tmp_path, capsys, monkeypatch):
+    rate = 40e9
+    time = np.arange(int(0.4e-6 * rate)) / rate
+    # 10 mV peak on 10 kohm is 5 nW, -53 dB below 1 mW
+    np.savetxt(tmp_path / "lofeed.txt", np.column_stack([time, 0.01 * np.cos(2 * np.pi * 1e9 * time)]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["lofeed"]) == 0
+    assert figure(capsys.readouterr().out, "lo_leak_db") == pytest.approx(10 * np.log10(5e-9 / 1e-3), abs=1e-3)

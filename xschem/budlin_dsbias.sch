@@ -1,0 +1,261 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPINV L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=PDB}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PD}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+T {PD inverter} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNINV L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=PDB}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=PD}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
+T {PD inverter} 440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPNA L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l9 lab=ENB}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=DSEN}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
+T {NAND of DSEN and not PD} 840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPNB L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l13 lab=ENB}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=PDB}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
+T {NAND of DSEN and not PD} 1240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNNA L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 lab=ENB}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=DSEN}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=NX}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
+T {NAND series pair} 1640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNNB L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 lab=NX}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=PDB}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 lab=VSS}
+T {NAND series pair} 2040 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MPEN L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l25 lab=EN}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 lab=ENB}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l28 lab=VDD}
+T {EN inverter} 2440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MNEN L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l29 lab=EN}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l30 lab=ENB}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=l32 lab=VSS}
+T {EN inverter} 2840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MSWI L=0.15 W=20 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l33 lab=IDS}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=EN}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l35 lab=VBND}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l36 lab=VSS}
+T {opens IDS when disabled, wide for the body effect at ss_cold} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MREF L=1 W=5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l37 lab=VBND}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l38 lab=VBND}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l40 lab=VSS}
+T {25 uA diode from IDS} 440 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MREFPD L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l41 lab=VBND}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l42 lab=ENB}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l44 lab=VSS}
+T {VBND to VSS when disabled} 840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MPTAT L=1 W=40 nf=8 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l45 lab=PSUM}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l46 lab=VBND}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l47 lab=PTS}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l48 lab=VSS}
+T {8 units against MREF, delta-VGS over RPTAT} 1240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=RPTAT W=0.69 L=7.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 270 0 1 {name=l49 lab=PTS}
+C {devices/lab_pin.sym} 1600 330 0 1 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l51 lab=VSS}
+T {sets the PTAT share} 1640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MFIX L=1 W=1.9 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 270 0 1 {name=l52 lab=PSUM}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l53 lab=VBND}
+C {devices/lab_pin.sym} 2020 330 0 1 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 2020 300 0 1 {name=l55 lab=VSS}
+T {constant share} 2040 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MD0 L=2 W=2.2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 270 0 1 {name=l56 lab=SW0}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l57 lab=VBND}
+C {devices/lab_pin.sym} 2420 330 0 1 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 2420 300 0 1 {name=l59 lab=VSS}
+T {DAC LSB, 5 uA into PSUM} 2440 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MS0 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 270 0 1 {name=l60 lab=PSUM}
+C {devices/lab_pin.sym} 2780 300 0 0 {name=l61 lab=TRIM0}
+C {devices/lab_pin.sym} 2820 330 0 1 {name=l62 lab=SW0}
+C {devices/lab_pin.sym} 2820 300 0 1 {name=l63 lab=VSS}
+T {TRIM0 switch} 2840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MD1 L=2 W=4.4 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l64 lab=SW1}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l65 lab=VBND}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l67 lab=VSS}
+T {DAC bit 1, 2 LSB} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MS1 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l68 lab=PSUM}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l69 lab=TRIM1}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l70 lab=SW1}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l71 lab=VSS}
+T {TRIM1 switch} 440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MD2 L=2 W=8.8 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l72 lab=SW2}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l73 lab=VBND}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l75 lab=VSS}
+T {DAC bit 2, 4 LSB} 840 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MS2 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l76 lab=PSUM}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l77 lab=TRIM2}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l78 lab=SW2}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l79 lab=VSS}
+T {TRIM2 switch} 1240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MSUM L=0.5 W=80 nf=16 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l80 lab=PSUM}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l81 lab=PSUM}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l82 lab=VDD}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l83 lab=VDD}
+T {sum diode, 4 to 1 onto the replica, wide to keep PSUM above the sinks' saturation at ss_cold} 1640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MSUMPU L=0.15 W=0.5 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l84 lab=PSUM}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l85 lab=EN}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l86 lab=VDD}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l87 lab=VDD}
+T {PSUM to VDD when disabled} 2040 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MOUT L=0.5 W=20 nf=4 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l88 lab=RD}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l89 lab=PSUM}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l90 lab=VDD}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l91 lab=VDD}
+T {trimmed current into the replica} 2440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MREP L=0.15 W=50 nf=10 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 570 0 1 {name=l92 lab=RD}
+C {devices/lab_pin.sym} 2780 600 0 0 {name=l93 lab=RGATE}
+C {devices/lab_pin.sym} 2820 630 0 1 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 2820 600 0 1 {name=l95 lab=VSS}
+T {aux replica, 10 of the 200 aux fingers} 2840 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNLOC L=1 W=5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l96 lab=PLOC}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l97 lab=VBND}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l99 lab=VSS}
+T {25 uA into PLOC} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MPLOC L=0.5 W=80 nf=16 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 930 0 1 {name=l100 lab=PLOC}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l101 lab=PLOC}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l102 lab=VDD}
+C {devices/lab_pin.sym} 420 900 0 1 {name=l103 lab=VDD}
+T {local pfet diode, low VSG for tail headroom} 440 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MPLOCPU L=0.15 W=0.5 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 930 0 1 {name=l104 lab=PLOC}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l105 lab=EN}
+C {devices/lab_pin.sym} 820 870 0 1 {name=l106 lab=VDD}
+C {devices/lab_pin.sym} 820 900 0 1 {name=l107 lab=VDD}
+T {PLOC to VDD when disabled} 840 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MTAIL L=0.5 W=128 nf=32 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=l108 lab=TAIL}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l109 lab=PLOC}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l110 lab=VDD}
+C {devices/lab_pin.sym} 1220 900 0 1 {name=l111 lab=VDD}
+T {OTA tail, 40 uA to slew the aux-gate network} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=MINA L=0.35 W=100 nf=20 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l112 lab=OA}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l113 lab=RD}
+C {devices/lab_pin.sym} 1620 870 0 1 {name=l114 lab=TAIL}
+C {devices/lab_pin.sym} 1620 900 0 1 {name=l115 lab=VDD}
+T {weak inversion, VSG near 1.0 V at ss_cold with CM 0.45 V} 1640 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=MINB L=0.35 W=100 nf=20 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 930 0 1 {name=l116 lab=VBAUX}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l117 lab=CM}
+C {devices/lab_pin.sym} 2020 870 0 1 {name=l118 lab=TAIL}
+C {devices/lab_pin.sym} 2020 900 0 1 {name=l119 lab=VDD}
+T {matches MINA} 2040 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MLDA L=1 W=8 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 870 0 1 {name=l120 lab=OA}
+C {devices/lab_pin.sym} 2380 900 0 0 {name=l121 lab=OA}
+C {devices/lab_pin.sym} 2420 930 0 1 {name=l122 lab=VSS}
+C {devices/lab_pin.sym} 2420 900 0 1 {name=l123 lab=VSS}
+T {mirror load} 2440 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 900 0 0 {name=MLDB L=1 W=8 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 870 0 1 {name=l124 lab=VBAUX}
+C {devices/lab_pin.sym} 2780 900 0 0 {name=l125 lab=OA}
+C {devices/lab_pin.sym} 2820 930 0 1 {name=l126 lab=VSS}
+C {devices/lab_pin.sym} 2820 900 0 1 {name=l127 lab=VSS}
+T {mirror load} 2840 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CC W=38 L=38 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 0 1170 0 1 {name=l128 lab=RD}
+C {devices/lab_pin.sym} 0 1230 0 1 {name=l129 lab=CZ}
+T {Miller compensation across the replica, about 3 pF} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RZ W=0.69 L=6.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1170 0 1 {name=l130 lab=CZ}
+C {devices/lab_pin.sym} 400 1230 0 1 {name=l131 lab=RGATE}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l132 lab=VSS}
+T {nulling resistor, near 1/gm of the replica} 440 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MVBPD L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 1170 0 1 {name=l133 lab=VBAUX}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l134 lab=ENB}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 820 1200 0 1 {name=l136 lab=VSS}
+T {VBAUX to VSS when disabled} 840 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RSP W=0.35 L=106 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1170 0 1 {name=l137 lab=SP}
+C {devices/lab_pin.sym} 1200 1230 0 1 {name=l138 lab=CM}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l139 lab=VSS}
+T {100 kohm sense} 1240 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=RSN W=0.35 L=106 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1170 0 1 {name=l140 lab=SN}
+C {devices/lab_pin.sym} 1600 1230 0 1 {name=l141 lab=CM}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l142 lab=VSS}
+T {100 kohm sense} 1640 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=CCM W=32 L=32 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 2000 1170 0 1 {name=l143 lab=CM}
+C {devices/lab_pin.sym} 2000 1230 0 1 {name=l144 lab=VSS}
+T {about 2 pF, 1.6 MHz with the sense resistors} 2040 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MPFL L=0.5 W=16 nf=4 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 1230 0 1 {name=l145 lab=FLG}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l146 lab=PLOC}
+C {devices/lab_pin.sym} 2420 1170 0 1 {name=l147 lab=VDD}
+C {devices/lab_pin.sym} 2420 1200 0 1 {name=l148 lab=VDD}
+T {5 uA floor reference} 2440 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MFLD L=0.5 W=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 1170 0 1 {name=l149 lab=FLG}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=l150 lab=FLG}
+C {devices/lab_pin.sym} 2820 1230 0 1 {name=l151 lab=FLR}
+C {devices/lab_pin.sym} 2820 1200 0 1 {name=l152 lab=VSS}
+T {matches MFL} 2840 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=RFL W=0.35 L=42 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1470 0 1 {name=l153 lab=FLR}
+C {devices/lab_pin.sym} 0 1530 0 1 {name=l154 lab=VSS}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l155 lab=VSS}
+T {floor level, about 0.2 V} 40 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MFL L=0.5 W=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 1470 0 1 {name=l156 lab=VDD}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l157 lab=FLG}
+C {devices/lab_pin.sym} 420 1530 0 1 {name=l158 lab=CM}
+C {devices/lab_pin.sym} 420 1500 0 1 {name=l159 lab=VSS}
+T {holds CM at the floor when SP/SN collapse} 440 1440 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 0 2000 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 160 2000 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 320 2000 0 0 {name=p3 lab=PD}
+C {devices/ipin.sym} 480 2000 0 0 {name=p4 lab=DSEN}
+C {devices/ipin.sym} 640 2000 0 0 {name=p5 lab=TRIM2}
+C {devices/ipin.sym} 800 2000 0 0 {name=p6 lab=TRIM1}
+C {devices/ipin.sym} 960 2000 0 0 {name=p7 lab=TRIM0}
+C {devices/ipin.sym} 1120 2000 0 0 {name=p8 lab=SP}
+C {devices/ipin.sym} 1280 2000 0 0 {name=p9 lab=SN}
+C {devices/opin.sym} 1440 2000 0 0 {name=p10 lab=VBAUX}
+C {devices/ipin.sym} 1600 2000 0 0 {name=p11 lab=RGATE}
+C {devices/iopin.sym} 1760 2000 0 0 {name=p12 lab=IDS}
