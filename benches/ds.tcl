@@ -139,7 +139,7 @@ for {set code 0} {$code < 8} {incr code} {
     append deck "let pin = mag(v(rfp)-v(rfn))\n"
     append deck "let main = mag(v(xdut.xcore.gmp)-v(xdut.xcore.gmn))/pin\n"
     append deck "let aux = mag(v(xdut.xcore.axp)-v(xdut.xcore.axn))/pin\n"
-    append deck "let main_half = main[0]/2\nlet aux_half = aux[0]/2\n"
+    append deck "let main_half = main\[0\]/2\nlet aux_half = aux\[0\]/2\n"
     append deck "echo \"pin_code$code = \$&pin\"\necho \"main_code$code = \$&main\"\necho \"aux_code$code = \$&aux\"\n"
     append deck "alter egbp gain=\$&main_half\nalter egbn gain=-\$&main_half\nalter eabp gain=\$&aux_half\nalter eabn gain=-\$&aux_half\n"
     append deck "dc vx -0.2 0.2 0.0005\n"
