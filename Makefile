@@ -10,7 +10,7 @@ CELLS := budlin_rfin budlin_gm budlin_aux budlin_bleed budlin_quad budlin_load \
          budlin_limiter budlin_ifbuf budlin_bias budlin_dsbias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test check typical margin gsweep clean
+.PHONY: all netlists test check typical margin gsweep ds-fine clean
 
 all: netlists
 
@@ -43,6 +43,20 @@ margin: netlists
 
 gsweep: netlists
 	signoff sim $(CONFIG) gsweep --corner tt,ss_cold,ff_hot
+
+# The two-tone runs repeat on a period of the 5 MHz grid, so step errors that
+# repeat with them land on the IM3 bins and the half-grid floor can't see them.
+# This reruns ds at every corner with half the step and half the tolerance and
+# requires the IIP3 and the improvement to move by no more than DS_AGREE_DB.
+DS_RUN := build/signoff/budlin.sim.ds/spec/ds
+DS_AGREE_DB ?= 0.5
+
+ds-fine: netlists
+	signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot
+	rm -rf build/ds-normal && cp -r $(DS_RUN) build/ds-normal
+	BUDLIN_STEP_SCALE=0.5 signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot
+	rm -rf build/ds-fine && cp -r $(DS_RUN) build/ds-fine
+	$(PYTHON) -m meas.post agree build/ds-normal build/ds-fine --limit-db $(DS_AGREE_DB)
 
 clean:
 	rm -rf build

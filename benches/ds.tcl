@@ -123,12 +123,12 @@ puts "lo_low_v = $lolow"
 set deck "* trim search\n[nominal_header]$includes$frame"
 append deck "vdsen dsen 0 {vdd}\nvtrim2 trim2 0 0\nvtrim1 trim1 0 0\nvtrim0 trim0 0 0\n"
 append deck "vqp qp 0 $lohigh\nvqn qn 0 $lolow\n"
-append deck "vrfp rfpe 0 dc 0 ac 0.5\nvrfn rfne 0 dc 0 ac -0.5\n"
+append deck "vrfp rfpe 0 dc 0 ac 0.5\nvrfn rfne 0 dc 0 ac -0.5\nvlop lope 0 0\nvlon lone 0 0\n"
 append deck "vx xin 0 0\n"
 append deck "egbp gbp vbgm xin 0 0.5\negbn gbn vbgm xin 0 -0.5\n"
 append deck "eabp abp vbaux xin 0 0.5\neabn abn vbaux xin 0 -0.5\n"
 append deck "xdut vddm 0 rfp rfn ifp ifn iref pd dsen trim2 trim1 trim0 qp qn vbnlo gbp gbn abp abn vbgm vbaux vbaux budlin_open\n"
-append deck ".save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xcore.gmp) v(xdut.xcore.gmn) v(xdut.xcore.axp) v(xdut.xcore.axn)\n"
+append deck ".save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.vbaux) v(xdut.xcore.gmp) v(xdut.xcore.gmn) v(xdut.xcore.axp) v(xdut.xcore.axn)\n"
 append deck ".control\nset wr_singlescale\n"
 for {set code 0} {$code < 8} {incr code} {
     foreach bit {2 1 0} {
@@ -139,12 +139,15 @@ for {set code 0} {$code < 8} {incr code} {
     append deck "let pin = mag(v(rfp)-v(rfn))\n"
     append deck "let main = mag(v(xdut.xcore.gmp)-v(xdut.xcore.gmn))/pin\n"
     append deck "let aux = mag(v(xdut.xcore.axp)-v(xdut.xcore.axn))/pin\n"
-    append deck "let main_half = main\[0\]/2\nlet aux_half = aux\[0\]/2\n"
+    append deck "let main_half = main/2\nlet aux_half = aux/2\n"
     append deck "echo \"pin_code$code = \$&pin\"\necho \"main_code$code = \$&main\"\necho \"aux_code$code = \$&aux\"\n"
     append deck "alter egbp gain=\$&main_half\nalter egbn gain=-\$&main_half\nalter eabp gain=\$&aux_half\nalter eabn gain=-\$&aux_half\n"
-    append deck "dc vx -0.2 0.2 0.0005\n"
+    append deck "dc vx -0.12 0.12 0.001\n"
+    append deck "meas dc vbaux_code$code find v(xdut.vbaux) at=0\n"
     append deck "let vif = v(ifp)-v(ifn)\nwrdata $dir/sweep_code_$code.txt vif\n"
 }
+append deck "alter vdsen dc=0\ndc vx -0.12 0.12 0.001\n"
+append deck "let vif = v(ifp)-v(ifn)\nwrdata $dir/sweep_off.txt vif\n"
 append deck ".endc\n.end\n"
 set log [simulate search $deck]
 
@@ -154,10 +157,11 @@ set amplitude [expr {2 * $arf * $pin}]
 foreach code {0 1 2 3 4 5 6 7} {
     puts "divider_main_code$code = [value $log main_code$code]"
     puts "divider_aux_code$code = [value $log aux_code$code]"
+    puts "vbaux_code$code = [value $log vbaux_code$code]"
 }
 set files {}
 foreach code {0 1 2 3 4 5 6 7} { lappend files $dir/sweep_code_$code.txt }
-if {[catch {exec python3 -m meas.post search --amplitude $amplitude {*}$files 2>@1} result]} {
+if {[catch {exec python3 -m meas.post search --amplitude $amplitude --off $dir/sweep_off.txt {*}$files 2>@1} result]} {
     fail "trim search: $result"
 }
 puts $result

@@ -23,7 +23,7 @@ xrefp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=
 vaux vbaux 0 0
 
 * start the replica loop on its stable solution; SP at zero is a second one
-.nodeset v(vbgm)=0.85 v(rdm)=0.6 v(sp)=0.6 v(sn)=0.6
+.nodeset v(vbgm)=0.85 v(rdm)={vdd-1.25} v(sp)={vdd-1.25} v(sn)={vdd-1.25}
 
 * P side gates both follow x, the N side stays at bias
 vx x 0 0
@@ -72,9 +72,9 @@ set nvt = "$&nvt"
 
 * composite with the aux pair off
 alter vaux dc = 0
-dc vx -0.150 0.150 0.001
+dc vx -0.100 0.100 0.001
 let g3o = -deriv(deriv(deriv(i(viq)))) / 6
-let g3_comp_off = g3o[150]
+let g3_comp_off = g3o[100]
 set g3off = "$&g3_comp_off"
 wrdata gsweep_off.txt -i(vdm) -i(vda) -i(vim) -i(via) -i(viq) v(sp)
 
@@ -90,11 +90,11 @@ set started = 0
 set vb = 0.30
 repeat 56
   alter vaux dc = $vb
-  dc vx -0.150 0.150 0.001
+  dc vx -0.100 0.100 0.001
   let g3q = -deriv(deriv(deriv(i(viq)))) / 6
-  let gq = g3q[150]
+  let gq = g3q[100]
   let ia = -i(via)
-  let ib = ia[150]
+  let ib = ia[100]
   let ibm = ib * 1000
   echo "table vbaux $vb iaux_ma $&ibm g3_comp $&gq"
   if $started = 1
@@ -171,7 +171,7 @@ let vsp = v(sp)
 set vsp = "$&vsp"
 alter vdm dc = $vsp
 alter vda dc = $vsp
-dc vx -0.150 0.150 0.001
+dc vx -0.100 0.100 0.001
 let g1m = -deriv(i(vdm))
 let g3m = deriv(deriv(g1m)) / 6
 let g1a = -deriv(i(vda))
@@ -187,23 +187,23 @@ let spv = v(sp)
 let vbg = v(vbgm)
 
 * IC from the normalised gm/Id: x = (gm/Id) n VT, IC = ((2/x - 1)^2 - 1) / 4
-let xn = (g1a[150] / ia[150]) * $nvt
+let xn = (g1a[100] / ia[100]) * $nvt
 let ic_aux = ((2 / xn - 1)^2 - 1) / 4
-let g3_share_aux = g3a[150] / (ia[150] / (6 * $nvt^3))
+let g3_share_aux = g3a[100] / (ia[100] / (6 * $nvt^3))
 
-let g1_main = g1m[150]
-let g3_main = g3m[150]
-let g1_aux = g1a[150]
-let g3_aux = g3a[150]
-let g1_aux_in_place = g1s[150]
-let g3_aux_in_place = g3s[150]
-let g1_comp = g1q[150]
-let g3_comp = g3q[150]
-let iaux_ma = ia[150] * 1000
-let imain_ma = im[150] * 1000
-let iquad_ma = iq[150] * 1000
-let vbgm_v = vbg[150]
-let sp_v = spv[150]
+let g1_main = g1m[100]
+let g3_main = g3m[100]
+let g1_aux = g1a[100]
+let g3_aux = g3a[100]
+let g1_aux_in_place = g1s[100]
+let g3_aux_in_place = g3s[100]
+let g1_comp = g1q[100]
+let g3_comp = g3q[100]
+let iaux_ma = ia[100] * 1000
+let imain_ma = im[100] * 1000
+let iquad_ma = iq[100] * 1000
+let vbgm_v = vbg[100]
+let sp_v = spv[100]
 echo "g1_main = $&g1_main"
 echo "g3_main = $&g3_main"
 echo "g1_aux = $&g1_aux"

@@ -44,9 +44,10 @@ meas tran lolow min v(qpl) from=30n to=40n
 alter vqp dc=$&lohigh
 alter vqn dc=$&lolow
 noise v(ifp,ifn) vin lin 1 1.01g 1.01g
+set onplot = $curplot
 alter vdsen dc=0
 noise v(ifp,ifn) vin lin 1 1.01g 1.01g
-let penalty = 20*log10(noise1.inoise_spectrum[0]/noise3.inoise_spectrum[0])
+let penalty = 20*log10({$onplot}.inoise_spectrum/inoise_spectrum)
 echo "nf_penalty_db = $&penalty"
 .endc
 .end

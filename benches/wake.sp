@@ -19,7 +19,7 @@ vlon lone 0 dc 0 sin(0 {-alo} 1g)
 
 .control
 set wr_singlescale
-tran 25p 4.2u 0 5p
+tran 50p 4.2u 0 20p
 let isupply = i(vmacro)+i(viref)
 let vif = v(ifp)-v(ifn)
 let vbaux = v(xdut.vbaux)
@@ -28,7 +28,7 @@ wrdata wake.txt isupply vif vbaux
 reset
 alterparam pdhigh=0
 reset
-tran 25p 1.2u 0 5p
+tran 50p 1.2u 0 20p
 let isupply = i(vmacro)+i(viref)
 let vif = v(ifp)-v(ifn)
 let vbaux = v(xdut.vbaux)

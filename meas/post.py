@@ -65,8 +65,9 @@ def wake(arguments):
     steady = tones.read_columns(run_folder(arguments.reference), 4)
     time, current, output, vbaux = waking.T
     width = 1 / IF  # one IF period, 100 LO periods and 101 RF periods
-    ends, supply = sliding(time, current, arguments.release - width, time[-1], width, lambda x, rate: float(np.mean(x)))
-    _, tone = sliding(time, output, arguments.release - width, time[-1], width, lambda x, rate: tones.amplitude(x, rate, IF))
+    start = max(arguments.release - width, time[0])
+    ends, supply = sliding(time, current, start, time[-1], width, lambda x, rate: float(np.mean(x)))
+    _, tone = sliding(time, output, start, time[-1], width, lambda x, rate: tones.amplitude(x, rate, IF))
     final_current, final_tone = supply[-1], tone[-1]
 
     reference_time, reference_current, reference_output, reference_vbaux = steady.T
@@ -123,7 +124,45 @@ def search(arguments):
             best = (code, ratio)
     if best is None:
         raise tones.MeasureError("no sweep to search")
+    if arguments.off:
+        data = tones.read_columns(arguments.off, 2)
+        print(f"im3_off_dbc = {tones.db(tones.transfer_im3(data[:, 0], data[:, 1], 0.0, arguments.amplitude)):.3f}")
     print(f"search_code = {best[0]}")
+
+
+def read_figures(path):
+    """The name = number lines of a bench log."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, number = line.partition("=")
+        if equals:
+            try:
+                figures[name.strip()] = float(number)
+            except ValueError:
+                continue
+    return figures
+
+
+def agree(arguments):
+    """Compares the two-tone figures of a run at the normal step with one at half the step."""
+    worst = 0.0
+    for corner in arguments.corners:
+        normal = read_figures(Path(arguments.normal) / corner / "command.log")
+        fine = read_figures(Path(arguments.fine) / corner / "command.log")
+        for name in ("code", "iip3_dbm", "iip3_delta_db"):
+            if name not in normal or name not in fine:
+                raise tones.MeasureError(f"{corner}: {name} is missing from a log")
+        if normal["code"] != fine["code"]:
+            raise tones.MeasureError(f"{corner}: the runs chose codes {normal['code']:g} and {fine['code']:g}")
+        for name in ("iip3_dbm", "iip3_delta_db"):
+            difference = fine[name] - normal[name]
+            worst = max(worst, abs(difference))
+            print(f"{corner}_{name}_normal = {normal[name]:.4f}")
+            print(f"{corner}_{name}_fine = {fine[name]:.4f}")
+            print(f"{corner}_{name}_difference = {difference:+.4f}")
+    print(f"step_difference_db = {worst:.4f}")
+    if worst > arguments.limit_db:
+        raise tones.MeasureError(f"the half-step runs move a figure by {worst:.3f} dB, more than {arguments.limit_db:g} dB")
 
 
 def main(argv=None):
@@ -162,7 +201,15 @@ def main(argv=None):
     one = commands.add_parser("search")
     one.add_argument("files", nargs="*")
     one.add_argument("--amplitude", type=float, required=True)
+    one.add_argument("--off", help="sweep with the auxiliary pair off, printed for comparison")
     one.set_defaults(action=search)
+
+    one = commands.add_parser("agree")
+    one.add_argument("normal")
+    one.add_argument("fine")
+    one.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
+    one.add_argument("--limit-db", type=float, default=0.5)
+    one.set_defaults(action=agree)
 
     arguments = parser.parse_args(argv)
     try:

@@ -139,6 +139,23 @@ def g_coefficients(voltage, current, centre, span, order=7):
     return [fit[k] / scale ** k for k in range(1, 6)]
 
 
+def cubic_interpolate(x, xs, ys):
+    """Four-point Lagrange interpolation, so that a coarse sweep adds no products of its own.
+
+    Straight lines would leave a kink at every sweep point."""
+    index = np.clip(np.searchsorted(xs, x) - 2, 0, len(xs) - 4)
+    nodes = index[:, None] + np.arange(4)
+    px, py = xs[nodes], ys[nodes]
+    result = np.zeros(len(x))
+    for j in range(4):
+        weight = np.ones(len(x))
+        for k in range(4):
+            if k != j:
+                weight *= (x - px[:, k]) / (px[:, j] - px[:, k])
+        result += weight * py[:, j]
+    return result
+
+
 def transfer_im3(voltage, output, centre, amplitude_per_tone, points=4096):
     """Two equal tones through a static transfer curve: IM3 relative to the tone, as a ratio.
 
@@ -146,14 +163,16 @@ def transfer_im3(voltage, output, centre, amplitude_per_tone, points=4096):
     order that the sweep holds counts. Tones sit on bins 4 and 5 of the record,
     so IM3 falls on bins 3 and 6."""
     voltage, output = np.asarray(voltage, float), np.asarray(output, float)
+    if voltage.shape != output.shape or len(voltage) < 4:
+        raise MeasureError("the sweep needs at least four points with one output each")
     if np.any(np.diff(voltage) <= 0):
         raise MeasureError("the sweep must increase")
     peak = 2 * amplitude_per_tone
-    if centre - peak < voltage[0] or centre + peak > voltage[-1]:
+    if centre - peak < voltage[1] or centre + peak > voltage[-2]:
         raise MeasureError("the two-tone peak runs off the ends of the sweep")
     phase = 2 * math.pi * np.arange(points) / points
     drive = centre + amplitude_per_tone * (np.cos(4 * phase) + np.cos(5 * phase))
-    response = np.interp(drive, voltage, output)
+    response = cubic_interpolate(drive, voltage, output)
     tone = np.mean([amplitude(response, points, 4), amplitude(response, points, 5)])
     product = max(amplitude(response, points, 3), amplitude(response, points, 6))
     if tone <= 0:

@@ -137,3 +137,40 @@ def test_lofeed_level(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["lofeed"]) == 0
     assert figure(capsys.readouterr().out, "lo_leak_db") == pytest.approx(10 * np.log10(5e-9 / 1e-3), abs=1e-3)
+
+
+def write_logs(folder, figures):
+    for corner, values in figures.items():
+        (folder / corner).mkdir(parents=True)
+        text = "".join(f"{name} = {value}\n" for name, value in values.items())
+        (folder / corner / "command.log").write_text("lo_high_v = 1.4\n" + text)
+
+
+def test_agree_passes_close_runs(tmp_path, capsys):
+    write_logs(tmp_path / "normal", {"tt": {"code": 3, "iip3_dbm": 6.0, "iip3_delta_db": 9.0}})
+    write_logs(tmp_path / "fine", {"tt": {"code": 3, "iip3_dbm": 6.2, "iip3_delta_db": 8.9}})
+    assert post.main(["agree", str(tmp_path / "normal"), str(tmp_path / "fine"), "--corners", "tt"]) == 0
+    assert "step_difference_db = 0.2000" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_agree_refuses_a_moved_figure(tmp_path, order):
+    # The worst corner is found whichever corner moves
+    moved = {"code": 2, "iip3_dbm": 5.0, "iip3_delta_db": 7.0}
+    kept = {"code": 2, "iip3_dbm": 5.0, "iip3_delta_db": 8.5}
+    corners = [("tt", kept, kept), ("ff_hot", kept, moved)][:: 1 if order == 0 else -1]
+    write_logs(tmp_path / "normal", {name: normal for name, normal, _ in corners})
+    write_logs(tmp_path / "fine", {name: fine for name, _, fine in corners})
+    assert post.main(["agree", str(tmp_path / "normal"), str(tmp_path / "fine"), "--corners", "tt", "ff_hot"]) == 1
+
+
+def test_agree_refuses_a_missing_figure(tmp_path):
+    write_logs(tmp_path / "normal", {"tt": {"code": 3, "iip3_dbm": 6.0}})
+    write_logs(tmp_path / "fine", {"tt": {"code": 3, "iip3_dbm": 6.0, "iip3_delta_db": 9.0}})
+    assert post.main(["agree", str(tmp_path / "normal"), str(tmp_path / "fine"), "--corners", "tt"]) == 1
+
+
+def test_agree_refuses_different_codes(tmp_path):
+    write_logs(tmp_path / "normal", {"tt": {"code": 3, "iip3_dbm": 6.0, "iip3_delta_db": 9.0}})
+    write_logs(tmp_path / "fine", {"tt": {"code": 4, "iip3_dbm": 6.0, "iip3_delta_db": 9.0}})
+    assert post.main(["agree", str(tmp_path / "normal"), str(tmp_path / "fine"), "--corners", "tt"]) == 1

@@ -202,3 +202,12 @@ def test_settling_refuses_an_unsettled_record():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(tones.MeasureError):
         tones.settling_time(time, time, 5.0, 0.01)
+
+
+def test_transfer_im3_on_a_coarse_sweep():
+    # IM3 near -60 dBc read from a 2 mV sweep, where straight lines would add their own products
+    a, level = 0.05, 0.045
+    voltage = np.linspace(-0.12, 0.12, 121)
+    ratio = tones.transfer_im3(voltage, voltage - a * voltage ** 3, 0.0, level)
+    expected = 0.75 * a * level ** 2 / (1 - 2.25 * a * level ** 2)
+    assert ratio == pytest.approx(expected, rel=0.01)

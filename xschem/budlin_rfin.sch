@@ -81,13 +81,13 @@ C {devices/lab_pin.sym} 360 870 0 1 {name=l36 sig_type=std_logic lab=GBN}
 C {devices/lab_pin.sym} 360 930 0 1 {name=l37 sig_type=std_logic lab=GMN}
 C {devices/lab_pin.sym} 340 900 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {15 kohm gate bias, far above the coupling reactance} 400 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 900 0 0 {name=R11 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 900 0 0 {name=R11 W=0.35 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 870 0 1 {name=l39 sig_type=std_logic lab=ABP}
 C {devices/lab_pin.sym} 720 930 0 1 {name=l40 sig_type=std_logic lab=AXP}
 C {devices/lab_pin.sym} 700 900 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {15 kohm gate bias, far above the coupling reactance} 760 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 900 0 0 {name=R12 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+T {4 kohm aux gate bias, gates within 0.12 us of VBAUX} 760 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 900 0 0 {name=R12 W=0.35 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 870 0 1 {name=l42 sig_type=std_logic lab=ABN}
 C {devices/lab_pin.sym} 1080 930 0 1 {name=l43 sig_type=std_logic lab=AXN}
 C {devices/lab_pin.sym} 1060 900 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {15 kohm gate bias, far above the coupling reactance} 1120 940 0 0 0.2 0.2 {}
+T {4 kohm aux gate bias, gates within 0.12 us of VBAUX} 1120 940 0 0 0.2 0.2 {}
