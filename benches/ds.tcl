@@ -128,7 +128,7 @@ append deck "vx xin 0 0\n"
 append deck "egbp gbp vbgm xin 0 0.5\negbn gbn vbgm xin 0 -0.5\n"
 append deck "eabp abp vbaux xin 0 0.5\neabn abn vbaux xin 0 -0.5\n"
 append deck "xdut vddm 0 rfp rfn ifp ifn iref pd dsen trim2 trim1 trim0 qp qn vbnlo gbp gbn abp abn vbgm vbaux vbaux budlin_open\n"
-append deck ".save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.vbaux) v(xdut.xcore.gmp) v(xdut.xcore.gmn) v(xdut.xcore.axp) v(xdut.xcore.axn)\n"
+append deck ".save v(ifp) v(ifn) v(rfp) v(rfn) v(vbaux) v(xdut.xcore.gmp) v(xdut.xcore.gmn) v(xdut.xcore.axp) v(xdut.xcore.axn)\n"
 append deck ".control\nset wr_singlescale\n"
 for {set code 0} {$code < 8} {incr code} {
     foreach bit {2 1 0} {
@@ -143,7 +143,7 @@ for {set code 0} {$code < 8} {incr code} {
     append deck "echo \"pin_code$code = \$&pin\"\necho \"main_code$code = \$&main\"\necho \"aux_code$code = \$&aux\"\n"
     append deck "alter egbp gain=\$&main_half\nalter egbn gain=-\$&main_half\nalter eabp gain=\$&aux_half\nalter eabn gain=-\$&aux_half\n"
     append deck "dc vx -0.12 0.12 0.001\n"
-    append deck "meas dc vbaux_code$code find v(xdut.vbaux) at=0\n"
+    append deck "meas dc vbaux_code$code find v(vbaux) at=0\n"
     append deck "let vif = v(ifp)-v(ifn)\nwrdata $dir/sweep_code_$code.txt vif\n"
 }
 append deck "alter vdsen dc=0\ndc vx -0.12 0.12 0.001\n"

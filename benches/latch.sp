@@ -41,7 +41,7 @@ wrdata steady.txt isupply vif vbaux
 alterparam vbic = 1.4
 alterparam spic = 0.01
 reset
-tran 50p 2.4u 0 20p
+tran 50p 4.2u 0 20p
 let isupply = i(vmacro)+i(viref)
 let vif = v(ifp)-v(ifn)
 let vbaux = v(xdut.vbaux)

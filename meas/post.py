@@ -100,9 +100,12 @@ def twotone(arguments):
     data = tones.read_columns(run_folder(arguments.file), 3)
     output, rate = tones.uniform_window(data[:, 0], data[:, 1], arguments.start, arguments.stop)
     vbaux, _ = tones.uniform_window(data[:, 0], data[:, 2], arguments.start, arguments.stop)
-    drift = float(np.max(vbaux) - np.min(vbaux))
+    # Each half of the window is whole periods of the 5 MHz grid, so the ripple
+    # that the tones put on VBAUX drops out of the means and only drift is left.
+    half = len(vbaux) // 2
+    drift = abs(float(np.mean(vbaux[half:]) - np.mean(vbaux[:half])))
     if drift > 0.1e-3:
-        raise tones.MeasureError(f"VBAUX moves {drift * 1e3:.3f} mV across the window (limit 0.1 mV)")
+        raise tones.MeasureError(f"VBAUX moves {drift * 1e3:.3f} mV between the window halves (limit 0.1 mV)")
     result = tones.two_tone(output, rate, (10e6, 15e6), (5e6, 20e6), arguments.input_dbm, GRID)
     print(f"{arguments.name}_iip3_dbm = {result['iip3_dbm']:.4f}")
     print(f"{arguments.name}_iip3_low_side_dbm = {result['iip3_sides'][0]:.4f}")

@@ -109,12 +109,12 @@ def test_wake_refuses_a_latched_aux_bias(tmp_path, monkeypatch):
     assert post.main(["wake"]) == 1
 
 
-def twotone_record(folder, vbaux_ramp):
+def twotone_record(folder, vbaux_ramp, vbaux_ripple=0.0):
     rate = 40e9
     time = np.arange(int(1.5e-6 * rate)) / rate
     output = (0.1 * np.cos(2 * np.pi * 10e6 * time) + 0.1 * np.cos(2 * np.pi * 15e6 * time)
               + 1e-4 * np.cos(2 * np.pi * 5e6 * time) + 1e-4 * np.cos(2 * np.pi * 20e6 * time))
-    vbaux = 0.45 + vbaux_ramp * time / time[-1]
+    vbaux = 0.45 + vbaux_ramp * time / time[-1] + vbaux_ripple * np.sin(2 * np.pi * 5e6 * time)
     np.savetxt(folder / "on.txt", np.column_stack([time, output, vbaux]))
 
 
@@ -125,8 +125,22 @@ def test_twotone_reads_iip3(tmp_path, capsys):
 
 
 def test_twotone_refuses_a_drifting_aux_bias(tmp_path):
-    twotone_record(tmp_path, 0.5e-3)
+    # 1.5 mV over the run is 0.2 mV between the halves of the window
+    twotone_record(tmp_path, 1.5e-3)
     assert post.main(["twotone", str(tmp_path / "on.txt"), "--name", "on"]) == 1
+
+
+def test_twotone_takes_a_slow_drift(tmp_path, capsys):
+    # 0.375 mV over the run is 0.05 mV between the halves
+    twotone_record(tmp_path, 0.375e-3)
+    assert post.main(["twotone", str(tmp_path / "on.txt"), "--name", "on"]) == 0
+    assert figure(capsys.readouterr().out, "on_vbaux_drift_mv") == pytest.approx(0.05, rel=0.02)
+
+
+def test_twotone_takes_ripple_on_the_aux_bias(tmp_path):
+    # The beat of the tones puts ripple on VBAUX, which is not drift
+    twotone_record(tmp_path, 0.0, vbaux_ripple=1e-3)
+    assert post.main(["twotone", str(tmp_path / "on.txt"), "--name", "on"]) == 0
 
 
 def test_lofeed_level(tmp_path, capsys, monkeypatch):

@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each failure met while designing Budlin is kept here with its cause and the
+fix. Figures come from the schematic netlists, run through
+``signoff sim signoff/budlin.toml BENCH --corner CORNER`` unless a line says
+otherwise.
+
+Limiter
+-------
+
+Second-stage tail in triode at ss_cold
+   With the first LO high level and swing, the tail of the second CML stage
+   sat below its saturation voltage at ss_cold, so the QP/QN swing and the
+   LO high level both sagged. We cut the swing, moved the first stage's gate
+   bias to VDD - 0.30 V, widened the pair and added the level-shift replica
+   (R11), which brought the tail back into saturation (``limiter`` bench at
+   the three corners).
+
+LO termination at 53.7 ohm
+   One short res_high_po per pin read 7 % high, because the kit's model adds
+   end resistance that matters at short lengths. Three 150 ohm resistors in
+   parallel give 50 ohm within 1 % (``limiter`` bench).
+
+Input network and auxiliary bias
+--------------------------------
+
+Trim range above the IM3 null
+   The first trim DAC was sized for a 1 mm auxiliary pair and the small-signal
+   g3 null, and gave 229 to 493 uA per side. In the trim search at tt every
+   code left more static IM3 than the auxiliary pair off (-50 to -54 dBc
+   against -57 dBc), because the aux pair over-cancelled. The swept
+   transfer with VBAUX forced showed the null near 0.50 V, about 55 uA per
+   side. The replica mirror went from 1/4 to 1/16 of PSUM and the replica
+   from 10 to 18 fingers, which moved the codes to 32 to 69 uA
+   (``trimtable``) and put the search's null at code 6 (``ds`` at tt).
+
+Wake-up of 2.15 us
+   The aux gates followed VBAUX through 15 kohm and the 28 pF coupling
+   capacitors, a 0.45 us time constant, so the supply current crept up for
+   3 us after VBAUX had settled (``wake`` at tt, 2.15 us against 2 us). The
+   aux gate-bias resistors went to 4 kohm, which loads each pin with less
+   than 1 % of its 25 ohm source. Wake then took 0.4 us.
+
+Replica loop at 37 degrees
+   The smaller trim current cut the replica's gm by about four, and the
+   nulling resistor, sized near 1/gm of the old replica, left the zero in the
+   right half-plane (``loop`` at tt, code 0). The resistor went from 3 to
+   15 kohm, near 1/gm of the replica at code 0, and the margin rose to
+   60.5 degrees.
+
+Two-tone VBAUX check refused ripple
+   The first VBAUX check took the peak-to-peak value over the window. The
+   beat of the two tones reaches VBAUX through the SP/SN sense filter as
+   1.6 mV of 5 MHz ripple, while the mean moved by less than 0.1 mV. The
+   check now compares the means of the two window halves, each a whole period
+   of the 5 MHz grid, so ripple drops out and drift stays.
+
+Benches
+-------
+
+Operating-point failures in the g sweeps at ss_cold
+   The composite sweep ran to +-0.15 V per gate, where the main and aux pairs
+   pull SP below the quad's reach at ss_cold and the operating point is
+   lost. The sweep now spans +-0.10 V, still more than twice the two-tone
+   peak per side, and the node set starts SP at VDD - 1.25 V.
+
+Floating LO nodes in the trim search
+   The search deck uses the macro without its limiter, and the LO source
+   resistors were left open at one end, a singular matrix at every point.
+   Their far ends are now grounded.
+
+Scratch runs outside signoff
+   Decks run by hand without the HSPICE compatibility mode failed on the
+   kit's model scale. Scratch runs use the same .spiceinit as signoff
+   (``set ngbehavior=hsa``). Parameters written as ``{vdd}`` are not
+   replaced inside ``.control``, so every control value is taken from a
+   vector of the run.
