@@ -2,8 +2,9 @@
 
 .include ../spice/budlin_core.spice
 
-* LO high level, one quad threshold above the lowest OP at each corner supply
-.param lohigh = {vdd - (vdd < 1.7 ? 0.42 : (vdd > 1.9 ? 0.33 : 0.39))}
+* LO high and low levels of the limiter at each corner, from the loop bench
+.param lohigh = {vdd < 1.7 ? 1.2336 : (vdd > 1.9 ? 1.5672 : 1.4028)}
+.param lolow = {vdd < 1.7 ? 0.7356 : (vdd > 1.9 ? 1.1295 : 0.9166)}
 
 * aux current per side at the g3 null of each corner, from gsweep
 .param iaux = {vdd < 1.7 ? 137u : (vdd > 1.9 ? 128u : 133u)}
@@ -13,7 +14,22 @@
 
 vdd vdd 0 {vdd}
 vqp qp 0 {lohigh}
-vqn qn 0 0
+vqn qn 0 {lolow}
+
+* bias cells for the limiter, follower and OTA references
+iref vdd iref 50u
+vpd pd 0 0
+vdsen dsen 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+xbias vdd 0 iref pd vbgmb vbpb vbnlo vbnif ids budlin_bias
+xdsbias vdd 0 pd dsen trim2 trim1 trim0 sp sn vbota vbota ids budlin_dsbias
+
+* follower into the IF load
+xifbuf vdd 0 op on ifp ifn vbnif budlin_ifbuf
+rif ifp ifn 10k
+cif ifp ifn 1p
 
 * RF from 50 ohm per side, DC at VSS
 vrfp rfsp 0 dc 0 ac 1
@@ -50,6 +66,8 @@ xcore vdd 0 rfp rfn qp qn op on sp sn vbp gbp gbn abp abn budlin_core
 .control
 set num_threads=1
 save all @m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[id]
++ @m.xifbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdsbias.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdsbias.xmina.msky130_fd_pr__pfet_01v8[vth] @m.xdsbias.xminb.msky130_fd_pr__pfet_01v8[vth]
 
 * gate over pin at 1.01 GHz for each path
 ac lin 1 1.01e9 1.01e9
@@ -72,6 +90,14 @@ set iq0 = "$&iq0"
 set op0 = "$&op0"
 echo "sp_cm = $&sp_cm"
 echo "vbaux_v = $&vbaux_v"
+
+* OTA input range: tail in saturation, input pair drains below gate plus threshold
+let ota_top = v(vdd) - v(xdsbias.tail) - abs(@m.xdsbias.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+let ota_bottom_a = v(xdsbias.rd) + abs(@m.xdsbias.xmina.msky130_fd_pr__pfet_01v8[vth]) - v(xdsbias.oa)
+let ota_bottom_b = v(xdsbias.cm) + abs(@m.xdsbias.xminb.msky130_fd_pr__pfet_01v8[vth]) - v(vbota)
+let m_ota_cm = min(ota_top, min(ota_bottom_a, ota_bottom_b))
+echo "ota_cm_v = $&v(xdsbias.cm)"
+echo "m_ota_cm = $&m_ota_cm"
 
 * small offset for the static transfer
 let smallm = 1m * $divm
@@ -101,6 +127,8 @@ let iquad_ma = $iq0 * 1000
 echo "m_main_vds = $&m_main_vds"
 echo "m_quad = $&m_quad"
 echo "m_rf_ratio = $&m_rf_ratio"
+let m_sink = min(v(ifp), v(ifn)) - @m.xifbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+echo "m_sink = $&m_sink"
 echo "sp_peak = $&sp_peak"
 echo "op_peak = $&op_peak"
 echo "sp_cm_peak = $&sp_cm_peak"
