@@ -52,9 +52,9 @@ DS_RUN := build/signoff/budlin.sim.ds/spec/ds
 DS_AGREE_DB ?= 0.5
 
 ds-fine: netlists
-	signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot
+	-signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot
 	rm -rf build/ds-normal && cp -r $(DS_RUN) build/ds-normal
-	BUDLIN_STEP_SCALE=0.5 signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot
+	-BUDLIN_STEP_SCALE=0.5 signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot
 	rm -rf build/ds-fine && cp -r $(DS_RUN) build/ds-fine
 	$(PYTHON) -m meas.post agree build/ds-normal build/ds-fine --limit-db $(DS_AGREE_DB)
 

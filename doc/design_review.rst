@@ -107,6 +107,9 @@ First review of the plan
 Second review of the plan
 -------------------------
 
+Two more cases were found by reading the plan after the first cut was drawn
+up. Each was run on the schematic before it was entered here.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 22 30 8 30 22
@@ -118,23 +121,34 @@ Second review of the plan
      - Fix
      - Covered by
    * - 1
-     - A mixer that wakes with its aux bias latched high passes the wake row
-     - PD released, the main pair conducts before the quad and bleed, SP/SN
-       near 0 V, the OTA drives VBAUX to its top and the aux pair holds
-       SP/SN low; supply current and IF tone settle to their own wrong
-       final values
+     - A mixer that wakes with its aux bias latched high would pass the
+       wake row
+     - PD released, the main pair conducts before the quad and bleed and
+       SP/SN sit near VSS. An OTA that chases that level drives VBAUX to its
+       top, the 1.2 mm aux pair then holds SP/SN low, and supply current and
+       IF tone settle to wrong final values that wake compares only with
+       themselves.
      - serious
-     - VBAUX clamped just above its highest working value, and the wake
-       bench refuses a run whose final supply current, IF tone or VBAUX
-       differ from a run that never left normal operation
-     - ``wake`` bench; ``tests/test_post.py`` refuses a wrong final state
-       and a latched VBAUX
+     - The OTA's input common mode has a floor near 0.2 V, held by a
+       follower, so the OTA never seeks VSS and the latched state can't
+       hold. Wake refuses a run whose final supply current, IF tone or VBAUX
+       differ from a run started in normal operation. No VBAUX clamp was
+       added, because the floor already removes the state it would guard.
+     - ``latch`` bench and its row ``latch_release`` at every corner (start
+       with VBAUX at 1.4 V and SP/SN at VSS); ``wake`` bench;
+       ``tests/test_post.py`` refuses a wrong final state and a latched
+       VBAUX
    * - 2
      - The half-grid floor can't see numerical errors on the IM3 bins
      - LO and tones repeat every 200 ns, so errors from a bounded step
        repeat too and land on 5 MHz multiples, where neither the half-grid
-       bins nor the window halves see them
+       bins nor the window halves see them. An error 12 dB under the IM3
+       moves IIP3 by about 1 dB either way.
      - moderate
-     - The two-tone runs are repeated with half the step and tighter
-       tolerances, and IIP3 and its improvement must agree
-     - ``make ds-fine``; see the listing in ``signoff/pending``
+     - ``make ds-fine`` repeats the two-tone runs at every corner with half
+       the step and half the relative tolerance and fails if IIP3 or its
+       improvement moves by more than 0.5 dB. The rows
+       ``iip3_step_margin`` and ``ds_gain_step_margin`` hold the figures
+       0.5 dB above the specification's limits.
+     - ``make ds-fine`` (run recorded in the README);
+       ``tests/test_post.py`` for the comparison

@@ -56,6 +56,49 @@ Two-tone VBAUX check refused ripple
    check now compares the means of the two window halves, each a whole period
    of the 5 MHz grid, so ripple drops out and drift stays.
 
+IIP3 improvement below 6 dB
+---------------------------
+
+The ``ds`` runs give an IIP3 of 5.39 dBm at tt with the aux pair on and
+trimmed, so the specification's 0 dBm holds, but the improvement over the
+aux pair off is only 1.70 dB at tt, 2.40 dB at ss_cold and 0.90 dB at ff_hot
+(``make ds-fine``, first half, codes 1, 3 and 5), against 6 dB. The cause is
+the back end, not the auxiliary pair. The ``backend`` bench drives the quad,
+loads, follower and limiter from an ideal linear transconductor with the main
+pair's current and g1, and reads an IIP3 of 1.53 dBm at tt, where the plan
+budgets +15 dBm. The quad compresses at 1 GHz. Its DC current is only
+1.7 mA, because the bleed takes half of the main current to keep the stack
+inside 1.62 V, so the two-tone peak swings the quad current by 69 %. We
+think the SP/SN capacitance then takes a share of the RF current that grows
+as the quad's 1/gm rises near cut-off, which fits the runs below (more quad
+current, a narrower quad and sharper LO edges each help) but was not
+isolated. The static trim search can't see this, because it
+holds the quad still. It finds a clean static null (IM3 -90 dBc at code 1 at
+tt) while the two-tone IM3 of the whole mixer stays near -51 dBc.
+
+Three attempts were made, all at tt.
+
+1. Trim on the static null, which is the plan's method. Codes 1, 3 and 5 at
+   tt, ss_cold and ff_hot give 1.70, 2.40 and 0.90 dB.
+2. More aux current than the static null, to cancel the back end's
+   compression as well. Scratch two-tone runs of the tt deck at code 7 with
+   the replica mirror widened 1, 2, 4, 6, 8 and 12 times gave IIP3 of 5.5,
+   7.2, 8.8, 8.0, 6.7 and 4.3 dBm, so the best improvement is 5.1 dB (4 times,
+   about 270 uA per side), still short of 6 dB, and no static criterion would
+   choose it.
+3. A more linear back end inside the headroom. On the ``backend`` deck at tt
+   (scratch copies), a quad of 96 um, a bleed of 200 um, and a faster second
+   limiter stage (120 ohm loads, 4 mA tail) gave 2.0, 2.1 and 1.9 dBm against
+   1.5 dBm. With ideal stand-ins, halving the bleed gave +4.9 dB and an
+   ideal square LO +5.0 dB, but the extra quad current costs 0.13 V of load
+   drop at ss_cold, where the margin table leaves 0.05 V on the main pair's
+   drain and 0.11 V on the quad.
+
+The best figure is 2.40 dB (ss_cold), and 1.70 dB at tt. The row stays on the
+pending list. Closing it needs a back end that holds IIP3 near +15 dBm at
+1 GHz within the 1.62 V stack, which changes the architecture and goes to a
+review of its own first.
+
 Benches
 -------
 
