@@ -65,4 +65,14 @@ Design runs that are not part of the check:
 | `make gsweep` | g1 and g3 of the main pair, the aux pair and the composite, three corners |
 | `make ds-fine` | the ds bench at every corner, again at half the step, and the agreement of IIP3 and its improvement |
 
+### Half-step check of the two-tone runs
+
+`make ds-fine` was run on 2026-12-23 on the schematic netlists. The IIP3 and the improvement moved by at most 0.01 dB at half the step and half the relative tolerance, against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin.
+
+| Corner | Code | IIP3, dBm | at half step | Improvement, dB | at half step |
+|---|---|---|---|---|---|
+| tt | 1 | 5.389 | 5.399 | 1.705 | 1.711 |
+| ss_cold | 3 | 3.760 | 3.760 | 2.403 | 2.409 |
+| ff_hot | 5 | 5.299 | 5.296 | 0.904 | 0.905 |
+
 CI_TIME
