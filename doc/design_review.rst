@@ -152,3 +152,35 @@ up. Each was run on the schematic before it was entered here.
        0.5 dB above the specification's limits.
      - ``make ds-fine`` (run recorded in the README);
        ``tests/test_post.py`` for the comparison
+
+Found in the first transistor runs
+----------------------------------
+
+One fault of the plan showed up only in simulation. It is kept here because
+its fix changes the architecture and needs a review of its own before it is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The back end is far less linear than the +15 dBm the plan budgets,
+       and the static trim search can't see it
+     - tt: the quad, loads, follower and limiter driven by a linear
+       transconductor read 1.53 dBm IIP3, the whole mixer 5.39 dBm with the
+       aux pair on and 3.68 dBm with it off, so the improvement is 1.70 dB
+       against 6 dB. The quad carries 1.7 mA while the two-tone peak swings
+       its current by 69 %.
+     - serious
+     - None yet. More quad current, a narrower quad and sharper LO edges
+       each help in scratch runs, but the first two cost headroom that the
+       ss_cold margin table does not have. The row stays pending with its
+       three attempts in ``doc/failures.rst``.
+     - ``backend`` bench; ``ds`` bench at every corner; ``signoff/pending``
