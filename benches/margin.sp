@@ -2,9 +2,9 @@
 
 .include ../spice/budlin_core.spice
 
-* LO high and low levels of the limiter at each corner, from the loop bench
-.param lohigh = {vdd < 1.7 ? 1.2336 : (vdd > 1.9 ? 1.5672 : 1.4028)}
-.param lolow = {vdd < 1.7 ? 0.7356 : (vdd > 1.9 ? 1.1295 : 0.9166)}
+* first guess at the LO levels, replaced by the limiter's own below
+.param lohigh = {vdd - 0.4}
+.param lolow = {vdd - 0.9}
 
 * aux current per side at the g3 null of each corner, from gsweep
 .param iaux = {vdd < 1.7 ? 137u : (vdd > 1.9 ? 128u : 133u)}
@@ -25,6 +25,11 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 xbias vdd 0 iref pd vbgmb vbpb vbnlo vbnif ids budlin_bias
 xdsbias vdd 0 pd dsen trim2 trim1 trim0 sp sn vbota vbota ids budlin_dsbias
+
+* limiter with its LO pins at rest
+rlop lop 0 50
+rlon lon 0 50
+xlimiter vdd 0 lop lon qpl qnl vbnlo budlin_limiter
 
 * follower into the IF load
 xifbuf vdd 0 op on ifp ifn vbnif budlin_ifbuf
@@ -65,6 +70,20 @@ xcore vdd 0 rfp rfn qp qn op on sp sn vbp gbp gbn abp abn budlin_core
 
 .control
 set num_threads=1
+
+* LO levels. At rest the second limiter stage is balanced. Switched hard, the
+* high side carries no current and sits at VLO, and the low side drops the
+* whole tail across its load, twice the drop at rest. At 1 GHz the waveform
+* peaks 10 mV (ss_cold) to 50 mV (ff_hot) below these levels (loop bench), so
+* the quad rule is read slightly pessimistic and the main-drain rule slightly
+* optimistic.
+op
+let lo_high = v(xlimiter.vlo)
+let lo_low = 2 * v(qpl) - v(xlimiter.vlo)
+echo "lo_high_v = $&lo_high"
+echo "lo_low_v = $&lo_low"
+alter vqp dc = $&lo_high
+alter vqn dc = $&lo_low
 save all @m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[id]
 + @m.xifbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdsbias.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdsbias.xmina.msky130_fd_pr__pfet_01v8[vth] @m.xdsbias.xminb.msky130_fd_pr__pfet_01v8[vth]

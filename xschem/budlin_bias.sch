@@ -88,12 +88,12 @@ C {devices/lab_pin.sym} 1980 300 0 0 {name=l54 lab=PD}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l56 lab=VSS}
 T {VBNIF to VSS in power-down} 2040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=MPGM L=0.5 W=25 nf=5 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=MPGM L=0.5 W=30 nf=6 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 330 0 1 {name=l57 lab=VBGM}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l58 lab=VBP}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 2420 300 0 1 {name=l60 lab=VDD}
-T {5 units, 125 uA per main-pair finger (24 fingers at 3 mA)} 2440 240 0 0 0.2 0.2 {}
+T {6 units, 150 uA: the diode finger sits at VBGM, so DIBL leaves the pair near 3 mA at tt with SP 0.6 V} 2440 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MVBGM L=0.15 W=4 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 270 0 1 {name=l61 lab=VBGM}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l62 lab=VBGM}
