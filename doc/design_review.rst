@@ -174,8 +174,8 @@ built.
      - The back end is far less linear than the +15 dBm the plan budgets,
        and the static trim search can't see it
      - tt: the quad, loads, follower and limiter driven by a linear
-       transconductor read 1.53 dBm IIP3, the whole mixer 5.39 dBm with the
-       aux pair on and 3.68 dBm with it off, so the improvement is 1.70 dB
+       transconductor read 1.93 dBm IIP3, the whole mixer 5.43 dBm with the
+       aux pair on and 4.08 dBm with it off, so the improvement is 1.34 dB
        against 6 dB. The quad carries 1.7 mA while the two-tone peak swings
        its current by 69 %.
      - serious

@@ -22,6 +22,18 @@ LO termination at 53.7 ohm
    end resistance that matters at short lengths. Three 150 ohm resistors in
    parallel give 50 ohm within 1 % (``limiter`` bench).
 
+Main pair 15 % below its current
+   The VBGM replica is one diode-connected main-pair finger, so its drain
+   sits at VBGM (0.85 V at tt) while the pair's drains sit at SP (0.58 V).
+   At L 0.15 the drain-induced barrier lowering then leaves the pair at
+   2.48 mA instead of 3 mA at tt, and the quad at 1.27 mA instead of 1.7 mA
+   (operating point of the ``loop`` deck). The replica current went from 125
+   to 150 uA, which gives 2.93 mA at tt, 2.45 mA at ss_cold and 3.44 mA at
+   ff_hot. At ss_cold that is inside the 3 mA that the margin table is run
+   with. At ff_hot the extra 0.44 mA takes about 0.1 V off the quad's 0.38 V
+   margin in that table. A replica with its drain held at the SP level would track SP over
+   the corners as well, and is not built.
+
 Input network and auxiliary bias
 --------------------------------
 
@@ -33,7 +45,12 @@ Trim range above the IM3 null
    transfer with VBAUX forced showed the null near 0.50 V, about 55 uA per
    side. The replica mirror went from 1/4 to 1/16 of PSUM and the replica
    from 10 to 18 fingers, which moved the codes to 32 to 69 uA
-   (``trimtable``) and put the search's null at code 6 (``ds`` at tt).
+   (``trimtable``) and put the search's null at code 6 (``ds`` at tt). The
+   searches at ss_cold and ff_hot then found their nulls above code 7, so
+   the mirror went to 1/10 of PSUM, which gives 54 to 116 uA at tt with a
+   span of -33 to +30 % in g3 and steps uniform within 9 % (``trimtable`` at
+   the three corners). The searches now choose interior codes at every
+   corner.
 
 Wake-up of 2.15 us
    The aux gates followed VBAUX through 15 kohm and the 28 pF coupling
@@ -47,7 +64,8 @@ Replica loop at 37 degrees
    nulling resistor, sized near 1/gm of the old replica, left the zero in the
    right half-plane (``loop`` at tt, code 0). The resistor went from 3 to
    15 kohm, near 1/gm of the replica at code 0, and the margin rose to
-   60.5 degrees.
+   60.5 degrees, and to 81.5 degrees worst over the corners once the trim
+   range moved up (CI run of commit bd32d20).
 
 Two-tone VBAUX check refused ripple
    The first VBAUX check took the peak-to-peak value over the window. The
@@ -59,43 +77,49 @@ Two-tone VBAUX check refused ripple
 IIP3 improvement below 6 dB
 ---------------------------
 
-The ``ds`` runs give an IIP3 of 5.39 dBm at tt with the aux pair on and
-trimmed, so the specification's 0 dBm holds, but the improvement over the
-aux pair off is only 1.70 dB at tt, 2.40 dB at ss_cold and 0.90 dB at ff_hot
-(``make ds-fine``, first half, codes 1, 3 and 5), against 6 dB. The cause is
-the back end, not the auxiliary pair. The ``backend`` bench drives the quad,
-loads, follower and limiter from an ideal linear transconductor with the main
-pair's current and g1, and reads an IIP3 of 1.53 dBm at tt, where the plan
-budgets +15 dBm. The quad compresses at 1 GHz. Its DC current is only
-1.7 mA, because the bleed takes half of the main current to keep the stack
-inside 1.62 V, so the two-tone peak swings the quad current by 69 %. We
-think the SP/SN capacitance then takes a share of the RF current that grows
-as the quad's 1/gm rises near cut-off, which fits the runs below (more quad
-current, a narrower quad and sharper LO edges each help) but was not
-isolated. The static trim search can't see this, because it
-holds the quad still. It finds a clean static null (IM3 -90 dBc at code 1 at
-tt) while the two-tone IM3 of the whole mixer stays near -51 dBc.
+The CI run of commit bd32d20 gives an IIP3 of 5.43 dBm at tt with the aux
+pair on and trimmed, so the specification's 0 dBm holds, but the improvement
+over the aux pair off is only 1.34 dB at tt, 2.51 dB at ss_cold and 0.48 dB
+at ff_hot (codes 2, 5 and 5), against 6 dB. The cause is the back end, not
+the auxiliary pair. The ``backend`` bench drives the quad, loads, follower
+and limiter from a linear transconductor with the main pair's current and g1,
+and reads an IIP3 of 1.93 dBm at tt, where the plan budgets +15 dBm. The
+quad compresses at 1 GHz. The bleed takes close to half of the main current
+to keep the stack inside 1.62 V, so the two-tone peak swings the quad current
+by about 69 % (``margin`` at tt). We think the SP/SN capacitance then takes a
+share of the RF current that grows as the quad's 1/gm rises near cut-off,
+which fits the runs below (more quad current, a narrower quad and sharper LO
+edges each help) but was not isolated. The static trim search can't see any
+of this, because it holds the quad still. At tt it finds a clean static null
+while the two-tone IM3 of the whole mixer stays near -51 dBc.
 
-Three attempts were made, all at tt.
+Three attempts were made, all judged at tt. The first two were run before
+the VBGM replica was corrected (main pair at 2.48 mA), the third partly
+after.
 
-1. Trim on the static null, which is the plan's method. Codes 1, 3 and 5 at
-   tt, ss_cold and ff_hot give 1.70, 2.40 and 0.90 dB.
+1. Trim on the static null, which is the plan's method. ``make ds-fine``
+   (first half, design of commit 2b043b7) chose codes 1, 3 and 5 and gave
+   1.70, 2.40 and 0.90 dB at tt, ss_cold and ff_hot. With the main pair back
+   at 3 mA the CI run above gives 1.34, 2.51 and 0.48 dB.
 2. More aux current than the static null, to cancel the back end's
    compression as well. Scratch two-tone runs of the tt deck at code 7 with
    the replica mirror widened 1, 2, 4, 6, 8 and 12 times gave IIP3 of 5.5,
-   7.2, 8.8, 8.0, 6.7 and 4.3 dBm, so the best improvement is 5.1 dB (4 times,
-   about 270 uA per side), still short of 6 dB, and no static criterion would
-   choose it.
-3. A more linear back end inside the headroom. On the ``backend`` deck at tt
-   (scratch copies), a quad of 96 um, a bleed of 200 um, and a faster second
-   limiter stage (120 ohm loads, 4 mA tail) gave 2.0, 2.1 and 1.9 dBm against
-   1.5 dBm. With ideal stand-ins, halving the bleed gave +4.9 dB and an
-   ideal square LO +5.0 dB, but the extra quad current costs 0.13 V of load
-   drop at ss_cold, where the margin table leaves 0.05 V on the main pair's
-   drain and 0.11 V on the quad.
+   7.2, 8.8, 8.0, 6.7 and 4.3 dBm against 3.7 dBm with the aux pair off. The
+   best improvement is 5.1 dB (4 times, about 270 uA per side), still short
+   of 6 dB, and no static criterion would choose it.
+3. A more linear back end inside the headroom. Scratch copies of the first
+   ``backend`` deck (main pair typed in at 2.93 mA, 1.53 dBm) with a 96 um
+   quad, a 200 um bleed, or a faster second limiter stage (120 ohm loads,
+   4 mA tail) gave 2.0, 2.1 and 1.9 dBm. With ideal stand-ins in the same
+   deck, halving the bleed gave +4.9 dB and an ideal square LO +5.0 dB, but
+   the extra quad current costs 0.13 V of load drop at ss_cold, where the
+   margin table leaves 0.06 V on the main pair's drain and 0.10 V on the
+   quad. Restoring the main pair from 2.48 to 2.93 mA, which raises the quad
+   current by a third, moved the back end from 0.78 to 1.93 dBm and the
+   whole mixer's IIP3 from 5.39 to 5.43 dBm at tt.
 
-The best figure is 2.40 dB (ss_cold), and 1.70 dB at tt. The row stays on the
-pending list. Closing it needs a back end that holds IIP3 near +15 dBm at
+The best figure is 2.51 dB (ss_cold), and 1.34 dB at tt. The row stays on
+the pending list. Closing it needs a back end that holds IIP3 near +15 dBm at
 1 GHz within the 1.62 V stack, which changes the architecture and goes to a
 review of its own first.
 
