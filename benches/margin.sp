@@ -1,4 +1,4 @@
-* Budlin core: headroom margins at the two-tone peak with the LO held static
+* Budlin headroom margins at the two-tone peak, LO held static at the limiter's levels
 
 .include ../spice/budlin_core.spice
 
@@ -6,8 +6,6 @@
 .param lohigh = {vdd - 0.4}
 .param lolow = {vdd - 0.9}
 
-* aux current per side at the g3 null of each corner, from gsweep
-.param iaux = {vdd < 1.7 ? 137u : (vdd > 1.9 ? 128u : 133u)}
 
 * combined peak of two -20 dBm tones at matched pins, per side
 .param vpeak = 44.7m
@@ -16,15 +14,15 @@ vdd vdd 0 {vdd}
 vqp qp 0 {lohigh}
 vqn qn 0 {lolow}
 
-* bias cells for the limiter, follower and OTA references
+* the macro's own bias cells, trim code 4
 iref vdd iref 50u
 vpd pd 0 0
 vdsen dsen 0 {vdd}
 vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
-xbias vdd 0 iref pd vbgmb vbpb vbnlo vbnif ids budlin_bias
-xdsbias vdd 0 pd dsen trim2 trim1 trim0 sp sn vbota vbota ids budlin_dsbias
+xbias vdd 0 iref pd vbgm vbp vbnlo vbnif ids budlin_bias
+xdsbias vdd 0 pd dsen trim2 trim1 trim0 sp sn vbaux vbaux ids budlin_dsbias
 
 * limiter with its LO pins at rest
 rlop lop 0 50
@@ -42,19 +40,8 @@ vrfn rfsn 0 dc 0 ac -1
 rsp rfsp rfp 50
 rsn rfsn rfn 50
 
-* main gate replica, one 4 um finger at 125 uA, drain held at the SP/SN level
-ibgm vdd rdm 125u
-xref rdm vbgm 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ebgm vbgm 0 vol='max(0, min(1.2, 0.85 + 200 * (v(rdm) - 0.5 * (v(sp) + v(sn)))))'
 
-* aux gate replica, 24 fingers of 5 um at a tenth of the pair's current
-iabx vdd rda {iaux / 10}
-xrefa rda vbaux 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=34.8 as=34.8 pd=265.92 ps=265.92
-ebax vbaux 0 vol='max(0, min(1.0, 0.5 + 200 * (v(rda) - 0.5 * (v(sp) + v(sn)))))'
 
-* bleed reference, one 25 uA unit
-ibp vbp 0 25u
-xrefp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * DC stand-in for the RF peak, in series with the gate-bias resistors
 vpkm pkm 0 0
@@ -66,7 +53,7 @@ eabn abn vbaux pka 0 -1
 
 xcore vdd 0 rfp rfn qp qn op on sp sn vbp gbp gbn abp abn budlin_core
 
-.nodeset v(vbgm)=0.85 v(rdm)=0.6 v(rda)=0.6 v(sp)=0.6 v(sn)=0.6
+.nodeset v(sp)={vdd - 1.25} v(sn)={vdd - 1.25}
 
 .control
 set num_threads=1
@@ -113,7 +100,7 @@ echo "vbaux_v = $&vbaux_v"
 * OTA input range: tail in saturation, input pair drains below gate plus threshold
 let ota_top = v(vdd) - v(xdsbias.tail) - abs(@m.xdsbias.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
 let ota_bottom_a = v(xdsbias.rd) + abs(@m.xdsbias.xmina.msky130_fd_pr__pfet_01v8[vth]) - v(xdsbias.oa)
-let ota_bottom_b = v(xdsbias.cm) + abs(@m.xdsbias.xminb.msky130_fd_pr__pfet_01v8[vth]) - v(vbota)
+let ota_bottom_b = v(xdsbias.cm) + abs(@m.xdsbias.xminb.msky130_fd_pr__pfet_01v8[vth]) - v(vbaux)
 let m_ota_cm = min(ota_top, min(ota_bottom_a, ota_bottom_b))
 echo "ota_cm_v = $&v(xdsbias.cm)"
 echo "m_ota_cm = $&m_ota_cm"

@@ -31,8 +31,12 @@ Main pair 15 % below its current
    to 150 uA, which gives 2.93 mA at tt, 2.45 mA at ss_cold and 3.44 mA at
    ff_hot. At ss_cold that is inside the 3 mA that the margin table is run
    with. At ff_hot the extra 0.44 mA takes about 0.1 V off the quad's 0.38 V
-   margin in that table. A replica with its drain held at the SP level would track SP over
-   the corners as well, and is not built.
+   margin in that table. The margin bench now runs on the macro's own bias
+   cells, and at ss_cold the pair's 2.45 mA leaves the quad 1.38 mA, so the
+   RF peak reaches 86 % of the quad current against the 75 % rule (all other
+   rules hold at the three corners). A replica with its drain held at the SP
+   level would keep the pair near 3 mA at every corner. It is not built, and
+   the rule is listed as open.
 
 Input network and auxiliary bias
 --------------------------------
