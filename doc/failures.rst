@@ -23,20 +23,19 @@ LO termination at 53.7 ohm
    parallel give 50 ohm within 1 % (``limiter`` bench).
 
 Main pair 15 % below its current
-   The VBGM replica is one diode-connected main-pair finger, so its drain
-   sits at VBGM (0.85 V at tt) while the pair's drains sit at SP (0.58 V).
-   At L 0.15 the drain-induced barrier lowering then leaves the pair at
+   The VBGM replica was one diode-connected main-pair finger, so its drain
+   sat at VBGM (0.85 V at tt) while the pair's drains sit at SP (0.58 V).
+   At L 0.15 the drain-induced barrier lowering then left the pair at
    2.48 mA instead of 3 mA at tt, and the quad at 1.27 mA instead of 1.7 mA
-   (operating point of the ``loop`` deck). The replica current went from 125
-   to 150 uA, which gives 2.93 mA at tt, 2.45 mA at ss_cold and 3.44 mA at
-   ff_hot. At ss_cold that is inside the 3 mA that the margin table is run
-   with. At ff_hot the extra 0.44 mA takes about 0.1 V off the quad's 0.38 V
-   margin in that table. The margin bench now runs on the macro's own bias
-   cells, and at ss_cold the pair's 2.45 mA leaves the quad 1.38 mA, so the
-   RF peak reaches 86 % of the quad current against the 75 % rule (all other
-   rules hold at the three corners). A replica with its drain held at the SP
-   level would keep the pair near 3 mA at every corner. It is not built, and
-   the rule is listed as open.
+   (operating point of the ``loop`` deck). Raising the replica to 150 uA gave
+   2.93 mA at tt but 2.45 mA at ss_cold and 3.44 mA at ff_hot, and with the
+   macro's own bias in the margin bench the RF peak reached 86 % of the quad
+   current at ss_cold against the 75 % rule. The replica's drain is now held
+   near the SP level by a cascode (MGMC) at the quad's current density, whose
+   gate sits 0.4 V under VDD like the limiter's LO high. The pair then runs
+   at 2.90, 2.72 and 3.14 mA at tt, ss_cold and ff_hot, and every rule of the
+   margin table holds at the three corners (``make margin``, RF peak at 74 %
+   of the quad current at ss_cold).
 
 Input network and auxiliary bias
 --------------------------------

@@ -88,18 +88,18 @@ C {devices/lab_pin.sym} 1980 300 0 0 {name=l54 lab=PD}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l56 lab=VSS}
 T {VBNIF to VSS in power-down} 2040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=MPGM L=0.5 W=30 nf=6 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=MPGM L=0.5 W=25 nf=5 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 330 0 1 {name=l57 lab=VBGM}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l58 lab=VBP}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 2420 300 0 1 {name=l60 lab=VDD}
-T {6 units, 150 uA: the diode finger sits at VBGM, so DIBL leaves the pair near 3 mA at tt with SP 0.6 V} 2440 240 0 0 0.2 0.2 {}
+T {5 units, 125 uA per main-pair finger (24 fingers at 3 mA)} 2440 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MVBGM L=0.15 W=4 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2820 270 0 1 {name=l61 lab=VBGM}
+C {devices/lab_pin.sym} 2820 270 0 1 {name=l61 lab=GMD}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l62 lab=VBGM}
 C {devices/lab_pin.sym} 2820 330 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 2820 300 0 1 {name=l64 lab=VSS}
-T {one main-pair finger, diode} 2840 240 0 0 0.2 0.2 {}
+T {one main-pair finger, its drain held near the SP level by MGMC} 2840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MGMPD L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l65 lab=VBGM}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l66 lab=PD}
@@ -112,6 +112,23 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l70 lab=VBP}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l71 lab=VDD}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l72 lab=VDD}
 T {25 uA reference for budlin_dsbias} 440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MGMC L=0.15 W=15 nf=3 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l201 lab=VBGM}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l202 lab=VLOREF}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l203 lab=GMD}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l204 lab=VSS}
+T {quad density at 125 uA: GMD sits one quad VGS under the LO high, as SP does} 840 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=RLO W=0.69 L=30.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 570 0 1 {name=l205 lab=VDD}
+C {devices/lab_pin.sym} 1200 630 0 1 {name=l206 lab=VLOREF}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l207 lab=VSS}
+T {16 kohm at 25 uA: 0.4 V under VDD, as the limiter's LO high} 1240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MLOS L=0.5 W=20 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l208 lab=VLOREF}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l209 lab=VBNR}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l211 lab=VSS}
+T {25 uA from VBNR, off in power-down} 1640 540 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 1100 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 160 1100 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 320 1100 0 0 {name=p3 lab=IREF}
