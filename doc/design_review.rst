@@ -174,10 +174,10 @@ built.
      - The back end is far less linear than the +15 dBm the plan budgets,
        and the static trim search can't see it
      - tt: the quad, loads, follower and limiter driven by a linear
-       transconductor read 1.93 dBm IIP3, the whole mixer 5.43 dBm with the
-       aux pair on and 4.08 dBm with it off, so the improvement is 1.34 dB
+       transconductor read 1.89 dBm IIP3, the whole mixer 5.33 dBm with the
+       aux pair on and 4.09 dBm with it off, so the improvement is 1.24 dB
        against 6 dB. The quad carries 1.7 mA while the two-tone peak swings
-       its current by 69 %.
+       its current by 68 % (``margin`` at tt).
      - serious
      - None yet. More quad current, a narrower quad and sharper LO edges
        each help in scratch runs, but the first two cost headroom that the

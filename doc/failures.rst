@@ -67,8 +67,8 @@ Replica loop at 37 degrees
    nulling resistor, sized near 1/gm of the old replica, left the zero in the
    right half-plane (``loop`` at tt, code 0). The resistor went from 3 to
    15 kohm, near 1/gm of the replica at code 0, and the margin rose to
-   60.5 degrees, and to 81.5 degrees worst over the corners once the trim
-   range moved up (CI run of commit bd32d20).
+   60.5 degrees, and to 81.4 degrees worst over the corners once the trim
+   range moved up (CI run of commit 301b795).
 
 Two-tone VBAUX check refused ripple
    The first VBAUX check took the peak-to-peak value over the window. The
@@ -80,16 +80,16 @@ Two-tone VBAUX check refused ripple
 IIP3 improvement below 6 dB
 ---------------------------
 
-The CI run of commit bd32d20 gives an IIP3 of 5.43 dBm at tt with the aux
+The CI run of commit 301b795 gives an IIP3 of 5.33 dBm at tt with the aux
 pair on and trimmed, so the specification's 0 dBm holds, but the improvement
-over the aux pair off is only 1.34 dB at tt, 2.51 dB at ss_cold and 0.48 dB
-at ff_hot (codes 2, 5 and 5), against 6 dB. The cause is the back end, not
+over the aux pair off is only 1.24 dB at tt, 1.98 dB at ss_cold and 0.74 dB
+at ff_hot (codes 1, 5 and 5), against 6 dB. The cause is the back end, not
 the auxiliary pair. The ``backend`` bench drives the quad, loads, follower
 and limiter from a linear transconductor with the main pair's current and g1,
-and reads an IIP3 of 1.93 dBm at tt, where the plan budgets +15 dBm. The
+and reads an IIP3 of 1.89 dBm at tt, where the plan budgets +15 dBm. The
 quad compresses at 1 GHz. The bleed takes close to half of the main current
 to keep the stack inside 1.62 V, so the two-tone peak swings the quad current
-by about 69 % (``margin`` at tt). We think the SP/SN capacitance then takes a
+by about 68 % (``margin`` at tt). We think the SP/SN capacitance then takes a
 share of the RF current that grows as the quad's 1/gm rises near cut-off,
 which fits the runs below (more quad current, a narrower quad and sharper LO
 edges each help) but was not isolated. The static trim search can't see any
@@ -102,8 +102,10 @@ after.
 
 1. Trim on the static null, which is the plan's method. ``make ds-fine``
    (first half, design of commit 2b043b7) chose codes 1, 3 and 5 and gave
-   1.70, 2.40 and 0.90 dB at tt, ss_cold and ff_hot. With the main pair back
-   at 3 mA the CI run above gives 1.34, 2.51 and 0.48 dB.
+   1.70, 2.40 and 0.90 dB at tt, ss_cold and ff_hot. With the VBGM replica
+   at 150 uA the CI run of commit bd32d20 gave 1.34, 2.51 and 0.48 dB, and
+   with its drain held near SP the CI run above gives 1.24, 1.98 and
+   0.74 dB.
 2. More aux current than the static null, to cancel the back end's
    compression as well. Scratch two-tone runs of the tt deck at code 7 with
    the replica mirror widened 1, 2, 4, 6, 8 and 12 times gave IIP3 of 5.5,
@@ -121,7 +123,8 @@ after.
    current by a third, moved the back end from 0.78 to 1.93 dBm and the
    whole mixer's IIP3 from 5.39 to 5.43 dBm at tt.
 
-The best figure is 2.51 dB (ss_cold), and 1.34 dB at tt. The row stays on
+The best figure recorded is 2.51 dB (ss_cold, commit bd32d20). The design as
+it stands gives 1.98 dB at ss_cold and 1.24 dB at tt. The row stays on
 the pending list. Closing it needs a back end that holds IIP3 near +15 dBm at
 1 GHz within the 1.62 V stack, which changes the architecture and goes to a
 review of its own first.
