@@ -2,13 +2,7 @@ Budlin back end alone: two tones through a linear transconductor into the quad, 
 .param arf={sqrt(800*1e-5)/2}
 .param alo={sqrt(800*1e-3)/2}
 
-
-* supply and reference
-vsup sup 0 {vdd}
-rsup sup vdd 1
-iref_in irefd 0 50u
-xmref irefd irefd sup sup sky130_fd_pr__pfet_01v8 L=2 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
-xmout iref irefd sup sup sky130_fd_pr__pfet_01v8 L=2 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+.include frame.spice
 vpd pd 0 0
 
 * two tones from 1 us, LO from the start
@@ -16,14 +10,10 @@ vrfp1 rfpe rfpm dc 0 sin(0 {arf} 1.01g 1u)
 vrfp2 rfpm 0 dc 0 sin(0 {arf} 1.015g 1u)
 vrfn1 rfne rfnm dc 0 sin(0 {-arf} 1.01g 1u)
 vrfn2 rfnm 0 dc 0 sin(0 {-arf} 1.015g 1u)
-rsrfp rfpe rfp 50
-rsrfn rfne rfn 50
 vlop lope 0 dc 0 sin(0 {alo} 1g)
 vlon lone 0 dc 0 sin(0 {-alo} 1g)
 rslop lope lop 50
 rslon lone lon 50
-rif ifp ifn 10k
-cif ifp ifn 1p
 
 * Linear transconductor in place of the main pair, so that only the input
 * network, quad, loads, follower and limiter make products. The aux pair

@@ -67,30 +67,14 @@ proc nominal_header {} {
     return $text
 }
 
-# Bench frame shared by every deck below: supply, reference, sources, load
-set frame {
-vsup sup 0 {vdd}
-rsup sup vdd 1
-vmacro vdd vddm 0
-iref_in irefd 0 50u
-xmref irefd irefd sup sup sky130_fd_pr__pfet_01v8 L=2 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
-xmout iref irefd sup sup sky130_fd_pr__pfet_01v8 L=2 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
-rsrfp rfpe rfp 50
-rsrfn rfne rfn 50
-rslop lope lop 50
-rslon lone lon 50
-rif ifp ifn 10k
-cif ifp ifn 1p
-vpd pd 0 0
-}
-
-proc controls {dsen code} {
+# The macro's decks use the bench frame of the other benches with their own
+# controls. The trim search needs the macro without its limiter, so it takes
+# the supply, reference and RF and IF networks alone.
+proc macro_frame {dsen code} {
+    global root
     set bits {}
-    foreach bit {2 1 0} {
-        set level [expr {($code >> $bit) & 1}]
-        append bits "vtrim$bit trim${bit}e 0 {$level*vdd}\nrtrim$bit trim${bit}e trim$bit 1k\n"
-    }
-    return "vdsen dsene 0 {$dsen*vdd}\nrdsen dsene dsen 1k\n$bits"
+    foreach bit {2 1 0} { append bits " trim$bit=[expr {($code >> $bit) & 1}]" }
+    return ".include $root/benches/rig.spice\n.param dsen=$dsen$bits\nvpd pde 0 0\n"
 }
 
 set includes ".include $netlist\n.include $root/spice/budlin.spice\n"
@@ -98,10 +82,9 @@ set alo [expr {sqrt(800 * 1e-3) / 2}]
 set arf [expr {sqrt(800 * 1e-5) / 2}]
 
 # LO levels at the quad gates, 27 C and 1.8 V
-set deck "* LO levels\n[nominal_header]$includes$frame[controls 1 4]"
+set deck "* LO levels\n[nominal_header]$includes[macro_frame 1 4]"
 append deck "vrfp rfpe 0 0\nvrfn rfne 0 0\n"
 append deck "vlop lope 0 dc 0 sin(0 $alo 1g)\nvlon lone 0 dc 0 sin(0 -$alo 1g)\n"
-append deck "xdut vddm 0 rfp rfn lop lon ifp ifn iref pd dsen trim2 trim1 trim0 budlin\n"
 append deck {
 .option reltol=1e-4
 .save v(xdut.qp)
@@ -120,10 +103,10 @@ puts "lo_high_v = $lohigh"
 puts "lo_low_v = $lolow"
 
 # Trim search at 27 C and 1.8 V: gate amplitudes from .ac, then a DC sweep per code
-set deck "* trim search\n[nominal_header]$includes$frame"
+set deck "* trim search\n[nominal_header]$includes.include $root/benches/frame.spice\nvpd pd 0 0\n"
 append deck "vdsen dsen 0 {vdd}\nvtrim2 trim2 0 0\nvtrim1 trim1 0 0\nvtrim0 trim0 0 0\n"
 append deck "vqp qp 0 $lohigh\nvqn qn 0 $lolow\n"
-append deck "vrfp rfpe 0 dc 0 ac 0.5\nvrfn rfne 0 dc 0 ac -0.5\nvlop lope 0 0\nvlon lone 0 0\n"
+append deck "vrfp rfpe 0 dc 0 ac 0.5\nvrfn rfne 0 dc 0 ac -0.5\n"
 append deck "vx xin 0 0\n"
 append deck "egbp gbp vbgm xin 0 0.5\negbn gbn vbgm xin 0 -0.5\n"
 append deck "eabp abp vbaux xin 0 0.5\neabn abn vbaux xin 0 -0.5\n"
@@ -171,12 +154,11 @@ if {![regexp -line {^search_code = (\d)$} $result -> chosen]} { fail "trim searc
 set step [expr {5e-12 * $scale}]
 set reltol [expr {1e-5 * $scale}]
 proc twotone {name dsen code} {
-    global header includes frame alo arf step reltol
-    set deck "* two tones, $name\n[slurp $header]$includes$frame[controls $dsen $code]"
+    global header includes alo arf step reltol
+    set deck "* two tones, $name\n[slurp $header]$includes[macro_frame $dsen $code]"
     append deck "vrfp1 rfpe rfpm dc 0 sin(0 $arf 1.01g 1u)\nvrfp2 rfpm 0 dc 0 sin(0 $arf 1.015g 1u)\n"
     append deck "vrfn1 rfne rfnm dc 0 sin(0 -$arf 1.01g 1u)\nvrfn2 rfnm 0 dc 0 sin(0 -$arf 1.015g 1u)\n"
     append deck "vlop lope 0 dc 0 sin(0 $alo 1g)\nvlon lone 0 dc 0 sin(0 -$alo 1g)\n"
-    append deck "xdut vddm 0 rfp rfn lop lon ifp ifn iref pd dsen trim2 trim1 trim0 budlin\n"
     append deck ".option reltol=$reltol abstol=1e-14 vntol=1e-8 chgtol=1e-16\n"
     append deck ".save v(ifp) v(ifn) v(xdut.vbaux)\n"
     append deck ".tran 25p 1.5u 0 $step\n"

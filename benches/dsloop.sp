@@ -1,6 +1,8 @@
 Budlin replica loop of budlin_bias and budlin_dsbias, loop gain at RGATE and settling from power-down
 
-.param vcm={0.45 + 1.25*(vdd - 1.62)}
+* SP/SN level, within 40 mV of the macro's operating point at the three
+* corners (operating point of the loop deck)
+.param vcm={vdd - 1.25}
 
 * supply and reference
 Vdd vdd 0 {vdd}

@@ -1,6 +1,8 @@
 Budlin trim table, aux g3 against current and the eight trim codes
 
-.param vcm={0.45 + 1.25*(vdd - 1.62)}
+* SP/SN level, within 40 mV of the macro's operating point at the three
+* corners (operating point of the loop deck)
+.param vcm={vdd - 1.25}
 
 * supply and reference
 Vdd vdd 0 {vdd}

@@ -50,8 +50,8 @@ Trim range above the IM3 null
    from 10 to 18 fingers, which moved the codes to 32 to 69 uA
    (``trimtable``) and put the search's null at code 6 (``ds`` at tt). The
    searches at ss_cold and ff_hot then found their nulls above code 7, so
-   the mirror went to 1/10 of PSUM, which gives 54 to 116 uA at tt with a
-   span of -33 to +30 % in g3 and steps uniform within 9 % (``trimtable`` at
+   the mirror went to 1/10 of PSUM, which gives 55 to 117 uA at tt with a
+   span of -32 to +30 % in g3 and steps uniform within 9 % (``trimtable`` at
    the three corners). The searches now choose interior codes at every
    corner.
 
