@@ -12,14 +12,14 @@ IREF, PD, DSEN, TRIM[2:0] -- bias, dsbias -- VBGM VBAUX VBP VBNLO VBNIF (dsbias 
 
 ## Results
 
-The table below is `spec/table.md` of the CI run of 2026-12-23 on a clean clone of commit 301b795, which ended SIGNOFF OPEN. Every figure comes from the schematic netlists with estimated wire loads, since no block is drawn yet. Rows whose text says "extracted core" are held to the schematic until the core is drawn. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken with DSEN high at code 4, and the ds rows at the code that the trim search chose for each process corner (1 at tt, 5 at ss_cold, 5 at ff_hot).
+The table below is `spec/table.md` of the CI run of 2026-12-23 on a clean clone of commit f73377f, which ended SIGNOFF OPEN. Every figure comes from the schematic netlists with estimated wire loads, since no block is drawn yet. Rows whose text says "extracted core" are held to the schematic until the core is drawn. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken with DSEN high at code 4, and the ds rows at the code that the trim search chose for each process corner (1 at tt, 5 at ss_cold, 5 at ff_hot).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Conversion gain of the whole mixer at the typical corner | at least 8 | 10.421 | dB | tt | 10.421 | 10.421 | met on the schematic |
 | Voltage conversion gain, differential IF into the load over differential RF at the pins, extracted core | at least 8 | 8.5514 | dB | ff_hot | 8.5514 | 11.687 | met on the schematic |
 | IIP3, two tones at 1.010 and 1.015 GHz, -20 dBm available each, auxiliary pair on and trimmed, extracted core | at least 0 | 5.3293 | dBm | tt | 5.3293 | 5.3293 | met on the schematic |
-| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 0.7441 | dB | ff_hot | 0.7441 | 1.9762 | missed on the schematic |
+| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 0.7434 | dB | ff_hot | 0.7434 | 1.9759 | missed on the schematic |
 | IIP3 improvement at the typical corner, stretch | at least 10 | 1.2425 | dB | tt | 1.2425 | 1.2425 | missed on the schematic (stretch) |
 | LO power delivered to the IF load relative to the available LO power, worst mismatch sample at typical | at most -40 | -60.871 | dB | tt sample 8 | -94.124 | -60.871 | met on the schematic |
 | Wake-up from power-down until supply current is within 2 % and the IF tone within 1 dB of final | at most 2 | 0.45 | us | tt | 0.35 | 0.45 | met on the schematic |
@@ -29,7 +29,7 @@ The table below is `spec/table.md` of the CI run of 2026-12-23 on a clean clone 
 | Verilog-A model conversion gain against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
 | Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | -0.43028 | dB | ss_cold | -0.51642 | -0.43028 | met on the schematic (stretch) |
 | IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 5.3293 | dBm | tt | 5.3293 | 5.3293 | met on the schematic |
-| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 0.7441 | dB | ff_hot | 0.7441 | 1.9762 | missed on the schematic |
+| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 0.7434 | dB | ff_hot | 0.7434 | 1.9759 | missed on the schematic |
 | Return to normal conversion from VBAUX at 1.4 V and SP/SN at VSS; the post refuses a final state unlike a run from the operating point | at most 4 | 2.15 | us | ss_cold | 1.25 | 2.15 | met on the schematic |
 
 The IIP3 improvement misses its 6 dB at every corner. The back end (quad, loads, follower and limiter) alone reads 1.89 dBm IIP3 at tt on the `backend` bench, so it sets the mixer's IIP3 whether the aux pair is on or not. `doc/failures.rst` has the cause and three attempts, and `signoff/pending` lists this row with everything not built yet.
@@ -99,4 +99,4 @@ The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `backend`) 
 
 ### CI
 
-`.ci/run` on a clean clone took 1097 s of wall time on this machine's 8 cores (the run named above).
+`.ci/run` on a clean clone took 1003 s of wall time on this machine's 8 cores (the run named above).
