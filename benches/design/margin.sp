@@ -1,6 +1,6 @@
 * Budlin headroom margins at the two-tone peak, LO held static at the limiter's levels
 
-.include ../spice/budlin_core.spice
+.include ../../spice/budlin_core.spice
 
 * first guess at the LO levels, replaced by the limiter's own below
 .param lohigh = {vdd - 0.4}

@@ -2,7 +2,7 @@ Budlin back end alone: two tones through a linear transconductor into the quad, 
 .param arf={sqrt(800*1e-5)/2}
 .param alo={sqrt(800*1e-3)/2}
 
-.include frame.spice
+.include ../frame.spice
 vpd pd 0 0
 
 * two tones from 1 us, LO from the start
