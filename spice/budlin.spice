@@ -8,9 +8,9 @@
 * can break the replica loop.
 .subckt budlin_open VDD VSS RFP RFN IFP IFN IREF PD DSEN TRIM2 TRIM1 TRIM0
 + QP QN VBNLO GBP GBN ABP ABN VBGM VBAUX RGATE
-xcore VDD VSS RFP RFN QP QN OP ON SP SN VBP GBP GBN ABP ABN budlin_core
+xcore VDD VSS RFP RFN QP QN OP ON SP SN VBNLO PDB CMG CMG GBP GBN ABP ABN budlin_core
 xifbuf VDD VSS OP ON IFP IFN VBNIF budlin_ifbuf
-xbias VDD VSS IREF PD VBGM VBP VBNLO VBNIF IDS budlin_bias
+xbias VDD VSS IREF PD VBGM VBP VBNLO VBNIF IDS PDB budlin_bias
 xdsbias VDD VSS PD DSEN TRIM2 TRIM1 TRIM0 SP SN VBAUX RGATE IDS budlin_dsbias
 
 * wire estimates

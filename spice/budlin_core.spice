@@ -1,15 +1,16 @@
-* Budlin Gilbert core: input network, main and auxiliary pairs, bleed, quad and loads
+* Budlin Gilbert core: input network, main and auxiliary pairs, SP/SN sinks, quad, loads and injection
 
 * GBP/GBN and ABP/ABN are the far ends of the main and auxiliary gate-bias
 * resistors. The macro ties them to VBGM and VBAUX; the trim search drives
 * them through a differential source.
-.subckt budlin_core VDD VSS RFP RFN QP QN OP ON SP SN VBP GBP GBN ABP ABN
+.subckt budlin_core VDD VSS RFP RFN QP QN OP ON SP SN VBNLO PDB CMOUT CMGATE GBP GBN ABP ABN
 xrfin RFP RFN GBP GBN ABP ABN GMP GMN AXP AXN VSS budlin_rfin
 xgm GMP GMN SP SN VSS budlin_gm
 xaux AXP AXN SP SN VSS budlin_aux
-xbleed VDD VBP SP SN budlin_bleed
+xsink SP SN VBNLO VSS budlin_sink
 xquad SP SN QP QN OP ON VSS budlin_quad
 xload VDD OP ON VSS budlin_load
+xinject VDD VSS OP ON VBNLO PDB CMOUT CMGATE budlin_inject
 
 * wire estimates
 cw_gmp GMP VSS 10f

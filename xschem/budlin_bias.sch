@@ -138,3 +138,4 @@ C {devices/opin.sym} 800 1100 0 0 {name=p6 lab=VBP}
 C {devices/opin.sym} 960 1100 0 0 {name=p7 lab=VBNLO}
 C {devices/opin.sym} 1120 1100 0 0 {name=p8 lab=VBNIF}
 C {devices/opin.sym} 1280 1100 0 0 {name=p9 lab=IDS}
+C {devices/opin.sym} 1440 1100 0 0 {name=p10 lab=PDB}

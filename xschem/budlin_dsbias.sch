@@ -135,12 +135,12 @@ C {devices/lab_pin.sym} 1980 600 0 0 {name=l85 lab=EN}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l86 lab=VDD}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l87 lab=VDD}
 T {PSUM to VDD when disabled} 2040 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MOUT L=0.5 W=8 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MOUT L=0.5 W=12 nf=3 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 630 0 1 {name=l88 lab=RD}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l89 lab=PSUM}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l90 lab=VDD}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l91 lab=VDD}
-T {trimmed current into the replica, 1/10 of PSUM} 2440 540 0 0 0.2 0.2 {}
+T {trimmed current into the replica, 0.15 of PSUM, which centres the codes on the static IM3 null} 2440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MREP L=0.15 W=90 nf=18 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l92 lab=RD}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l93 lab=RGATE}
@@ -199,7 +199,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CC W=38 L=38 model=cap_mim_m3
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l128 lab=RD}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l129 lab=CZ}
 T {Miller compensation across the replica, about 3 pF} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RZ W=0.69 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RZ W=0.69 L=22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1170 0 1 {name=l130 lab=CZ}
 C {devices/lab_pin.sym} 400 1230 0 1 {name=l131 lab=RGATE}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l132 lab=VSS}

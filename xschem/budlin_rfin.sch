@@ -55,22 +55,22 @@ C {devices/lab_pin.sym} 1080 270 0 1 {name=l22 sig_type=std_logic lab=RFN}
 C {devices/lab_pin.sym} 1080 330 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 300 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {four in parallel: 50 ohm termination} 1120 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C1 model=cap_mim_m3_1 W=34.5 L=34.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C1 model=cap_mim_m3_1 W=24.4 L=24.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l25 sig_type=std_logic lab=RFP}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l26 sig_type=std_logic lab=GMP}
 T {main coupling, divider 0.94 at 1.01 GHz} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 600 0 0 {name=C2 model=cap_mim_m3_1 W=34.5 L=34.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 600 0 0 {name=C2 model=cap_mim_m3_1 W=24.4 L=24.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 570 0 1 {name=l27 sig_type=std_logic lab=RFN}
 C {devices/lab_pin.sym} 360 630 0 1 {name=l28 sig_type=std_logic lab=GMN}
 T {main coupling, divider 0.94 at 1.01 GHz} 400 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 600 0 0 {name=C3 model=cap_mim_m3_1 W=118.7 L=118.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 600 0 0 {name=C3 model=cap_mim_m3_1 W=83.9 L=83.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 570 0 1 {name=l29 sig_type=std_logic lab=RFP}
 C {devices/lab_pin.sym} 720 630 0 1 {name=l30 sig_type=std_logic lab=AXP}
-T {aux coupling, 1.8 pF aux gate: matches the main divider} 760 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 600 0 0 {name=C4 model=cap_mim_m3_1 W=118.7 L=118.7 MF=1 spiceprefix=X}
+T {aux coupling, 0.9 pF aux gate: matches the main divider} 760 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 600 0 0 {name=C4 model=cap_mim_m3_1 W=83.9 L=83.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 570 0 1 {name=l31 sig_type=std_logic lab=RFN}
 C {devices/lab_pin.sym} 1080 630 0 1 {name=l32 sig_type=std_logic lab=AXN}
-T {aux coupling, 1.8 pF aux gate: matches the main divider} 1120 640 0 0 0.2 0.2 {}
+T {aux coupling, 0.9 pF aux gate: matches the main divider} 1120 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=R9 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l33 sig_type=std_logic lab=GBP}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l34 sig_type=std_logic lab=GMP}

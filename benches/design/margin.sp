@@ -21,7 +21,7 @@ vdsen dsen 0 {vdd}
 vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
-xbias vdd 0 iref pd vbgm vbp vbnlo vbnif ids budlin_bias
+xbias vdd 0 iref pd vbgm vbp vbnlo vbnif ids pdb budlin_bias
 xdsbias vdd 0 pd dsen trim2 trim1 trim0 sp sn vbaux vbaux ids budlin_dsbias
 
 * limiter with its LO pins at rest
@@ -51,7 +51,7 @@ egbn gbn vbgm pkm 0 -1
 eabp abp vbaux pka 0 1
 eabn abn vbaux pka 0 -1
 
-xcore vdd 0 rfp rfn qp qn op on sp sn vbp gbp gbn abp abn budlin_core
+xcore vdd 0 rfp rfn qp qn op on sp sn vbnlo pdb cmg cmg gbp gbn abp abn budlin_core
 
 .nodeset v(sp)={vdd - 1.25} v(sn)={vdd - 1.25}
 
@@ -74,6 +74,8 @@ alter vqn dc = $&lo_low
 save all @m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[id]
 + @m.xifbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdsbias.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdsbias.xmina.msky130_fd_pr__pfet_01v8[vth] @m.xdsbias.xminb.msky130_fd_pr__pfet_01v8[vth]
++ @m.xcore.xinject.xminjp.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xinject.xminjn.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xcore.xinject.xminjp.msky130_fd_pr__pfet_01v8[id] @m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
 
 * gate over pin at 1.01 GHz for each path
 ac lin 1 1.01e9 1.01e9
@@ -94,7 +96,16 @@ let op0 = v(op) - v(on)
 let vbaux_v = v(vbaux)
 set iq0 = "$&iq0"
 set op0 = "$&op0"
+let op_cm = 0.5 * (v(op) + v(on))
+let drop = v(vdd) - op_cm
+let inject_ma = -1000 * @m.xcore.xinject.xminjp.msky130_fd_pr__pfet_01v8[id]
+let main_ma = 1000 * @m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
+let cm_gate = v(cmg)
 echo "sp_cm = $&sp_cm"
+echo "load_drop_v = $&drop"
+echo "inject_ma = $&inject_ma"
+echo "main_ma = $&main_ma"
+echo "inject_gate_v = $&cm_gate"
 echo "vbaux_v = $&vbaux_v"
 
 * OTA input range: tail in saturation, input pair drains below gate plus threshold
@@ -133,6 +144,10 @@ let iquad_ma = $iq0 * 1000
 echo "m_main_vds = $&m_main_vds"
 echo "m_quad = $&m_quad"
 echo "m_rf_ratio = $&m_rf_ratio"
+let vsd_p = v(vdd) - v(op) - abs(@m.xcore.xinject.xminjp.msky130_fd_pr__pfet_01v8[vdsat])
+let vsd_n = v(vdd) - v(on) - abs(@m.xcore.xinject.xminjn.msky130_fd_pr__pfet_01v8[vdsat])
+let m_inject = min(vsd_p, vsd_n)
+echo "m_inject = $&m_inject"
 let m_sink = min(v(ifp), v(ifn)) - @m.xifbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 echo "m_sink = $&m_sink"
 echo "sp_peak = $&sp_peak"

@@ -1,0 +1,95 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=OP}
+C {devices/iopin.sym} -400 -80 0 0 {name=p4 lab=ON}
+C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=VBNLO}
+C {devices/ipin.sym} -400 0 0 0 {name=p6 lab=PDB}
+C {devices/opin.sym} -400 40 0 0 {name=p7 lab=CMOUT}
+C {devices/ipin.sym} -400 80 0 0 {name=p8 lab=CMGATE}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MINJP L=1 W=1600 nf=160 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l0a lab=VDD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l0b lab=CMGATE}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l0c lab=OP}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l0d lab=VDD}
+T {about 0.75 mA into OP, L 1 for output resistance, wide for 0.1 V above saturation at the two-tone peak} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MINJN L=1 W=1600 nf=160 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l1a lab=VDD}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l1b lab=CMGATE}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l1c lab=ON}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l1d lab=VDD}
+T {matches MINJP} 440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RSP W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 -30 0 1 {name=l2a lab=OP}
+C {devices/lab_pin.sym} 800 30 0 1 {name=l2c lab=CMS}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l2d lab=VSS}
+T {60 kohm sense, 0.04 dB of differential load} 840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RSN W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -30 0 1 {name=l3a lab=ON}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l3c lab=CMS}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l3d lab=VSS}
+T {60 kohm sense} 1240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RREF W=0.35 L=23.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 -30 0 1 {name=l4a lab=VDD}
+C {devices/lab_pin.sym} 1600 30 0 1 {name=l4c lab=VREF}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l4d lab=VSS}
+T {24 kohm at 25 uA: OP/ON 0.6 V under VDD, so the loads carry 1.0 mA whatever the sheet} 1640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MREF L=1 W=5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l5a lab=VREF}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l5b lab=VBNLO}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l5c lab=VSS}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l5d lab=VSS}
+T {25 uA unit of VBNLO} 2040 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1 L=0.5 W=10 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l6a lab=D1}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l6b lab=VREF}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l6c lab=TL}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l6d lab=VSS}
+T {reference side of the first stage} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M2 L=0.5 W=10 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l7a lab=D2}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l7b lab=CMS}
+C {devices/lab_pin.sym} 420 430 0 1 {name=l7c lab=TL}
+C {devices/lab_pin.sym} 420 400 0 1 {name=l7d lab=VSS}
+T {sense side of the first stage} 440 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MTAIL L=1 W=10 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l8a lab=TL}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l8b lab=VBNLO}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l8c lab=VSS}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l8d lab=VSS}
+T {two units, 50 uA} 840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M3 L=0.5 W=5 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l9a lab=VDD}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l9b lab=D1}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l9c lab=D1}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l9d lab=VDD}
+T {diode load, low gain keeps the first stage pole high} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=M4 L=0.5 W=5 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=l10a lab=VDD}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l10b lab=D2}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=l10c lab=D2}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=l10d lab=VDD}
+T {diode load mirrored into CMOUT} 1640 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M5 L=0.5 W=5 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 370 0 1 {name=l11a lab=VDD}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l11b lab=D2}
+C {devices/lab_pin.sym} 2020 430 0 1 {name=l11c lab=CMOUT}
+C {devices/lab_pin.sym} 2020 400 0 1 {name=l11d lab=VDD}
+T {second stage pull-up, 25 uA at balance} 2040 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M6 L=1 W=5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l12a lab=CMOUT}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l12b lab=VBNLO}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l12c lab=VSS}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l12d lab=VSS}
+T {second stage pull-down, one unit, CMOUT swings rail to rail} 40 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MPGPU L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 770 0 1 {name=l13a lab=VDD}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l13b lab=PDB}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l13c lab=CMOUT}
+C {devices/lab_pin.sym} 420 800 0 1 {name=l13d lab=VDD}
+T {CMOUT to VDD in power-down} 440 740 0 0 0.2 0.2 {}
