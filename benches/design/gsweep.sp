@@ -16,9 +16,9 @@ ibgm vdd rdm 125u
 xref rdm vbgm 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ebgm vbgm 0 vol='max(0, min(1.2, 0.85 + 200 * (v(rdm) - 0.5 * (v(sp) + v(sn)))))'
 
-* bleed reference, one 25 uA unit
-ibp vbp 0 25u
-xrefp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* sink and common-mode loop reference, one 25 uA unit of VBNLO
+ibn vdd vbnlo 25u
+xrefn vbnlo vbnlo 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 vaux vbaux 0 0
 
@@ -32,15 +32,20 @@ eaxp axp vbaux x 0 1
 
 xgm gmp vbgm spm snm 0 budlin_gm
 xaux axp vbaux spa sna 0 budlin_aux
-xbleed vdd vbp sp sn budlin_bleed
+xsink sp sn vbnlo 0 budlin_sink
 xquad spq sn qp qn op on 0 budlin_quad
 xload vdd op on 0 budlin_load
+xinject vdd 0 op on vbnlo vdd cmg cmg budlin_inject
 
-* main and aux pairs alone, drains held at the SP level
+* Main and aux pairs alone, drains held at the SP level. Their gate bias is
+* a fixed copy of VBGM, set from the operating point, because the replica loop
+* above follows SP while the composite is swept.
 vdm dm 0 0.55
 vda da 0 0.55
 edn dn 0 dm 0 1
-xgm0 gmp vbgm dm dn 0 budlin_gm
+vbgm0 vbgmfix 0 0.85
+egmp0 gmp0 vbgmfix x 0 1
+xgm0 gmp0 vbgmfix dm dn 0 budlin_gm
 xaux0 axp vbaux da dn 0 budlin_aux
 
 * ammeters at SP, reading the main, aux and quad currents with a minus sign
@@ -53,16 +58,19 @@ vian sna sn 0
 .control
 set num_threads=1
 set wr_singlescale
-save v(x) v(sp) v(sn) v(vbgm) v(vbaux) i(vim) i(via) i(viq) i(vdm) i(vda)
+save v(x) v(sp) v(sn) v(vbgm) v(vbgmfix) v(vbaux) i(vim) i(via) i(viq) i(vdm) i(vda)
 
-* drains of the lone pairs at the SP level
+* drains of the lone pairs at the SP level, their gates at VBGM
 alter vx dc = 0
 alter vaux dc = 0.5
 op
 let vsp = v(sp)
 set vsp = "$&vsp"
+let vbg0 = v(vbgm)
+set vbg0 = "$&vbg0"
 alter vdm dc = $vsp
 alter vda dc = $vsp
+alter vbgm0 dc = $vbg0
 
 * n VT of the aux pair, from its gm/Id deep in weak inversion
 dc vaux 0.15 0.35 0.002
@@ -76,7 +84,13 @@ dc vx -0.100 0.100 0.001
 let g3o = -deriv(deriv(deriv(i(viq)))) / 6
 let g3_comp_off = g3o[100]
 set g3off = "$&g3_comp_off"
-wrdata gsweep_off.txt -i(vdm) -i(vda) -i(vim) -i(via) -i(viq) v(sp)
+let main_alone = -i(vdm)
+let aux_alone = -i(vda)
+let main_in_place = -i(vim)
+let aux_in_place = -i(via)
+let quad = -i(viq)
+let sp_level = v(sp)
+wrdata gsweep_off.txt main_alone aux_alone main_in_place aux_in_place quad sp_level
 
 * composite g3 against aux current, with the null and the +-25 % trim ends
 let tl = 0.25 * ($g3off)
@@ -166,11 +180,15 @@ set vtrimhi = $vhi
 
 * figures at the null
 alter vaux dc = $vnull
+alter vx dc = 0
 op
 let vsp = v(sp)
 set vsp = "$&vsp"
+let vbg0 = v(vbgm)
+set vbg0 = "$&vbg0"
 alter vdm dc = $vsp
 alter vda dc = $vsp
+alter vbgm0 dc = $vbg0
 dc vx -0.100 0.100 0.001
 let g1m = -deriv(i(vdm))
 let g3m = deriv(deriv(g1m)) / 6
@@ -184,7 +202,7 @@ let ia = -i(vda)
 let im = -i(vim)
 let iq = -i(viq)
 let spv = v(sp)
-let vbg = v(vbgm)
+let vbg = v(vbgmfix)
 
 * IC from the normalised gm/Id: x = (gm/Id) n VT, IC = ((2/x - 1)^2 - 1) / 4
 let xn = (g1a[100] / ia[100]) * $nvt
@@ -226,7 +244,13 @@ echo "imain_ma = $&imain_ma"
 echo "iquad_ma = $&iquad_ma"
 echo "vbgm_v = $&vbgm_v"
 echo "sp_v = $&sp_v"
-wrdata gsweep_null.txt -i(vdm) -i(vda) -i(vim) -i(via) -i(viq) v(sp)
+let main_alone = -i(vdm)
+let aux_alone = -i(vda)
+let main_in_place = -i(vim)
+let aux_in_place = -i(via)
+let quad = -i(viq)
+let sp_level = v(sp)
+wrdata gsweep_null.txt main_alone aux_alone main_in_place aux_in_place quad sp_level
 
 .endc
 .end
