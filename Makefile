@@ -6,7 +6,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/budlin.toml
 
-CELLS := budlin_rfin budlin_gm budlin_aux budlin_bleed budlin_quad budlin_load \
+CELLS := budlin_rfin budlin_gm budlin_aux budlin_sink budlin_quad budlin_load budlin_inject \
          budlin_limiter budlin_ifbuf budlin_bias budlin_dsbias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
@@ -25,13 +25,42 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(dir $@)) $(abspath $<) > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*; see $@.log"; rm -f $@; exit 1; }
 
+# Drawn cells. Magic, like xschem, needs a HOME that it can write to, and it
+# drops into its prompt after an error in a script, so stdin is closed.
+LAYOUTS := build/layout/budlin_gm.gds build/layout/budlin_aux.gds build/layout/budlin_quad.gds
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+.PHONY: layout
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@) $(HOME)
+	@rm -f $@
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS for $*; see $(dir $@)$*.log"; exit 1; }
+
+# The benches simulate the drawn cells from Magic's extraction with each
+# device's parallel fingers merged, which runs several times faster than a
+# device a finger and keeps every extracted capacitor.
+MERGED := build/merged/budlin_gm.spice build/merged/budlin_aux.spice build/merged/budlin_quad.spice
+
+.PHONY: merged
+
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice layout/merge_fingers.tcl
+	@mkdir -p $(dir $@)
+	signoff extract signoff/$*.toml > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
+
 # Every configuration in signoff/, less the files that they include
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
+check: netlists layout merged test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Open items, from signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -57,6 +86,12 @@ ds-fine: netlists
 	-BUDLIN_STEP_SCALE=0.5 signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot
 	rm -rf build/ds-fine && cp -r $(DS_RUN) build/ds-fine
 	$(PYTHON) -m meas.post agree build/ds-normal build/ds-fine --limit-db $(DS_AGREE_DB)
+
+# The two-tone improvement at all eight trim codes at tt, beside the code that
+# the trim search chose. Nine two-tone runs, four at a time (BUDLIN_JOBS=1..4).
+.PHONY: ds-codes
+ds-codes: netlists
+	signoff sim $(CONFIG) dscodes --corner tt
 
 clean:
 	rm -rf build

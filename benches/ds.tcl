@@ -1,194 +1,36 @@
 #!/usr/bin/env tclsh
 # Budlin trim search and two-tone IIP3, auxiliary pair on and off
 
-set root [pwd]
-set dir $env(SIGNOFF_DIR)
-set header $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
+source [file join [file dirname [info script]] twotone.tcl]
 
-# BUDLIN_STEP_SCALE < 1 shrinks the two-tone step and tolerances for the
-# numerical cross-check run; the sign-off run uses 1.
-set scale 1.0
-if {[info exists env(BUDLIN_STEP_SCALE)]} { set scale $env(BUDLIN_STEP_SCALE) }
+lassign [lo_levels] lohigh lolow
+set search [trim_search $lohigh $lolow]
+set chosen [dict get $search code]
 
-proc slurp {path} {
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
-}
-
-proc spill {path text} {
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
-}
-
-proc fail {message} {
-    puts stderr "ds: $message"
-    exit 1
-}
-
-# Runs one deck and returns its log, refusing any run that ngspice flagged.
-proc simulate {name deck} {
-    global dir
-    spill $dir/$name.sp $deck
-    if {[catch {exec stdbuf -oL ngspice -b $dir/$name.sp > $dir/$name.log 2>@1} result]} {
-        fail "ngspice stopped on $name: $result; see $dir/$name.log"
+# Optional fit of the choice: BUDLIN_TRIM_FIT=1 adds two two-tone runs at
+# 27 C and 1.8 V, aux off and on at the search's code, and takes the code of
+# the least fitted IM3 in place of the search's.
+set fitting 0
+if {[info exists env(BUDLIN_TRIM_FIT)]} {
+    switch -- $env(BUDLIN_TRIM_FIT) {
+        "" - 0 {}
+        1 { set fitting 1 }
+        default { fail "BUDLIN_TRIM_FIT is 0 or 1, not '$env(BUDLIN_TRIM_FIT)'" }
     }
-    return [check $name]
 }
-
-proc check {name} {
-    global dir
-    set log [slurp $dir/$name.log]
-    foreach pattern {{(?n)^\s*(Error|ERROR|Fatal)\M} {(?n)^\s*error:} {Timestep too small} {simulation\(s\) aborted}
-                     {(?n)^\s*\S+\s*=\s*failed} {(?n)measure.*failed}} {
-        if {[regexp -- $pattern $log line]} {
-            fail "ngspice reported '[string trim $line]' in $name; see $dir/$name.log"
-        }
-    }
-    return $log
+if {$fitting} {
+    set nominal [nominal_header]
+    run_parallel [dict create fit_off [twotone_deck fit_off 0 $chosen $nominal] \
+                              fit_on [twotone_deck fit_on 1 $chosen $nominal]] 2
+    set result [post "trim fit" fit {*}[sweeps] --sweep-off $dir/sweep_off.txt --off [wave fit_off] \
+                    --on [wave fit_on] --code $chosen --amplitude [dict get $search amplitude]]
+    puts $result
+    if {![regexp -line {^fit_code = (\d)$} $result -> chosen]} { fail "trim fit chose no code" }
 }
-
-proc value {log name} {
-    if {![regexp -line -- "^$name\\s*=\\s*(\\S+)" $log -> number] || ![string is double -strict $number]} {
-        fail "no value for $name in the log"
-    }
-    return $number
-}
-
-# The header at 27 C and 1.8 V, process and passives as the corner's
-proc nominal_header {} {
-    global header
-    set text [slurp $header]
-    regsub -all -line {^\.temp .*$} $text {.temp 27} text
-    regsub -all -line {^\.param vdd=.*$} $text {.param vdd=1.8} text
-    return $text
-}
-
-# The macro's decks use the bench frame of the other benches with their own
-# controls. The trim search needs the macro without its limiter, so it takes
-# the supply, reference and RF and IF networks alone.
-proc macro_frame {dsen code} {
-    global root
-    set bits {}
-    foreach bit {2 1 0} { append bits " trim$bit=[expr {($code >> $bit) & 1}]" }
-    return ".include $root/benches/rig.spice\n.param dsen=$dsen$bits\nvpd pde 0 0\n"
-}
-
-set includes ".include $netlist\n.include $root/spice/budlin.spice\n"
-set alo [expr {sqrt(800 * 1e-3) / 2}]
-set arf [expr {sqrt(800 * 1e-5) / 2}]
-
-# LO levels at the quad gates, 27 C and 1.8 V
-set deck "* LO levels\n[nominal_header]$includes[macro_frame 1 4]"
-append deck "vrfp rfpe 0 0\nvrfn rfne 0 0\n"
-append deck "vlop lope 0 dc 0 sin(0 $alo 1g)\nvlon lone 0 dc 0 sin(0 -$alo 1g)\n"
-append deck {
-.option reltol=1e-4
-.save v(xdut.qp)
-.tran 10p 40n 0 5p
-.control
-run
-meas tran lohigh max v(xdut.qp) from=30n to=40n
-meas tran lolow min v(xdut.qp) from=30n to=40n
-.endc
-.end
-}
-set log [simulate levels $deck]
-set lohigh [value $log lohigh]
-set lolow [value $log lolow]
-puts "lo_high_v = $lohigh"
-puts "lo_low_v = $lolow"
-
-# Trim search at 27 C and 1.8 V: gate amplitudes from .ac, then a DC sweep per code
-set deck "* trim search\n[nominal_header]$includes.include $root/benches/frame.spice\nvpd pd 0 0\n"
-append deck "vdsen dsen 0 {vdd}\nvtrim2 trim2 0 0\nvtrim1 trim1 0 0\nvtrim0 trim0 0 0\n"
-append deck "vqp qp 0 $lohigh\nvqn qn 0 $lolow\n"
-append deck "vrfp rfpe 0 dc 0 ac 0.5\nvrfn rfne 0 dc 0 ac -0.5\n"
-append deck "vx xin 0 0\n"
-append deck "egbp gbp vbgm xin 0 0.5\negbn gbn vbgm xin 0 -0.5\n"
-append deck "eabp abp vbaux xin 0 0.5\neabn abn vbaux xin 0 -0.5\n"
-append deck "xdut vddm 0 rfp rfn ifp ifn iref pd dsen trim2 trim1 trim0 qp qn vbnlo gbp gbn abp abn vbgm vbaux vbaux budlin_open\n"
-append deck ".save v(ifp) v(ifn) v(rfp) v(rfn) v(vbaux) v(xdut.xcore.gmp) v(xdut.xcore.gmn) v(xdut.xcore.axp) v(xdut.xcore.axn)\n"
-append deck ".control\nset wr_singlescale\n"
-for {set code 0} {$code < 8} {incr code} {
-    foreach bit {2 1 0} {
-        append deck "alter vtrim$bit dc=[expr {(($code >> $bit) & 1) * 1.8}]\n"
-    }
-    append deck "alter egbp gain=0.5\nalter egbn gain=-0.5\nalter eabp gain=0.5\nalter eabn gain=-0.5\n"
-    append deck "ac lin 1 1.01g 1.01g\n"
-    append deck "let pin = mag(v(rfp)-v(rfn))\n"
-    append deck "let main = mag(v(xdut.xcore.gmp)-v(xdut.xcore.gmn))/pin\n"
-    append deck "let aux = mag(v(xdut.xcore.axp)-v(xdut.xcore.axn))/pin\n"
-    append deck "let main_half = main/2\nlet aux_half = aux/2\n"
-    append deck "echo \"pin_code$code = \$&pin\"\necho \"main_code$code = \$&main\"\necho \"aux_code$code = \$&aux\"\n"
-    append deck "alter egbp gain=\$&main_half\nalter egbn gain=-\$&main_half\nalter eabp gain=\$&aux_half\nalter eabn gain=-\$&aux_half\n"
-    append deck "dc vx -0.12 0.12 0.001\n"
-    append deck "meas dc vbaux_code$code find v(vbaux) at=0\n"
-    append deck "let vif = v(ifp)-v(ifn)\nwrdata $dir/sweep_code_$code.txt vif\n"
-}
-append deck "alter vdsen dc=0\ndc vx -0.12 0.12 0.001\n"
-append deck "let vif = v(ifp)-v(ifn)\nwrdata $dir/sweep_off.txt vif\n"
-append deck ".endc\n.end\n"
-set log [simulate search $deck]
-
-# Test amplitude per tone at the pins: -20 dBm available through the real match
-set pin [value $log pin_code4]
-set amplitude [expr {2 * $arf * $pin}]
-foreach code {0 1 2 3 4 5 6 7} {
-    puts "divider_main_code$code = [value $log main_code$code]"
-    puts "divider_aux_code$code = [value $log aux_code$code]"
-    puts "vbaux_code$code = [value $log vbaux_code$code]"
-}
-set files {}
-foreach code {0 1 2 3 4 5 6 7} { lappend files $dir/sweep_code_$code.txt }
-if {[catch {exec python3 -m meas.post search --amplitude $amplitude --off $dir/sweep_off.txt {*}$files 2>@1} result]} {
-    fail "trim search: $result"
-}
-puts $result
-if {![regexp -line {^search_code = (\d)$} $result -> chosen]} { fail "trim search chose no code" }
 
 # Two tones at the corner's own supply and temperature, auxiliary pair on and off
-set step [expr {5e-12 * $scale}]
-set reltol [expr {1e-5 * $scale}]
-proc twotone {name dsen code} {
-    global header includes alo arf step reltol
-    set deck "* two tones, $name\n[slurp $header]$includes[macro_frame $dsen $code]"
-    append deck "vrfp1 rfpe rfpm dc 0 sin(0 $arf 1.01g 1u)\nvrfp2 rfpm 0 dc 0 sin(0 $arf 1.015g 1u)\n"
-    append deck "vrfn1 rfne rfnm dc 0 sin(0 -$arf 1.01g 1u)\nvrfn2 rfnm 0 dc 0 sin(0 -$arf 1.015g 1u)\n"
-    append deck "vlop lope 0 dc 0 sin(0 $alo 1g)\nvlon lone 0 dc 0 sin(0 -$alo 1g)\n"
-    append deck ".option reltol=$reltol abstol=1e-14 vntol=1e-8 chgtol=1e-16\n"
-    append deck ".save v(ifp) v(ifn) v(xdut.vbaux)\n"
-    append deck ".tran 25p 1.5u 0 $step\n"
-    append deck ".control\nrun\nlet vif = v(ifp)-v(ifn)\nlet vbaux = v(xdut.vbaux)\nlinearize vif vbaux\n"
-    append deck "set wr_singlescale\nwrdata $name.txt vif vbaux\n.endc\n.end\n"
-    return $deck
-}
-
-global dir
-spill $dir/on.sp [twotone on 1 $chosen]
-spill $dir/off.sp [twotone off 0 $chosen]
-set jobs {}
-foreach name {on off} {
-    lappend jobs [exec sh -c "cd $dir && stdbuf -oL ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.rc" &]
-}
-foreach name {on off} {
-    while {![file exists $dir/$name.rc]} { after 2000 }
-    after 200
-    if {[string trim [slurp $dir/$name.rc]] ne "0"} { fail "ngspice stopped on $name; see $dir/$name.log" }
-    check $name
-}
-
-set figures {}
-foreach name {on off} {
-    if {[catch {exec python3 -m meas.post twotone $dir/$name.txt --name $name 2>@1} result]} {
-        fail "two-tone $name: $result"
-    }
-    puts $result
-    regexp -line "^${name}_iip3_dbm = (\\S+)" $result -> iip3($name)
-}
+run_parallel [dict create on [twotone_deck on 1 $chosen] off [twotone_deck off 0 $chosen]] 2
+foreach name {on off} { set iip3($name) [twotone_post $name] }
 puts "code = $chosen"
 puts "iip3_dbm = $iip3(on)"
 puts "iip3_delta_db = [format %.4f [expr {$iip3(on) - $iip3(off)}]]"

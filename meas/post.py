@@ -96,23 +96,141 @@ def wake(arguments):
     print(f"wake_final_ma = {final_current * 1e3:.4f}")
 
 
-def twotone(arguments):
-    data = tones.read_columns(run_folder(arguments.file), 3)
-    output, rate = tones.uniform_window(data[:, 0], data[:, 1], arguments.start, arguments.stop)
-    vbaux, _ = tones.uniform_window(data[:, 0], data[:, 2], arguments.start, arguments.stop)
+TONES = (10e6, 15e6)
+PRODUCTS = (5e6, 20e6)
+SIDES = ("low", "high")
+
+
+def read_twotone(path, start, stop, input_dbm):
+    """The IF window of a two-tone run, refused unless VBAUX, the tones and the floor pass the run's checks."""
+    data = tones.read_columns(path, 3)
+    output, rate = tones.uniform_window(data[:, 0], data[:, 1], start, stop)
+    vbaux, _ = tones.uniform_window(data[:, 0], data[:, 2], start, stop)
     # Each half of the window is whole periods of the 5 MHz grid, so the ripple
     # that the tones put on VBAUX drops out of the means and only drift is left.
     half = len(vbaux) // 2
     drift = abs(float(np.mean(vbaux[half:]) - np.mean(vbaux[:half])))
     if drift > 0.1e-3:
-        raise tones.MeasureError(f"VBAUX moves {drift * 1e3:.3f} mV between the window halves (limit 0.1 mV)")
-    result = tones.two_tone(output, rate, (10e6, 15e6), (5e6, 20e6), arguments.input_dbm, GRID)
+        raise tones.MeasureError(f"{path}: VBAUX moves {drift * 1e3:.3f} mV between the window halves (limit 0.1 mV)")
+    try:
+        result = tones.two_tone(output, rate, TONES, PRODUCTS, input_dbm, GRID)
+    except tones.MeasureError as error:
+        raise tones.MeasureError(f"{path}: {error}") from None
+    result["vbaux_drift"] = drift
+    return output, rate, result
+
+
+def twotone(arguments):
+    _, _, result = read_twotone(run_folder(arguments.file), arguments.start, arguments.stop, arguments.input_dbm)
     print(f"{arguments.name}_iip3_dbm = {result['iip3_dbm']:.4f}")
     print(f"{arguments.name}_iip3_low_side_dbm = {result['iip3_sides'][0]:.4f}")
     print(f"{arguments.name}_iip3_high_side_dbm = {result['iip3_sides'][1]:.4f}")
     print(f"{arguments.name}_floor_margin_db = {result['floor_margin_db']:.2f}")
     print(f"{arguments.name}_halves_db = {result['halves_db']:.5f}")
-    print(f"{arguments.name}_vbaux_drift_mv = {drift * 1e3:.4f}")
+    print(f"{arguments.name}_vbaux_drift_mv = {result['vbaux_drift'] * 1e3:.4f}")
+
+
+def twotone_im3(path, arguments):
+    """Lower and upper IM3 phasors of a two-tone run, after the run's checks."""
+    output, rate, _ = read_twotone(path, arguments.start, arguments.stop, arguments.input_dbm)
+    return tones.im3_phasors(output, rate, TONES, PRODUCTS)
+
+
+def sweep_code(path):
+    stem = Path(path).stem
+    code = stem.rsplit("_", 1)[-1]
+    if not stem.startswith("sweep_code_") or not code.isdigit():
+        raise tones.MeasureError(f"{path}: a sweep file is named sweep_code_N.txt")
+    return int(code)
+
+
+def sweep_im3(path, amplitude):
+    data = tones.read_columns(path, 2)
+    try:
+        return tones.transfer_im3_phasors(data[:, 0], data[:, 1], 0.0, amplitude)
+    except tones.MeasureError as error:
+        raise tones.MeasureError(f"{path}: {error}") from None
+
+
+def dbc(ratio):
+    # A planted or exact null reads as -300 dBc rather than failing the print.
+    return tones.db(max(abs(ratio), 1e-15))
+
+
+def im3vector(arguments):
+    """Splits the whole mixer's IM3 into the static term that the aux pair moves and the remainder B.
+
+    The aux step seen in the two-tone runs, s = r_on - r_off, against the step
+    that the sweeps predict, p = q_on - q_off, gives the dynamic scale c = s / p
+    of the static term. B = r_off - c q_off is the rest, and an in-phase aux
+    g3 can cancel only its part along the g3 axis, the direction of c q_off."""
+    off = twotone_im3(arguments.off, arguments)
+    on = twotone_im3(arguments.on, arguments)
+    static_off = sweep_im3(arguments.sweep_off, arguments.amplitude)
+    static_on = sweep_im3(arguments.sweep_on, arguments.amplitude)
+    worst_off = worst_perpendicular = -math.inf
+    for index, side in enumerate(SIDES):
+        step = on[index] - off[index]
+        predicted = static_on[index] - static_off[index]
+        if abs(predicted) == 0:
+            raise tones.MeasureError("the sweeps predict no step from the aux pair")
+        scale = step / predicted
+        axis = scale * static_off[index]
+        remainder = off[index] - axis
+        perpendicular = tones.off_axis(remainder, axis)
+        print(f"im3_off_{side}_dbc = {dbc(off[index]):.3f}")
+        print(f"im3_off_{side}_deg = {tones.degrees(off[index]):.2f}")
+        print(f"im3_on_{side}_dbc = {dbc(on[index]):.3f}")
+        print(f"im3_on_{side}_deg = {tones.degrees(on[index]):.2f}")
+        print(f"step_{side}_dbc = {dbc(step):.3f}")
+        print(f"step_{side}_deg = {tones.degrees(step):.2f}")
+        print(f"static_step_{side}_dbc = {dbc(predicted):.3f}")
+        print(f"static_step_{side}_deg = {tones.degrees(predicted):.2f}")
+        print(f"step_ratio_{side} = {abs(scale):.4f}")
+        print(f"step_angle_{side}_deg = {tones.degrees(scale):.2f}")
+        print(f"remainder_{side}_dbc = {dbc(remainder):.3f}")
+        print(f"remainder_{side}_deg = {tones.degrees(remainder):.2f}")
+        print(f"remainder_off_axis_{side}_dbc = {dbc(perpendicular):.3f}")
+        print(f"best_im3_drop_{side}_db = {dbc(off[index]) - dbc(perpendicular):.3f}")
+        worst_off = max(worst_off, dbc(off[index]))
+        worst_perpendicular = max(worst_perpendicular, dbc(perpendicular))
+    # IIP3 takes the worse side and one trim serves both, so this bounds the improvement.
+    print(f"best_iip3_delta_db = {(worst_off - worst_perpendicular) / 2:.3f}")
+
+
+def fit(arguments):
+    """Fits r_k = c (q_k - q_off) + r_off from the aux-off run and one aux-on run at code j, per side.
+
+    Picks the code whose worse side has the least fitted IM3, which is the
+    code of the best fitted IIP3."""
+    static = {}
+    for path in arguments.files:
+        code = sweep_code(path)
+        if code in static:
+            raise tones.MeasureError(f"two sweeps for code {code}")
+        static[code] = sweep_im3(path, arguments.amplitude)
+    if arguments.code not in static:
+        raise tones.MeasureError(f"no sweep for the measured code {arguments.code}")
+    static_off = sweep_im3(arguments.sweep_off, arguments.amplitude)
+    off = twotone_im3(arguments.off, arguments)
+    on = twotone_im3(arguments.on, arguments)
+    scales = []
+    for index, side in enumerate(SIDES):
+        predicted = static[arguments.code][index] - static_off[index]
+        if abs(predicted) == 0:
+            raise tones.MeasureError(f"code {arguments.code} has the static IM3 of the aux pair off, so nothing can be fitted")
+        scale = (on[index] - off[index]) / predicted
+        scales.append(scale)
+        print(f"fit_ratio_{side} = {abs(scale):.4f}")
+        print(f"fit_angle_{side}_deg = {tones.degrees(scale):.2f}")
+    best = None
+    for code in sorted(static):
+        fitted = [scales[index] * (static[code][index] - static_off[index]) + off[index] for index in range(2)]
+        worst = max(map(abs, fitted))
+        print(f"fit_im3_code{code}_dbc = {dbc(worst):.3f}")
+        if best is None or worst < best[1]:
+            best = (code, worst)
+    print(f"fit_code = {best[0]}")
 
 
 def search(arguments):
@@ -206,6 +324,29 @@ def main(argv=None):
     one.add_argument("--amplitude", type=float, required=True)
     one.add_argument("--off", help="sweep with the auxiliary pair off, printed for comparison")
     one.set_defaults(action=search)
+
+    one = commands.add_parser("im3vector")
+    one.add_argument("--off", required=True, help="two-tone run, aux pair off")
+    one.add_argument("--on", required=True, help="two-tone run, aux pair on")
+    one.add_argument("--sweep-off", required=True)
+    one.add_argument("--sweep-on", required=True, help="sweep of the code that the on run used")
+    one.add_argument("--amplitude", type=float, required=True)
+    one.add_argument("--start", type=float, default=1.1e-6)
+    one.add_argument("--stop", type=float, default=1.5e-6)
+    one.add_argument("--input-dbm", type=float, default=-20.0)
+    one.set_defaults(action=im3vector)
+
+    one = commands.add_parser("fit")
+    one.add_argument("files", nargs="+", help="sweeps sweep_code_N.txt")
+    one.add_argument("--sweep-off", required=True)
+    one.add_argument("--off", required=True, help="two-tone run at 27 C and 1.8 V, aux pair off")
+    one.add_argument("--on", required=True, help="two-tone run at 27 C and 1.8 V, aux pair on at --code")
+    one.add_argument("--code", type=int, required=True)
+    one.add_argument("--amplitude", type=float, required=True)
+    one.add_argument("--start", type=float, default=1.1e-6)
+    one.add_argument("--stop", type=float, default=1.5e-6)
+    one.add_argument("--input-dbm", type=float, default=-20.0)
+    one.set_defaults(action=fit)
 
     one = commands.add_parser("agree")
     one.add_argument("normal")

@@ -1,4 +1,4 @@
-"""Tone and fit arithmetic for the Budlin benches: Goertzel, two-tone IIP3, floors, polynomial g-coefficients."""
+"""Tone and fit arithmetic for the Budlin benches: Goertzel, two-tone IIP3 and IM3 phasors, floors, polynomial g-coefficients."""
 
 import math
 
@@ -156,12 +156,11 @@ def cubic_interpolate(x, xs, ys):
     return result
 
 
-def transfer_im3(voltage, output, centre, amplitude_per_tone, points=4096):
-    """Two equal tones through a static transfer curve: IM3 relative to the tone, as a ratio.
+def transfer_response(voltage, output, centre, amplitude_per_tone, points=4096):
+    """Two equal tones on bins 4 and 5, both at phase 0, through a static transfer curve.
 
     The curve is sampled from a DC sweep and evaluated by interpolation, so every
-    order that the sweep holds counts. Tones sit on bins 4 and 5 of the record,
-    so IM3 falls on bins 3 and 6."""
+    order that the sweep holds counts. IM3 falls on bins 3 and 6 of the record."""
     voltage, output = np.asarray(voltage, float), np.asarray(output, float)
     if voltage.shape != output.shape or len(voltage) < 4:
         raise MeasureError("the sweep needs at least four points with one output each")
@@ -172,12 +171,59 @@ def transfer_im3(voltage, output, centre, amplitude_per_tone, points=4096):
         raise MeasureError("the two-tone peak runs off the ends of the sweep")
     phase = 2 * math.pi * np.arange(points) / points
     drive = centre + amplitude_per_tone * (np.cos(4 * phase) + np.cos(5 * phase))
-    response = cubic_interpolate(drive, voltage, output)
+    return cubic_interpolate(drive, voltage, output)
+
+
+def transfer_im3(voltage, output, centre, amplitude_per_tone, points=4096):
+    """IM3 of a static transfer relative to the tone, as a ratio, the larger side."""
+    response = transfer_response(voltage, output, centre, amplitude_per_tone, points)
     tone = np.mean([amplitude(response, points, 4), amplitude(response, points, 5)])
     product = max(amplitude(response, points, 3), amplitude(response, points, 6))
     if tone <= 0:
         raise MeasureError("the transfer curve passes no tone")
     return product / tone
+
+
+def transfer_im3_phasors(voltage, output, centre, amplitude_per_tone, points=4096):
+    """Lower and upper IM3 phasors of a static transfer, read as im3_phasor reads a two-tone record.
+
+    A transfer y = x + a3 x^3 gives both phasors near (3/4) a3 A^2, real and of the sign of a3."""
+    response = transfer_response(voltage, output, centre, amplitude_per_tone, points)
+    return im3_phasors(response, points, (4, 5), (3, 6))
+
+
+# IM3 as a phasor
+
+def im3_phasor(product, near, far):
+    """One IM3 product against its neighbouring tone near and the other tone far.
+
+    The magnitude is |product| / |near| and the angle is arg product - (2 arg near - arg far),
+    so neither the tones' phases nor the LO phase nor the window's start moves it."""
+    if abs(near) == 0 or abs(far) == 0:
+        raise MeasureError("a tone of zero amplitude gives no phase reference")
+    reference = near ** 2 * np.conj(far)
+    return complex(product * np.conj(reference) / (abs(near) ** 3 * abs(far)))
+
+
+def im3_phasors(samples, rate, tones, products):
+    """(lower, upper) IM3 phasors of a two-tone record.
+
+    tones and products are (lower, upper) frequencies, with the lower product at
+    2 f1 - f2 and the upper at 2 f2 - f1."""
+    low_tone, high_tone = (goertzel(samples, rate, frequency) for frequency in tones)
+    low, high = (goertzel(samples, rate, frequency) for frequency in products)
+    return im3_phasor(low, low_tone, high_tone), im3_phasor(high, high_tone, low_tone)
+
+
+def off_axis(vector, axis):
+    """Signed part of a phasor at right angles to the direction of axis."""
+    if abs(axis) == 0:
+        raise MeasureError("an axis of zero length has no direction")
+    return float((vector * np.conj(axis)).imag / abs(axis))
+
+
+def degrees(vector):
+    return math.degrees(math.atan2(vector.imag, vector.real))
 
 
 # Settling

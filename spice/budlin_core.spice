@@ -12,13 +12,5 @@ xquad SP SN QP QN OP ON VSS budlin_quad
 xload VDD OP ON VSS budlin_load
 xinject VDD VSS OP ON VBNLO PDB CMOUT CMGATE budlin_inject
 
-* wire estimates
-cw_gmp GMP VSS 10f
-cw_gmn GMN VSS 10f
-cw_axp AXP VSS 40f
-cw_axn AXN VSS 40f
-cw_sp SP VSS 60f
-cw_sn SN VSS 60f
-cw_op OP VSS 20f
-cw_on ON VSS 20f
+
 .ends budlin_core

@@ -211,3 +211,66 @@ def test_transfer_im3_on_a_coarse_sweep():
     ratio = tones.transfer_im3(voltage, voltage - a * voltage ** 3, 0.0, level)
     expected = 0.75 * a * level ** 2 / (1 - 2.25 * a * level ** 2)
     assert ratio == pytest.approx(expected, rel=0.01)
+
+
+# IM3 phasors
+
+def phased_record(im3_low, im3_high, first=0.4, second=-1.3, lo=0.0, delay=0.0):
+    """IF tones from RF tones of phases first and second against an LO of phase lo, with planted IM3 phasors."""
+    components = [(10e6, 0.1, first - lo), (15e6, 0.13, second - lo),
+                  (5e6, 0.1 * abs(im3_low), 2 * first - second - lo + np.angle(im3_low)),
+                  (20e6, 0.13 * abs(im3_high), 2 * second - first - lo + np.angle(im3_high)),
+                  (1e9, 0.02, 0.0)]
+    return record([(frequency, level, phase + 2 * math.pi * frequency * delay) for frequency, level, phase in components])
+
+
+def test_im3_phasors_read_a_planted_vector():
+    low, high = 10 ** (-52 / 20) * np.exp(1j * math.radians(-133)), 10 ** (-61 / 20) * np.exp(1j * math.radians(47))
+    read = tones.im3_phasors(phased_record(low, high), RATE, (10e6, 15e6), (5e6, 20e6))
+    assert read == pytest.approx([low, high], rel=1e-7)
+
+
+@pytest.mark.parametrize("first, second, lo, delay", [(0, 0, 0, 0), (2.1, -0.7, 0, 0), (0.4, -1.3, 1.9, 0),
+                                                      (0.4, -1.3, 0, 17e-9)])
+def test_im3_phasors_ignore_tone_and_lo_phases(first, second, lo, delay):
+    low, high = 0.003 * np.exp(0.8j), 0.002 * np.exp(-2.5j)
+    read = tones.im3_phasors(phased_record(low, high, first, second, lo, delay), RATE, (10e6, 15e6), (5e6, 20e6))
+    assert read == pytest.approx([low, high], rel=1e-7)
+
+
+def test_im3_phasor_refuses_a_missing_tone():
+    with pytest.raises(tones.MeasureError):
+        tones.im3_phasor(1e-3, 0.0, 0.1)
+
+
+def test_transfer_im3_phasors_of_a_cubic_are_signed():
+    # y = x - a x^3: IM3 is -(3/4) a A^3 against a tone of A - (9/4) a A^3
+    a, level = 4.0, 0.02
+    voltage = np.linspace(-0.1, 0.1, 2001)
+    low, high = tones.transfer_im3_phasors(voltage, voltage - a * voltage ** 3, 0.0, level)
+    expected = -0.75 * a * level ** 2 / (1 - 2.25 * a * level ** 2)
+    assert low == pytest.approx(expected, rel=1e-3)
+    assert high == pytest.approx(expected, rel=1e-3)
+    assert abs(low.imag) < 1e-9 * abs(low)
+
+
+def test_transfer_im3_phasors_keep_their_sign_through_an_inverting_transfer():
+    voltage = np.linspace(-0.1, 0.1, 2001)
+    upright = tones.transfer_im3_phasors(voltage, voltage + 4.0 * voltage ** 3, 0.0, 0.02)
+    inverted = tones.transfer_im3_phasors(voltage, -voltage - 4.0 * voltage ** 3, 0.0, 0.02)
+    assert inverted == pytest.approx(upright, rel=1e-9)
+    assert upright[0].real > 0
+
+
+def test_transfer_im3_phasors_agree_with_the_magnitude():
+    voltage = np.linspace(-0.12, 0.12, 241)
+    output = 2.0 * voltage - 3.0 * voltage ** 3 + 40 * voltage ** 5
+    low, high = tones.transfer_im3_phasors(voltage, output, 0.0, 0.045)
+    assert max(abs(low), abs(high)) == pytest.approx(tones.transfer_im3(voltage, output, 0.0, 0.045), rel=1e-6)
+
+
+def test_off_axis_part():
+    assert tones.off_axis(2 * np.exp(1j * math.radians(130)), 0.5 * np.exp(1j * math.radians(100))) == pytest.approx(1.0)
+    assert tones.off_axis(3 + 0j, -1 + 0j) == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(tones.MeasureError):
+        tones.off_axis(1 + 1j, 0j)

@@ -1,0 +1,239 @@
+# Budlin trim search and two-tone decks, sourced by ds.tcl and the design benches
+
+set root [pwd]
+set dir $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set bench [file rootname [file tail $argv0]]
+
+# BUDLIN_STEP_SCALE < 1 shrinks the two-tone step and tolerances for the
+# numerical cross-check run; the sign-off run uses 1.
+set scale 1.0
+if {[info exists env(BUDLIN_STEP_SCALE)]} { set scale $env(BUDLIN_STEP_SCALE) }
+
+proc slurp {path} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+proc spill {path text} {
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+proc fail {message} {
+    puts stderr "$::bench: $message"
+    exit 1
+}
+
+# Runs one deck in the run folder and returns its log, refusing any run that ngspice flagged.
+proc simulate {name deck} {
+    global dir
+    spill $dir/$name.sp $deck
+    if {[catch {exec stdbuf -oL ngspice -b $dir/$name.sp > $dir/$name.log 2>@1} result]} {
+        fail "ngspice stopped on $name: $result; see $dir/$name.log"
+    }
+    return [check $dir/$name.log]
+}
+
+proc check {path} {
+    set name [file rootname [file tail $path]]
+    set log [slurp $path]
+    foreach pattern {{(?n)^\s*(Error|ERROR|Fatal)\M} {(?n)^\s*error:} {Timestep too small} {simulation\(s\) aborted}
+                     {(?n)^\s*\S+\s*=\s*failed} {(?n)measure.*failed}} {
+        if {[regexp -- $pattern $log line]} {
+            fail "ngspice reported '[string trim $line]' in $name; see $path"
+        }
+    }
+    return $log
+}
+
+proc value {log name} {
+    if {![regexp -line -- "^$name\\s*=\\s*(\\S+)" $log -> number] || ![string is double -strict $number]} {
+        fail "no value for $name in the log"
+    }
+    return $number
+}
+
+proc post {what args} {
+    if {[catch {exec python3 -m meas.post {*}$args 2>@1} result]} {
+        fail "$what: $result"
+    }
+    return $result
+}
+
+# Decks run side by side, each in a folder of its own under the run folder,
+# at most limit at a time. After a failure no new deck starts, and the bench
+# stops once the running ones have finished, so no ngspice is left behind.
+proc run_parallel {decks limit} {
+    global dir
+    set waiting [dict keys $decks]
+    set running {}
+    set failed {}
+    while {[llength $running] || ([llength $waiting] && ![llength $failed])} {
+        while {[llength $running] < $limit && [llength $waiting] && ![llength $failed]} {
+            set waiting [lassign $waiting name]
+            set folder $dir/$name
+            file delete -force $folder
+            file mkdir $folder
+            spill $folder/$name.sp [dict get $decks $name]
+            exec sh -c "cd $folder && stdbuf -oL ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.part && mv $name.part $name.rc" &
+            lappend running $name
+        }
+        after 2000
+        set still {}
+        foreach name $running {
+            if {![file exists $dir/$name/$name.rc]} {
+                lappend still $name
+            } elseif {[string trim [slurp $dir/$name/$name.rc]] ne "0"} {
+                lappend failed $name
+            }
+        }
+        set running $still
+    }
+    if {[llength $failed]} {
+        set name [lindex $failed 0]
+        fail "ngspice stopped on $name; see $dir/$name/$name.log"
+    }
+    foreach name [dict keys $decks] { check $dir/$name/$name.log }
+}
+
+# The header at 27 C and 1.8 V, process and passives as the corner's
+proc nominal_header {} {
+    global header
+    set text [slurp $header]
+    regsub -all -line {^\.temp .*$} $text {.temp 27} text
+    regsub -all -line {^\.param vdd=.*$} $text {.param vdd=1.8} text
+    return $text
+}
+
+# The macro's decks use the bench frame of the other benches with their own
+# controls. The trim search needs the macro without its limiter, so it takes
+# the supply, reference and RF and IF networks alone.
+proc macro_frame {dsen code} {
+    global root
+    set bits {}
+    foreach bit {2 1 0} { append bits " trim$bit=[expr {($code >> $bit) & 1}]" }
+    return ".include $root/benches/rig.spice\n.param dsen=$dsen$bits\nvpd pde 0 0\n"
+}
+
+set includes ".include $netlist\n.include $root/spice/budlin.spice\n"
+set alo [expr {sqrt(800 * 1e-3) / 2}]
+set arf [expr {sqrt(800 * 1e-5) / 2}]
+
+# LO levels at the quad gates, 27 C and 1.8 V
+proc lo_levels {} {
+    global includes alo
+    set deck "* LO levels\n[nominal_header]$includes[macro_frame 1 4]"
+    append deck "vrfp rfpe 0 0\nvrfn rfne 0 0\n"
+    append deck "vlop lope 0 dc 0 sin(0 $alo 1g)\nvlon lone 0 dc 0 sin(0 -$alo 1g)\n"
+    append deck {
+.option reltol=1e-4
+.save v(xdut.qp)
+.tran 10p 40n 0 5p
+.control
+run
+meas tran lohigh max v(xdut.qp) from=30n to=40n
+meas tran lolow min v(xdut.qp) from=30n to=40n
+.endc
+.end
+}
+    set log [simulate levels $deck]
+    set lohigh [value $log lohigh]
+    set lolow [value $log lolow]
+    puts "lo_high_v = $lohigh"
+    puts "lo_low_v = $lolow"
+    return [list $lohigh $lolow]
+}
+
+# Trim search at 27 C and 1.8 V: gate amplitudes from .ac, then a DC sweep per
+# code. The sweeps stay in the run folder as sweep_code_N.txt and sweep_off.txt.
+# Returns the chosen code and the test amplitude per tone.
+proc trim_search {lohigh lolow} {
+    global dir root includes arf
+    set deck "* trim search\n[nominal_header]$includes.include $root/benches/frame.spice\nvpd pd 0 0\n"
+    append deck "vdsen dsen 0 {vdd}\nvtrim2 trim2 0 0\nvtrim1 trim1 0 0\nvtrim0 trim0 0 0\n"
+    append deck "vqp qp 0 $lohigh\nvqn qn 0 $lolow\n"
+    append deck "vrfp rfpe 0 dc 0 ac 0.5\nvrfn rfne 0 dc 0 ac -0.5\n"
+    append deck "vx xin 0 0\n"
+    append deck "egbp gbp vbgm xin 0 0.5\negbn gbn vbgm xin 0 -0.5\n"
+    append deck "eabp abp vbaux xin 0 0.5\neabn abn vbaux xin 0 -0.5\n"
+    append deck "xdut vddm 0 rfp rfn ifp ifn iref pd dsen trim2 trim1 trim0 qp qn vbnlo gbp gbn abp abn vbgm vbaux vbaux budlin_open\n"
+    append deck ".save v(ifp) v(ifn) v(rfp) v(rfn) v(vbaux) v(xdut.xcore.gmp) v(xdut.xcore.gmn) v(xdut.xcore.axp) v(xdut.xcore.axn)\n"
+    append deck ".control\nset wr_singlescale\n"
+    for {set code 0} {$code < 8} {incr code} {
+        foreach bit {2 1 0} {
+            append deck "alter vtrim$bit dc=[expr {(($code >> $bit) & 1) * 1.8}]\n"
+        }
+        append deck "alter egbp gain=0.5\nalter egbn gain=-0.5\nalter eabp gain=0.5\nalter eabn gain=-0.5\n"
+        append deck "ac lin 1 1.01g 1.01g\n"
+        append deck "let pin = mag(v(rfp)-v(rfn))\n"
+        append deck "let main = mag(v(xdut.xcore.gmp)-v(xdut.xcore.gmn))/pin\n"
+        append deck "let aux = mag(v(xdut.xcore.axp)-v(xdut.xcore.axn))/pin\n"
+        append deck "let main_half = main/2\nlet aux_half = aux/2\n"
+        append deck "echo \"pin_code$code = \$&pin\"\necho \"main_code$code = \$&main\"\necho \"aux_code$code = \$&aux\"\n"
+        append deck "alter egbp gain=\$&main_half\nalter egbn gain=-\$&main_half\nalter eabp gain=\$&aux_half\nalter eabn gain=-\$&aux_half\n"
+        append deck "dc vx -0.12 0.12 0.001\n"
+        append deck "meas dc vbaux_code$code find v(vbaux) at=0\n"
+        append deck "let vif = v(ifp)-v(ifn)\nwrdata $dir/sweep_code_$code.txt vif\n"
+    }
+    append deck "alter vdsen dc=0\ndc vx -0.12 0.12 0.001\n"
+    append deck "let vif = v(ifp)-v(ifn)\nwrdata $dir/sweep_off.txt vif\n"
+    append deck ".endc\n.end\n"
+    set log [simulate search $deck]
+
+    # Test amplitude per tone at the pins: -20 dBm available through the real match
+    set pin [value $log pin_code4]
+    set amplitude [expr {2 * $arf * $pin}]
+    foreach code {0 1 2 3 4 5 6 7} {
+        puts "divider_main_code$code = [value $log main_code$code]"
+        puts "divider_aux_code$code = [value $log aux_code$code]"
+        puts "vbaux_code$code = [value $log vbaux_code$code]"
+    }
+    set result [post "trim search" search --amplitude $amplitude --off $dir/sweep_off.txt {*}[sweeps]]
+    puts $result
+    if {![regexp -line {^search_code = (\d)$} $result -> chosen]} { fail "trim search chose no code" }
+    return [dict create code $chosen amplitude $amplitude]
+}
+
+proc sweeps {} {
+    global dir
+    set files {}
+    foreach code {0 1 2 3 4 5 6 7} { lappend files $dir/sweep_code_$code.txt }
+    return $files
+}
+
+# Two tones, by default at the corner's own supply and temperature. The deck
+# writes name.txt (IF and VBAUX) in its own folder.
+set step [expr {5e-12 * $scale}]
+set reltol [expr {1e-5 * $scale}]
+proc twotone_deck {name dsen code {text ""}} {
+    global header includes alo arf step reltol
+    if {$text eq ""} { set text [slurp $header] }
+    set deck "* two tones, $name\n$text$includes[macro_frame $dsen $code]"
+    append deck "vrfp1 rfpe rfpm dc 0 sin(0 $arf 1.01g 1u)\nvrfp2 rfpm 0 dc 0 sin(0 $arf 1.015g 1u)\n"
+    append deck "vrfn1 rfne rfnm dc 0 sin(0 -$arf 1.01g 1u)\nvrfn2 rfnm 0 dc 0 sin(0 -$arf 1.015g 1u)\n"
+    append deck "vlop lope 0 dc 0 sin(0 $alo 1g)\nvlon lone 0 dc 0 sin(0 -$alo 1g)\n"
+    append deck ".option reltol=$reltol abstol=1e-14 vntol=1e-8 chgtol=1e-16\n"
+    append deck ".save v(ifp) v(ifn) v(xdut.vbaux)\n"
+    append deck ".tran 25p 1.5u 0 $step\n"
+    append deck ".control\nrun\nlet vif = v(ifp)-v(ifn)\nlet vbaux = v(xdut.vbaux)\nlinearize vif vbaux\n"
+    append deck "set wr_singlescale\nwrdata $name.txt vif vbaux\n.endc\n.end\n"
+    return $deck
+}
+
+proc wave {name} {
+    global dir
+    return $dir/$name/$name.txt
+}
+
+# IIP3 of one two-tone run, with the run's checks; prints the post's figures
+proc twotone_post {name} {
+    set result [post "two-tone $name" twotone [wave $name] --name $name]
+    puts $result
+    if {![regexp -line "^${name}_iip3_dbm = (\\S+)" $result -> iip3]} { fail "two-tone $name gave no IIP3" }
+    return $iip3
+}
