@@ -7,18 +7,21 @@ lassign [lo_levels] lohigh lolow
 set search [trim_search $lohigh $lolow]
 set chosen [dict get $search code]
 
-# Optional fit of the choice: BUDLIN_TRIM_FIT=1 adds two two-tone runs at
-# 27 C and 1.8 V, aux off and on at the search's code, and takes the code of
-# the least fitted IM3 in place of the search's.
-set fitting 0
+# The two-tone optimum lies off the static null where the back end's IM3 has
+# a part on the g3 axis, so two two-tone runs at 27 C and 1.8 V (aux off and
+# on at the search's code) fit the whole mixer's IM3 and pick the code.
+# BUDLIN_TRIM_FIT=0 keeps the static choice.
+set fitting 1
 if {[info exists env(BUDLIN_TRIM_FIT)]} {
     switch -- $env(BUDLIN_TRIM_FIT) {
-        "" - 0 {}
-        1 { set fitting 1 }
+        0 { set fitting 0 }
+        1 {}
         default { fail "BUDLIN_TRIM_FIT is 0 or 1, not '$env(BUDLIN_TRIM_FIT)'" }
     }
 }
+set reused {}
 if {$fitting} {
+    set searched $chosen
     set nominal [nominal_header]
     run_parallel [dict create fit_off [twotone_deck fit_off 0 $chosen $nominal] \
                               fit_on [twotone_deck fit_on 1 $chosen $nominal]] 2
@@ -26,10 +29,26 @@ if {$fitting} {
                     --on [wave fit_on] --code $chosen --amplitude [dict get $search amplitude]]
     puts $result
     if {![regexp -line {^fit_code = (\d)$} $result -> chosen]} { fail "trim fit chose no code" }
+
+    # At 27 C and 1.8 V the fit's runs are the corner's own
+    if {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.8} {
+        lappend reused off fit_off
+        if {$chosen == $searched} { lappend reused on fit_on }
+    }
 }
 
 # Two tones at the corner's own supply and temperature, auxiliary pair on and off
-run_parallel [dict create on [twotone_deck on 1 $chosen] off [twotone_deck off 0 $chosen]] 2
+set decks {}
+foreach {name dsen} {on 1 off 0} {
+    if {[dict exists $reused $name]} {
+        file delete -force $dir/$name
+        file mkdir $dir/$name
+        file copy [wave [dict get $reused $name]] [wave $name]
+    } else {
+        dict set decks $name [twotone_deck $name $dsen $chosen]
+    }
+}
+if {[dict size $decks]} { run_parallel $decks 2 }
 foreach name {on off} { set iip3($name) [twotone_post $name] }
 puts "code = $chosen"
 puts "iip3_dbm = $iip3(on)"

@@ -20,7 +20,14 @@ noise v(ifp,ifn) vin lin 1 1.01g 1.01g
 set onplot = $curplot
 alter vdsen dc=0
 noise v(ifp,ifn) vin lin 1 1.01g 1.01g
+* The penalty is the ratio of the input-referred noise voltages, aux on over
+* off, with the source's 100 ohm and the kit's poly resistors noisy. The aux
+* pair adds gain as well as noise, so the figure can be negative.
 let penalty = 20*log10({$onplot}.inoise_spectrum/inoise_spectrum)
+let output_ratio = 20*log10({$onplot}.onoise_spectrum/onoise_spectrum)
+let gain_ratio = output_ratio - penalty
+echo "output_noise_ratio_db = $&output_ratio"
+echo "gain_ratio_db = $&gain_ratio"
 echo "nf_penalty_db = $&penalty"
 .endc
 .end

@@ -156,9 +156,8 @@ up. Each was run on the schematic before it was entered here.
 Found in the first transistor runs
 ----------------------------------
 
-One fault of the plan showed up only in simulation. It is kept here because
-its fix changes the architecture and needs a review of its own before it is
-built.
+One fault of the plan showed up only in simulation. Its fix changed the
+back end, which was then reviewed again (next section).
 
 .. list-table::
    :header-rows: 1
@@ -171,16 +170,70 @@ built.
      - Fix
      - Covered by
    * - 1
-     - The back end is far less linear than the +15 dBm the plan budgets,
-       and the static trim search can't see it
-     - tt: the quad, loads, follower and limiter driven by a linear
-       transconductor read 1.89 dBm IIP3, the whole mixer 5.33 dBm with the
-       aux pair on and 4.09 dBm with it off, so the improvement is 1.24 dB
-       against 6 dB. The quad carries 1.7 mA while the two-tone peak swings
-       its current by 68 % (``margin`` at tt).
+     - The back end made most of the mixer's IM3, as a fixed vector that the
+       aux pair can't cancel, and the static trim search can't see it
+     - tt, first build: whole mixer 4.09 dBm IIP3 with the aux pair off and
+       5.33 dBm with it on, 1.24 dB against 6 dB. The bleed left the quad at
+       1.7 mA while the two-tone peak swung its current by 68 %.
      - serious
-     - None yet. More quad current, a narrower quad and sharper LO edges
-       each help in scratch runs, but the first two cost headroom that the
-       ss_cold margin table does not have. The row stays pending with its
-       three attempts in ``doc/failures.rst``.
-     - ``backend`` bench; ``ds`` bench at every corner; ``signoff/pending``
+     - Transconductor halved at the same density, 600 ohm loads, most of the
+       quad current injected at OP/ON by PMOS sources under a common-mode
+       loop, sinks at SP/SN, bleed removed. The trim code is fitted from two
+       two-tone runs where the two-tone optimum lies off the static null.
+     - ``im3vector`` design bench (remainder B and its part off the g3
+       axis), ``make ds-codes``, ``ds`` bench at every corner; the misses
+       are in ``doc/failures.rst`` and ``signoff/pending``
+
+Review of the revised back end
+------------------------------
+
+The revised back end was read once more by hand, and four faults were shown
+before any of it was built. Each is fixed in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Injection PMOS without headroom
+     - tt: 1.3 mA injected leaves a 0.28 V load drop, 0.07 to 0.11 V at the
+       two-tone peak, so the PMOS leaves saturation and each output falls
+       from 600 to about 105 ohm
+     - serious
+     - About 0.75 mA injected and 1.0 mA in the loads, a 0.6 V drop set
+       below VDD by a res_high_po matched to the loads; PMOS L 1, W 1600 um
+     - ``margin`` rule ``m_inject`` (at least 0.10 V at the peak) at tt,
+       ss_cold and ff_hot (``make margin``)
+   * - 2
+     - An LO high level taken from a reference minus a threshold grounds
+       SP/SN
+     - ss_cold: LO high 0.76 V and a conducting quad VGS of 0.79 V leave SP
+       near 0 V against about 0.25 V needed
+     - serious
+     - LO high set to the SP/SN target plus the VGS of a quad-density
+       replica at the quad's current density, inside the limiter
+     - ``margin`` rules for the main drain and the quad at three corners;
+       ``limiter`` design bench; the crossings are listed in
+       ``signoff/pending``
+   * - 3
+     - A single-stage loop can't turn the injection PMOS on
+     - ss_cold: the PMOS gate must reach about 0.4 V, an NMOS-input pair's
+       output stops near 0.6 V, so the loop rails and OP falls
+     - serious
+     - Two-stage loop: NMOS pair with diode loads, a mirror into a
+       rail-to-rail second stage, the injection gates as the dominant pole
+     - ``cmloop`` bench and row ``cmloop_pm`` (45 degrees, every corner,
+       DSEN high and low); ``cmstart`` bench and row ``cm_start`` (from
+       power-down and from every node at VSS)
+   * - 4
+     - PMOS output conductance costs more than the 0.3 dB budgeted
+     - A plain L 0.5 source gives 2 to 4 kohm, 1.0 to 1.6 dB of gain
+     - moderate
+     - L 1 at 0.75 mA, about 14 kohm
+     - ``conv`` at every corner, row ``gain_dsen_low`` for DSEN low
