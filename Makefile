@@ -93,5 +93,16 @@ ds-fine: netlists
 ds-codes: netlists
 	signoff sim $(CONFIG) dscodes --corner tt
 
+# The ds two-tone runs at tt over DS_SAMPLES fixed mismatch seeds, each
+# holding the code that the nominal run chose.
+DS_SAMPLES ?= 10
+
+.PHONY: ds-mismatch
+ds-mismatch: netlists layout merged
+	signoff sim $(CONFIG) ds --corner tt
+	code=$$(sed -n 's/^code = \([0-7]\)$$/\1/p' $(DS_RUN)/tt/command.log); \
+	  test -n "$$code" || { echo "the nominal ds run chose no code"; exit 1; }; \
+	  BUDLIN_CODE=$$code signoff sim $(CONFIG) ds --corner tt --samples $(DS_SAMPLES)
+
 clean:
 	rm -rf build

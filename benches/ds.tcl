@@ -19,7 +19,14 @@ if {[info exists env(BUDLIN_TRIM_FIT)]} {
         default { fail "BUDLIN_TRIM_FIT is 0 or 1, not '$env(BUDLIN_TRIM_FIT)'" }
     }
 }
+# BUDLIN_CODE holds a code chosen before, as a mismatch sample must: the code
+# is chosen per process corner, not per die.
 set reused {}
+if {[info exists env(BUDLIN_CODE)] && $env(BUDLIN_CODE) ne ""} {
+    if {![regexp {^[0-7]$} $env(BUDLIN_CODE)]} { fail "BUDLIN_CODE is a code from 0 to 7, not '$env(BUDLIN_CODE)'" }
+    set chosen $env(BUDLIN_CODE)
+    set fitting 0
+}
 if {$fitting} {
     set searched $chosen
     set nominal [nominal_header]

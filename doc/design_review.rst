@@ -237,3 +237,84 @@ before any of it was built. Each is fixed in the design.
      - moderate
      - L 1 at 0.75 mA, about 14 kohm
      - ``conv`` at every corner, row ``gain_dsen_low`` for DSEN low
+
+Independent review of the revised architecture
+----------------------------------------------
+
+The revised plan was given, with the specification alone, to a reviewer who
+had no part in it. The reviewer worked by hand calculation and single-device
+runs of the PDK's models, and simulated no whole circuit. Seven faults were
+shown. The table gives each with the design's answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The injection PMOS has too little source-drain voltage, and its
+       output conductance makes IM3 near the remainder target
+     - Two-tone peak: 0.26 to 0.28 V across a PMOS with 0.18 V of Vdsat at
+       ff_hot; its swept I-V through the load gives -55.5 to -61.8 dBc of
+       IM3 at 1 mA, against a remainder target of -67 dBc
+     - serious
+     - The drop below VDD went from 0.6 to 0.75 V, so the loads carry
+       1.25 mA and the PMOS about 0.55 mA (L 1, W 1600 um)
+     - ``margin`` rule ``m_inject`` at three corners; ``im3vector`` at tt
+       (the remainder); ``conv`` at every corner
+   * - 2
+     - The RF current peak exceeds 40 % of the quad current once the aux
+       pair and the termination corner are counted
+     - tt: 0.62 mA from the main pair and 0.10 mA from the aux pair against
+       1.76 mA, 41 %; 48 % at ss_cold
+     - moderate
+     - None yet. The ``margin`` bench reads the quad's own current at the
+       static peak (``m_rf_ratio``, about 30 %), which counts both pairs
+       and the termination corner; the two-tone figures are read directly
+     - ``margin`` (``make margin``); ``ds`` at every corner
+   * - 3
+     - The way the LO high level reaches the 3 mA CML stage is not given,
+       and a follower can't do it at ss_cold
+     - ss_cold: a 1.22 V high level needs a native follower's gate above VDD
+       for 3 mA
+     - moderate
+     - A regulator inside the limiter (listed in ``signoff/pending`` until
+       it is built), with its own loop margin
+     - ``limiter`` design bench; ``signoff/pending``
+   * - 4
+     - Shifting the sensed common mode down to 0.7 V can't work at ss_cold
+     - An nfet_01v8 pair can't carry 10 uA with its gate at 0.7 V
+     - minor
+     - Not used. The sense and the reference stay near VDD minus the drop
+       (0.87 to 1.26 V), where the NMOS pair has room
+     - ``cmloop`` and ``cmstart`` at every corner
+   * - 5
+     - At ff_hot the gain falls below 8.5 dB on the schematic, and further
+       with DSEN low
+     - RL -14 %, Gm -3 %, PMOS loss: 8.35 dB at ff_hot, 7.5 dB with DSEN
+       low, by hand
+     - moderate
+     - Higher PMOS output resistance from the larger drop; the gain is held
+       at every corner in both DSEN states
+     - ``conv`` at every corner, rows ``gain`` and ``gain_dsen_low``
+   * - 6
+     - A long-channel PMOS-input OTA goes out of range at a 0.28 V SP/SN
+       level
+     - ss_cold, 10 uA: an L 1 input pair leaves 0.28 V as its highest input
+     - minor
+     - The OTA's inputs are L 0.35 in weak inversion, and SP/SN sit at
+       0.35 V or more
+     - ``margin`` rule ``m_ota_cm`` at three corners
+   * - 7
+     - The CPU estimate is low
+     - 133 to 166 CPU minutes for the extracted core
+     - minor
+     - The drawn cells are simulated with their fingers merged, which keeps
+       every extracted capacitor and runs about five times faster than a
+       device a finger
+     - CI wall time recorded in the README
