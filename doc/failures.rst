@@ -129,6 +129,48 @@ the pending list. Closing it needs a back end that holds IIP3 near +15 dBm at
 1 GHz within the 1.62 V stack, which changes the architecture and goes to a
 review of its own first.
 
+The first build's ``backend`` bench has since been replaced by the
+``im3vector`` bench, which reads the remainder B from the whole mixer.
+
+IIP3 improvement below 6 dB on the revised back end
+---------------------------------------------------
+
+The revised back end (48 um main pair, 600 um aux pair, 600 ohm loads,
+PMOS injection at OP/ON, SP/SN sinks) brought the remainder B on the
+schematic from -50.7 to -68.4 dBc at tt, with -72.0 dBc off the g3 axis
+(``im3vector`` at tt on the schematic netlists of commit 838f583, lower
+product). Once the drawn gm, aux and quad are simulated from their
+extraction, B rises to -58.5 dBc at 74 degrees (-60.3 dBc off the axis),
+and the aux pair's step grows from 1.16 to 1.25 times its static prediction
+and turns from 13 to 20 degrees (same bench and commit, extracted cells).
+The remainder is mostly at right angles to the g3 axis, so no trim code can
+cancel it. We think the aux pair's gate-side dynamics, which the static
+sweep can't see, make most of it (its step rotates with every added
+capacitance), but this was not isolated.
+
+Three attempts were made on the revised design.
+
+1. Static trim search, schematic netlists (``ds`` at the three corners,
+   design of commit 4f60c47 with the trim range centred): 5.38, 2.20 and
+   4.39 dB at tt, ss_cold and ff_hot (codes 4, 7 and 5). ``make ds-codes``
+   at tt on the same design gave its best, 6.05 dB, at code 2, two codes
+   below the static null, so the fit of the trim choice was added.
+2. Fitted trim code, drawn cells extracted (``ds`` at the three corners,
+   commit 838f583 with the fit on): 3.28, 3.29 and 2.84 dB (codes 1, 1 and
+   5). Runs with only the quad extracted, or only the two pairs, gave
+   3.52 and 3.64 dB at tt, with B at -61.9 and -62.1 dBc, so both parts of
+   the layout add to it.
+3. Injection PMOS at 0.55 mA under a 0.75 V drop, which lowers its own IM3
+   by more than 20 dB by hand: 2.83 dB at tt with the drawn cells extracted
+   (``im3vector``, static code 6), B at -58.2 dBc and 94 degrees. The
+   PMOS's output conductance is not the cause.
+
+The best figure on the drawn core is 3.29 dB (ss_cold, attempt 2), and on
+the schematic 6.05 dB (tt, code 2 of attempt 1). The row stays on the
+pending list. Closing it needs an aux path whose dynamic IM3 matches its
+static g3 in phase at 1 GHz, for example a matched phase correction on the
+aux gates, and that is a change to the architecture.
+
 Benches
 -------
 
