@@ -12,4 +12,4 @@ vtrim0 trim0 0 {trim0*vdd}
 .include levels.spice
 
 xdut vddm 0 rfp rfn ifp ifn iref pd dsen trim2 trim1 trim0 qp qn vbnlo
-+ vbgm vbgm vbaux vbaux vbgm vbaux rgate budlin_open
++ vbgm vbgm vbaux vbaux vbgm vbaux rgate vbp pdb vqh budlin_open

@@ -161,7 +161,8 @@ proc trim_search {lohigh lolow} {
     append deck "vx xin 0 0\n"
     append deck "egbp gbp vbgm xin 0 0.5\negbn gbn vbgm xin 0 -0.5\n"
     append deck "eabp abp vbaux xin 0 0.5\neabn abn vbaux xin 0 -0.5\n"
-    append deck "xdut vddm 0 rfp rfn ifp ifn iref pd dsen trim2 trim1 trim0 qp qn vbnlo gbp gbn abp abn vbgm vbaux vbaux budlin_open\n"
+    append deck "xdut vddm 0 rfp rfn ifp ifn iref pd dsen trim2 trim1 trim0 qp qn vbnlo gbp gbn abp abn vbgm vbaux vbaux vbp pdb vqh budlin_open\n"
+    append deck "rlimp limp 0 50\nrlimn limn 0 50\nxlim vddm 0 limp limn limqp limqn vbnlo vbp pdb vqh budlin_limiter\n"
     append deck ".save v(ifp) v(ifn) v(rfp) v(rfn) v(vbaux) v(xdut.xcore.gmp) v(xdut.xcore.gmn) v(xdut.xcore.axp) v(xdut.xcore.axn)\n"
     append deck ".control\nset wr_singlescale\n"
     for {set code 0} {$code < 8} {incr code} {

@@ -7,10 +7,10 @@
 * the trim search and the noise estimate can hold the quad static and a bench
 * can break the replica loop.
 .subckt budlin_open VDD VSS RFP RFN IFP IFN IREF PD DSEN TRIM2 TRIM1 TRIM0
-+ QP QN VBNLO GBP GBN ABP ABN VBGM VBAUX RGATE
++ QP QN VBNLO GBP GBN ABP ABN VBGM VBAUX RGATE VBP PDB VQH
 xcore VDD VSS RFP RFN QP QN OP ON SP SN VBNLO PDB CMG CMG GBP GBN ABP ABN budlin_core
 xifbuf VDD VSS OP ON IFP IFN VBNIF budlin_ifbuf
-xbias VDD VSS IREF PD VBGM VBP VBNLO VBNIF IDS PDB budlin_bias
+xbias VDD VSS IREF PD VBGM VBP VBNLO VBNIF IDS PDB VQH budlin_bias
 xdsbias VDD VSS PD DSEN TRIM2 TRIM1 TRIM0 SP SN VBAUX RGATE IDS budlin_dsbias
 
 * wire estimates
@@ -25,8 +25,8 @@ cw_vbnif VBNIF VSS 20f
 
 .subckt budlin VDD VSS RFP RFN LOP LON IFP IFN IREF PD DSEN TRIM2 TRIM1 TRIM0
 xopen VDD VSS RFP RFN IFP IFN IREF PD DSEN TRIM2 TRIM1 TRIM0
-+ QP QN VBNLO VBGM VBGM VBAUX VBAUX VBGM VBAUX VBAUX budlin_open
-xlimiter VDD VSS LOP LON QP QN VBNLO budlin_limiter
++ QP QN VBNLO VBGM VBGM VBAUX VBAUX VBGM VBAUX VBAUX VBP PDB VQH budlin_open
+xlimiter VDD VSS LOP LON QP QN VBNLO VBP PDB VQH budlin_limiter
 
 * wire estimates
 cw_qp QP VSS 30f

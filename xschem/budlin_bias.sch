@@ -114,21 +114,10 @@ C {devices/lab_pin.sym} 420 600 0 1 {name=l72 lab=VDD}
 T {25 uA reference for budlin_dsbias} 440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MGMC L=0.15 W=15 nf=3 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l201 lab=VBGM}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l202 lab=VLOREF}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l202 lab=VQH}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l203 lab=GMD}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l204 lab=VSS}
-T {quad density at 125 uA: GMD sits one quad VGS under the LO high, as SP does} 840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=RLO W=0.69 L=30.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 570 0 1 {name=l205 lab=VDD}
-C {devices/lab_pin.sym} 1200 630 0 1 {name=l206 lab=VLOREF}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l207 lab=VSS}
-T {16 kohm at 25 uA: 0.4 V under VDD, as the limiter's LO high} 1240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MLOS L=0.5 W=20 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1620 570 0 1 {name=l208 lab=VLOREF}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l209 lab=VBNR}
-C {devices/lab_pin.sym} 1620 630 0 1 {name=l210 lab=VSS}
-C {devices/lab_pin.sym} 1620 600 0 1 {name=l211 lab=VSS}
-T {25 uA from VBNR, off in power-down} 1640 540 0 0 0.2 0.2 {}
+T {quad density at 125 uA: gate on the limiter's VQH, so GMD sits at the SP/SN target as SP does} 840 540 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 1100 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 160 1100 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 320 1100 0 0 {name=p3 lab=IREF}
@@ -139,3 +128,4 @@ C {devices/opin.sym} 960 1100 0 0 {name=p7 lab=VBNLO}
 C {devices/opin.sym} 1120 1100 0 0 {name=p8 lab=VBNIF}
 C {devices/opin.sym} 1280 1100 0 0 {name=p9 lab=IDS}
 C {devices/opin.sym} 1440 1100 0 0 {name=p10 lab=PDB}
+C {devices/ipin.sym} 1600 1100 0 0 {name=p11 lab=VQH}

@@ -21,7 +21,9 @@ Vtrim0 trim0 0 0
 Vsp sp 0 {vcm}
 Vsn sn 0 {vcm}
 
-Xbias vdd 0 iref pd vbgm vbp vbnlo vbnif ids pdb budlin_bias
+Xbias vdd 0 iref pd vbgm vbp vbnlo vbnif ids pdb vqh budlin_bias
+* VQH sets only the VBGM replica cascode, which this bench does not use
+vvqh vqh 0 1.27
 Xdsbias vdd 0 pd dsen trim2 trim1 trim0 sp sn vbaux rgate ids budlin_dsbias
 
 * aux-gate network: input network and aux pair, RF pins on 50 ohm sources

@@ -21,13 +21,13 @@ vdsen dsen 0 {vdd}
 vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
-xbias vdd 0 iref pd vbgm vbp vbnlo vbnif ids pdb budlin_bias
+xbias vdd 0 iref pd vbgm vbp vbnlo vbnif ids pdb vqh budlin_bias
 xdsbias vdd 0 pd dsen trim2 trim1 trim0 sp sn vbaux vbaux ids budlin_dsbias
 
 * limiter with its LO pins at rest
 rlop lop 0 50
 rlon lon 0 50
-xlimiter vdd 0 lop lon qpl qnl vbnlo budlin_limiter
+xlimiter vdd 0 lop lon qpl qnl vbnlo vbp pdb vqh budlin_limiter
 
 * follower into the IF load
 xifbuf vdd 0 op on ifp ifn vbnif budlin_ifbuf
