@@ -286,6 +286,12 @@ def agree(arguments):
         raise tones.MeasureError(f"the half-step runs move a figure by {worst:.3f} dB, more than {arguments.limit_db:g} dB")
 
 
+def two_tone_window(parser):
+    parser.add_argument("--start", type=float, default=1.1e-6)
+    parser.add_argument("--stop", type=float, default=1.5e-6)
+    parser.add_argument("--input-dbm", type=float, default=-20.0)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="meas.post")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -314,9 +320,7 @@ def main(argv=None):
     one = commands.add_parser("twotone")
     one.add_argument("file")
     one.add_argument("--name", required=True)
-    one.add_argument("--start", type=float, default=1.1e-6)
-    one.add_argument("--stop", type=float, default=1.5e-6)
-    one.add_argument("--input-dbm", type=float, default=-20.0)
+    two_tone_window(one)
     one.set_defaults(action=twotone)
 
     one = commands.add_parser("search")
@@ -331,9 +335,7 @@ def main(argv=None):
     one.add_argument("--sweep-off", required=True)
     one.add_argument("--sweep-on", required=True, help="sweep of the code that the on run used")
     one.add_argument("--amplitude", type=float, required=True)
-    one.add_argument("--start", type=float, default=1.1e-6)
-    one.add_argument("--stop", type=float, default=1.5e-6)
-    one.add_argument("--input-dbm", type=float, default=-20.0)
+    two_tone_window(one)
     one.set_defaults(action=im3vector)
 
     one = commands.add_parser("fit")
@@ -343,9 +345,7 @@ def main(argv=None):
     one.add_argument("--on", required=True, help="two-tone run at 27 C and 1.8 V, aux pair on at --code")
     one.add_argument("--code", type=int, required=True)
     one.add_argument("--amplitude", type=float, required=True)
-    one.add_argument("--start", type=float, default=1.1e-6)
-    one.add_argument("--stop", type=float, default=1.5e-6)
-    one.add_argument("--input-dbm", type=float, default=-20.0)
+    two_tone_window(one)
     one.set_defaults(action=fit)
 
     one = commands.add_parser("agree")
