@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l0a lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l0b lab=CMGATE}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l0c lab=OP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l0d lab=VDD}
-T {about 0.55 mA into OP, L 1 and low current for output resistance and low IM3 of its own} 40 -60 0 0 0.2 0.2 {}
+T {about 0.8 mA into OP, L 1 and low current for output resistance and low IM3 of its own} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MINJN L=1 W=1600 nf=160 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l1a lab=VDD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l1b lab=CMGATE}
@@ -38,7 +38,7 @@ C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RREF W=0.35 L=29.2 model=res_h
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=l4a lab=VDD}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l4c lab=VREF}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l4d lab=VSS}
-T {30 kohm at 25 uA: OP/ON 0.75 V under VDD, so the loads carry 1.25 mA whatever the sheet} 1640 -60 0 0 0.2 0.2 {}
+T {30 kohm at 25 uA: OP/ON 0.75 V under VDD, so the loads carry 1.0 mA whatever the sheet} 1640 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MREF L=1 W=5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l5a lab=VREF}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l5b lab=VBNLO}
