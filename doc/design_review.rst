@@ -176,8 +176,8 @@ back end, which was then reviewed again (next section).
        5.33 dBm with it on, 1.24 dB against 6 dB. The bleed left the quad at
        1.7 mA while the two-tone peak swung its current by 68 %.
      - serious
-     - Transconductor halved at the same density, 600 ohm loads, most of the
-       quad current injected at OP/ON by PMOS sources under a common-mode
+     - Transconductor halved at the same density, loads of 760 ohm, most of
+       the quad current injected at OP/ON by PMOS sources under a common-mode
        loop, sinks at SP/SN, bleed removed. The trim code is fitted from two
        two-tone runs where the two-tone optimum lies off the static null.
      - ``im3vector`` design bench (remainder B and its part off the g3
@@ -206,7 +206,7 @@ before any of it was built. Each is fixed in the design.
        two-tone peak, so the PMOS leaves saturation and each output falls
        from 600 to about 105 ohm
      - serious
-     - About 0.75 mA injected and 1.0 mA in the loads, a 0.6 V drop set
+     - About 0.8 mA injected and 1.0 mA in the loads, a 0.75 V drop set
        below VDD by a res_high_po matched to the loads; PMOS L 1, W 1600 um
      - ``margin`` rule ``m_inject`` (at least 0.10 V at the peak) at tt,
        ss_cold and ff_hot (``make margin``)
@@ -263,8 +263,8 @@ shown. The table gives each with the design's answer.
        ff_hot; its swept I-V through the load gives -55.5 to -61.8 dBc of
        IM3 at 1 mA, against a remainder target of -67 dBc
      - serious
-     - The drop below VDD went from 0.6 to 0.75 V, so the loads carry
-       1.25 mA and the PMOS about 0.55 mA (L 1, W 1600 um)
+     - The drop below VDD went from 0.6 to 0.75 V, so the 760 ohm loads
+       carry about 1.0 mA and the PMOS about 0.8 mA (L 1, W 1600 um)
      - ``margin`` rule ``m_inject`` at three corners; ``im3vector`` at tt
        (the remainder); ``conv`` at every corner
    * - 2
@@ -283,9 +283,12 @@ shown. The table gives each with the design's answer.
      - ss_cold: a 1.22 V high level needs a native follower's gate above VDD
        for 3 mA
      - moderate
-     - A regulator inside the limiter (listed in ``signoff/pending`` until
-       it is built), with its own loop margin
-     - ``limiter`` design bench; ``signoff/pending``
+     - A regulator inside the limiter: a folded-cascode error amplifier
+       compares the second stage's load node with the replica's level and
+       drives a PMOS pass device from VDD, with a Miller capacitor across it
+     - ``limiter`` design bench (loop margin, start-up, LO high against
+       the reference) at three corners; ``margin`` rules for the main drain
+       and the quad
    * - 4
      - Shifting the sensed common mode down to 0.7 V can't work at ss_cold
      - An nfet_01v8 pair can't carry 10 uA with its gate at 0.7 V
@@ -299,8 +302,9 @@ shown. The table gives each with the design's answer.
      - RL -14 %, Gm -3 %, PMOS loss: 8.35 dB at ff_hot, 7.5 dB with DSEN
        low, by hand
      - moderate
-     - Higher PMOS output resistance from the larger drop; the gain is held
-       at every corner in both DSEN states
+     - Loads raised from 600 to 760 ohm under the same 0.75 V drop, which
+       took the DSEN-low gain at ff_hot from 7.27 to 8.59 dB (``conv`` at
+       ff_hot); the gain is held at every corner in both DSEN states
      - ``conv`` at every corner, rows ``gain`` and ``gain_dsen_low``
    * - 6
      - A long-channel PMOS-input OTA goes out of range at a 0.28 V SP/SN

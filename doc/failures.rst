@@ -37,6 +37,31 @@ Main pair 15 % below its current
    margin table holds at the three corners (``make margin``, RF peak at 74 %
    of the quad current at ss_cold).
 
+Second limiter stage off device conducting at ff_hot
+   With the LO high level regulated down to the replica's level (about
+   1.2 V), the first stage's loads and gate bias still hung from VDD, so the
+   second stage's inputs sat too high for its tail and the off device kept
+   conducting at ff_hot, where the swing fell to 0.36 V (``limiter`` at
+   ff_hot). The first stage's loads and gate bias now hang from the
+   regulated node too, and the second stage's loads went from 160 to
+   180 ohm, which gives 0.46 V of swing at ff_hot.
+
+OTA input range at ss_cold with the replica's SP/SN level
+   With an SP/SN target of 0.45 V, SP/SN settled at 0.41 V at ss_cold and
+   the aux bias OTA's PMOS input pair kept only 0.067 V of range against the
+   0.10 V rule (``margin`` at ss_cold). The target went to 0.38 V, which
+   leaves 0.11 V there and still 0.22 V above the main pair's saturation
+   voltage at every corner (``make margin``).
+
+Gain with DSEN low under 8 dB at ff_hot
+   With 600 ohm loads the CI run of commit 8788745 gave 8.24 dB at ff_hot
+   with DSEN high and 7.27 dB with DSEN low, where the resistors sit at their
+   low corner and the aux pair's share of Gm is lost. The loads went to
+   760 ohm under the same 0.75 V drop, so they carry about 1.0 mA and the
+   injection PMOS the rest, which gives 9.54 and 8.59 dB there (``conv`` at
+   ff_hot). Every margin rule still holds, the quad's at ss_cold with
+   0.062 V (``make margin``).
+
 Input network and auxiliary bias
 --------------------------------
 
@@ -54,6 +79,15 @@ Trim range above the IM3 null
    span of -32 to +30 % in g3 and steps uniform within 9 % (``trimtable`` at
    the three corners). The searches now choose interior codes at every
    corner.
+
+Trim range below the null after the back end was revised
+   With the first build's trim DAC, the revised back end's static search at
+   tt fell all the way to code 7 (-73.4 dBc there and still falling), since
+   the quad no longer compressed and the null sat at the aux pair's own
+   cancellation (``ds`` at tt, schematic). The replica's share of PSUM went
+   from 1/10 to 0.15 and the nulling resistor from 15 to 10 kohm with it,
+   which put the static null at code 4 at tt and kept 78 degrees or more in
+   the replica loop (``loop`` at the three corners).
 
 Wake-up of 2.15 us
    The aux gates followed VBAUX through 15 kohm and the 28 pF coupling
@@ -156,7 +190,7 @@ Three attempts were made on the revised design.
    at tt on the same design gave its best, 6.05 dB, at code 2, two codes
    below the static null, so the fit of the trim choice was added.
 2. Fitted trim code, drawn cells extracted (``ds`` at the three corners,
-   commit 838f583 with the fit on): 3.28, 3.29 and 2.84 dB (codes 1, 1 and
+   design of commit 838f583 with the fitted choice): 3.28, 3.29 and 2.84 dB (codes 1, 1 and
    5). Runs with only the quad extracted, or only the two pairs, gave
    3.52 and 3.64 dB at tt, with B at -61.9 and -62.1 dBc, so both parts of
    the layout add to it.
@@ -166,13 +200,24 @@ Three attempts were made on the revised design.
    PMOS's output conductance is not the cause.
 
 The best figure on the drawn core is 3.29 dB (ss_cold, attempt 2), and on
-the schematic 6.05 dB (tt, code 2 of attempt 1). The row stays on the
+the schematic 6.05 dB (tt, code 2 of attempt 1). The final design (760 ohm
+loads, LO high from the replica) gives 2.80, 2.77 and 2.41 dB at tt, ss_cold
+and ff_hot on the drawn core (CI run of commit f2f7e72). The row stays on the
 pending list. Closing it needs an aux path whose dynamic IM3 matches its
 static g3 in phase at 1 GHz, for example a matched phase correction on the
 aux gates, and that is a change to the architecture.
 
 Benches
 -------
+
+Extracted cells six times slower
+   Magic extracts a device a finger, so the drawn gm, aux and quad added
+   about 400 transistors, and one ``conv`` run went from 1 to 6 minutes at
+   tt, which would have put CI far over its 30 minutes. The benches now
+   simulate the extraction with each device's parallel fingers merged into
+   one device with the summed widths and junction areas
+   (``layout/merge_fingers.tcl``), which keeps every extracted capacitor and
+   brought the run back to 1.2 minutes with the same gain within 0.01 dB.
 
 Operating-point failures in the g sweeps at ss_cold
    The composite sweep ran to +-0.15 V per gate, where the main and aux pairs

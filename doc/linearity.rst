@@ -1,0 +1,111 @@
+Linearity records
+=================
+
+The whole mixer's IM3 at -20 dBm per tone is read as a phasor against the
+fundamentals: for the lower product, the 5 MHz tone's level against the
+10 MHz tone and its angle against twice the 10 MHz phase less the 15 MHz
+phase, so the figure does not depend on the tones' or the LO's phases. The
+aux pair's step (aux on less aux off, at the chosen code) is compared with
+the step that the static sweeps predict, and the remainder B is what is left
+of the aux-off vector once the static term, scaled by that comparison, is
+taken away. Only the part of B along the g3 axis can be cancelled by a trim
+code. All figures come from the ``im3vector`` design bench unless a line says
+otherwise, at -20 dBm per tone, lower product.
+
+Remainder at tt
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design and netlists
+     - Aux off, dBc
+     - Step over static
+     - B, dBc at deg
+     - B off axis, dBc
+     - Improvement at the static code, dB
+   * - First build, schematic (commit f73377f, code 1)
+     - -48.5
+     - 0.958 at 7.8 deg
+     - -51.2 at -135
+     - -55.7
+     - 1.24
+   * - Revised back end, schematic (commit 4f60c47, code 4)
+     - -53.4
+     - 1.159 at 14.2 deg
+     - -66.6 at 66
+     - -68.7
+     - 5.38
+   * - Revised back end, schematic (commit 838f583, code 5)
+     - -53.3
+     - 1.161 at 13.2 deg
+     - -68.4 at 55
+     - -72.0
+     - 5.74
+   * - Same, quad extracted (code 5)
+     - -53.1
+     - 1.189 at 17.1 deg
+     - -61.9 at 77
+     - -63.2
+     - 3.52
+   * - Same, main and aux pairs extracted (code 7)
+     - -53.3
+     - 1.221 at 16.5 deg
+     - -62.1 at 66
+     - -64.5
+     - 3.64
+   * - Same, gm, aux and quad extracted (code 7)
+     - -53.2
+     - 1.253 at 20.0 deg
+     - -58.5 at 74
+     - -60.3
+     - 2.26
+   * - Same, extracted, 0.75 V common-mode drop (code 6)
+     - -52.4
+     - 1.150 at 21.8 deg
+     - -58.2 at 94
+     - -58.6
+     - 2.83
+
+The revised back end took B from -51 to -68 dBc on the schematic, as the
+plan expected. The drawn cells bring it back to about -58 dBc, nearly at
+right angles to the g3 axis, and both the quad's and the pairs' extraction
+add to it. A larger common-mode drop, which cuts the injection PMOS's own
+IM3, changes nothing, so the PMOS is not the source. The rows that carry the
+improvement are on the pending list, and ``doc/failures.rst`` has the
+attempts.
+
+Two-tone improvement at every code
+----------------------------------
+
+``make ds-codes`` at tt on the schematic netlists of commit 4f60c47
+(improvement in dB, IIP3 with the aux pair on in brackets). The static
+search chose code 4 and the fit of the trim choice code 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Improvement, dB
+     - 5.18 (11.88)
+     - 5.82 (12.52)
+     - 6.05 (12.75)
+     - 5.84 (12.55)
+     - 5.38 (12.08)
+     - 4.82 (11.52)
+     - 4.28 (10.98)
+     - 3.78 (10.48)
+
+Since the two-tone optimum lay two codes from the static null, the ``ds``
+bench fits the whole mixer's IM3 from two two-tone runs at 27 C and 1.8 V
+and picks the code of the least fitted IM3. On the first build the fit
+chose code 7, which was also the best, and on commit 4f60c47 code 2, the
+best.

@@ -3,36 +3,41 @@
 Budlin is a linearized double-balanced downconversion mixer macro for the first IF of a superheterodyne receiver on SKY130. It converts 1.010 GHz to a 10 MHz IF against a 1.000 GHz LO at 0 dBm. The main transconductors run in strong inversion, where their g3 is negative, and a weak-inversion auxiliary pair in parallel supplies a positive g3 that cancels it (derivative superposition). The auxiliary bias comes from a replica loop with a 3-bit static trim.
 
 ```
-RFP,RFN --rfin--+-- gm   (main pair, strong inversion) --+
-                +-- aux  (auxiliary pair, weak inversion) -+-- SP,SN -- quad -- OP,ON -- load -- ifbuf -- IFP,IFN
-                                          bleed (PMOS) ----+             |
-LOP,LON -- limiter (two CML stages, LO high tracks the load drop) -- QP,QN
-IREF, PD, DSEN, TRIM[2:0] -- bias, dsbias -- VBGM VBAUX VBP VBNLO VBNIF (dsbias senses SP,SN)
+RFP,RFN --rfin--+-- gm   (main pair, 48 um a side) -----+                inject (PMOS, common-mode loop) --+
+                +-- aux  (aux pair, 600 um, weak inv.) --+-- SP,SN -- quad -- OP,ON -- load (760 ohm) -----+-- ifbuf -- IFP,IFN
+                                   sink (NMOS) ----------+            |
+LOP,LON -- limiter (two CML stages, LO high = SP/SN target + quad-density replica VGS) -- QP,QN
+IREF, PD, DSEN, TRIM[2:0] -- bias, dsbias -- VBGM VBAUX VBNLO VBNIF VBP PDB (dsbias senses SP,SN)
 ```
+
+Most of the quad's current (about 1.8 mA a side) comes from the main pair and the SP/SN sinks, and most of what the quad delivers to OP/ON is supplied by the injection PMOS pair, so the 760 ohm loads carry only about 1.0 mA and drop 0.75 V. A two-stage common-mode loop sets the injection gates so that OP/ON sit that drop below VDD, referenced to a res_high_po matched to the loads. The limiter's LO high level is regulated to the SP/SN target (0.38 V) plus the gate-source voltage of a quad-density replica, so SP/SN hold their level over supply and temperature.
 
 ## Results
 
-The table below is `spec/table.md` of the CI run of 2026-12-23 on a clean clone of commit f73377f, which ended SIGNOFF OPEN. Every figure comes from the schematic netlists with estimated wire loads, since no block is drawn yet. Rows whose text says "extracted core" are held to the schematic until the core is drawn. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken with DSEN high at code 4, and the ds rows at the code that the trim search chose for each process corner (1 at tt, 5 at ss_cold, 5 at ff_hot).
+The table below is `spec/table.md` of the CI run of 2026-12-23 on a clean clone of commit f2f7e72, which ended SIGNOFF OPEN. In every row the main pair, the aux pair and the quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken at code 4, and the ds rows at the code that the fitted trim choice gave for each process corner (4 at tt, 2 at ss_cold, 7 at ff_hot). The three drawn cells' own configurations ended SIGNOFF PASS in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain of the whole mixer at the typical corner | at least 8 | 10.421 | dB | tt | 10.421 | 10.421 | met on the schematic |
-| Voltage conversion gain, differential IF into the load over differential RF at the pins, extracted core | at least 8 | 8.5514 | dB | ff_hot | 8.5514 | 11.687 | met on the schematic |
-| IIP3, two tones at 1.010 and 1.015 GHz, -20 dBm available each, auxiliary pair on and trimmed, extracted core | at least 0 | 5.3293 | dBm | tt | 5.3293 | 5.3293 | met on the schematic |
-| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 0.7434 | dB | ff_hot | 0.7434 | 1.9759 | missed on the schematic |
-| IIP3 improvement at the typical corner, stretch | at least 10 | 1.2425 | dB | tt | 1.2425 | 1.2425 | missed on the schematic (stretch) |
-| LO power delivered to the IF load relative to the available LO power, worst mismatch sample at typical | at most -40 | -60.871 | dB | tt sample 8 | -94.124 | -60.871 | met on the schematic |
-| Wake-up from power-down until supply current is within 2 % and the IF tone within 1 dB of final | at most 2 | 0.45 | us | tt | 0.35 | 0.45 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.32712 | uA | ff_hot | 0.0017238 | 0.32712 | met on the schematic |
-| Supply power while converting | at most 22 | 19.076 | mW | tt | 19.076 | 19.076 | met on the schematic |
-| Phase margin of the auxiliary bias replica loop, worst trim code | at least 45 | 81.362 | deg | ff_hot | 81.362 | 88.031 | met on the schematic |
+| Conversion gain of the whole mixer at the typical corner | at least 8 | 11.614 | dB | tt | 11.614 | 11.614 | met on the schematic |
+| Voltage conversion gain, differential IF into the load over differential RF at the pins, extracted core | at least 8 | 9.5418 | dB | ff_hot | 9.5418 | 13.108 | met on the schematic |
+| IIP3, two tones at 1.010 and 1.015 GHz, -20 dBm available each, auxiliary pair on and trimmed, extracted core | at least 0 | 8.4512 | dBm | tt | 8.4512 | 8.4512 | met on the schematic |
+| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 2.4069 | dB | ff_hot | 2.4069 | 2.804 | missed on the schematic |
+| IIP3 improvement at the typical corner, stretch | at least 10 | 2.804 | dB | tt | 2.804 | 2.804 | missed on the schematic (stretch) |
+| LO power delivered to the IF load relative to the available LO power, worst mismatch sample at typical | at most -40 | -64.69 | dB | tt sample 11 | -98.547 | -64.69 | met on the schematic |
+| Wake-up from power-down until supply current is within 2 % and the IF tone within 1 dB of final | at most 2 | 0.8 | us | ss_cold | 0.45 | 0.8 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.24497 | uA | ff_hot | 8.961e-05 | 0.24497 | met on the schematic |
+| Supply power while converting | at most 22 | 14.875 | mW | tt | 14.875 | 14.875 | met on the schematic |
+| Phase margin of the auxiliary bias replica loop, worst trim code | at least 45 | 80.313 | deg | ss_cold | 80.313 | 86.109 | met on the schematic |
 | Verilog-A model conversion gain against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
-| Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | -0.43028 | dB | ss_cold | -0.51642 | -0.43028 | met on the schematic (stretch) |
-| IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 5.3293 | dBm | tt | 5.3293 | 5.3293 | met on the schematic |
-| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 0.7434 | dB | ff_hot | 0.7434 | 1.9759 | missed on the schematic |
-| Return to normal conversion from VBAUX at 1.4 V and SP/SN at VSS; the post refuses a final state unlike a run from the operating point | at most 4 | 2.15 | us | ss_cold | 1.25 | 2.15 | met on the schematic |
+| Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | -0.72649 | dB | ss_cold | -0.88387 | -0.72649 | met on the schematic (stretch) |
+| IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 8.4512 | dBm | tt | 8.4512 | 8.4512 | met on the schematic |
+| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 2.4069 | dB | ff_hot | 2.4069 | 2.804 | missed on the schematic |
+| Return to normal conversion from VBAUX at 1.4 V and SP/SN at VSS; the post refuses a final state unlike a run from the operating point | at most 4 | 1.25 | us | ss_cold | 0.7 | 1.25 | met on the schematic |
+| Phase margin of the OP/ON common-mode loop, DSEN high and low | at least 45 | 74.363 | deg | ss_cold | 74.363 | 82.343 | met on the schematic |
+| OP/ON common-mode level 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 10 | 2.9283 | mV | ss_cold | 0.972 | 2.9283 | met on the schematic |
+| Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.5869 | dB | ff_hot dsen=0 | 8.5869 | 12.252 | met on the schematic |
 
-The IIP3 improvement misses its 6 dB at every corner. The back end (quad, loads, follower and limiter) alone reads 1.89 dBm IIP3 at tt on the `backend` bench, so it sets the mixer's IIP3 whether the aux pair is on or not. `doc/failures.rst` has the cause and three attempts, and `signoff/pending` lists this row with everything not built yet.
+The IIP3 improvement misses its 6 dB at every corner (2.80, 2.77 and 2.41 dB at tt, ss_cold and ff_hot). On the schematic the revised back end reached 5.7 to 6.05 dB at tt, and the drawn cells raise the remainder B by about 10 dB, mostly off the g3 axis (`doc/linearity.rst`). `doc/failures.rst` has the three attempts, and `signoff/pending` lists this row with everything not built yet.
 
 ## Pins
 
@@ -49,17 +54,34 @@ The IIP3 improvement misses its 6 dB at every corner. The back end (quad, loads,
 
 Supply current is the current into VDD plus the current into IREF.
 
+## Layout
+
+The main pair, the aux pair and the quad are drawn in Magic by one Tcl script each (`layout/`), on the PDK's device generators. The pairs are common-centroid with dummy fingers and the quad is interdigitated with shared source diffusion per side. Every cell has a substrate ring. Each has its own sign-off configuration of kind analog with one row on the block alone, and every bench of `signoff/budlin.toml` simulates the three cells from their extraction (capacitance only), with each device's parallel fingers merged by `layout/merge_fingers.tcl`, which keeps every extracted capacitor.
+
+| Cell | Structure | Area, um2 | Row on the extracted cell |
+|---|---|---|---|
+| budlin_gm | one row, ABBA ABBA ABBA, 4 um fingers | 212.3 | g1 of each side, at least 10.5 mS |
+| budlin_aux | four rows of 30 fingers, checkerboard, 5 um fingers | 1435.8 | g1 of each side, at least 0.5 mS |
+| budlin_quad | two interdigitated rows, 5 um fingers | 831.2 | share of the source current in the conducting switch, at least 99 % |
+
+The areas are signoff's `area_um2` of the run named under Results. The pictures are made by `layout/pictures.py` after `make layout`.
+
+![main pair](doc/layout_budlin_gm.png) ![aux pair](doc/layout_budlin_aux.png) ![quad](doc/layout_budlin_quad.png)
+
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the ten leaf cells, with the reason for each size beside the device |
-| `spice/budlin_core.spice`, `spice/budlin.spice` | the core and the macro, hand-written, with estimated wire loads |
-| `benches/` | ngspice decks, the trim search and two-tone bench (`ds.tcl`) |
-| `meas/` | tone, fit and settling measurements (numpy) and the benches' post-processing |
-| `signoff/` | the sign-off configuration, the copies of the locked limits and corners, and `pending` |
+| `xschem/` | the twelve leaf cells, with the reason for each size beside the device |
+| `spice/budlin_core.spice`, `spice/budlin.spice` | the core and the macro, hand-written, with estimated wire loads between cells that are not drawn |
+| `layout/` | the Magic scripts of the drawn cells, the finger merge and the layout pictures |
+| `benches/` | the decks that sign off, the trim search and two-tone bench (`ds.tcl`) and their shared Tcl (`twotone.tcl`) |
+| `benches/design/` | design benches, run with `signoff sim` and not part of the check |
+| `benches/cells/` | the short benches of the drawn cells' own configurations |
+| `meas/` | tone, phasor, fit and settling measurements (numpy) and the benches' post-processing |
+| `signoff/` | the sign-off configurations, the copies of the locked limits and corners, and `pending` |
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design failures |
+| `doc/` | the design review table, the design failures, the linearity records and the layout pictures |
 
 ## Sign-off
 
@@ -81,15 +103,18 @@ Design runs that are not part of the check:
 
 | Target | Runs |
 |---|---|
+| `make layout`, `make merged` | the drawn cells, and their extraction with merged fingers |
 | `make margin` | headroom margins at the two-tone peak, tt, ss_cold and ff_hot |
 | `make gsweep` | g1 and g3 of the main pair, the aux pair and the composite, three corners |
 | `make ds-fine` | the ds bench at every corner, again at half the step, and the agreement of IIP3 and its improvement |
+| `make ds-codes` | the two-tone improvement at all eight trim codes at tt |
+| `make ds-mismatch` | the ds two-tone runs at tt over 10 fixed mismatch seeds, holding the nominal code |
 
-The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `backend`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`.
+The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux pair's step against its static prediction, and the remainder B with its part off the g3 axis (`doc/linearity.rst`).
 
 ### Half-step check of the two-tone runs
 
-`make ds-fine` was run on 2026-12-23 on the schematic netlists of commit 2b043b7, before the VBGM replica current was raised, and has not been rerun since. The IIP3 and the improvement moved by at most 0.01 dB at half the step and half the relative tolerance, against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin.
+`make ds-fine` was run on 2026-12-23 on the schematic netlists of commit 2b043b7, the first build, and has not been rerun on the revised back end, so the table below speaks for the first build only. There the IIP3 and the improvement moved by at most 0.01 dB at half the step and half the relative tolerance, against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin.
 
 | Corner | Code | IIP3, dBm | at half step | Improvement, dB | at half step |
 |---|---|---|---|---|---|
@@ -97,6 +122,10 @@ The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `backend`) 
 | ss_cold | 3 | 3.760 | 3.760 | 2.403 | 2.409 |
 | ff_hot | 5 | 5.299 | 5.296 | 0.904 | 0.905 |
 
+### Mismatch of the two-tone runs
+
+`make ds-mismatch` is written but was not run on the revised back end, so the spread of the IIP3 and of its improvement over mismatch is not recorded yet.
+
 ### CI
 
-`.ci/run` on a clean clone took 1003 s of wall time on this machine's 8 cores (the run named above).
+`.ci/run` on a clean clone of commit f2f7e72 took 1207 s of wall time on this machine's 8 cores (the run named above), of which the spec check of `signoff/budlin.toml` took 1158 s.
