@@ -42,16 +42,16 @@ Second limiter stage off device conducting at ff_hot
    1.2 V), the first stage's loads and gate bias still hung from VDD, so the
    second stage's inputs sat too high for its tail and the off device kept
    conducting at ff_hot, where the swing fell to 0.36 V (``limiter`` at
-   ff_hot). The first stage's loads and gate bias now hang from the
+   ff_hot, schematic, before commit 8788745). The first stage's loads and gate bias now hang from the
    regulated node too, and the second stage's loads went from 160 to
    180 ohm, which gives 0.46 V of swing at ff_hot.
 
 OTA input range at ss_cold with the replica's SP/SN level
    With an SP/SN target of 0.45 V, SP/SN settled at 0.41 V at ss_cold and
    the aux bias OTA's PMOS input pair kept only 0.067 V of range against the
-   0.10 V rule (``margin`` at ss_cold). The target went to 0.38 V, which
+   0.10 V rule (``margin`` at ss_cold, schematic, before commit 8788745). The target went to 0.38 V, which
    leaves 0.11 V there and still 0.22 V above the main pair's saturation
-   voltage at every corner (``make margin``).
+   voltage at every corner (``make margin`` on the design of commit 8788745).
 
 Gain with DSEN low under 8 dB at ff_hot
    With 600 ohm loads the CI run of commit 8788745 gave 8.24 dB at ff_hot
@@ -60,7 +60,7 @@ Gain with DSEN low under 8 dB at ff_hot
    760 ohm under the same 0.75 V drop, so they carry about 1.0 mA and the
    injection PMOS the rest, which gives 9.54 and 8.59 dB there (``conv`` at
    ff_hot). Every margin rule still holds, the quad's at ss_cold with
-   0.062 V (``make margin``).
+   0.062 V (``make margin`` on the design of commit f2f7e72).
 
 Input network and auxiliary bias
 --------------------------------
@@ -84,10 +84,10 @@ Trim range below the null after the back end was revised
    With the first build's trim DAC, the revised back end's static search at
    tt fell all the way to code 7 (-73.4 dBc there and still falling), since
    the quad no longer compressed and the null sat at the aux pair's own
-   cancellation (``ds`` at tt, schematic). The replica's share of PSUM went
+   cancellation (``ds`` at tt, schematic, before commit 4f60c47). The replica's share of PSUM went
    from 1/10 to 0.15 and the nulling resistor from 15 to 10 kohm with it,
    which put the static null at code 4 at tt and kept 78 degrees or more in
-   the replica loop (``loop`` at the three corners).
+   the replica loop (``loop`` at the three corners, commit 4f60c47).
 
 Wake-up of 2.15 us
    The aux gates followed VBAUX through 15 kohm and the 28 pF coupling
@@ -213,7 +213,7 @@ Benches
 Extracted cells six times slower
    Magic extracts a device a finger, so the drawn gm, aux and quad added
    about 400 transistors, and one ``conv`` run went from 1 to 6 minutes at
-   tt, which would have put CI far over its 30 minutes. The benches now
+   tt (commit 838f583), which would have put CI far over its 30 minutes. The benches now
    simulate the extraction with each device's parallel fingers merged into
    one device with the summed widths and junction areas
    (``layout/merge_fingers.tcl``), which keeps every extracted capacitor and
