@@ -3,10 +3,6 @@
 
 source [file join [file dirname [info script]] twotone.tcl]
 
-lassign [lo_levels] lohigh lolow
-set search [trim_search $lohigh $lolow]
-set chosen [dict get $search code]
-
 # The two-tone optimum lies off the static null where the back end's IM3 has
 # a part on the g3 axis, so two two-tone runs at 27 C and 1.8 V (aux off and
 # on at the search's code) fit the whole mixer's IM3 and pick the code.
@@ -19,14 +15,18 @@ if {[info exists env(BUDLIN_TRIM_FIT)]} {
         default { fail "BUDLIN_TRIM_FIT is 0 or 1, not '$env(BUDLIN_TRIM_FIT)'" }
     }
 }
-# BUDLIN_CODE holds a code chosen before, as a mismatch sample must: the code
-# is chosen per process corner, not per die.
-set reused {}
+# BUDLIN_CODE holds a code chosen before, as a mismatch sample must (the code
+# is chosen per process corner, not per die), and then no search is run.
 if {[info exists env(BUDLIN_CODE)] && $env(BUDLIN_CODE) ne ""} {
     if {![regexp {^[0-7]$} $env(BUDLIN_CODE)]} { fail "BUDLIN_CODE is a code from 0 to 7, not '$env(BUDLIN_CODE)'" }
     set chosen $env(BUDLIN_CODE)
     set fitting 0
+} else {
+    lassign [lo_levels] lohigh lolow
+    set search [trim_search $lohigh $lolow]
+    set chosen [dict get $search code]
 }
+set reused {}
 if {$fitting} {
     set searched $chosen
     set nominal [nominal_header]

@@ -29,9 +29,10 @@ proc fail {message} {
     exit 1
 }
 
-# Runs one deck in the run folder and returns its log, refusing any run that ngspice flagged.
-proc simulate {name deck} {
-    global dir
+# Runs one deck in the run folder (or the one given) and returns its log,
+# refusing any run that ngspice flagged.
+proc simulate {name deck {folder ""}} {
+    set dir [expr {$folder eq "" ? $::dir : $folder}]
     spill $dir/$name.sp $deck
     if {[catch {exec stdbuf -oL ngspice -b $dir/$name.sp > $dir/$name.log 2>@1} result]} {
         fail "ngspice stopped on $name: $result; see $dir/$name.log"
@@ -124,10 +125,11 @@ set includes ".include $netlist\n.include $root/spice/budlin.spice\n"
 set alo [expr {sqrt(800 * 1e-3) / 2}]
 set arf [expr {sqrt(800 * 1e-5) / 2}]
 
-# LO levels at the quad gates, 27 C and 1.8 V
-proc lo_levels {} {
+# LO levels at the quad gates, by default at 27 C and 1.8 V
+proc lo_levels {{text ""} {name levels}} {
     global includes alo
-    set deck "* LO levels\n[nominal_header]$includes[macro_frame 1 4]"
+    if {$text eq ""} { set text [nominal_header] }
+    set deck "* LO levels\n$text$includes[macro_frame 1 4]"
     append deck "vrfp rfpe 0 0\nvrfn rfne 0 0\n"
     append deck "vlop lope 0 dc 0 sin(0 $alo 1g)\nvlon lone 0 dc 0 sin(0 -$alo 1g)\n"
     append deck {
@@ -141,7 +143,7 @@ meas tran lolow min v(xdut.qp) from=30n to=40n
 .endc
 .end
 }
-    set log [simulate levels $deck]
+    set log [simulate $name $deck]
     set lohigh [value $log lohigh]
     set lolow [value $log lolow]
     puts "lo_high_v = $lohigh"
@@ -149,12 +151,16 @@ meas tran lolow min v(xdut.qp) from=30n to=40n
     return [list $lohigh $lolow]
 }
 
-# Trim search at 27 C and 1.8 V: gate amplitudes from .ac, then a DC sweep per
-# code. The sweeps stay in the run folder as sweep_code_N.txt and sweep_off.txt.
-# Returns the chosen code and the test amplitude per tone.
-proc trim_search {lohigh lolow} {
-    global dir root includes arf
-    set deck "* trim search\n[nominal_header]$includes.include $root/benches/frame.spice\nvpd pd 0 0\n"
+# Trim search, by default at 27 C and 1.8 V: gate amplitudes from .ac, then a
+# DC sweep per code. The sweeps stay in the folder (the run folder unless
+# given) as sweep_code_N.txt and sweep_off.txt. Returns the chosen code and
+# the test amplitude per tone.
+proc trim_search {lohigh lolow {text ""} {folder ""}} {
+    global root includes arf
+    if {$text eq ""} { set text [nominal_header] }
+    if {$folder eq ""} { set folder $::dir }
+    set dir $folder
+    set deck "* trim search\n$text$includes.include $root/benches/frame.spice\nvpd pd 0 0\n"
     append deck "vdsen dsen 0 {vdd}\nvtrim2 trim2 0 0\nvtrim1 trim1 0 0\nvtrim0 trim0 0 0\n"
     append deck "vqp qp 0 $lohigh\nvqn qn 0 $lolow\n"
     append deck "vrfp rfpe 0 dc 0 ac 0.5\nvrfn rfne 0 dc 0 ac -0.5\n"
@@ -184,7 +190,7 @@ proc trim_search {lohigh lolow} {
     append deck "alter vdsen dc=0\ndc vx -0.12 0.12 0.001\n"
     append deck "let vif = v(ifp)-v(ifn)\nwrdata $dir/sweep_off.txt vif\n"
     append deck ".endc\n.end\n"
-    set log [simulate search $deck]
+    set log [simulate search $deck $dir]
 
     # Test amplitude per tone at the pins: -20 dBm available through the real match
     set pin [value $log pin_code4]
@@ -194,14 +200,14 @@ proc trim_search {lohigh lolow} {
         puts "divider_aux_code$code = [value $log aux_code$code]"
         puts "vbaux_code$code = [value $log vbaux_code$code]"
     }
-    set result [post "trim search" search --amplitude $amplitude --off $dir/sweep_off.txt {*}[sweeps]]
+    set result [post "trim search" search --amplitude $amplitude --off $dir/sweep_off.txt {*}[sweeps $dir]]
     puts $result
     if {![regexp -line {^search_code = (\d)$} $result -> chosen]} { fail "trim search chose no code" }
     return [dict create code $chosen amplitude $amplitude]
 }
 
-proc sweeps {} {
-    global dir
+proc sweeps {{dir ""}} {
+    if {$dir eq ""} { set dir $::dir }
     set files {}
     foreach code {0 1 2 3 4 5 6 7} { lappend files $dir/sweep_code_$code.txt }
     return $files

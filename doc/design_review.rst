@@ -65,7 +65,9 @@ First review of the plan
        amplitude, each path's amplitude from an .ac run, dividers equalised,
        temperature share fitted at the extreme corners
      - ``ds`` bench at every corner; ``tests/test_post.py`` shows that the
-       fifth order moves the chosen code
+       fifth order moves the chosen code; the ``tempshare`` design bench
+       reads the static balance at ss_cold and ff_hot against 27 C (the
+       temperature share is still open, see Design failures)
    * - 6
      - The replica loop could not have 45 degrees and a fast wake with 2 pF
        to ground
@@ -182,7 +184,7 @@ back end, which was then reviewed again (next section).
        two-tone runs where the two-tone optimum lies off the static null.
      - ``im3vector`` design bench (remainder B and its part off the g3
        axis), ``make ds-codes``, ``ds`` bench at every corner; the misses
-       are in ``doc/failures.rst`` and ``signoff/pending``
+       are in Design failures and on ``signoff/pending``
 
 Review of the revised back end
 ------------------------------

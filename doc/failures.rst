@@ -89,6 +89,28 @@ Trim range below the null after the back end was revised
    which put the static null at code 4 at tt and kept 78 degrees or more in
    the replica loop (``loop`` at the three corners, commit 4f60c47).
 
+Trim current that does not follow temperature
+   The ``tempshare`` design bench runs the static search at 27 C and 1.8 V
+   and again at the corner's own supply and temperature, and reads the
+   static cancellation at each code, the aux pair's static IM3 over the
+   aux-off IM3 with its sign reversed (design of commit 31c6593, drawn
+   cells extracted). At the code chosen at 27 C it rises from 0.395 to 0.438
+   at ss_cold (code 2) and falls from 0.703 to 0.572 at ff_hot (code 7), so
+   the trim current would have to be 0.90 times its value at ss_cold and
+   1.23 times at ff_hot to hold the 27 C balance. That is a temperature
+   coefficient of about +0.35 %/K, and the trim current has +0.1 %/K
+   (``trimtable`` at tt, -40, 27 and 85 C, code 4). Only the base share
+   comes from the delta-VGS branch (MPTAT, RPTAT), and that branch itself
+   gives only +0.1 %/K, because MREF runs in strong inversion at 25 uA (a
+   scratch operating point of the branch alone). The DAC bits mirror the
+   constant VBND, so no split of the base between MPTAT and MFIX can reach
+   the figure. A source near +0.35 %/K for the whole trim current needs a
+   self-biased PTAT cell with its own start-up, with the DAC mirrored from
+   it. That has not been built, and the item stays on the pending list.
+   Both static nulls lie above code 7 on the drawn core (extrapolated near
+   code 67 at ss and 21 at ff at 27 C), so the codes follow the two-tone
+   fit, which the remainder B sets.
+
 Wake-up of 2.15 us
    The aux gates followed VBAUX through 15 kohm and the 28 pF coupling
    capacitors, a 0.45 us time constant, so the supply current crept up for

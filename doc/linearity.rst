@@ -72,7 +72,7 @@ plan expected. The drawn cells bring it back to about -58 dBc, nearly at
 right angles to the g3 axis, and both the quad's and the pairs' extraction
 add to it. A larger common-mode drop, which cuts the injection PMOS's own
 IM3, changes nothing, so the PMOS is not the source. The rows that carry the
-improvement are on the pending list, and ``doc/failures.rst`` has the
+improvement are on the pending list, and Design failures has the
 attempts.
 
 Two-tone improvement at every code

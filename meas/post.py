@@ -264,6 +264,73 @@ def read_figures(path):
     return figures
 
 
+def null(arguments):
+    """Places the static IM3 null between trim codes.
+
+    The static phasors are real, of the sign of the whole transfer's a3, so the
+    null is where their mean crosses zero, interpolated between the two codes
+    around it. A null outside the codes is extrapolated from the nearest pair
+    and flagged."""
+    static = {}
+    for path in arguments.files:
+        code = sweep_code(path)
+        if code in static:
+            raise tones.MeasureError(f"two sweeps for code {code}")
+        static[code] = sum(sweep_im3(path, arguments.amplitude)).real / 2
+    codes = sorted(static)
+    if codes != list(range(8)):
+        raise tones.MeasureError(f"the null needs the sweeps of codes 0 to 7, not {codes}")
+    for code in codes:
+        print(f"{arguments.name}_im3_code{code} = {static[code]:.4e}")
+    pairs = [(code, code + 1) for code in codes[:-1] if static[code] * static[code + 1] <= 0]
+    if pairs:
+        low, high = pairs[0]
+        inside = 1
+    elif abs(static[0]) < abs(static[7]):
+        low, high = 0, 1
+        inside = 0
+    else:
+        low, high = 6, 7
+        inside = 0
+    slope = static[high] - static[low]
+    if slope == 0:
+        raise tones.MeasureError(f"codes {low} and {high} give the same static IM3")
+    print(f"{arguments.name}_null_code = {low - static[low] / slope:.3f}")
+    print(f"{arguments.name}_null_inside = {inside}")
+
+
+def spread(arguments):
+    """IIP3 and improvement over the mismatch samples of a ds run, beside the nominal run."""
+    logs = sorted(Path(arguments.folder).glob("*/command.log"))
+    if not logs:
+        raise tones.MeasureError(f"{arguments.folder}: no sample's command.log")
+    names = ("iip3_dbm", "iip3_delta_db")
+    samples = {}
+    for log in logs:
+        figures = read_figures(log)
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise tones.MeasureError(f"{log}: no {', '.join(missing)}")
+        samples[log.parent.name] = figures
+    if arguments.nominal:
+        figures = read_figures(arguments.nominal)
+        for name in names:
+            if name not in figures:
+                raise tones.MeasureError(f"{arguments.nominal}: no {name}")
+            print(f"nominal_{name} = {figures[name]:.4f}")
+    for name in names:
+        values = np.array([figures[name] for figures in samples.values()])
+        print(f"{name}_least = {values.min():.4f}")
+        print(f"{name}_mean = {values.mean():.4f}")
+        print(f"{name}_greatest = {values.max():.4f}")
+        print(f"{name}_sigma = {values.std(ddof=1) if len(values) > 1 else 0.0:.4f}")
+    print(f"samples = {len(samples)}")
+    under = [sample for sample, figures in samples.items() if figures["iip3_delta_db"] < arguments.least_delta_db]
+    print(f"samples_under_{arguments.least_delta_db:g}_db = {len(under)}")
+    for sample in under:
+        print(f"under: {sample} {samples[sample]['iip3_delta_db']:.4f} dB")
+
+
 def agree(arguments):
     """Compares the two-tone figures of a run at the normal step with one at half the step."""
     worst = 0.0
@@ -347,6 +414,18 @@ def main(argv=None):
     one.add_argument("--amplitude", type=float, required=True)
     two_tone_window(one)
     one.set_defaults(action=fit)
+
+    one = commands.add_parser("null")
+    one.add_argument("files", nargs="+", help="sweeps sweep_code_N.txt")
+    one.add_argument("--amplitude", type=float, required=True)
+    one.add_argument("--name", default="static")
+    one.set_defaults(action=null)
+
+    one = commands.add_parser("spread")
+    one.add_argument("folder", help="a ds run's folder with one subfolder a sample")
+    one.add_argument("--nominal", help="command.log of the nominal run")
+    one.add_argument("--least-delta-db", type=float, default=6.0)
+    one.set_defaults(action=spread)
 
     one = commands.add_parser("agree")
     one.add_argument("normal")

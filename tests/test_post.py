@@ -188,3 +188,50 @@ def test_agree_refuses_different_codes(tmp_path):
     write_logs(tmp_path / "normal", {"tt": {"code": 3, "iip3_dbm": 6.0, "iip3_delta_db": 9.0}})
     write_logs(tmp_path / "fine", {"tt": {"code": 4, "iip3_dbm": 6.0, "iip3_delta_db": 9.0}})
     assert post.main(["agree", str(tmp_path / "normal"), str(tmp_path / "fine"), "--corners", "tt"]) == 1
+
+
+@pytest.mark.parametrize("null_code", [1.5, 3.25, 6.0])
+def test_null_between_codes(tmp_path, capsys, null_code):
+    paths = write_sweeps(tmp_path, null_code)
+    assert post.main(["null", "--amplitude", "0.02", *paths]) == 0
+    text = capsys.readouterr().out
+    assert figure(text, "static_null_code") == pytest.approx(null_code, abs=0.02)
+    assert figure(text, "static_null_inside") == 1
+
+
+def test_null_outside_the_codes_is_extrapolated_and_flagged(tmp_path, capsys):
+    paths = write_sweeps(tmp_path, 9.0)
+    assert post.main(["null", "--amplitude", "0.02", *paths]) == 0
+    text = capsys.readouterr().out
+    assert figure(text, "static_null_code") == pytest.approx(9.0, abs=0.05)
+    assert figure(text, "static_null_inside") == 0
+
+
+def test_null_needs_every_code(tmp_path):
+    paths = write_sweeps(tmp_path, 3.0)
+    assert post.main(["null", "--amplitude", "0.02", *paths[:-1]]) == 1
+
+
+def write_samples(folder, deltas):
+    for index, delta in enumerate(deltas):
+        sample = folder / f"tt_sample_{index + 1}"
+        sample.mkdir()
+        (sample / "command.log").write_text(f"code = 4\niip3_dbm = {8 + delta / 2:.4f}\niip3_delta_db = {delta:.4f}\n")
+
+
+def test_spread_counts_samples_under_the_limit(tmp_path, capsys):
+    write_samples(tmp_path, [6.5, 5.5, 7.0])
+    assert post.main(["spread", str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    assert figure(text, "samples") == 3
+    assert figure(text, "samples_under_6_db") == 1
+    assert figure(text, "iip3_delta_db_least") == pytest.approx(5.5)
+    assert "under: tt_sample_2 5.5000 dB" in text
+
+
+def test_spread_refuses_a_sample_without_figures(tmp_path):
+    write_samples(tmp_path, [6.5])
+    broken = tmp_path / "tt_sample_9"
+    broken.mkdir()
+    (broken / "command.log").write_text("code = 4\n")
+    assert post.main(["spread", str(tmp_path)]) == 1

@@ -37,7 +37,7 @@ The table below is `spec/table.md` of the CI run of 2026-12-23 on a clean clone 
 | OP/ON common-mode level 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 10 | 2.9283 | mV | ss_cold | 0.972 | 2.9283 | met on the schematic |
 | Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.5869 | dB | ff_hot dsen=0 | 8.5869 | 12.252 | met on the schematic |
 
-The IIP3 improvement misses its 6 dB at every corner (2.80, 2.77 and 2.41 dB at tt, ss_cold and ff_hot). On the schematic the revised back end reached 5.7 to 6.05 dB at tt, and the drawn cells raise the remainder B by about 10 dB, mostly off the g3 axis (`doc/linearity.rst`). `doc/failures.rst` has the three attempts, and `signoff/pending` lists this row with everything not built yet.
+The IIP3 improvement misses its 6 dB at every corner (2.80, 2.77 and 2.41 dB at tt, ss_cold and ff_hot). On the schematic the revised back end reached 5.7 to 6.05 dB at tt, and the drawn cells raise the remainder B by about 10 dB, mostly off the g3 axis ([Linearity records](doc/linearity.rst)). [Design failures](doc/failures.rst), section "IIP3 improvement below 6 dB on the revised back end", has the three attempts, and `signoff/pending` lists this row with everything not built yet.
 
 ## Pins
 
@@ -110,7 +110,7 @@ Design runs that are not part of the check:
 | `make ds-codes` | the two-tone improvement at all eight trim codes at tt |
 | `make ds-mismatch` | the ds two-tone runs at tt over 10 fixed mismatch seeds, holding the nominal code |
 
-The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux pair's step against its static prediction, and the remainder B with its part off the g3 axis (`doc/linearity.rst`).
+The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux pair's step against its static prediction, and the remainder B with its part off the g3 axis ([Linearity records](doc/linearity.rst)).
 
 ### Half-step check of the two-tone runs
 
