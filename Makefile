@@ -87,6 +87,28 @@ ds-fine: netlists
 	rm -rf build/ds-fine && cp -r $(DS_RUN) build/ds-fine
 	$(PYTHON) -m meas.post agree build/ds-normal build/ds-fine --limit-db $(DS_AGREE_DB)
 
+# IM3 vectors of a finished ds run at every corner (the normal half of
+# ds-fine by default): the corner's own two-tone runs against the 27 C sweeps
+# at the chosen code, and the fit's two runs at 27 C and 1.8 V at the code
+# that the static search picked.
+DS_VECTORS ?= build/ds-normal
+
+.PHONY: ds-vectors
+ds-vectors:
+	@mkdir -p build/ds-vectors
+	@for corner in tt ss_cold ff_hot; do \
+	  run=$(DS_VECTORS)/$$corner; \
+	  code=$$(sed -n 's/^code = \([0-7]\)$$/\1/p' $$run/command.log); \
+	  searched=$$(sed -n 's/^search_code = \([0-7]\)$$/\1/p' $$run/command.log); \
+	  test -n "$$code" -a -n "$$searched" || { echo "$$run/command.log names no code"; exit 1; }; \
+	  $(PYTHON) -m meas.post im3vector --off $$run/off/off.txt --on $$run/on/on.txt --sweep-off $$run/sweep_off.txt \
+	    --sweep-on $$run/sweep_code_$$code.txt --search-log $$run/search.log > build/ds-vectors/$$corner.txt || exit 1; \
+	  $(PYTHON) -m meas.post im3vector --off $$run/fit_off/fit_off.txt --on $$run/fit_on/fit_on.txt \
+	    --sweep-off $$run/sweep_off.txt --sweep-on $$run/sweep_code_$$searched.txt \
+	    --search-log $$run/search.log > build/ds-vectors/$${corner}_27c.txt || exit 1; \
+	  echo "$$corner: code $$code, searched $$searched, build/ds-vectors/$$corner.txt and $${corner}_27c.txt"; \
+	done
+
 # The two-tone improvement at all eight trim codes at tt, beside the code that
 # the trim search chose. Nine two-tone runs, four at a time (BUDLIN_JOBS=1..4).
 .PHONY: ds-codes

@@ -109,3 +109,73 @@ bench fits the whole mixer's IM3 from two two-tone runs at 27 C and 1.8 V
 and picks the code of the least fitted IM3. On the first build the fit
 chose code 7, which was also the best, and on commit 4f60c47 code 2, the
 best.
+
+Temperature share of the trim current
+-------------------------------------
+
+The ``tempshare`` design bench runs the static trim search twice at each
+process corner, once at 27 C and 1.8 V and once at the corner's own supply
+and temperature, and reads the static cancellation at every code: the aux
+pair's static IM3 over the main pair's, with its sign turned, so 1 is the
+static null. Run on the extracted gm, aux and quad of commit 31c6593 (the
+circuits have not changed since), 11.7 minutes for both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conditions
+     - Code 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - ss, 27 C, 1.8 V
+     - 0.332
+     - 0.365
+     - 0.395
+     - 0.419
+     - 0.440
+     - 0.456
+     - 0.469
+     - 0.477
+   * - ss_cold (-40 C, 1.62 V)
+     - 0.391
+     - 0.427
+     - 0.460
+     - 0.487
+     - 0.510
+     - 0.529
+     - 0.545
+     - 0.556
+   * - ff, 27 C, 1.8 V
+     - 0.478
+     - 0.524
+     - 0.563
+     - 0.599
+     - 0.629
+     - 0.657
+     - 0.682
+     - 0.703
+   * - ff_hot (85 C, 1.98 V)
+     - 0.384
+     - 0.420
+     - 0.451
+     - 0.479
+     - 0.503
+     - 0.524
+     - 0.543
+     - 0.560
+
+On the extracted core the static null lies above code 7 at both corners and
+both conditions, so the static search picks code 7 everywhere and the
+two-tone fit moves the code (code 4 at tt). Holding the 27 C balance at the
+code the fit chose would take 0.90 times the aux current at ss_cold (code 2)
+and 1.23 times at ff_hot (code 7). The ``trimtable`` bench at tt gives the
+code 4 aux current as 63.1, 67.9 and 71.6 uA at -40, 27 and 85 C, about
++0.1 %/K, where about +0.35 %/K is needed. The trim DAC mirrors a constant
+reference, so the share needs a self-biased PTAT source and stays on the
+pending list (Design failures, "Trim current that does not follow
+temperature").

@@ -15,6 +15,9 @@ RF = 1.01e9
 IF = 10e6
 GRID = 5e6
 
+# Open-circuit amplitude of one -20 dBm tone per pin, as the two-tone decks drive it
+TONE_V = math.sqrt(800e-5) / 2
+
 
 def run_folder(path):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -164,10 +167,17 @@ def im3vector(arguments):
     that the sweeps predict, p = q_on - q_off, gives the dynamic scale c = s / p
     of the static term. B = r_off - c q_off is the rest, and an in-phase aux
     g3 can cancel only its part along the g3 axis, the direction of c q_off."""
+    amplitude = arguments.amplitude
+    if amplitude is None:
+        # The search scales the tone by the pin's share of the source at code 4.
+        figures = read_figures(arguments.search_log)
+        if "pin_code4" not in figures:
+            raise tones.MeasureError(f"{arguments.search_log} gives no pin_code4")
+        amplitude = 2 * TONE_V * figures["pin_code4"]
     off = twotone_im3(arguments.off, arguments)
     on = twotone_im3(arguments.on, arguments)
-    static_off = sweep_im3(arguments.sweep_off, arguments.amplitude)
-    static_on = sweep_im3(arguments.sweep_on, arguments.amplitude)
+    static_off = sweep_im3(arguments.sweep_off, amplitude)
+    static_on = sweep_im3(arguments.sweep_on, amplitude)
     worst_off = worst_perpendicular = -math.inf
     for index, side in enumerate(SIDES):
         step = on[index] - off[index]
@@ -401,7 +411,9 @@ def main(argv=None):
     one.add_argument("--on", required=True, help="two-tone run, aux pair on")
     one.add_argument("--sweep-off", required=True)
     one.add_argument("--sweep-on", required=True, help="sweep of the code that the on run used")
-    one.add_argument("--amplitude", type=float, required=True)
+    level = one.add_mutually_exclusive_group(required=True)
+    level.add_argument("--amplitude", type=float)
+    level.add_argument("--search-log", help="the trim search's log, whose pin_code4 sets the amplitude")
     two_tone_window(one)
     one.set_defaults(action=im3vector)
 

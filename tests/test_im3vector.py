@@ -218,3 +218,25 @@ def test_fit_refuses_a_sweep_it_cannot_name(tmp_path):
     renamed = tmp_path / "sweep_seven.txt"
     Path(paths[7]).rename(renamed)
     assert post.main(fit([*paths[:7], str(renamed)], sweep_off, off, on, 1)) == 1
+
+
+# Amplitude from the trim search's log
+
+def test_search_log_sets_the_amplitude(tmp_path, capsys, sweeps):
+    off = write_twotone(tmp_path / "off.txt", polar(-48.3, -133.0), polar(-50.2, 71.5))
+    on = write_twotone(tmp_path / "on.txt", polar(-55.0, 10.0), polar(-56.0, -20.0))
+    assert post.main(im3vector(off, on, sweeps)) == 0
+    given = figures(capsys.readouterr().out)
+    log = tmp_path / "search.log"
+    log.write_text(f"pin_code3 = 0.1\npin_code4 = {float(AMPLITUDE) / (2 * post.TONE_V)!r}\n")
+    arguments = im3vector(off, on, sweeps)[:-2] + ["--search-log", str(log)]
+    assert post.main(arguments) == 0
+    assert figures(capsys.readouterr().out) == pytest.approx(given)
+
+
+def test_search_log_without_the_pin_level_fails(tmp_path, sweeps):
+    off = write_twotone(tmp_path / "off.txt", polar(-48.3, -133.0), polar(-50.2, 71.5))
+    log = tmp_path / "search.log"
+    log.write_text("pin_code3 = 0.1\n")
+    arguments = im3vector(off, off, sweeps)[:-2] + ["--search-log", str(log)]
+    assert post.main(arguments) == 1

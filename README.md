@@ -108,9 +108,11 @@ Design runs that are not part of the check:
 | `make gsweep` | g1 and g3 of the main pair, the aux pair and the composite, three corners |
 | `make ds-fine` | the ds bench at every corner, again at half the step, and the agreement of IIP3 and its improvement |
 | `make ds-codes` | the two-tone improvement at all eight trim codes at tt |
-| `make ds-mismatch` | the ds two-tone runs at tt over 10 fixed mismatch seeds, holding the nominal code |
+| `make ds-mismatch` | the ds two-tone runs at tt over 10 fixed mismatch seeds, holding the nominal code, and their spread |
+| `make ds-vectors` | the IM3 vectors of a finished ds run at every corner (`DS_VECTORS`, the normal half of ds-fine by default) |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, and their table |
 
-The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux pair's step against its static prediction, and the remainder B with its part off the g3 axis ([Linearity records](doc/linearity.rst)).
+The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`, `tempshare`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux pair's step against its static prediction, and the remainder B with its part off the g3 axis, and `tempshare` the static cancellation at every code at 27 C and at the corner's own supply and temperature ([Linearity records](doc/linearity.rst)).
 
 ### Half-step check of the two-tone runs
 
