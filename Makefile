@@ -54,13 +54,20 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice layout/merge_finge
 	signoff extract signoff/$*.toml > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
 
+# Verilog-A model of the macro, loaded by the model bench's own decks
+MODEL := build/model/budlin.osdi
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # Every configuration in signoff/, less the files that they include
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists layout merged test
+check: netlists layout merged $(MODEL) test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Open items, from signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -81,9 +88,9 @@ DS_RUN := build/signoff/budlin.sim.ds/spec/ds
 DS_AGREE_DB ?= 0.5
 
 ds-fine: netlists
-	-signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot
+	-signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot -j $(DS_JOBS)
 	rm -rf build/ds-normal && cp -r $(DS_RUN) build/ds-normal
-	-BUDLIN_STEP_SCALE=0.5 signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot
+	-BUDLIN_STEP_SCALE=0.5 signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot -j $(DS_JOBS)
 	rm -rf build/ds-fine && cp -r $(DS_RUN) build/ds-fine
 	$(PYTHON) -m meas.post agree build/ds-normal build/ds-fine --limit-db $(DS_AGREE_DB)
 
@@ -158,6 +165,79 @@ crossings: netlists layout merged
 	done
 	$(PYTHON) -m meas.crossings $(CROSSING_CONFIG) --corners signoff/crossings/corners.txt \
 	  --benches $(CROSSING_BENCHES) --logs build/crossings --out build/crossings/crossings.rst
+
+.PHONY: model
+model: netlists layout merged $(MODEL)
+	signoff sim $(CONFIG) model --corner tt
+
+# Long sweeps on the transistors (gm, aux and quad extracted), run once and
+# recorded in Long sweeps. Each target copies its runs and writes its table
+# under build/sweep-*, with run.txt naming the commit and any uncommitted
+# change. signoff sim exits non-zero on a missed row, so the table step checks
+# that every point printed its figures and marks the ones that did not.
+define sweep_record
+{ echo "target: $@"; echo "started: $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; \
+  echo "commit: $$(git rev-parse --short HEAD)"; \
+  if test -z "$$(git status --porcelain)"; then echo "tree: clean"; else echo "tree: uncommitted changes"; fi; \
+  git status --porcelain | sed 's/^/changed: /'; } > $(1)/run.txt
+endef
+sweep_finish = echo "finished: $$(date -u '+%Y-%m-%d %H:%M:%S UTC')" >> $(1)/run.txt
+
+# The ds run whose code the power sweep holds, and whose codes the code sweep prints
+SWEEP_DS ?= build/ds-normal
+
+# Two-tone IIP3 and improvement at every trim code, three corners. CODES_JOBS
+# corners run at once, each with BUDLIN_JOBS two-tone decks, so the two
+# multiplied are the ngspice processes.
+CODES_CORNERS ?= tt,ss_cold,ff_hot
+CODES_JOBS ?= 1
+BUDLIN_JOBS ?= 4
+
+.PHONY: sweep-codes sweep-power sweep-gain
+sweep-codes: netlists layout merged
+	rm -rf build/sweep-codes && mkdir -p build/sweep-codes
+	$(call sweep_record,build/sweep-codes)
+	-BUDLIN_JOBS=$(BUDLIN_JOBS) signoff sim $(CONFIG) dscodes --corner $(CODES_CORNERS) -j $(CODES_JOBS) \
+	  > build/sweep-codes/signoff.log 2>&1
+	$(call sweep_finish,build/sweep-codes)
+	cp -r build/signoff/budlin.sim.dscodes/spec/dscodes/. build/sweep-codes/
+	$(PYTHON) -m meas.sweeps codes build/sweep-codes --corners $(CODES_CORNERS) --ds $(SWEEP_DS) \
+	  --out build/sweep-codes/codes.csv --choices build/sweep-codes/choices.csv
+
+# IM3 and the fundamentals against input power at tt, aux off and on at the
+# code that the ds run chose at tt
+sweep-power: netlists layout merged
+	@test -n "$$(sed -n 's/^code = \([0-7]\)$$/\1/p' $(SWEEP_DS)/tt/command.log 2>/dev/null)" || \
+	  { echo "$(SWEEP_DS)/tt/command.log names no code; run make ds-fine first"; exit 1; }
+	rm -rf build/sweep-power && mkdir -p build/sweep-power
+	$(call sweep_record,build/sweep-power)
+	code=$$(sed -n 's/^code = \([0-7]\)$$/\1/p' $(SWEEP_DS)/tt/command.log); \
+	  echo "code: $$code, from $(SWEEP_DS)/tt/command.log" >> build/sweep-power/run.txt; \
+	  BUDLIN_CODE=$$code BUDLIN_JOBS=$(BUDLIN_JOBS) signoff sim $(CONFIG) powersweep --corner tt \
+	  > build/sweep-power/signoff.log 2>&1 || true
+	$(call sweep_finish,build/sweep-power)
+	cp -r build/signoff/budlin.sim.powersweep/spec/powersweep/. build/sweep-power/
+	$(PYTHON) -m meas.sweeps power build/sweep-power/tt/command.log --out build/sweep-power/power.csv
+
+# Conversion gain at tt against temperature at 1.8 V and against supply at
+# 27 C. --at replaces the corner's own temperature or supply, and the conv
+# rows include the one held at DSEN low, so every point runs with the aux pair
+# on (code 4) and off.
+GAIN_TEMPS ?= -40,0,27,55,85
+GAIN_SUPPLIES ?= 1.62,1.71,1.8,1.89,1.98
+GAIN_JOBS ?= 4
+CONV_RUN := build/signoff/budlin.sim.conv/spec/conv
+
+sweep-gain: netlists layout merged
+	rm -rf build/sweep-gain && mkdir -p build/sweep-gain
+	$(call sweep_record,build/sweep-gain)
+	-signoff sim $(CONFIG) conv --corner tt --at temp=$(GAIN_TEMPS) -j $(GAIN_JOBS) > build/sweep-gain/temp.log 2>&1
+	cp -r $(CONV_RUN) build/sweep-gain/temp
+	-signoff sim $(CONFIG) conv --corner tt --at vdd=$(GAIN_SUPPLIES) -j $(GAIN_JOBS) > build/sweep-gain/vdd.log 2>&1
+	cp -r $(CONV_RUN) build/sweep-gain/vdd
+	$(call sweep_finish,build/sweep-gain)
+	$(PYTHON) -m meas.sweeps gain --temp-runs build/sweep-gain/temp --temps=$(GAIN_TEMPS) \
+	  --vdd-runs build/sweep-gain/vdd --supplies=$(GAIN_SUPPLIES) --out build/sweep-gain/gain.csv
 
 clean:
 	rm -rf build

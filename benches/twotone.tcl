@@ -213,16 +213,18 @@ proc sweeps {{dir ""}} {
     return $files
 }
 
-# Two tones, by default at the corner's own supply and temperature. The deck
+# Two tones, by default at the corner's own supply and temperature and at
+# -20 dBm available per tone (arf, open-circuit amplitude per pin). The deck
 # writes name.txt (IF and VBAUX) in its own folder.
 set step [expr {5e-12 * $scale}]
 set reltol [expr {1e-5 * $scale}]
-proc twotone_deck {name dsen code {text ""}} {
+proc twotone_deck {name dsen code {text ""} {amplitude ""}} {
     global header includes alo arf step reltol
     if {$text eq ""} { set text [slurp $header] }
+    if {$amplitude eq ""} { set amplitude $arf }
     set deck "* two tones, $name\n$text$includes[macro_frame $dsen $code]"
-    append deck "vrfp1 rfpe rfpm dc 0 sin(0 $arf 1.01g 1u)\nvrfp2 rfpm 0 dc 0 sin(0 $arf 1.015g 1u)\n"
-    append deck "vrfn1 rfne rfnm dc 0 sin(0 -$arf 1.01g 1u)\nvrfn2 rfnm 0 dc 0 sin(0 -$arf 1.015g 1u)\n"
+    append deck "vrfp1 rfpe rfpm dc 0 sin(0 $amplitude 1.01g 1u)\nvrfp2 rfpm 0 dc 0 sin(0 $amplitude 1.015g 1u)\n"
+    append deck "vrfn1 rfne rfnm dc 0 sin(0 -$amplitude 1.01g 1u)\nvrfn2 rfnm 0 dc 0 sin(0 -$amplitude 1.015g 1u)\n"
     append deck "vlop lope 0 dc 0 sin(0 $alo 1g)\nvlon lone 0 dc 0 sin(0 -$alo 1g)\n"
     append deck ".option reltol=$reltol abstol=1e-14 vntol=1e-8 chgtol=1e-16\n"
     append deck ".save v(ifp) v(ifn) v(xdut.vbaux)\n"

@@ -75,6 +75,89 @@ IM3, changes nothing, so the PMOS is not the source. The rows that carry the
 improvement are on the pending list, and Design failures has the
 attempts.
 
+Vectors at the three corners
+----------------------------
+
+``make ds-vectors`` applied to the normal half of the ``make ds-fine`` run
+of 2026-12-23 on commit d286aa3 (circuits as in f2f7e72, gm, aux and quad
+extracted), lower product. Two splits are given for each process corner.
+The corner's own split takes its two-tone runs (aux off, and aux on at the
+chosen code) against the static sweeps at 27 C and 1.8 V, as the
+``im3vector`` bench does, so at ss_cold and ff_hot the step ratio also holds
+the aux pair's change with temperature. The 27 C split takes the fit's own
+two-tone runs at 27 C and 1.8 V at the code the static search picked (7 at
+every corner), so sweeps and runs share their conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Split
+     - Code
+     - Aux off, dBc
+     - Step over static
+     - B, dBc at deg
+     - B off axis, dBc
+     - Best improvement, dB
+     - ds improvement, dB
+   * - tt
+     - 4
+     - -51.3
+     - 1.255 at 23.2 deg
+     - -55.3 at 79
+     - -56.9
+     - 2.81
+     - 2.80
+   * - tt, 27 C split
+     - 7
+     - -51.3
+     - 1.272 at 24.0 deg
+     - -55.0 at 79
+     - -56.7
+     - 2.72
+     -
+   * - ss_cold
+     - 2
+     - -48.2
+     - 2.223 at 21.8 deg
+     - -45.6 at 45
+     - -53.7
+     - 2.78
+     - 2.77
+   * - ss, 27 C split
+     - 7
+     - -49.8
+     - 1.823 at 25.1 deg
+     - -47.2 at 50
+     - -54.8
+     - 2.50
+     -
+   * - ff_hot
+     - 7
+     - -53.0
+     - 0.863 at 28.9 deg
+     - -58.7 at 119
+     - -58.7
+     - 2.88
+     - 2.41
+   * - ff, 27 C split
+     - 7
+     - -52.4
+     - 1.251 at 27.2 deg
+     - -56.6 at 86
+     - -57.9
+     - 2.74
+     -
+
+The best improvement is what an in-phase aux g3 of any size could give
+against that B, the worse side setting it, and the ds runs reach it within
+0.01 dB at tt and ss_cold. At ff_hot the code range ends at 7, and the best
+lies beyond it. At every corner the part of B off the g3 axis, -54 to
+-59 dBc, holds the improvement near 2.8 dB, where 6 dB needs about -70 dBc.
+At ss the remainder is larger than the aux-off vector itself, so there the
+static term and B partly cancel before the aux pair acts. The aux step
+turns 22 to 29 degrees away from the static term at every corner, which
+the fitted trim choice takes into account.
+
 Two-tone improvement at every code
 ----------------------------------
 

@@ -133,6 +133,32 @@ def twotone(arguments):
     print(f"{arguments.name}_vbaux_drift_mv = {result['vbaux_drift'] * 1e3:.4f}")
 
 
+def dbv(peak):
+    """RMS level of a tone of the given peak amplitude, in dB against 1 V."""
+    return tones.db(peak / math.sqrt(2))
+
+
+def levels(arguments):
+    """Tones and IM3 products of a two-tone run at the given input level, after the run's checks.
+
+    Levels are of the differential IF in dBV (RMS). Each product is taken against
+    its neighbouring tone, as for IIP3, and the worse side is printed as im3_dbc."""
+    _, _, result = read_twotone(run_folder(arguments.file), arguments.start, arguments.stop, arguments.input_dbm)
+    name = arguments.name
+    print(f"{name}_input_dbm = {arguments.input_dbm:g}")
+    ratios = []
+    for side, tone, product in zip(SIDES, result["tones"], result["im3"]):
+        ratios.append(tones.db(product / tone))
+        print(f"{name}_tone_{side}_dbv = {dbv(tone):.3f}")
+        print(f"{name}_im3_{side}_dbv = {dbv(product):.3f}")
+        print(f"{name}_im3_{side}_dbc = {ratios[-1]:.3f}")
+    print(f"{name}_im3_dbc = {max(ratios):.3f}")
+    print(f"{name}_iip3_dbm = {result['iip3_dbm']:.4f}")
+    print(f"{name}_floor_margin_db = {result['floor_margin_db']:.2f}")
+    print(f"{name}_halves_db = {result['halves_db']:.5f}")
+    print(f"{name}_vbaux_drift_mv = {result['vbaux_drift'] * 1e3:.4f}")
+
+
 def twotone_im3(path, arguments):
     """Lower and upper IM3 phasors of a two-tone run, after the run's checks."""
     output, rate, _ = read_twotone(path, arguments.start, arguments.stop, arguments.input_dbm)
@@ -311,9 +337,16 @@ def null(arguments):
 
 def spread(arguments):
     """IIP3 and improvement over the mismatch samples of a ds run, beside the nominal run."""
-    logs = sorted(Path(arguments.folder).glob("*/command.log"))
+    # signoff runs the corner without mismatch beside its samples; it is no sample.
+    logs = sorted(Path(arguments.folder).glob("*_sample_*/command.log"))
     if not logs:
         raise tones.MeasureError(f"{arguments.folder}: no sample's command.log")
+    for log in sorted(Path(arguments.folder).glob("*/command.log")):
+        if log not in logs:
+            figures = read_figures(log)
+            for name in ("iip3_dbm", "iip3_delta_db"):
+                if name in figures:
+                    print(f"{log.parent.name}_{name} = {figures[name]:.4f}")
     names = ("iip3_dbm", "iip3_delta_db")
     samples = {}
     for log in logs:
@@ -399,6 +432,12 @@ def main(argv=None):
     one.add_argument("--name", required=True)
     two_tone_window(one)
     one.set_defaults(action=twotone)
+
+    one = commands.add_parser("levels")
+    one.add_argument("file")
+    one.add_argument("--name", required=True)
+    two_tone_window(one)
+    one.set_defaults(action=levels)
 
     one = commands.add_parser("search")
     one.add_argument("files", nargs="*")

@@ -229,6 +229,17 @@ def test_spread_counts_samples_under_the_limit(tmp_path, capsys):
     assert "under: tt_sample_2 5.5000 dB" in text
 
 
+def test_spread_leaves_out_the_run_without_mismatch(tmp_path, capsys):
+    write_samples(tmp_path, [6.5, 5.5, 7.0])
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "command.log").write_text("code = 4\niip3_dbm = 9.0\niip3_delta_db = 1.0\n")
+    assert post.main(["spread", str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    assert figure(text, "samples") == 3
+    assert figure(text, "iip3_delta_db_least") == pytest.approx(5.5)
+    assert figure(text, "tt_iip3_delta_db") == pytest.approx(1.0)
+
+
 def test_spread_refuses_a_sample_without_figures(tmp_path):
     write_samples(tmp_path, [6.5])
     broken = tmp_path / "tt_sample_9"

@@ -1,0 +1,284 @@
+"""Fits the Budlin Verilog-A model to the block runs of one corner and reads the model's own records."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas import post, tones
+
+LO = 1.0e9
+RF = 1.01e9
+IF = 10e6
+IF_LOAD = 10e3
+IF_CAP = 1e-12
+CARD = ("rterm", "dmain", "phmain", "daux", "phaux", "gm1", "gm2", "gm3", "gm4", "gm5",
+        "ga1", "ga2", "ga3", "ga4", "ga5", "alo", "vknee", "tau", "rload", "cload", "afollow", "rfollow",
+        "isupply")
+
+
+def figure(figures, name):
+    if name not in figures:
+        raise tones.MeasureError(f"the block log has no {name}")
+    return figures[name]
+
+
+def phasor(figures, name):
+    return complex(figure(figures, f"{name}_re"), figure(figures, f"{name}_im"))
+
+
+# Transconductance
+
+def side_current(path):
+    """Current of one side against its pin voltage, from a sweep of both sides.
+
+    The columns are x, the P-side current and the N-side current, with x the
+    differential pin drive. The N side is read at -x, so the two sides average
+    to the P side's curve."""
+    data = tones.read_columns(path, 3)
+    drive, positive, negative = data[:, 0], data[:, 1], data[:, 2]
+    if not np.allclose(drive, -drive[::-1], atol=1e-9):
+        raise tones.MeasureError(f"{path}: the sweep is not symmetric about zero")
+    return drive / 2, (positive + negative[::-1]) / 2
+
+
+def polynomial(voltage, current, divider, span):
+    """g1..g5 per gate volt, from a fit against the pin voltage and the path's divider."""
+    if divider <= 0:
+        raise tones.MeasureError("a path with no divider has no gate voltage")
+    coefficients = tones.g_coefficients(voltage, current, 0.0, span)
+    return [value / divider ** order for order, value in enumerate(coefficients, 1)]
+
+
+# Commutation
+
+def harmonic(ratio, points=4096):
+    """Fundamental of tanh(ratio sin theta), which is 4/pi for a hard switch."""
+    theta = 2 * math.pi * (np.arange(points) + 0.5) / points
+    return float(2 * np.mean(np.tanh(ratio * np.sin(theta)) * np.sin(theta)))
+
+
+def knee_ratio(fundamental, largest=200.0):
+    """The drive over knee ratio whose tanh switch has the given fundamental."""
+    if not 0 < fundamental:
+        raise tones.MeasureError(f"a commutation fundamental of {fundamental:g} is not a switch")
+    if fundamental >= harmonic(largest):
+        return largest
+    low, high = 1e-3, largest
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if harmonic(middle) < fundamental:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def pole_tau(ratio, frequency=RF):
+    """Time constant of the one-pole loss that leaves the given magnitude at frequency."""
+    if ratio <= 0:
+        raise tones.MeasureError("the converted tone is missing")
+    if ratio >= 1:
+        return 0.0
+    return math.sqrt(1 / ratio ** 2 - 1) / (2 * math.pi * frequency)
+
+
+# Back end
+
+def load(impedance, frequency=IF):
+    """R and C in parallel from one side's impedance."""
+    admittance = 1 / impedance
+    if admittance.real <= 0:
+        raise tones.MeasureError(f"the load impedance {impedance:.4g} has no positive resistance")
+    return 1 / admittance.real, admittance.imag / (2 * math.pi * frequency)
+
+
+def follower(gain_first, gain_second, load_first, load_second):
+    """Open-circuit gain and differential output resistance of the followers from two loads.
+
+    With gain G = A Z / (Z + R), 1/G is linear in 1/Z."""
+    slope = (1 / gain_first - 1 / gain_second) / (1 / load_first - 1 / load_second)
+    inverse = 1 / gain_first - slope / load_first
+    if abs(inverse) == 0:
+        raise tones.MeasureError("the follower gains give no open-circuit gain")
+    gain = 1 / inverse
+    return gain, slope * gain
+
+
+def if_load(resistance, frequency=IF, capacitance=IF_CAP):
+    return 1 / (1 / resistance + 2j * math.pi * frequency * capacitance)
+
+
+# Fit of one corner
+
+def fit(arguments):
+    figures = post.read_figures(arguments.log)
+    folder = Path(arguments.log).parent
+    card = {}
+
+    # terminations and dividers
+    pin = figure(figures, f"pin_code{arguments.code}")
+    if not 0 < pin < 1:
+        raise tones.MeasureError(f"the pins take {pin:g} of the source, not a termination")
+    card["rterm"] = 50 * pin / (1 - pin)
+    main = phasor(figures, f"main_code{arguments.code}")
+    aux = phasor(figures, f"aux_code{arguments.code}")
+    card["dmain"], card["phmain"] = abs(main), tones.degrees(main)
+    card["daux"], card["phaux"] = abs(aux), tones.degrees(aux)
+
+    # transconductance of each path
+    voltage, off = side_current(folder / "static_off.txt")
+    voltage_code, on = side_current(folder / f"static_code_{arguments.code}.txt")
+    if not np.allclose(voltage, voltage_code):
+        raise tones.MeasureError("the sweeps with the aux pair off and on differ in drive")
+    span = float(np.max(np.abs(voltage)))
+    for order, value in enumerate(polynomial(voltage, off, abs(main), span), 1):
+        card[f"gm{order}"] = value
+    for order, value in enumerate(polynomial(voltage, on - off, abs(aux), span), 1):
+        card[f"ga{order}"] = value
+
+    # commutation from the transient with the outputs held
+    data = tones.read_columns(arguments.transient, 5)
+    columns = {}
+    for index, name in enumerate(("quad", "lo", "rf", "current"), 1):
+        columns[name], rate = tones.uniform_window(data[:, 0], data[:, index], arguments.start, arguments.stop)
+    quad = tones.amplitude(columns["quad"], rate, LO)
+    drive = tones.amplitude(columns["lo"], rate, LO)
+    pins = tones.amplitude(columns["rf"], rate, RF)
+    if drive <= 0 or pins <= 0:
+        raise tones.MeasureError("the transient carries no LO or no RF at the pins")
+    offset = figure(figures, "offset_current") - figure(figures, "zero_current")
+    if abs(offset) < 1e-9:
+        raise tones.MeasureError("the gate offset moved no current between the sides")
+    fundamental = tones.amplitude(columns["current"], rate, LO) / abs(offset)
+    ratio = knee_ratio(fundamental)
+    card["alo"] = quad / drive
+    card["vknee"] = quad / ratio
+
+    # SP/SN pole: what the static transconductance and the switch leave unexplained
+    held = arguments.transient_code
+    _, held_on = side_current(folder / f"static_code_{held}.txt")
+    held_main = phasor(figures, f"main_code{held}")
+    held_aux = phasor(figures, f"aux_code{held}")
+    held_gm1 = polynomial(voltage, off, abs(held_main), span)[0]
+    held_ga1 = polynomial(voltage, held_on - off, abs(held_aux), span)[0]
+    static = abs(held_gm1 * held_main + held_ga1 * held_aux) * pins
+    converted = tones.amplitude(columns["current"], rate, IF)
+    loss = converted / (static * harmonic(ratio) / 2)
+    card["tau"] = pole_tau(loss)
+
+    # loads under the LO, from a sine current into OP and out of ON
+    data = tones.read_columns(arguments.backend, 3)
+    swing, rate = tones.uniform_window(data[:, 0], data[:, 1], arguments.start, arguments.stop)
+    impedance = tones.goertzel(swing, rate, IF) / (2 * arguments.load_current * -1j)
+    card["rload"], card["cload"] = load(impedance)
+
+    # followers
+    gain, resistance = follower(phasor(figures, "follow_first"), phasor(figures, "follow_second"),
+                                if_load(figure(figures, "if_first")), if_load(figure(figures, "if_second")))
+    card["afollow"] = abs(gain)
+    card["rfollow"] = max(resistance.real / 2, 1.0)
+    card["isupply"] = max(arguments.power_mw * 1e-3 / arguments.vdd - 50e-6, 0.0) if arguments.power_mw else 0.0
+
+    Path(arguments.card).write_text(" ".join(f"{name}={card[name]:.8g}" for name in CARD) + "\n")
+    for name in CARD:
+        print(f"{name} = {card[name]:.6g}")
+    print(f"quad_lo_v = {quad:.5f}")
+    print(f"commutation = {fundamental:.5f}")
+    print(f"pole_loss_db = {tones.db(loss):.4f}")
+    # A cubic that alone gives -50 dBc at the two-tone drive, to probe the remainder's phase
+    amplitude = arguments.amplitude / 2
+    single = abs(card["gm1"] * main + card["ga1"] * aux)
+    print(f"b3_probe = {10 ** (-50 / 20) * single / (0.75 * amplitude ** 2):.6g}")
+
+
+# Remainder B
+
+def record_im3(path, start, stop):
+    data = tones.read_columns(path, 2)
+    output, rate = tones.uniform_window(data[:, 0], data[:, 1], start, stop)
+    return tones.im3_phasors(output, rate, post.TONES, post.PRODUCTS)
+
+
+def remainder(arguments):
+    """Sets b3 and psi so that the model with the aux pair off gives the transistors' IM3.
+
+    The model's IM3 moves linearly with b3 and turns with psi, so a run at
+    b3 = 0 and one at the probe b3 with psi = 0 give the factor to apply."""
+    target = post.twotone_im3(arguments.transistor, argparse.Namespace(
+        start=arguments.transistor_start, stop=arguments.transistor_stop, input_dbm=-20.0))
+    bare = record_im3(arguments.bare, arguments.start, arguments.stop)
+    probed = record_im3(arguments.probed, arguments.start, arguments.stop)
+    factors = []
+    for side in range(2):
+        step = probed[side] - bare[side]
+        if abs(step) == 0:
+            raise tones.MeasureError("the probe cubic moved no IM3")
+        factors.append((target[side] - bare[side]) / step)
+    factor = sum(factors) / 2
+    print(f"b3 = {arguments.probe * abs(factor):.6g}")
+    print(f"psi = {tones.degrees(factor):.4f}")
+    for side, name in enumerate(post.SIDES):
+        print(f"remainder_{name}_dbc = {post.dbc(target[side] - bare[side]):.3f}")
+        print(f"remainder_{name}_deg = {tones.degrees(target[side] - bare[side]):.2f}")
+
+
+def twotone(arguments):
+    data = tones.read_columns(arguments.file, 2)
+    output, rate = tones.uniform_window(data[:, 0], data[:, 1], arguments.start, arguments.stop)
+    result = tones.two_tone(output, rate, post.TONES, post.PRODUCTS, arguments.input_dbm, post.GRID)
+    print(f"{arguments.name}_iip3_dbm = {result['iip3_dbm']:.4f}")
+    print(f"{arguments.name}_floor_margin_db = {result['floor_margin_db']:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="meas.model")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    one = commands.add_parser("fit")
+    one.add_argument("--log", required=True, help="log of the static deck, beside its sweeps")
+    one.add_argument("--transient", required=True, help="record of the held-output transient")
+    one.add_argument("--code", type=int, required=True)
+    one.add_argument("--backend", required=True, help="record of the back end under the LO")
+    one.add_argument("--load-current", type=float, required=True, help="peak of the sine current injected at OP")
+    one.add_argument("--transient-code", type=int, default=4, help="code of the held-output transient")
+    one.add_argument("--card", required=True, help="file for the .model parameters")
+    one.add_argument("--amplitude", type=float, required=True, help="differential pin amplitude per tone")
+    one.add_argument("--power-mw", type=float)
+    one.add_argument("--vdd", type=float, default=1.8)
+    one.add_argument("--start", type=float, default=0.2e-6)
+    one.add_argument("--stop", type=float, default=0.4e-6)
+    one.set_defaults(action=fit)
+
+    one = commands.add_parser("remainder")
+    one.add_argument("--transistor", required=True, help="two-tone run of the transistors, aux pair off")
+    one.add_argument("--bare", required=True, help="model two-tone record with b3 = 0")
+    one.add_argument("--probed", required=True, help="model two-tone record with the probe b3 and psi = 0")
+    one.add_argument("--probe", type=float, required=True)
+    one.add_argument("--start", type=float, default=0.1e-6)
+    one.add_argument("--stop", type=float, default=0.5e-6)
+    one.add_argument("--transistor-start", type=float, default=1.1e-6)
+    one.add_argument("--transistor-stop", type=float, default=1.5e-6)
+    one.set_defaults(action=remainder)
+
+    one = commands.add_parser("twotone")
+    one.add_argument("file")
+    one.add_argument("--name", required=True)
+    one.add_argument("--start", type=float, default=0.1e-6)
+    one.add_argument("--stop", type=float, default=0.5e-6)
+    one.add_argument("--input-dbm", type=float, default=-20.0)
+    one.set_defaults(action=twotone)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.action(arguments)
+    except tones.MeasureError as error:
+        print(f"meas.model {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

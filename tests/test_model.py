@@ -1,0 +1,184 @@
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from meas import model, tones
+
+GM = [12e-3, 4e-3, -0.9, 2.0, 30.0]
+GA = [0.6e-3, 9e-3, 0.5, -1.0, 5.0]
+MAIN = 0.93 * cmath.exp(1j * math.radians(-4.0))
+AUX = 0.90 * cmath.exp(1j * math.radians(-7.0))
+
+
+def side(gate, coefficients, bias=1.5e-3):
+    return bias + sum(value * gate ** order for order, value in enumerate(coefficients, 1))
+
+
+def write_block_run(folder, transient_scale=1.0, knee_ratio=6.0, pole=0.9, offset=0.3e-3, code=4,
+                    load=380 - 150j, gains=(0.82 + 0.01j, 0.7 + 0.02j)):
+    """Sweeps, log and held transient of a planted macro."""
+    drive = np.linspace(-0.12, 0.12, 121)
+    pin = drive / 2
+    for name, aux_on in ((f"static_code_{code}.txt", 1), ("static_off.txt", 0)):
+        positive = side(abs(MAIN) * pin, GM) + aux_on * side(abs(AUX) * pin, GA, 0.05e-3)
+        negative = side(-abs(MAIN) * pin, GM) + aux_on * side(-abs(AUX) * pin, GA, 0.05e-3)
+        np.savetxt(folder / name, np.column_stack([drive, positive, negative]))
+
+    lines = [f"pin_code{code} = 0.4975", f"offset_current = {offset + 1e-6}", "zero_current = 1e-6",
+             f"follow_first_re = {gains[0].real}", f"follow_first_im = {gains[0].imag}",
+             f"follow_second_re = {gains[1].real}", f"follow_second_im = {gains[1].imag}",
+             "if_first = 10000", "if_second = 5000"]
+    for name, value in (("main", MAIN), ("aux", AUX)):
+        lines += [f"{name}_code{code}_re = {value.real}", f"{name}_code{code}_im = {value.imag}"]
+    (folder / "static.log").write_text("\n".join(lines) + "\n")
+
+    # held transient: quad LO, pin LO, RF at the pins, the held difference current
+    rate, count = 200e9, 40000
+    time = 0.2e-6 + np.arange(count) / rate
+    quad_amplitude, pin_amplitude, rf_amplitude = 1.2, 0.447, 0.0447
+    quad = quad_amplitude * np.sin(2 * np.pi * model.LO * time)
+    switch = np.tanh(quad / (quad_amplitude / knee_ratio))
+    static = abs(GM[0] * MAIN + GA[0] * AUX) * rf_amplitude
+    current = transient_scale * (offset * switch
+                                 + pole * static * model.harmonic(knee_ratio) / 2 * np.cos(2 * np.pi * model.IF * time))
+    rows = np.column_stack([time, quad, pin_amplitude * np.sin(2 * np.pi * model.LO * time),
+                            rf_amplitude * np.cos(2 * np.pi * model.RF * time), current])
+    np.savetxt(folder / "held.txt", rows)
+
+    # back end under the LO: a sine current into OP and out of ON
+    swing = 2 * 150e-6 * abs(load) * np.sin(2 * np.pi * model.IF * time + cmath.phase(load))
+    np.savetxt(folder / "backend.txt", np.column_stack([time, swing, 0.8 * swing]))
+
+
+def fitted(folder, capsys, *extra):
+    assert model.main(["fit", "--log", str(folder / "static.log"), "--transient", str(folder / "held.txt"),
+                       "--code", "4", "--card", str(folder / "card"), "--amplitude", "0.0447",
+                       "--backend", str(folder / "backend.txt"), "--load-current", "150e-6", *extra]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    card = dict(item.split("=") for item in (folder / "card").read_text().split())
+    assert set(card) == set(model.CARD)
+    return {name: float(value) for name, value in printed.items()}
+
+
+def test_fit_recovers_the_planted_macro(tmp_path, capsys):
+    write_block_run(tmp_path)
+    result = fitted(tmp_path, capsys)
+    for order in range(5):
+        assert result[f"gm{order + 1}"] == pytest.approx(GM[order], rel=2e-3, abs=1e-6)
+        assert result[f"ga{order + 1}"] == pytest.approx(GA[order], rel=2e-3, abs=1e-6)
+    assert result["dmain"] == pytest.approx(abs(MAIN), rel=1e-5)
+    assert result["phaux"] == pytest.approx(-7.0, abs=1e-3)
+    assert result["rterm"] == pytest.approx(50 * 0.4975 / 0.5025, rel=1e-6)
+    assert result["alo"] == pytest.approx(1.2 / 0.447, rel=1e-4)
+    assert result["vknee"] == pytest.approx(1.2 / 6.0, rel=1e-3)
+    assert 2 * math.pi * model.RF * result["tau"] == pytest.approx(math.sqrt(1 / 0.9 ** 2 - 1), rel=1e-3)
+    resistance, capacitance = model.load(380 - 150j)
+    assert result["rload"] == pytest.approx(resistance, rel=1e-4)
+    assert result["cload"] == pytest.approx(capacitance, rel=1e-4)
+
+
+def test_a_doubled_transient_current_reads_as_a_harder_switch(tmp_path, capsys):
+    write_block_run(tmp_path, knee_ratio=2.0)
+    soft = fitted(tmp_path, capsys)["vknee"]
+    write_block_run(tmp_path, knee_ratio=2.0, transient_scale=1.2)
+    assert fitted(tmp_path, capsys)["vknee"] < soft
+
+
+def test_harmonic_of_a_hard_switch():
+    assert model.harmonic(1e4) == pytest.approx(4 / math.pi, rel=1e-3)
+    assert model.harmonic(1e-3) == pytest.approx(1e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 2.0, 8.0, 40.0])
+def test_knee_ratio_inverts_the_harmonic(ratio):
+    assert model.knee_ratio(model.harmonic(ratio)) == pytest.approx(ratio, rel=1e-4)
+
+
+def test_pole_of_no_loss_is_none():
+    assert model.pole_tau(1.0) == 0.0
+    with pytest.raises(tones.MeasureError):
+        model.pole_tau(0.0)
+
+
+def test_follower_from_two_loads():
+    gain, resistance = 0.85 * cmath.exp(-0.05j), 240.0
+    loads = [model.if_load(10e3), model.if_load(5e3)]
+    measured = [gain * load / (load + resistance) for load in loads]
+    found_gain, found_resistance = model.follower(*measured, *loads)
+    assert found_gain == pytest.approx(gain, rel=1e-9)
+    assert found_resistance == pytest.approx(resistance, rel=1e-9)
+    # the loads swapped with their gains give the same source
+    assert model.follower(measured[1], measured[0], loads[1], loads[0])[1] == pytest.approx(resistance, rel=1e-9)
+
+
+def test_fit_refuses_an_asymmetric_sweep(tmp_path, capsys):
+    write_block_run(tmp_path)
+    data = np.loadtxt(tmp_path / "static_off.txt")
+    np.savetxt(tmp_path / "static_off.txt", data[1:])
+    with pytest.raises(AssertionError):
+        fitted(tmp_path, capsys)
+
+
+def test_fit_fails_on_a_missing_figure(tmp_path, capsys):
+    write_block_run(tmp_path)
+    text = (tmp_path / "static.log").read_text().replace("offset_current", "offset")
+    (tmp_path / "static.log").write_text(text)
+    with pytest.raises(AssertionError):
+        fitted(tmp_path, capsys)
+
+
+def test_fit_fails_on_a_garbled_transient(tmp_path, capsys):
+    write_block_run(tmp_path)
+    (tmp_path / "held.txt").write_text("0 1 2 x 4\n1 2 3 4 5\n")
+    with pytest.raises(AssertionError):
+        fitted(tmp_path, capsys)
+
+
+def two_tone_record(path, cubic, angle, start=0.0, stop=0.5e-6):
+    """IF output of a mixer whose IM3 products carry a planted phasor against the tones."""
+    rate = 200e9
+    time = np.arange(int(round((stop - start) * rate))) / rate + start
+    tone_low, tone_high = 0.3, 0.3
+    im3 = cubic * cmath.exp(1j * math.radians(angle))
+    # a tone at phase p: the product 2 f1 - f2 follows 2 p1 - p2
+    phase_low, phase_high = 0.4, -1.1
+    low = tone_low * np.cos(2 * np.pi * 10e6 * time + phase_low)
+    high = tone_high * np.cos(2 * np.pi * 15e6 * time + phase_high)
+    product_low = abs(im3) * tone_low * np.cos(2 * np.pi * 5e6 * time + 2 * phase_low - phase_high + cmath.phase(im3))
+    product_high = abs(im3) * tone_high * np.cos(2 * np.pi * 20e6 * time + 2 * phase_high - phase_low + cmath.phase(im3))
+    np.savetxt(path, np.column_stack([time, low + high + product_low + product_high]))
+
+
+def test_remainder_recovers_a_planted_cubic(tmp_path, capsys, monkeypatch):
+    # model IM3 = bare + k b3 e^{j psi} with k = 0.01 per unit b3 at 30 degrees
+    bare = 1e-3 * cmath.exp(1j * math.radians(170))
+    scale = 0.01 * cmath.exp(1j * math.radians(30))
+    b3, psi = 0.25, -50.0
+    target = bare + scale * b3 * cmath.exp(1j * math.radians(psi))
+    probe = 0.1
+    two_tone_record(tmp_path / "bare.txt", abs(bare), math.degrees(cmath.phase(bare)))
+    probed = bare + scale * probe
+    two_tone_record(tmp_path / "probed.txt", abs(probed), math.degrees(cmath.phase(probed)))
+    transistor = tmp_path / "off.txt"
+    two_tone_record(transistor, abs(target), math.degrees(cmath.phase(target)), 1.1e-6, 1.5e-6)
+    data = np.loadtxt(transistor)
+    np.savetxt(transistor, np.column_stack([data, np.full(len(data), 0.55)]))
+    assert model.main(["remainder", "--transistor", str(transistor), "--bare", str(tmp_path / "bare.txt"),
+                       "--probed", str(tmp_path / "probed.txt"), "--probe", str(probe)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["b3"]) == pytest.approx(b3, rel=1e-4)
+    assert float(printed["psi"]) == pytest.approx(psi, abs=0.01)
+
+
+def test_model_twotone_reads_the_planted_iip3(tmp_path, capsys):
+    two_tone_record(tmp_path / "on.txt", 10 ** (-50 / 20), 180.0)
+    assert model.main(["twotone", str(tmp_path / "on.txt"), "--name", "model_on"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["model_on_iip3_dbm"]) == pytest.approx(-20 + 25, abs=1e-6)
+
+
+def test_model_twotone_fails_on_an_empty_record(tmp_path):
+    (tmp_path / "empty.txt").write_text("")
+    assert model.main(["twotone", str(tmp_path / "empty.txt"), "--name", "model_on"]) == 1

@@ -126,7 +126,14 @@ The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`
 
 ### Mismatch of the two-tone runs
 
-`make ds-mismatch` is written but was not run on the revised back end, so the spread of the IIP3 and of its improvement over mismatch is not recorded yet.
+`make ds-mismatch DS_JOBS=3` was run on 2026-12-23 on commit d286aa3 (circuits as in f2f7e72, gm, aux and quad extracted), 2134 s of wall time. The nominal ds run at tt chose code 4 (IIP3 8.45 dBm, improvement 2.80 dB), and ten mismatch samples with fixed seeds held that code. Every one of the ten samples is under the 6 dB that the improvement must reach, as the nominal run is.
+
+| Figure at tt, code 4 | Nominal | Least | Mean | Greatest | Sigma |
+|---|---|---|---|---|---|
+| IIP3, dBm | 8.45 | 7.43 | 8.26 | 9.06 | 0.58 |
+| Improvement, dB | 2.80 | 2.03 | 2.71 | 3.37 | 0.51 |
+
+The samples' improvements are 2.96, 3.33, 3.01, 3.37, 2.04, 2.03, 2.98, 2.60, 2.11 and 2.65 dB (samples 1 to 10).
 
 ### CI
 
