@@ -221,8 +221,8 @@ before any of it was built. Each is fixed in the design.
      - LO high set to the SP/SN target plus the VGS of a quad-density
        replica at the quad's current density, inside the limiter
      - ``margin`` rules for the main drain and the quad at three corners;
-       ``limiter`` design bench; the crossings are listed in
-       ``signoff/pending``
+       ``limiter`` design bench; ``make crossings`` (Crossings) holds
+       both rules at six crossings
    * - 3
      - A single-stage loop can't turn the injection PMOS on
      - ss_cold: the PMOS gate must reach about 0.4 V, an NMOS-input pair's
@@ -306,7 +306,7 @@ shown. The table gives each with the design's answer.
      - moderate
      - Loads raised from 600 to 760 ohm under the same 0.75 V drop, which
        took the DSEN-low gain at ff_hot from 7.27 to 8.59 dB (``conv`` at
-       ff_hot); the gain is held at every corner in both DSEN states
+       ff_hot); the gain is held at every binding corner in both DSEN states, but not at the crossing ff_hot_lowv (Crossings)
      - ``conv`` at every corner, rows ``gain`` and ``gain_dsen_low``
    * - 6
      - A long-channel PMOS-input OTA goes out of range at a 0.28 V SP/SN

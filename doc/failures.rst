@@ -93,7 +93,7 @@ Trim current that does not follow temperature
    The ``tempshare`` design bench runs the static search at 27 C and 1.8 V
    and again at the corner's own supply and temperature, and reads the
    static cancellation at each code, the aux pair's static IM3 over the
-   aux-off IM3 with its sign reversed (design of commit 31c6593, drawn
+   aux-off IM3 with its sign reversed (design of commit 31c6593, rerun on f3b74ce with the same figures, drawn
    cells extracted). At the code chosen at 27 C it rises from 0.395 to 0.438
    at ss_cold (code 2) and falls from 0.703 to 0.572 at ff_hot (code 7), so
    the trim current would have to be 0.90 times its value at ss_cold and
@@ -110,6 +110,19 @@ Trim current that does not follow temperature
    Both static nulls lie above code 7 on the drawn core (extrapolated near
    code 67 at ss and 21 at ff at 27 C), so the codes follow the two-tone
    fit, which the remainder B sets.
+
+Gain and injection headroom with fast passives
+   ``make crossings`` (commit d286aa3, circuits as in f2f7e72, gm, aux and
+   quad extracted) found the gain 7.97 dB at ff_hot_lowv (ff, 85 C, 1.62 V,
+   fast passives) and 7.09 dB there with DSEN low, and the injection PMOS
+   margin 0.096 V at ss_cold_lowrc (ss, -40 C, 1.62 V, fast passives)
+   against its 0.10 V rule. The main pair runs from the fixed IREF, so the
+   gain follows the res_high_po loads, and the common-mode drop is a fixed
+   current through a res_high_po reference, so the drop falls from 0.75 V
+   to 0.53 V at ss_cold with fast passives (0.63 V with typical ones) and
+   OP moves up towards the PMOS. A drop set by a current of the form V/R, and a main-pair bias
+   that rises as the sheet resistance falls, would answer both. Not
+   attempted yet, so the three figures are on the pending list.
 
 Wake-up of 2.15 us
    The aux gates followed VBAUX through 15 kohm and the 28 pF coupling

@@ -79,7 +79,7 @@ Vectors at the three corners
 ----------------------------
 
 ``make ds-vectors`` applied to the normal half of the ``make ds-fine`` run
-of 2026-12-23 on commit d286aa3 (circuits as in f2f7e72, gm, aux and quad
+of 2026-12-23 on commit 1c0439f (circuits as in f2f7e72, gm, aux and quad
 extracted), lower product. Two splits are given for each process corner.
 The corner's own split takes its two-tone runs (aux off, and aux on at the
 chosen code) against the static sweeps at 27 C and 1.8 V, as the
@@ -200,8 +200,9 @@ The ``tempshare`` design bench runs the static trim search twice at each
 process corner, once at 27 C and 1.8 V and once at the corner's own supply
 and temperature, and reads the static cancellation at every code: the aux
 pair's static IM3 over the main pair's, with its sign turned, so 1 is the
-static null. Run on the extracted gm, aux and quad of commit 31c6593 (the
-circuits have not changed since), 11.7 minutes for both corners.
+static null. The run is ``signoff sim signoff/budlin.toml tempshare
+--corner ss_cold,ff_hot -j 2`` of 2026-12-23 on commit f3b74ce (circuits as
+in f2f7e72, gm, aux and quad extracted), 842 s for both corners.
 
 .. list-table::
    :header-rows: 1
@@ -225,14 +226,14 @@ circuits have not changed since), 11.7 minutes for both corners.
      - 0.469
      - 0.477
    * - ss_cold (-40 C, 1.62 V)
-     - 0.391
-     - 0.427
-     - 0.460
-     - 0.487
-     - 0.510
-     - 0.529
-     - 0.545
-     - 0.556
+     - 0.370
+     - 0.407
+     - 0.438
+     - 0.465
+     - 0.488
+     - 0.506
+     - 0.520
+     - 0.530
    * - ff, 27 C, 1.8 V
      - 0.478
      - 0.524
@@ -243,17 +244,18 @@ circuits have not changed since), 11.7 minutes for both corners.
      - 0.682
      - 0.703
    * - ff_hot (85 C, 1.98 V)
-     - 0.384
-     - 0.420
-     - 0.451
-     - 0.479
-     - 0.503
-     - 0.524
-     - 0.543
-     - 0.560
+     - 0.400
+     - 0.435
+     - 0.465
+     - 0.493
+     - 0.516
+     - 0.537
+     - 0.556
+     - 0.572
 
 On the extracted core the static null lies above code 7 at both corners and
-both conditions, so the static search picks code 7 everywhere and the
+both conditions (extrapolated to codes 67 and 53 at ss, 21 and 33 at ff, at
+27 C and at the corner), so the static search picks code 7 everywhere and the
 two-tone fit moves the code (code 4 at tt). Holding the 27 C balance at the
 code the fit chose would take 0.90 times the aux current at ss_cold (code 2)
 and 1.23 times at ff_hot (code 7). The ``trimtable`` bench at tt gives the

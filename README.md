@@ -75,7 +75,8 @@ The areas are signoff's `area_um2` of the run named under Results. The pictures 
 | `xschem/` | the twelve leaf cells, with the reason for each size beside the device |
 | `spice/budlin_core.spice`, `spice/budlin.spice` | the core and the macro, hand-written, with estimated wire loads between cells that are not drawn |
 | `layout/` | the Magic scripts of the drawn cells, the finger merge and the layout pictures |
-| `benches/` | the decks that sign off, the trim search and two-tone bench (`ds.tcl`) and their shared Tcl (`twotone.tcl`) |
+| `benches/` | the decks that sign off, the trim search and two-tone bench (`ds.tcl`), the model bench (`model.tcl`) and their shared Tcl (`twotone.tcl`) |
+| `model/` | the Verilog-A model of the macro, compiled by OpenVAF into `build/model/` |
 | `benches/design/` | design benches, run with `signoff sim` and not part of the check |
 | `benches/cells/` | the short benches of the drawn cells' own configurations |
 | `meas/` | tone, phasor, fit and settling measurements (numpy) and the benches' post-processing |
@@ -111,18 +112,23 @@ Design runs that are not part of the check:
 | `make ds-mismatch` | the ds two-tone runs at tt over 10 fixed mismatch seeds, holding the nominal code, and their spread |
 | `make ds-vectors` | the IM3 vectors of a finished ds run at every corner (`DS_VECTORS`, the normal half of ds-fine by default) |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, and their table |
+| `make sweep-codes` | two-tone IIP3 and improvement at all eight trim codes at tt, ss_cold and ff_hot, and their table ([Long sweeps](doc/sweeps.rst)) |
+| `make sweep-power` | fundamentals and IM3 at -30, -20 and -10 dBm per tone at tt, aux pair off and on at the ds run's code |
+| `make sweep-gain` | conversion gain at tt from -40 to 85 C and from 1.62 to 1.98 V, DSEN high and low |
 
 The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`, `tempshare`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux pair's step against its static prediction, and the remainder B with its part off the g3 axis, and `tempshare` the static cancellation at every code at 27 C and at the corner's own supply and temperature ([Linearity records](doc/linearity.rst)).
 
 ### Half-step check of the two-tone runs
 
-`make ds-fine` was run on 2026-12-23 on the schematic netlists of commit 2b043b7, the first build, and has not been rerun on the revised back end, so the table below speaks for the first build only. There the IIP3 and the improvement moved by at most 0.01 dB at half the step and half the relative tolerance, against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin.
+`make ds-fine DS_JOBS=3` was run on 2026-12-23 on commit 1c0439f (circuits as in f2f7e72, gm, aux and quad extracted), 2480 s of wall time. At half the step and half the relative tolerance the IIP3 and the improvement moved by at most 0.026 dB, against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin. Each corner kept the code that its trim fit chose.
 
 | Corner | Code | IIP3, dBm | at half step | Improvement, dB | at half step |
 |---|---|---|---|---|---|
-| tt | 1 | 5.389 | 5.399 | 1.705 | 1.711 |
-| ss_cold | 3 | 3.760 | 3.760 | 2.403 | 2.409 |
-| ff_hot | 5 | 5.299 | 5.296 | 0.904 | 0.905 |
+| tt | 4 | 8.451 | 8.426 | 2.804 | 2.778 |
+| ss_cold | 2 | 6.864 | 6.865 | 2.773 | 2.771 |
+| ff_hot | 7 | 8.897 | 8.889 | 2.407 | 2.402 |
+
+The first build's run (schematic netlists of commit 2b043b7) had moved the figures by at most 0.01 dB.
 
 ### Mismatch of the two-tone runs
 
