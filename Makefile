@@ -241,3 +241,15 @@ sweep-gain: netlists layout merged
 
 clean:
 	rm -rf build
+
+# The model's long sweeps: at each corner the model bench runs its two-tone
+# part (trim search and fit, transistor and model two-tones at the fitted
+# code), then the model alone at every trim code and, at tt, over input power.
+# signoff sim exits non-zero here because the tt model_iip3 point is left to
+# the plain point, so the table step checks that every figure was printed.
+.PHONY: model-sweeps
+model-sweeps: netlists layout merged $(MODEL)
+	-BUDLIN_MODEL_IIP3=1 BUDLIN_MODEL_SWEEPS=1 signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
+	rm -rf build/model-sweeps && mkdir -p build/model-sweeps
+	for corner in tt ss_cold ff_hot; do cp -r build/signoff/budlin.sim.model/spec/model/$$corner build/model-sweeps/; done
+	$(PYTHON) -m meas.model tables build/model-sweeps

@@ -6,17 +6,27 @@ source [file join [file dirname [info script]] twotone.tcl]
 set osdi $root/build/model/budlin.osdi
 if {![file exists $osdi]} { fail "no compiled model at $osdi (make build/model/budlin.osdi)" }
 
-# The two-tone part runs at tt, or at any corner with BUDLIN_MODEL_IIP3=1.
-# The model_convert row sets the parameter model_iip3 = 0 to leave it out.
-set linearity [expr {$env(SIGNOFF_CORNER) eq "tt"}]
-foreach name {BUDLIN_MODEL_IIP3 SIGNOFF_MODEL_IIP3} {
-    if {![info exists env($name)]} continue
-    switch -- $env($name) {
-        0 { set linearity 0 }
-        1 { set linearity 1 }
-        default { fail "$name is 0 or 1, not '$env($name)'" }
+# The two-tone part runs at the model_iip3 = 1 point at tt, where its row
+# holds. signoff runs that point at every corner, and elsewhere it repeats the
+# conversion part alone (a few minutes). BUDLIN_MODEL_IIP3=1 moves the
+# two-tone part to the plain point of any corner, for the long sweeps.
+set forced 0
+if {[info exists env(BUDLIN_MODEL_IIP3)]} {
+    switch -- $env(BUDLIN_MODEL_IIP3) {
+        0 {}
+        1 { set forced 1 }
+        default { fail "BUDLIN_MODEL_IIP3 is 0 or 1, not '$env(BUDLIN_MODEL_IIP3)'" }
     }
 }
+set point 0
+if {[info exists env(SIGNOFF_MODEL_IIP3)]} {
+    switch -- $env(SIGNOFF_MODEL_IIP3) {
+        0 {}
+        1 { set point 1 }
+        default { fail "SIGNOFF_MODEL_IIP3 is 0 or 1, not '$env(SIGNOFF_MODEL_IIP3)'" }
+    }
+}
+set linearity [expr {$point ? !$forced && $env(SIGNOFF_CORNER) eq "tt" : $forced}]
 
 set gain_code 4
 set offset 0.02
@@ -206,14 +216,17 @@ proc model_conv_deck {card} {
     return $deck
 }
 
-# The model settles in tens of nanoseconds, so its tones start at once
-proc model_twotone_deck {name dsen code card} {
-    global header arf alo step reltol
+# The model settles in tens of nanoseconds, so its tones start at once. Its
+# commutation edges last about 15 ps, so it steps at 1 ps to keep the
+# half-grid floor low; a run takes seconds.
+proc model_twotone_deck {name dsen code card {amplitude ""}} {
+    global header alo reltol
+    set arf [expr {$amplitude eq "" ? $::arf : $amplitude}]
     set deck "* two tones, model, $name\n[model_frame [slurp $header] $dsen $code $card]"
     append deck "vrfp1 rfpe rfpm dc 0 sin(0 $arf 1.01g)\nvrfp2 rfpm 0 dc 0 sin(0 $arf 1.015g)\n"
     append deck "vrfn1 rfne rfnm dc 0 sin(0 -$arf 1.01g)\nvrfn2 rfnm 0 dc 0 sin(0 -$arf 1.015g)\n"
     append deck "vlop lope 0 dc 0 sin(0 $alo 1g)\nvlon lone 0 dc 0 sin(0 -$alo 1g)\n"
-    append deck ".option reltol=$reltol abstol=1e-14 vntol=1e-8 chgtol=1e-16\n.save v(ifp) v(ifn)\n.tran 25p 0.5u 0 $step\n"
+    append deck ".option reltol=$reltol abstol=1e-14 vntol=1e-8 chgtol=1e-16\n.save v(ifp) v(ifn)\n.tran 25p 0.5u 0 1p\n"
     append deck ".control\nrun\nlet vif = v(ifp)-v(ifn)\nlinearize vif\nset wr_singlescale\nwrdata $name.txt vif\n.endc\n.end\n"
     return $deck
 }
@@ -256,7 +269,7 @@ proc card {code name} {
     set result [fitpost "model fit" fit --log $dir/static/static.log --transient $dir/held/held.txt --code $code \
                     --card $dir/$name.card --backend $dir/backend/backend.txt --load-current $::load_current --amplitude [expr {2 * $::arf * [value [slurp $dir/static/static.log] pin_code$code]}] \
                     --power-mw $power --vdd $::env(SIGNOFF_VDD)]
-    return [list $result [slurp $dir/$name.card]]
+    return [list $result [string trim [slurp $dir/$name.card]]]
 }
 lassign [card $gain_code gain] result gain_card
 puts $result
@@ -277,6 +290,22 @@ set result [post "trim fit" fit {*}[sweeps] --sweep-off $dir/sweep_off.txt --off
                 --on [wave fit_on] --code $chosen --amplitude [dict get $search amplitude]]
 puts $result
 if {![regexp -line {^fit_code = (\d)$} $result -> chosen]} { fail "trim fit chose no code" }
+
+# The trim fit's step of the aux pair against its static sweep, as one phasor
+# for both sides. Note that when the fit keeps the searched code, the model's
+# aux-on IIP3 is held against the very run that gave this step, so only a
+# change of code makes model_iip3 a prediction.
+set real 0.0
+set imaginary 0.0
+foreach side {low high} {
+    set ratio [value $result fit_ratio_$side]
+    set angle [expr {[value $result fit_angle_${side}_deg] * acos(-1) / 180}]
+    set real [expr {$real + $ratio * cos($angle) / 2}]
+    set imaginary [expr {$imaginary + $ratio * sin($angle) / 2}]
+}
+set aux_step "kaux=[format %.6g [expr {hypot($real, $imaginary)}]] chi=[format %.4f [expr {atan2($imaginary, $real) * 180 / acos(-1)}]]"
+puts "aux_step_ratio = [format %.4f [expr {hypot($real, $imaginary)}]]"
+puts "aux_step_deg = [format %.2f [expr {atan2($imaginary, $real) * 180 / acos(-1)}]]"
 set reused {}
 if {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.8} {
     dict set reused off fit_off
@@ -295,7 +324,6 @@ foreach {name dsen} {on 1 off 0} {
 
 # Model at the chosen code, the remainder B fitted to the aux-off run
 lassign [card $chosen chosen] result chosen_card
-puts $result
 set probe [value $result b3_probe]
 dict set decks model_bare [model_twotone_deck model_bare 0 $chosen $chosen_card]
 dict set decks model_probed [model_twotone_deck model_probed 0 $chosen "$chosen_card b3=$probe psi=0"]
@@ -304,7 +332,8 @@ foreach name {on off} { set transistor($name) [twotone_post $name] }
 set result [fitpost "remainder" remainder --transistor [wave off] --bare [wave model_bare] \
                 --probed [wave model_probed] --probe $probe]
 puts $result
-set fitted "$chosen_card b3=[value $result b3] psi=[value $result psi]"
+set fitted_b $result
+set fitted "$chosen_card b3=[value $result b3] psi=[value $result psi] $aux_step"
 run_parallel [dict create model_off [model_twotone_deck model_off 0 $chosen $fitted] \
                           model_on [model_twotone_deck model_on 1 $chosen $fitted]] 2
 foreach name {on off} { set model($name) [model_iip3 model_$name] }
@@ -315,3 +344,34 @@ puts "transistor_iip3_delta_db = [format %.4f [expr {$transistor(on) - $transist
 puts "model_iip3_dbm = [format %.4f $model(on)]"
 puts "model_iip3_delta_db = [format %.4f [expr {$model(on) - $model(off)}]]"
 puts "iip3_error_db = [format %.4f [expr {abs($model(on) - $transistor(on))}]]"
+
+# Long sweeps from the model alone (BUDLIN_MODEL_SWEEPS=1, with the two-tone
+# part): IIP3 at every trim code, and tones and IM3 against input power at the
+# chosen code. B and the aux step stay as fitted at the chosen code.
+if {![info exists env(BUDLIN_MODEL_SWEEPS)] || $env(BUDLIN_MODEL_SWEEPS) ne "1"} { exit 0 }
+set decks {}
+foreach code {0 1 2 3 4 5 6 7} {
+    lassign [card $code code$code] result code_card
+    dict set decks model_code$code [model_twotone_deck model_code$code 1 $code \
+        "$code_card b3=[value $fitted_b b3] psi=[value $fitted_b psi] $aux_step"]
+}
+set levels {-35 -32.5 -30 -27.5 -25 -22.5 -20 -17.5 -15 -12.5 -10 -7.5 -5}
+foreach level $levels {
+    set amplitude [expr {sqrt(800 * 1e-3 * pow(10, $level / 10.0)) / 2}]
+    foreach {state dsen} {off 0 on 1} {
+        set name model_${state}_m[string map {. p} [expr {-$level}]]
+        dict set decks $name [model_twotone_deck $name $dsen $chosen $fitted $amplitude]
+        set input($name) $level
+    }
+}
+run_parallel $decks 2
+foreach code {0 1 2 3 4 5 6 7} {
+    set iip3 [model_iip3 model_code$code]
+    puts "model_iip3_dbm_code$code = [format %.4f $iip3]"
+    puts "model_delta_db_code$code = [format %.4f [expr {$iip3 - $model(off)}]]"
+}
+foreach name [lsort [array names input]] {
+    puts "${name}_input_dbm = $input($name)"
+    puts [fitpost "model levels $name" levels $dir/$name/$name.txt --name $name --input-dbm $input($name)]
+}
+

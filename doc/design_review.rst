@@ -95,8 +95,10 @@ First review of the plan
      - moderate
      - Gain budgeted per corner and DSEN state, model fitted to the current
        into the quad sources with a commutation term
-     - ``conv`` bench at every corner; the model bench is not built yet
-       (listed in ``signoff/pending``)
+     - ``conv`` bench at every corner; ``model`` bench and row
+       ``model_gain`` at every corner (the model reads the current into the
+       quad sources with OP and ON held, and measures the loads under the
+       LO)
    * - 9
      - CI time was about half the real cost, and the wake window was too
        short

@@ -60,8 +60,11 @@ def harmonic(ratio, points=4096):
     return float(2 * np.mean(np.tanh(ratio * np.sin(theta)) * np.sin(theta)))
 
 
-def knee_ratio(fundamental, largest=200.0):
-    """The drive over knee ratio whose tanh switch has the given fundamental."""
+def knee_ratio(fundamental, largest=10.0):
+    """The drive over knee ratio whose tanh switch has the given fundamental.
+
+    The ratio stops at 10, 0.04 dB short of a hard switch, because a sharper
+    edge falls between the 5 ps steps and raises the two-tone floor."""
     if not 0 < fundamental:
         raise tones.MeasureError(f"a commutation fundamental of {fundamental:g} is not a switch")
     if fundamental >= harmonic(largest):
@@ -233,6 +236,66 @@ def twotone(arguments):
     print(f"{arguments.name}_floor_margin_db = {result['floor_margin_db']:.2f}")
 
 
+def levels(arguments):
+    """Tones and IM3 products of a model two-tone run, in dBV, with the IIP3 at the given input level."""
+    data = tones.read_columns(arguments.file, 2)
+    output, rate = tones.uniform_window(data[:, 0], data[:, 1], arguments.start, arguments.stop)
+    result = tones.two_tone(output, rate, post.TONES, post.PRODUCTS, arguments.input_dbm, post.GRID)
+    name = arguments.name
+    ratios = []
+    for side, tone, product in zip(post.SIDES, result["tones"], result["im3"]):
+        ratios.append(tones.db(product / tone))
+        print(f"{name}_tone_{side}_dbv = {post.dbv(tone):.3f}")
+        print(f"{name}_im3_{side}_dbv = {post.dbv(product):.3f}")
+    print(f"{name}_im3_dbc = {max(ratios):.3f}")
+    print(f"{name}_iip3_dbm = {result['iip3_dbm']:.4f}")
+    print(f"{name}_floor_margin_db = {result['floor_margin_db']:.2f}")
+
+
+def tables(arguments):
+    """CSV tables of the model's long sweeps from the model bench's logs, one folder per corner."""
+    folder = Path(arguments.folder)
+    corners = arguments.corners.split(",")
+    figures = {}
+    for corner in corners:
+        log = folder / corner / "command.log"
+        if not log.exists():
+            raise tones.MeasureError(f"no {log}")
+        figures[corner] = post.read_figures(log)
+    rows = []
+    for code in range(8):
+        row = {"code": str(code)}
+        for corner in corners:
+            for name, key in (("iip3_dbm", f"model_iip3_dbm_code{code}"), ("delta_db", f"model_delta_db_code{code}")):
+                if key not in figures[corner]:
+                    raise tones.MeasureError(f"{folder / corner / 'command.log'} gives no {key}")
+                row[f"{corner}_{name}"] = f"{figures[corner][key]:.4f}"
+        rows.append(row)
+    write_csv(folder / "codes.csv", rows)
+
+    levels = figures[arguments.power_corner]
+    columns = ("tone_low_dbv", "tone_high_dbv", "im3_low_dbv", "im3_high_dbv", "im3_dbc", "iip3_dbm")
+    rows = []
+    for key in sorted((key for key in levels if key.endswith("_input_dbm")), key=lambda key: levels[key]):
+        name = key[: -len("_input_dbm")]
+        state = name.split("_")[1]
+        row = {"state": state, "level_dbm": f"{levels[key]:g}"}
+        for column in columns:
+            if f"{name}_{column}" not in levels:
+                raise tones.MeasureError(f"{arguments.power_corner}: no {name}_{column}")
+            row[column] = f"{levels[f'{name}_{column}']:.4f}"
+        rows.append(row)
+    if not rows:
+        raise tones.MeasureError(f"{arguments.power_corner}: no input-level runs")
+    write_csv(folder / "power.csv", sorted(rows, key=lambda row: (row["state"], float(row["level_dbm"]))))
+
+
+def write_csv(path, rows):
+    lines = [",".join(rows[0])] + [",".join(row.values()) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(f"{path}: {len(rows)} rows")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="meas.model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -270,6 +333,20 @@ def main(argv=None):
     one.add_argument("--stop", type=float, default=0.5e-6)
     one.add_argument("--input-dbm", type=float, default=-20.0)
     one.set_defaults(action=twotone)
+
+    one = commands.add_parser("levels")
+    one.add_argument("file")
+    one.add_argument("--name", required=True)
+    one.add_argument("--start", type=float, default=0.1e-6)
+    one.add_argument("--stop", type=float, default=0.5e-6)
+    one.add_argument("--input-dbm", type=float, required=True)
+    one.set_defaults(action=levels)
+
+    one = commands.add_parser("tables")
+    one.add_argument("folder", help="copy of the model bench's run, a folder per corner")
+    one.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    one.add_argument("--power-corner", default="tt")
+    one.set_defaults(action=tables)
 
     arguments = parser.parse_args(argv)
     try:

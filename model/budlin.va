@@ -5,6 +5,8 @@
 // current delivered into the quad sources. The remainder B of the back end is
 // a cubic term with its own phase. The difference current passes the SP/SN
 // pole, is commutated by tanh of the LO, and drives the loads and followers.
+// The aux pair's odd terms carry the step that a two-tone run measured against
+// the static sweep, as a magnitude and a phase.
 // Every parameter holds at one corner and at the trim code that the bench
 // fitted, so TRIM2..TRIM0 carry no current and change nothing.
 
@@ -32,6 +34,11 @@ module budlin(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, IREF, PD, DSEN, TRIM2, TRI
     parameter real gm1 = 0, gm2 = 0, gm3 = 0, gm4 = 0, gm5 = 0;
     parameter real ga1 = 0, ga2 = 0, ga3 = 0, ga4 = 0, ga5 = 0;
 
+    // the aux pair's odd terms in a two-tone run against its static sweep,
+    // magnitude and phase in degrees
+    parameter real kaux = 1 from [0:inf);
+    parameter real chi = 0;
+
     // remainder B, per pin volt cubed, phase in degrees
     parameter real b3 = 0;
     parameter real psi = 0;
@@ -46,7 +53,7 @@ module budlin(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, IREF, PD, DSEN, TRIM2, TRI
     parameter real rfollow = 100 from (0:inf);
 
     real omega, vp, vn, dvp, dvn;
-    real mp, mn, ap, an, rp, rn;
+    real mp, mn, ap, an, qp, qn, rp, rn;
     real ip, in, on, enable, down, commute, drive;
 
     analog begin
@@ -74,15 +81,17 @@ module budlin(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, IREF, PD, DSEN, TRIM2, TRI
         mn = dmain * (cos(phmain * `M_PI / 180) * vn + sin(phmain * `M_PI / 180) * dvn);
         ap = daux * (cos(phaux * `M_PI / 180) * vp + sin(phaux * `M_PI / 180) * dvp);
         an = daux * (cos(phaux * `M_PI / 180) * vn + sin(phaux * `M_PI / 180) * dvn);
+        qp = daux * (cos((phaux + chi) * `M_PI / 180) * vp + sin((phaux + chi) * `M_PI / 180) * dvp);
+        qn = daux * (cos((phaux + chi) * `M_PI / 180) * vn + sin((phaux + chi) * `M_PI / 180) * dvn);
         rp = cos(psi * `M_PI / 180) * vp + sin(psi * `M_PI / 180) * dvp;
         rn = cos(psi * `M_PI / 180) * vn + sin(psi * `M_PI / 180) * dvn;
 
         // current into each side's quad source
         ip = mp * (gm1 + mp * (gm2 + mp * (gm3 + mp * (gm4 + mp * gm5))))
-           + enable * ap * (ga1 + ap * (ga2 + ap * (ga3 + ap * (ga4 + ap * ga5))))
+           + enable * (ap * (ga1 + ap * (ga2 + ap * ap * ga4)) + kaux * qp * qp * qp * (ga3 + qp * qp * ga5))
            + b3 * rp * rp * rp;
         in = mn * (gm1 + mn * (gm2 + mn * (gm3 + mn * (gm4 + mn * gm5))))
-           + enable * an * (ga1 + an * (ga2 + an * (ga3 + an * (ga4 + an * ga5))))
+           + enable * (an * (ga1 + an * (ga2 + an * an * ga4)) + kaux * qn * qn * qn * (ga3 + qn * qn * ga5))
            + b3 * rn * rn * rn;
 
         // SP/SN pole, as a current on a one ohm node

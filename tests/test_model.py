@@ -52,10 +52,14 @@ def write_block_run(folder, transient_scale=1.0, knee_ratio=6.0, pole=0.9, offse
     np.savetxt(folder / "backend.txt", np.column_stack([time, swing, 0.8 * swing]))
 
 
-def fitted(folder, capsys, *extra):
-    assert model.main(["fit", "--log", str(folder / "static.log"), "--transient", str(folder / "held.txt"),
+def run_fit(folder):
+    return model.main(["fit", "--log", str(folder / "static.log"), "--transient", str(folder / "held.txt"),
                        "--code", "4", "--card", str(folder / "card"), "--amplitude", "0.0447",
-                       "--backend", str(folder / "backend.txt"), "--load-current", "150e-6", *extra]) == 0
+                       "--backend", str(folder / "backend.txt"), "--load-current", "150e-6"])
+
+
+def fitted(folder, capsys):
+    assert run_fit(folder) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     card = dict(item.split("=") for item in (folder / "card").read_text().split())
     assert set(card) == set(model.CARD)
@@ -91,7 +95,7 @@ def test_harmonic_of_a_hard_switch():
     assert model.harmonic(1e-3) == pytest.approx(1e-3, rel=1e-3)
 
 
-@pytest.mark.parametrize("ratio", [0.5, 2.0, 8.0, 40.0])
+@pytest.mark.parametrize("ratio", [0.5, 2.0, 5.0, 9.0])
 def test_knee_ratio_inverts_the_harmonic(ratio):
     assert model.knee_ratio(model.harmonic(ratio)) == pytest.approx(ratio, rel=1e-4)
 
@@ -113,27 +117,24 @@ def test_follower_from_two_loads():
     assert model.follower(measured[1], measured[0], loads[1], loads[0])[1] == pytest.approx(resistance, rel=1e-9)
 
 
-def test_fit_refuses_an_asymmetric_sweep(tmp_path, capsys):
+def test_fit_refuses_an_asymmetric_sweep(tmp_path):
     write_block_run(tmp_path)
     data = np.loadtxt(tmp_path / "static_off.txt")
     np.savetxt(tmp_path / "static_off.txt", data[1:])
-    with pytest.raises(AssertionError):
-        fitted(tmp_path, capsys)
+    assert run_fit(tmp_path) == 1
 
 
-def test_fit_fails_on_a_missing_figure(tmp_path, capsys):
+def test_fit_fails_on_a_missing_figure(tmp_path):
     write_block_run(tmp_path)
     text = (tmp_path / "static.log").read_text().replace("offset_current", "offset")
     (tmp_path / "static.log").write_text(text)
-    with pytest.raises(AssertionError):
-        fitted(tmp_path, capsys)
+    assert run_fit(tmp_path) == 1
 
 
-def test_fit_fails_on_a_garbled_transient(tmp_path, capsys):
+def test_fit_fails_on_a_garbled_transient(tmp_path):
     write_block_run(tmp_path)
     (tmp_path / "held.txt").write_text("0 1 2 x 4\n1 2 3 4 5\n")
-    with pytest.raises(AssertionError):
-        fitted(tmp_path, capsys)
+    assert run_fit(tmp_path) == 1
 
 
 def two_tone_record(path, cubic, angle, start=0.0, stop=0.5e-6):
@@ -182,3 +183,55 @@ def test_model_twotone_reads_the_planted_iip3(tmp_path, capsys):
 def test_model_twotone_fails_on_an_empty_record(tmp_path):
     (tmp_path / "empty.txt").write_text("")
     assert model.main(["twotone", str(tmp_path / "empty.txt"), "--name", "model_on"]) == 1
+
+
+def test_model_levels_read_the_planted_tones_and_products(tmp_path, capsys):
+    two_tone_record(tmp_path / "on.txt", 10 ** (-50 / 20), 180.0)
+    assert model.main(["levels", str(tmp_path / "on.txt"), "--name", "p", "--input-dbm", "-30"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    tone = 20 * math.log10(0.3 / math.sqrt(2))
+    assert float(printed["p_tone_low_dbv"]) == pytest.approx(tone, abs=1e-3)
+    assert float(printed["p_im3_high_dbv"]) == pytest.approx(tone - 50, abs=1e-3)
+    assert float(printed["p_im3_dbc"]) == pytest.approx(-50, abs=1e-3)
+    assert float(printed["p_iip3_dbm"]) == pytest.approx(-30 + 25, abs=1e-6)
+
+
+def test_model_levels_need_the_input_level(tmp_path):
+    two_tone_record(tmp_path / "on.txt", 10 ** (-50 / 20), 180.0)
+    with pytest.raises(SystemExit):
+        model.main(["levels", str(tmp_path / "on.txt"), "--name", "p"])
+
+
+def write_sweep_log(folder, corner, offset):
+    (folder / corner).mkdir()
+    lines = []
+    for code in range(8):
+        lines += [f"model_iip3_dbm_code{code} = {8 + offset + code / 10}", f"model_delta_db_code{code} = {2 + code / 10}"]
+    for state in ("off", "on"):
+        for level in (-30, -5, -17.5):
+            name = f"model_{state}_m{str(-level).replace('.', 'p')}"
+            lines.append(f"{name}_input_dbm = {level}")
+            for column in ("tone_low_dbv", "tone_high_dbv", "im3_low_dbv", "im3_high_dbv", "im3_dbc", "iip3_dbm"):
+                lines.append(f"{name}_{column} = {level + (1 if state == 'on' else 0)}")
+    (folder / corner / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_model_tables_collect_codes_and_levels(tmp_path, capsys):
+    for corner, offset in (("tt", 0), ("ss_cold", -1), ("ff_hot", 1)):
+        write_sweep_log(tmp_path, corner, offset)
+    assert model.main(["tables", str(tmp_path)]) == 0
+    codes = (tmp_path / "codes.csv").read_text().splitlines()
+    assert codes[0] == "code,tt_iip3_dbm,tt_delta_db,ss_cold_iip3_dbm,ss_cold_delta_db,ff_hot_iip3_dbm,ff_hot_delta_db"
+    assert codes[3].split(",")[:4] == ["2", "8.2000", "2.2000", "7.2000"]
+    power = [line.split(",") for line in (tmp_path / "power.csv").read_text().splitlines()]
+    assert [row[:2] for row in power[1:]] == [["off", "-30"], ["off", "-17.5"], ["off", "-5"],
+                                              ["on", "-30"], ["on", "-17.5"], ["on", "-5"]]
+    assert power[4][2] == "-29.0000"
+
+
+def test_model_tables_fail_on_a_missing_code(tmp_path):
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        write_sweep_log(tmp_path, corner, 0)
+    log = tmp_path / "ff_hot" / "command.log"
+    log.write_text(log.read_text().replace("model_iip3_dbm_code5", "model_iip3_dbm_codeX"))
+    assert model.main(["tables", str(tmp_path)]) == 1

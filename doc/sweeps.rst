@@ -1,0 +1,358 @@
+Long sweeps
+===========
+
+Budlin's linearity rests on the weak-inversion aux pair cancelling the main
+pair's g3, with a 3-bit trim code chosen once per process corner at 27 C and
+1.8 V. Sign-off looks at that code and at -20 dBm per tone only. The three
+sweeps here show the rest of the picture: the two-tone IIP3 at every trim
+code, IM3 against input power, and the conversion gain over temperature and
+supply. They take too long for CI, so each one is a make target that is run
+once and recorded below.
+
+Every figure in this document comes from the transistors, simulated as every
+bench of the Budlin sign-off configuration simulates them: the main pair, the
+aux pair and the quad from their extracted layout (capacitance only, parallel
+fingers merged), and every other cell from its schematic with the estimated
+wire loads. No figure comes from the Verilog-A model yet.
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Target
+     - Date
+     - Commit
+     - Wall time
+     - ngspice at once
+   * - ``make sweep-codes``
+     - 2026-12-23, 21:10 to 22:14 UTC
+     - f3b74ce with uncommitted changes to the README, the linearity records
+       and the model bench, none to the circuits or the two-tone decks
+     - 63 min
+     - 3
+   * - ``make sweep-power``
+     - 2026-12-23, 21:10 to 21:40 UTC
+     - f3b74ce with uncommitted changes to the README, the linearity records
+       and the model bench, none to the circuits or the two-tone decks
+     - 30 min
+     - 1
+   * - ``make sweep-gain``
+     - 2026-12-23, 20:32 to 21:01 UTC
+     - 1c0439f with uncommitted changes to benches, measurement code, tests
+       and the Makefile, none to the circuits
+     - 29 min
+     - 1
+
+Each target copies its runs to ``build/sweep-codes``, ``build/sweep-power``
+or ``build/sweep-gain`` and writes its table there as CSV, with ``run.txt``
+naming the commit, the start and end of the run and every file that differed
+from the commit. The tables below are those files, rounded. In the gain
+run the target's last step stopped on a wrongly passed argument after every
+simulation had finished, so its table was written by running that step by
+hand on the copied runs. The target has been corrected since.
+
+Two-tone IIP3 at every trim code
+--------------------------------
+
+The ``dscodes`` design bench runs the static trim search at 27 C and 1.8 V,
+then the two-tone deck at the corner's own supply and temperature, once with
+the aux pair off and once at each of the eight codes with it on, at -20 dBm
+per tone. The aux-off run holds the search's code on the trim pins. The
+improvement is the IIP3 at a code less the aux-off IIP3 of the same corner.
+Every run passed the two-tone run's own checks, with at least 52.9 dB of
+floor margin.
+
+.. list-table:: IIP3 and improvement at every trim code (``make sweep-codes``)
+   :header-rows: 1
+
+   * - Code
+     - tt IIP3, dBm
+     - tt improvement, dB
+     - ss_cold IIP3, dBm
+     - ss_cold improvement, dB
+     - ff_hot IIP3, dBm
+     - ff_hot improvement, dB
+   * - 0
+     - 8.09
+     - 2.44
+     - 6.72
+     - 2.63
+     - 8.18
+     - 1.69
+   * - 1
+     - 8.28
+     - 2.63
+     - 6.84
+     - 2.75
+     - 8.34
+     - 1.85
+   * - 2
+     - 8.40
+     - 2.75
+     - 6.86
+     - 2.77
+     - 8.48
+     - 1.99
+   * - 3
+     - 8.45
+     - 2.81
+     - 6.82
+     - 2.73
+     - 8.59
+     - 2.10
+   * - 4
+     - 8.45
+     - 2.80
+     - 6.71
+     - 2.62
+     - 8.69
+     - 2.20
+   * - 5
+     - 8.41
+     - 2.76
+     - 6.57
+     - 2.47
+     - 8.77
+     - 2.28
+   * - 6
+     - 8.33
+     - 2.68
+     - 6.40
+     - 2.31
+     - 8.84
+     - 2.35
+   * - 7
+     - 8.22
+     - 2.58
+     - 6.22
+     - 2.13
+     - 8.90
+     - 2.41
+
+The table below sets each corner's best code beside the codes that the
+trim choice gives. The ``ds`` bench's code comes from its run at the
+normal step in ``make ds-fine`` (20:37 UTC, commit 1c0439f, same
+circuits), which fits the whole mixer's IM3 from two two-tone runs at
+27 C and 1.8 V. The ``dscodes`` bench prints a fit of its own from the
+corner's aux-off run and the run at the search's code, which at ss_cold
+lands one code lower.
+
+.. list-table:: Trim choices against the best code
+   :header-rows: 1
+
+   * - Corner
+     - Aux off IIP3, dBm
+     - Static search
+     - ``dscodes`` fit
+     - ``ds`` bench
+     - Best
+   * - tt
+     - 5.65
+     - 7
+     - 4
+     - 4
+     - 3
+   * - ss_cold
+     - 4.09
+     - 7
+     - 1
+     - 2
+     - 2
+   * - ff_hot
+     - 6.49
+     - 7
+     - 7
+     - 7
+     - 7
+
+At tt and ss_cold the improvement has a flat top. The ``ds`` bench's code
+is within 0.01 dB of the best at tt and is the best at ss_cold. At ff_hot
+the improvement still rises at code 7, so the optimum lies above the trim
+range, as the static null does in the temperature share records (Linearity
+records, section "Temperature share of the trim current"). No code reaches
+the 6 dB improvement at any corner. Across the eight codes the improvement
+moves by only 0.37 dB at tt, 0.65 dB at ss_cold and 0.72 dB at ff_hot,
+because the remainder B off the g3 axis, which no trim code can cancel,
+sets the floor (Linearity records, section "Remainder at tt").
+
+Model
+   The Verilog-A model's IIP3 against trim code will be added here from the
+   model bench, which runs the same sweep. It has not been run over the
+   eight codes yet.
+
+Fundamentals and IM3 against input power
+----------------------------------------
+
+The ``powersweep`` design bench runs the two-tone deck of the ``ds`` bench
+at tt (27 C, 1.8 V) at -30, -20 and -10 dBm available per tone, once with
+DSEN low and once with DSEN high. Both states hold code 4 on the trim pins,
+the code that the ``ds`` run chose at tt (the normal-step half of
+``make ds-fine``, finished at 20:37 UTC on the same commit). The decks
+differ from the ``ds`` bench's only in the tone amplitude, so the -20 dBm
+rows repeat its runs at tt to the last digit (IIP3 8.4512 dBm with the aux
+pair on and 5.6472 dBm with it off).
+
+Levels are of the differential IF (IFP less IFN) in dBV RMS. IM3 is each
+product against its neighbouring tone (5 against 10 MHz, 20 against
+15 MHz), and the table gives the worse side, from which the IIP3 is taken
+as in the ``ds`` bench. Every level passed the two-tone run's own checks
+(Budlin architecture, section "Benches"). The least floor margin was
+49.8 dB (aux on, -10 dBm), the tones' halves agreed within 0.0008 dB and
+VBAUX moved at most 0.03 mV.
+
+.. list-table:: Two tones at tt, code 4 (``make sweep-power``)
+   :header-rows: 1
+
+   * - Per tone, dBm
+     - DSEN
+     - 10 MHz, dBV
+     - 15 MHz, dBV
+     - 5 MHz, dBV
+     - 20 MHz, dBV
+     - IM3, dBc
+     - IIP3, dBm
+   * - -30
+     - low
+     - -29.53
+     - -29.56
+     - -100.83
+     - -100.90
+     - -71.31
+     - 5.65
+   * - -30
+     - high
+     - -28.57
+     - -28.61
+     - -105.46
+     - -106.07
+     - -76.88
+     - 8.44
+   * - -20
+     - low
+     - -19.59
+     - -19.63
+     - -70.88
+     - -70.92
+     - -51.29
+     - 5.65
+   * - -20
+     - high
+     - -18.59
+     - -18.62
+     - -75.49
+     - -76.23
+     - -56.90
+     - 8.45
+   * - -10
+     - low
+     - -10.19
+     - -10.23
+     - -41.74
+     - -41.84
+     - -31.54
+     - 5.77
+   * - -10
+     - high
+     - -8.77
+     - -8.80
+     - -43.46
+     - -44.74
+     - -34.70
+     - 7.35
+
+From -30 to -20 dBm both states follow the cubic law. The lower product
+rises by 29.9 dB with the aux pair off and 30.0 dB with it on, and the IIP3
+holds within 0.01 dB, so the improvement is 2.79 dB at -30 dBm and 2.80 dB
+at -20 dBm. At -10 dBm the aux-off IIP3 rises by 0.12 dB, but the aux-on
+IIP3 falls by 1.10 dB and the improvement drops to 1.58 dB. Note that the
+trim search sets the code for the -20 dBm amplitude, counting the fifth
+order at that amplitude only. The fifth-order part of the IM3 bin grows
+2 dB per dB faster than the cubic part, so the cancellation that a code
+gives at -20 dBm does not carry to -10 dBm.
+
+At -30 and -20 dBm the fundamentals sit 1.0 dB higher with DSEN high,
+because the aux pair adds its own transconductance (see the gain sweep
+below). From -20 to
+-10 dBm the 10 MHz tone gains 9.40 dB with DSEN low and 9.82 dB with DSEN
+high, so the aux pair also takes 0.4 dB off the compression at -10 dBm.
+
+Model
+   The Verilog-A model's tones and IM3 against input power will be added
+   here from the model bench. It has not been run at these levels yet.
+
+Conversion gain against temperature and supply
+----------------------------------------------
+
+The ``conv`` bench drives one tone at -20 dBm available and reads the voltage
+conversion gain, differential IF into the 10 kohm and 1 pF load over the
+differential RF at the pins, at trim code 4. The process is tt throughout.
+``signoff sim --at`` replaces the corner's own temperature or supply and
+keeps its process and passives, and each run's deck was checked to hold the
+asked ``.temp`` and ``vdd``. The ``conv`` rows include the one held at DSEN
+low, so every point also ran with the aux pair off.
+
+.. list-table:: Conversion gain at tt, supply 1.8 V (``make sweep-gain``)
+   :header-rows: 1
+
+   * - Temperature, C
+     - Gain, dB
+     - Gain with DSEN low, dB
+     - Supply power, mW
+   * - -40
+     - 12.64
+     - 11.56
+     - 14.36
+   * - 0
+     - 11.99
+     - 10.97
+     - 14.68
+   * - 27
+     - 11.61
+     - 10.64
+     - 14.88
+   * - 55
+     - 11.26
+     - 10.32
+     - 15.06
+   * - 85
+     - 10.89
+     - 9.99
+     - 15.23
+
+.. list-table:: Conversion gain at tt, 27 C (``make sweep-gain``)
+   :header-rows: 1
+
+   * - Supply, V
+     - Gain, dB
+     - Gain with DSEN low, dB
+     - Supply power, mW
+   * - 1.62
+     - 11.02
+     - 10.07
+     - 12.63
+   * - 1.71
+     - 11.33
+     - 10.37
+     - 13.75
+   * - 1.80
+     - 11.61
+     - 10.64
+     - 14.88
+   * - 1.89
+     - 11.87
+     - 10.88
+     - 16.02
+   * - 1.98
+     - 12.11
+     - 11.10
+     - 17.19
+
+The gain falls by 1.75 dB from -40 to 85 C, about 0.014 dB/K, and rises by
+1.09 dB from 1.62 to 1.98 V. With DSEN low it sits about 1 dB lower
+everywhere, because the aux pair's own transconductance adds to the main
+pair's. The lowest point, 9.99 dB at 85 C with DSEN low, keeps 2 dB above the
+8 dB that the gain rows ask for. The 27 C and 1.8 V point matches the
+sign-off run of the conversion gain at tt (11.61 dB).
+
+Model
+   The Verilog-A model's gain against temperature and supply will be added
+   here from the model bench. It has not been run over these points yet.

@@ -68,6 +68,32 @@ The areas are signoff's `area_um2` of the run named under Results. The pictures 
 
 ![main pair](doc/layout_budlin_gm.png) ![aux pair](doc/layout_budlin_aux.png) ![quad](doc/layout_budlin_quad.png)
 
+## Verilog-A model
+
+`model/budlin.va` is a behavioural view of the converting path with the macro's pins, compiled by OpenVAF and loaded by the model bench's own decks. On each side the RF at the pin reaches the main and aux gates through each path's divider, with its magnitude and phase at 1.01 GHz. A polynomial g1..g5 of each path gives the current delivered into the quad sources. The remainder B of the back end is a cubic term with its own phase, and the aux pair's odd terms carry the step that the trim fit measured in its two-tone runs against the static sweep, as a ratio and an angle. The difference current passes a one-pole SP/SN loss, is commutated by tanh of the LO, and drives R_L in parallel with C_L and the followers' Thevenin source. DSEN low removes the aux terms and PD high turns the output off. The parameters hold at one corner and one trim code, so the TRIM pins carry nothing.
+
+The model bench (`benches/model.tcl`) fits every parameter at the corner from short runs on the transistors, with OP and ON held at their operating levels where a current is read:
+
+| Parameters | Run |
+|---|---|
+| rterm, dmain, phmain, daux, phaux | .ac at 1.01 GHz, quad held by a static LO |
+| gm1..gm5, ga1..ga5 | DC sweep of the held OP/ON currents, aux pair off and at each code |
+| alo, vknee, tau | transient of limiter, core and quad under the LO, with the RF tone and a 20 mV main-gate offset |
+| rload, cload | transient under the LO with a 150 uA, 10 MHz current injected at OP and ON |
+| afollow, rfollow | .ac at 10 MHz with the IF load at 10 kohm and at 5 kohm |
+| b3, psi | at tt, two-tone runs of the model (b3 zero and a probe) against the transistors' aux-off run |
+| kaux, chi | at tt, the trim fit's step of the aux pair |
+
+Two choices are not obvious. The loads are measured under the LO because the commutating quad loads OP and ON by about 1 dB at tt (594 ohm against 674 ohm from an .ac run with a static LO), which the first cut of the model missed. The knee is held at no less than a tenth of the quad LO amplitude (0.04 dB short of a hard switch), because a sharper edge falls between the time steps and lifts the two-tone floor.
+
+The figures below come from `signoff sim signoff/budlin.toml model` at each corner on the working tree after commit f3b74ce, with the gm, aux and quad from their extraction and the other cells from their schematics. The two-tone figures are at the code that the trim fit chose (4 at tt). At tt the search chose code 7 and the fit moved it to 4, so the model's aux-on IIP3 there is a prediction from the code-7 runs.
+
+| Corner | Transistors, gain | Model, gain | Difference | Transistors, IIP3 and improvement | Model, IIP3 and improvement |
+|---|---|---|---|---|---|
+| tt | 11.614 dB | 11.612 dB | 0.003 dB | 8.45 dBm, 2.80 dB | 8.07 dBm, 2.47 dB |
+| ss_cold | 13.108 dB | 13.105 dB | 0.003 dB | not run | not run |
+| ff_hot | 9.542 dB | 9.531 dB | 0.011 dB | not run | not run |
+
 ## Layout of the project
 
 | Path | Contents |
