@@ -271,3 +271,36 @@ Scratch runs outside signoff
    (``set ngbehavior=hsa``). Parameters written as ``{vdd}`` are not
    replaced inside ``.control``, so every control value is taken from a
    vector of the run.
+
+Model
+-----
+
+Model gain 1.08 dB high at tt
+   The first cut measured the loads by .ac with a static LO and got 674 ohm
+   at OP/ON. The commutating quad loads those nodes down to 594 ohm, so the
+   model's gain read 1.08 dB above the transistors. The loads are now read
+   in a transient under the LO with a 150 uA, 10 MHz current injected at OP
+   and ON, and the difference is 0.003 dB.
+
+Model IIP3 6.5 dB high at tt
+   The model cancelled g3 as the aux pair's static sweep predicts, while in
+   the transistors the aux pair's two-tone step is 1.26 times the static
+   prediction at 23 degrees. The aux odd terms now carry that step (kaux,
+   chi) from the trim fit, and the model's IIP3 at the fitted code is
+   within 0.38 dB of the transistors at tt.
+
+Model IIP3 away from the fitted code and away from tt
+   ``make model-sweeps`` (2026-12-23, commit 61bb564, gm, aux and quad
+   extracted) puts the model's IIP3 within 0.38 dB of the transistors at
+   tt and code 4 only. Across the codes at tt the model falls from 8.86 to
+   7.05 dBm where the transistors stay between 8.09 and 8.45 dBm, so it is
+   0.8 dB high at code 0 and 1.2 dB low at code 7. At the fitted codes of
+   ss_cold and ff_hot it is 2.46 dB low and 1.99 dB high. The aux step
+   (kaux, chi) is fitted once, at 27 C and 1.8 V and at the searched code,
+   while the im3vector splits show that step changing with temperature
+   (1.82 at 27 C against 2.22 at ss_cold, 1.25 against 0.86 at ff) and
+   with the code. A step fitted at the corner's own conditions needs a
+   static search there as well, and a step that follows the code needs a
+   second two-tone code in the fit. Neither is built, so the model's IIP3
+   against trim code is recorded but only its gain and its IIP3 at the
+   fitted code at tt are held by rows.

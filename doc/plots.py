@@ -82,10 +82,10 @@ def power():
         chosen = [row for row in model if row["state"] == state]
         axis.plot(numbers(chosen, "level_dbm"), numbers(chosen, "tone_low_dbv"), "k" + style, label=f"fundamental, aux {state}, model")
         axis.plot(numbers(chosen, "level_dbm"), numbers(chosen, "im3_low_dbv"), style, color="tab:red", label=f"IM3, aux {state}, model")
-        chosen = [row for row in transistors if row["state"] == state]
+        chosen = [row for row in transistors if row["dsen"] == ("1" if state == "on" else "0")]
         marker = "o" if state == "on" else "s"
-        axis.plot(numbers(chosen, "level_dbm"), numbers(chosen, "tone_low_dbv"), marker, color="k", fillstyle="none")
-        axis.plot(numbers(chosen, "level_dbm"), numbers(chosen, "im3_low_dbv"), marker, color="tab:red", fillstyle="none",
+        axis.plot(numbers(chosen, "input_dbm"), numbers(chosen, "tone_low_dbv"), marker, color="k", fillstyle="none")
+        axis.plot(numbers(chosen, "input_dbm"), numbers(chosen, "im3_low_dbv"), marker, color="tab:red", fillstyle="none",
                   label=f"aux {state}, transistors")
     axis.set_xlabel("Input power per tone, dBm")
     axis.set_ylabel("IF level, dBV")
