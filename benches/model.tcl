@@ -295,17 +295,22 @@ if {![regexp -line {^fit_code = (\d)$} $result -> chosen]} { fail "trim fit chos
 # for both sides. Note that when the fit keeps the searched code, the model's
 # aux-on IIP3 is held against the very run that gave this step, so only a
 # change of code makes model_iip3 a prediction.
-set real 0.0
-set imaginary 0.0
-foreach side {low high} {
-    set ratio [value $result fit_ratio_$side]
-    set angle [expr {[value $result fit_angle_${side}_deg] * acos(-1) / 180}]
-    set real [expr {$real + $ratio * cos($angle) / 2}]
-    set imaginary [expr {$imaginary + $ratio * sin($angle) / 2}]
+proc step_card {result prefix} {
+    set real 0.0
+    set imaginary 0.0
+    foreach side {low high} {
+        set ratio [value $result fit_ratio_$side]
+        set angle [expr {[value $result fit_angle_${side}_deg] * acos(-1) / 180}]
+        set real [expr {$real + $ratio * cos($angle) / 2}]
+        set imaginary [expr {$imaginary + $ratio * sin($angle) / 2}]
+    }
+    set ratio [expr {hypot($real, $imaginary)}]
+    set angle [expr {atan2($imaginary, $real) * 180 / acos(-1)}]
+    puts "${prefix}_ratio = [format %.4f $ratio]"
+    puts "${prefix}_deg = [format %.2f $angle]"
+    return "kaux=[format %.6g $ratio] chi=[format %.4f $angle]"
 }
-set aux_step "kaux=[format %.6g [expr {hypot($real, $imaginary)}]] chi=[format %.4f [expr {atan2($imaginary, $real) * 180 / acos(-1)}]]"
-puts "aux_step_ratio = [format %.4f [expr {hypot($real, $imaginary)}]]"
-puts "aux_step_deg = [format %.2f [expr {atan2($imaginary, $real) * 180 / acos(-1)}]]"
+set aux_step [step_card $result aux_step]
 set reused {}
 if {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.8} {
     dict set reused off fit_off
@@ -332,6 +337,19 @@ foreach name {on off} { set transistor($name) [twotone_post $name] }
 set result [fitpost "remainder" remainder --transistor [wave off] --bare [wave model_bare] \
                 --probed [wave model_probed] --probe $probe]
 puts $result
+
+# For the long sweeps away from 27 C and 1.8 V, the aux step is fitted again
+# from the corner's own two-tone runs against a static search at the corner,
+# because the step changes with temperature.
+set nominal [expr {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.8}]
+if {$forced && !$nominal} {
+    file mkdir $dir/corner
+    lassign [lo_levels [slurp $header] levels_corner] corner_high corner_low
+    set corner_search [trim_search $corner_high $corner_low [slurp $header] $dir/corner]
+    set corner_fit [post "corner fit" fit {*}[sweeps $dir/corner] --sweep-off $dir/corner/sweep_off.txt \
+                        --off [wave off] --on [wave on] --code $chosen --amplitude [dict get $corner_search amplitude]]
+    set aux_step [step_card $corner_fit corner_aux_step]
+}
 set fitted_b $result
 set fitted "$chosen_card b3=[value $result b3] psi=[value $result psi] $aux_step"
 run_parallel [dict create model_off [model_twotone_deck model_off 0 $chosen $fitted] \

@@ -128,14 +128,30 @@ fast passives (0.096 V against its 0.10 V rule).
 Linearity against trim code
 ---------------------------
 
-MODELCODES
+The two-tone IIP3 at -20 dBm per tone and its improvement over the aux-off
+run, at every trim code and the three corners. The points are the
+transistors (``make sweep-codes``, commit f3b74ce, extracted core), the lines
+the Verilog-A model fitted at each corner (``make model-sweeps``, commit
+61bb564). The transistors' improvement stays between 1.7 and 2.8 dB at
+every code and corner, with its best at code 3 at tt (2.81 dB, against
+2.80 dB at the chosen code 4), at code 2 at ss_cold (the chosen code) and
+above the trim range at ff_hot. The model agrees only at the fitted code at
+tt (8.07 against 8.45 dBm), and its slope over the codes and its corner
+figures are not to be relied on (Long sweeps, "Two-tone IIP3 at every trim
+code").
 
 .. image:: plot_codes.png
 
 Fundamentals and IM3 against input power
 ----------------------------------------
 
-MODELPOWER
+Tones and IM3 at the lower product against the available power per tone,
+at tt and code 4. The points are the transistors at -30, -20 and -10 dBm
+(``make sweep-power``, commit f3b74ce, extracted core), the lines the model
+from -35 to -5 dBm (``make model-sweeps``, commit 61bb564). The IM3 rises close to 3 dB/dB up to -10 dBm and more
+steeply beyond (model). The improvement is 2.79 dB at -30 dBm,
+2.80 dB at -20 dBm and 1.58 dB at -10 dBm on the transistors, because the
+code is chosen at -20 dBm.
 
 .. image:: plot_power.png
 
@@ -153,16 +169,29 @@ Wake-up
 -------
 
 After PD is released the supply current settles within 2 % and the IF tone
-within 1 dB of their final values in WAKETT us at tt (WAKEWORST us worst, at
-WAKECORNER). The plot shows the supply current and the IF output of the
-``wake`` bench at tt, commit WAKECOMMIT, extracted core.
+within 1 dB of their final values in 0.55 us at tt and 0.8 us at ss_cold,
+the worst corner (CI run of commit 5061fae, extracted core). The plot shows the supply current and the IF output of the
+``wake`` bench at tt, commit 324832b, extracted core.
 
 .. image:: plot_wake.png
 
 Model
 -----
 
-MODEL
+The Verilog-A model (``model/budlin.va``, compiled by OpenVAF) has the
+macro's pins. Per side it applies each path's divider to the RF, a fifth-
+order polynomial transconductance for the main and aux paths, a cubic
+remainder with its own phase and the aux pair's measured two-tone step, then
+the SP/SN pole, tanh commutation, the loads with their capacitance and the
+followers. Its parameters are fitted by the ``model`` bench at every corner
+from short runs of the transistors, and the bench compares the two
+conversion gains in the same run. The model's gain agrees within 0.003 dB
+at tt and ss_cold and 0.011 dB at ff_hot (``make model-sweeps``, commit
+61bb564, against the extracted core), within the 0.5 dB of the
+specification. Its IIP3 at the fitted code at tt is within 0.38 dB of the
+transistors. Away from that code and at the other corners it is not
+(Design failures, "Model IIP3 away from the fitted code and away from
+tt").
 
 Layout and area
 ---------------
@@ -201,8 +230,7 @@ contacted diffusion, each res_high_po body and each MIM plate. It leaves out
 wiring, spacing and guard rings, so the real area will be larger. The input
 network (its MIM coupling capacitors and gate-bias resistors) makes up about
 half of it. The figures are ``python3 doc/area.py`` on the netlists of commit
-324832b, and the drawn areas come from the CI run of commit f2f7e72 (the
-layout scripts have not changed since).
+324832b, and the drawn areas come from the CI run of commit 5061fae.
 
 .. image:: layout_budlin_gm.png
 .. image:: layout_budlin_aux.png
@@ -211,6 +239,7 @@ layout scripts have not changed since).
 Power
 -----
 
-The macro takes POWERTT mW at tt while converting (VDD and IREF, conv bench),
-within the 22 mW of the specification, and POWERPD uA or less in power-down
-at every corner.
+The macro takes 14.9 mW at tt while converting (VDD and IREF, conv bench),
+within the 22 mW of the specification, and 0.245 uA or less in power-down
+at every corner (CI run of commit 5061fae, extracted core). The supply power
+at tt rises from 12.6 mW at 1.62 V to 17.2 mW at 1.98 V (Long sweeps).

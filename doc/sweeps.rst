@@ -13,7 +13,9 @@ Every figure in this document comes from the transistors, simulated as every
 bench of the Budlin sign-off configuration simulates them: the main pair, the
 aux pair and the quad from their extracted layout (capacitance only, parallel
 fingers merged), and every other cell from its schematic with the estimated
-wire loads. No figure comes from the Verilog-A model yet.
+wire loads. The model lines of the first two sweeps come from the Verilog-A
+model instead, as fitted by the ``model`` bench at the same corner, and say
+so.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -175,9 +177,55 @@ because the remainder B off the g3 axis, which no trim code can cancel,
 sets the floor (Linearity records, section "Remainder at tt").
 
 Model
-   The Verilog-A model's IIP3 against trim code will be added here from the
-   model bench, which runs the same sweep. It has not been run over the
-   eight codes yet.
+   ``make model-sweeps`` (2026-12-23, 22:06 to 22:35 UTC, commit 61bb564,
+   three corners side by side) fits the model at each corner, then runs its
+   two-tone deck at every code with the aux polynomial of that code's static
+   sweep and the remainder B and the aux step fitted at the chosen code. The
+   model's IIP3 matches the transistors at the fitted code at tt (8.07
+   against 8.45 dBm) but not its slope over the codes, and misses by 2.46 dB
+   at ss_cold and 1.99 dB at ff_hot, because the aux step is fitted at 27 C
+   (Design failures, "Model IIP3 away from the fitted code and away from
+   tt"). The model's figures are therefore not a substitute for this table.
+
+   .. list-table:: Model IIP3 in dBm (improvement in dB) at every code
+      :header-rows: 1
+
+      * - Code
+        - tt
+        - ss_cold
+        - ff_hot
+      * - 0
+        - 8.86 (3.26)
+        - 5.60 (1.56)
+        - 9.75 (3.30)
+      * - 1
+        - 8.86 (3.26)
+        - 4.98 (0.94)
+        - 10.18 (3.72)
+      * - 2
+        - 8.69 (3.09)
+        - 4.40 (0.36)
+        - 10.53 (4.07)
+      * - 3
+        - 8.41 (2.81)
+        - 3.90 (-0.14)
+        - 10.79 (4.34)
+      * - 4
+        - 8.07 (2.47)
+        - 3.44 (-0.60)
+        - 10.96 (4.50)
+      * - 5
+        - 7.72 (2.12)
+        - 3.05 (-0.99)
+        - 11.02 (4.57)
+      * - 6
+        - 7.37 (1.78)
+        - 2.69 (-1.34)
+        - 10.99 (4.54)
+      * - 7
+        - 7.05 (1.45)
+        - 2.38 (-1.65)
+        - 10.88 (4.43)
 
 Fundamentals and IM3 against input power
 ----------------------------------------
@@ -276,8 +324,14 @@ below). From -20 to
 high, so the aux pair also takes 0.4 dB off the compression at -10 dBm.
 
 Model
-   The Verilog-A model's tones and IM3 against input power will be added
-   here from the model bench. It has not been run at these levels yet.
+   The same ``make model-sweeps`` run steps the model from -35 to -5 dBm per
+   tone at tt and code 4. At the three transistor levels the model's
+   fundamentals lie within 0.05 dB of the transistors', except 0.44 dB high
+   at -10 dBm with DSEN high, and its IM3 with DSEN low within 0.25 dB. With DSEN high its IIP3 is 8.19, 8.07 and 6.89 dBm
+   at -30, -20 and -10 dBm against 8.44, 8.45 and 7.35 dBm, so the model
+   follows the fall of the improvement at high level. Beyond the transistor
+   points it gives an IIP3 of 5.02 dBm at -5 dBm with DSEN high and 5.98 dBm
+   with DSEN low, where the aux pair's expansion works against it.
 
 Conversion gain against temperature and supply
 ----------------------------------------------
@@ -353,6 +407,6 @@ pair's. The lowest point, 9.99 dB at 85 C with DSEN low, keeps 2 dB above the
 8 dB that the gain rows ask for. The 27 C and 1.8 V point matches the
 sign-off run of the conversion gain at tt (11.61 dB).
 
-Model
-   The Verilog-A model's gain against temperature and supply will be added
-   here from the model bench. It has not been run over these points yet.
+This sweep comes from the transistors alone. The model is fitted at one
+corner at a time and is held to the transistors' gain at each binding
+corner by the row ``model_gain``.

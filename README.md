@@ -12,9 +12,11 @@ IREF, PD, DSEN, TRIM[2:0] -- bias, dsbias -- VBGM VBAUX VBNLO VBNIF VBP PDB (dsb
 
 Most of the quad's current (about 1.8 mA a side) comes from the main pair and the SP/SN sinks, and most of what the quad delivers to OP/ON is supplied by the injection PMOS pair, so the 760 ohm loads carry only about 1.0 mA and drop 0.75 V. A two-stage common-mode loop sets the injection gates so that OP/ON sit that drop below VDD, referenced to a res_high_po matched to the loads. The limiter's LO high level is regulated to the SP/SN target (0.38 V) plus the gate-source voltage of a quad-density replica, so SP/SN hold their level over supply and temperature.
 
+The [datasheet](doc/datasheet.rst) gives the macro's pins, conditions, results at the three corners, long sweeps, wake-up, area and power. [Crossings](doc/crossings.rst), [Long sweeps](doc/sweeps.rst), [Linearity records](doc/linearity.rst), [Design failures](doc/failures.rst) and the [Design review](doc/design_review.rst) hold the records behind it.
+
 ## Results
 
-The table below is `spec/table.md` of the CI run of 2026-12-23 on a clean clone of commit f2f7e72, which ended SIGNOFF OPEN. In every row the main pair, the aux pair and the quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken at code 4, and the ds rows at the code that the fitted trim choice gave for each process corner (4 at tt, 2 at ss_cold, 7 at ff_hot). The three drawn cells' own configurations ended SIGNOFF PASS in the same run.
+The table below is `spec/table.md` of `.ci/run` on a clean clone of commit 5061fae on 2026-12-23, which ended SIGNOFF OPEN for the macro with both planted circuit faults caught. In every row the main pair, the aux pair and the quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The model rows compare the Verilog-A model with those transistors at the same corner. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken at code 4, and the ds rows at the code that the fitted trim choice gave for each process corner (4 at tt, 2 at ss_cold, 7 at ff_hot). The three drawn cells' own configurations ended SIGNOFF PASS in the same run, and the layout fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -28,7 +30,7 @@ The table below is `spec/table.md` of the CI run of 2026-12-23 on a clean clone 
 | Supply current in power-down | at most 2 | 0.24497 | uA | ff_hot | 8.961e-05 | 0.24497 | met on the schematic |
 | Supply power while converting | at most 22 | 14.875 | mW | tt | 14.875 | 14.875 | met on the schematic |
 | Phase margin of the auxiliary bias replica loop, worst trim code | at least 45 | 80.313 | deg | ss_cold | 80.313 | 86.109 | met on the schematic |
-| Verilog-A model conversion gain against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
+| Verilog-A model conversion gain against the transistors, magnitude of the difference | at most 0.5 | 0.0105 | dB | ff_hot | 0.0028 | 0.0105 | met on the schematic |
 | Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | -0.72649 | dB | ss_cold | -0.88387 | -0.72649 | met on the schematic (stretch) |
 | IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 8.4512 | dBm | tt | 8.4512 | 8.4512 | met on the schematic |
 | IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 2.4069 | dB | ff_hot | 2.4069 | 2.804 | missed on the schematic |
@@ -36,6 +38,8 @@ The table below is `spec/table.md` of the CI run of 2026-12-23 on a clean clone 
 | Phase margin of the OP/ON common-mode loop, DSEN high and low | at least 45 | 74.363 | deg | ss_cold | 74.363 | 82.343 | met on the schematic |
 | OP/ON common-mode level 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 10 | 2.9283 | mV | ss_cold | 0.972 | 2.9283 | met on the schematic |
 | Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.5869 | dB | ff_hot dsen=0 | 8.5869 | 12.252 | met on the schematic |
+| Verilog-A model IIP3 against the transistors at the fitted trim code, magnitude of the difference | at most 1 | 0.3803 | dB | tt model_iip3=1 | 0.3803 | 0.3803 | met on the schematic |
+| Verilog-A model conversion gain, fitted at the corner, held to the gain limit of the transistors | at least 8 | 9.5313 | dB | ff_hot | 9.5313 | 13.105 | met on the schematic |
 
 The IIP3 improvement misses its 6 dB at every corner (2.80, 2.77 and 2.41 dB at tt, ss_cold and ff_hot). On the schematic the revised back end reached 5.7 to 6.05 dB at tt, and the drawn cells raise the remainder B by about 10 dB, mostly off the g3 axis ([Linearity records](doc/linearity.rst)). [Design failures](doc/failures.rst), section "IIP3 improvement below 6 dB on the revised back end", has the three attempts, and `signoff/pending` lists this row with everything not built yet.
 
@@ -86,13 +90,15 @@ The model bench (`benches/model.tcl`) fits every parameter at the corner from sh
 
 Two choices are not obvious. The loads are measured under the LO because the commutating quad loads OP and ON by about 1 dB at tt (594 ohm against 674 ohm from an .ac run with a static LO), which the first cut of the model missed. The knee is held at no less than a tenth of the quad LO amplitude (0.04 dB short of a hard switch), because a sharper edge falls between the time steps and lifts the two-tone floor.
 
-The figures below come from `signoff sim signoff/budlin.toml model` at each corner on the working tree after commit f3b74ce, with the gm, aux and quad from their extraction and the other cells from their schematics. The two-tone figures are at the code that the trim fit chose (4 at tt). At tt the search chose code 7 and the fit moved it to 4, so the model's aux-on IIP3 there is a prediction from the code-7 runs.
+The figures below come from `make model-sweeps` of 2026-12-23 on commit 61bb564, which runs the model bench with its two-tone part at every corner, with the gm, aux and quad from their extraction and the other cells from their schematics. The two-tone figures are at the code that the trim fit chose (4 at tt, 2 at ss_cold, 7 at ff_hot). At tt the search chose code 7 and the fit moved it to 4, so the model's aux-on IIP3 there is a prediction from the code-7 runs. Away from tt the model's IIP3 misses by about 2 dB, because the aux pair's two-tone step is fitted at 27 C ([Design failures](doc/failures.rst), "Model IIP3 away from the fitted code and away from tt"), so only its gain at every corner and its IIP3 at tt are held by rows.
 
 | Corner | Transistors, gain | Model, gain | Difference | Transistors, IIP3 and improvement | Model, IIP3 and improvement |
 |---|---|---|---|---|---|
 | tt | 11.614 dB | 11.612 dB | 0.003 dB | 8.45 dBm, 2.80 dB | 8.07 dBm, 2.47 dB |
-| ss_cold | 13.108 dB | 13.105 dB | 0.003 dB | not run | not run |
-| ff_hot | 9.542 dB | 9.531 dB | 0.011 dB | not run | not run |
+| ss_cold | 13.108 dB | 13.105 dB | 0.003 dB | 6.86 dBm, 2.77 dB | 4.40 dBm, 0.36 dB |
+| ff_hot | 9.542 dB | 9.531 dB | 0.011 dB | 8.90 dBm, 2.41 dB | 10.88 dBm, 4.43 dB |
+
+The planted fault `load_half_length` draws both IF loads at half their length, a slip in the load cell. It drops the transistors' gain to 5.91 dB and the model's to 5.95 dB at ff_hot, so the row `model_convert` (the model's own gain, at least 8 dB) fails, while `model_gain` still holds because the model is refitted to the faulty circuit.
 
 ## Layout of the project
 
@@ -114,7 +120,7 @@ The figures below come from `signoff sim signoff/budlin.toml model` at each corn
 
 The project needs `signoff`, the sign-off command installed on the machine. It judges every row of the specification on the benches in `signoff/budlin.toml` at the corners of `signoff/corners.toml`. Only SIGNOFF PASS, the last line of a run, is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which is printed at the end of every check.
 
-The tools come with the machine: ngspice 45, xschem, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), Tcl with tcllib, and Python 3 with numpy and pytest. `.ci/run` installs the apt and pip packages and stops with a message when one of the other tools is missing.
+The tools come with the machine: ngspice 45, xschem, Magic and Netgen for the drawn cells, OpenVAF for the Verilog-A model, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), Tcl with tcllib, and Python 3 with numpy and pytest. The plots of the datasheet also need matplotlib, which CI does not use. `.ci/run` installs the apt and pip packages and stops with a message when one of the other tools is missing.
 
 ## Commands
 
@@ -141,6 +147,11 @@ Design runs that are not part of the check:
 | `make sweep-codes` | two-tone IIP3 and improvement at all eight trim codes at tt, ss_cold and ff_hot, and their table ([Long sweeps](doc/sweeps.rst)) |
 | `make sweep-power` | fundamentals and IM3 at -30, -20 and -10 dBm per tone at tt, aux pair off and on at the ds run's code |
 | `make sweep-gain` | conversion gain at tt from -40 to 85 C and from 1.62 to 1.98 V, DSEN high and low |
+| `make model-sweeps` | the model bench with its two-tone part at every corner, then the model alone at every trim code and, at tt, from -35 to -5 dBm per tone |
+| `make model` | the model bench at tt |
+| `python3 doc/plots.py` | the datasheet's plots from the recorded runs under `build/` (needs matplotlib) |
+| `python3 doc/results.py VALUES --run NAME` | the datasheet's results table from a sign-off run's `spec/values.csv` |
+| `python3 doc/area.py` | the device-area estimate of the cells that are not drawn |
 
 The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`, `tempshare`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux pair's step against its static prediction, and the remainder B with its part off the g3 axis, and `tempshare` the static cancellation at every code at 27 C and at the corner's own supply and temperature ([Linearity records](doc/linearity.rst)).
 
@@ -169,4 +180,4 @@ The samples' improvements are 2.96, 3.33, 3.01, 3.37, 2.04, 2.03, 2.98, 2.60, 2.
 
 ### CI
 
-`.ci/run` on a clean clone of commit f2f7e72 took 1207 s of wall time on this machine's 8 cores (the run named above), of which the spec check of `signoff/budlin.toml` took 1158 s.
+`.ci/run` on a clean clone of commit 5061fae took 2649 s of wall time on this machine's 8 cores (the run named under Results), of which the spec check of `signoff/budlin.toml` took 2392 s and its two planted faults 205 s. That is over the 30 minutes that CI aims at. The model bench's two-tone point at tt, which repeats the trim search, its fit and the two-tone runs before the model's own, was the last run to end. Its row now comes first among the project's rows, so that signoff starts it earlier, and that change has not been timed yet. The overrun stands on the pending list.
