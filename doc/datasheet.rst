@@ -132,7 +132,7 @@ The two-tone IIP3 at -20 dBm per tone and its improvement over the aux-off
 run, at every trim code and the three corners. The points are the
 transistors (``make sweep-codes``, commit f3b74ce, extracted core), the lines
 the Verilog-A model fitted at each corner (``make model-sweeps``, commit
-61bb564). The transistors' improvement stays between 1.7 and 2.8 dB at
+9410e69). The transistors' improvement stays between 1.7 and 2.8 dB at
 every code and corner, with its best at code 3 at tt (2.81 dB, against
 2.80 dB at the chosen code 4), at code 2 at ss_cold (the chosen code) and
 above the trim range at ff_hot. The model agrees only at the fitted code at
@@ -148,7 +148,7 @@ Fundamentals and IM3 against input power
 Tones and IM3 at the lower product against the available power per tone,
 at tt and code 4. The points are the transistors at -30, -20 and -10 dBm
 (``make sweep-power``, commit f3b74ce, extracted core), the lines the model
-from -35 to -5 dBm (``make model-sweeps``, commit 61bb564). The IM3 rises close to 3 dB/dB up to -10 dBm and more
+from -35 to -5 dBm (``make model-sweeps``, commit 9410e69). The IM3 rises close to 3 dB/dB up to -10 dBm and more
 steeply beyond (model). The improvement is 2.79 dB at -30 dBm,
 2.80 dB at -20 dBm and 1.58 dB at -10 dBm on the transistors, because the
 code is chosen at -20 dBm.
@@ -187,7 +187,7 @@ followers. Its parameters are fitted by the ``model`` bench at every corner
 from short runs of the transistors, and the bench compares the two
 conversion gains in the same run. The model's gain agrees within 0.003 dB
 at tt and ss_cold and 0.011 dB at ff_hot (``make model-sweeps``, commit
-61bb564, against the extracted core), within the 0.5 dB of the
+9410e69, against the extracted core), within the 0.5 dB of the
 specification. Its IIP3 at the fitted code at tt is within 0.38 dB of the
 transistors. Away from that code and at the other corners it is not
 (Design failures, "Model IIP3 away from the fitted code and away from

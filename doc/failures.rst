@@ -291,16 +291,19 @@ Model IIP3 6.5 dB high at tt
 
 Model IIP3 away from the fitted code and away from tt
    ``make model-sweeps`` (2026-12-23, commit 61bb564, gm, aux and quad
-   extracted) puts the model's IIP3 within 0.38 dB of the transistors at
-   tt and code 4 only. Across the codes at tt the model falls from 8.86 to
+   extracted) put the model's IIP3 within 0.38 dB of the transistors at tt
+   and code 4 only. Across the codes at tt the model falls from 8.86 to
    7.05 dBm where the transistors stay between 8.09 and 8.45 dBm, so it is
    0.8 dB high at code 0 and 1.2 dB low at code 7. At the fitted codes of
-   ss_cold and ff_hot it is 2.46 dB low and 1.99 dB high. The aux step
-   (kaux, chi) is fitted once, at 27 C and 1.8 V and at the searched code,
-   while the im3vector splits show that step changing with temperature
-   (1.82 at 27 C against 2.22 at ss_cold, 1.25 against 0.86 at ff) and
-   with the code. A step fitted at the corner's own conditions needs a
-   static search there as well, and a step that follows the code needs a
-   second two-tone code in the fit. Neither is built, so the model's IIP3
-   against trim code is recorded but only its gain and its IIP3 at the
-   fitted code at tt are held by rows.
+   ss_cold and ff_hot it was 2.46 dB low and 1.99 dB high, with the aux step
+   (kaux, chi) fitted once at 27 C and 1.8 V. The im3vector splits show
+   that step changing with temperature, so for the long sweeps the bench now
+   fits it again at the corner from the corner's own two-tone runs against
+   a static search there. The rerun (commit 9410e69) brings the misses to
+   1.10 dB at ss_cold and 1.49 dB at ff_hot, with steps of 1.50 and 1.30
+   against 1.80 and 1.22 from 27 C, so temperature is only part of it. The
+   slope over the codes at tt is unchanged, because one step serves every
+   code while the transistors' step also changes with the code. A step
+   that follows the code needs a second two-tone code in the fit, which is
+   not built, so only the model's gain and its IIP3 at the fitted code at
+   tt are held by rows.

@@ -177,15 +177,17 @@ because the remainder B off the g3 axis, which no trim code can cancel,
 sets the floor (Linearity records, section "Remainder at tt").
 
 Model
-   ``make model-sweeps`` (2026-12-23, 22:06 to 22:35 UTC, commit 61bb564,
+   ``make model-sweeps`` (2026-12-23, 23:26 to 23:57 UTC, commit 9410e69,
    three corners side by side) fits the model at each corner, then runs its
    two-tone deck at every code with the aux polynomial of that code's static
-   sweep and the remainder B and the aux step fitted at the chosen code. The
-   model's IIP3 matches the transistors at the fitted code at tt (8.07
-   against 8.45 dBm) but not its slope over the codes, and misses by 2.46 dB
-   at ss_cold and 1.99 dB at ff_hot, because the aux step is fitted at 27 C
-   (Design failures, "Model IIP3 away from the fitted code and away from
-   tt"). The model's figures are therefore not a substitute for this table.
+   sweep and the remainder B and the aux step fitted at the chosen code. Away
+   from 27 C and 1.8 V the aux step is fitted again from the corner's own
+   two-tone runs against a static search at the corner. The model's IIP3
+   matches the transistors at the fitted code at tt (8.07 against 8.45 dBm)
+   but not its slope over the codes, and misses by 1.10 dB at ss_cold and
+   1.49 dB at ff_hot at the fitted codes (Design failures, "Model IIP3 away
+   from the fitted code and away from tt"). The model's figures are
+   therefore not a substitute for this table.
 
    .. list-table:: Model IIP3 in dBm (improvement in dB) at every code
       :header-rows: 1
@@ -196,36 +198,36 @@ Model
         - ff_hot
       * - 0
         - 8.86 (3.26)
-        - 5.60 (1.56)
-        - 9.75 (3.30)
+        - 6.80 (2.76)
+        - 9.84 (3.38)
       * - 1
         - 8.86 (3.26)
-        - 4.98 (0.94)
-        - 10.18 (3.72)
+        - 6.31 (2.27)
+        - 10.22 (3.76)
       * - 2
         - 8.69 (3.09)
-        - 4.40 (0.36)
-        - 10.53 (4.07)
+        - 5.76 (1.73)
+        - 10.50 (4.04)
       * - 3
-        - 8.41 (2.81)
-        - 3.90 (-0.14)
-        - 10.79 (4.34)
+        - 8.40 (2.81)
+        - 5.25 (1.21)
+        - 10.67 (4.22)
       * - 4
         - 8.07 (2.47)
-        - 3.44 (-0.60)
-        - 10.96 (4.50)
+        - 4.77 (0.73)
+        - 10.73 (4.28)
       * - 5
         - 7.72 (2.12)
-        - 3.05 (-0.99)
-        - 11.02 (4.57)
+        - 4.35 (0.31)
+        - 10.69 (4.24)
       * - 6
         - 7.37 (1.78)
-        - 2.69 (-1.34)
-        - 10.99 (4.54)
+        - 3.96 (-0.08)
+        - 10.57 (4.11)
       * - 7
         - 7.05 (1.45)
-        - 2.38 (-1.65)
-        - 10.88 (4.43)
+        - 3.62 (-0.42)
+        - 10.38 (3.93)
 
 Fundamentals and IM3 against input power
 ----------------------------------------

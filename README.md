@@ -90,13 +90,13 @@ The model bench (`benches/model.tcl`) fits every parameter at the corner from sh
 
 Two choices are not obvious. The loads are measured under the LO because the commutating quad loads OP and ON by about 1 dB at tt (594 ohm against 674 ohm from an .ac run with a static LO), which the first cut of the model missed. The knee is held at no less than a tenth of the quad LO amplitude (0.04 dB short of a hard switch), because a sharper edge falls between the time steps and lifts the two-tone floor.
 
-The figures below come from `make model-sweeps` of 2026-12-23 on commit 61bb564, which runs the model bench with its two-tone part at every corner, with the gm, aux and quad from their extraction and the other cells from their schematics. The two-tone figures are at the code that the trim fit chose (4 at tt, 2 at ss_cold, 7 at ff_hot). At tt the search chose code 7 and the fit moved it to 4, so the model's aux-on IIP3 there is a prediction from the code-7 runs. Away from tt the model's IIP3 misses by about 2 dB, because the aux pair's two-tone step is fitted at 27 C ([Design failures](doc/failures.rst), "Model IIP3 away from the fitted code and away from tt"), so only its gain at every corner and its IIP3 at tt are held by rows.
+The figures below come from `make model-sweeps` of 2026-12-23 on commit 9410e69, which runs the model bench with its two-tone part at every corner, with the gm, aux and quad from their extraction and the other cells from their schematics. The two-tone figures are at the code that the trim fit chose (4 at tt, 2 at ss_cold, 7 at ff_hot). At tt the search chose code 7 and the fit moved it to 4, so the model's aux-on IIP3 there is a prediction from the code-7 runs. Away from tt the model's IIP3 misses by 1.1 to 1.5 dB even with the aux pair's two-tone step fitted at the corner ([Design failures](doc/failures.rst), "Model IIP3 away from the fitted code and away from tt"), so only its gain at every corner and its IIP3 at tt are held by rows.
 
 | Corner | Transistors, gain | Model, gain | Difference | Transistors, IIP3 and improvement | Model, IIP3 and improvement |
 |---|---|---|---|---|---|
 | tt | 11.614 dB | 11.612 dB | 0.003 dB | 8.45 dBm, 2.80 dB | 8.07 dBm, 2.47 dB |
-| ss_cold | 13.108 dB | 13.105 dB | 0.003 dB | 6.86 dBm, 2.77 dB | 4.40 dBm, 0.36 dB |
-| ff_hot | 9.542 dB | 9.531 dB | 0.011 dB | 8.90 dBm, 2.41 dB | 10.88 dBm, 4.43 dB |
+| ss_cold | 13.108 dB | 13.105 dB | 0.003 dB | 6.86 dBm, 2.77 dB | 5.76 dBm, 1.73 dB |
+| ff_hot | 9.542 dB | 9.531 dB | 0.011 dB | 8.90 dBm, 2.41 dB | 10.38 dBm, 3.93 dB |
 
 The planted fault `load_half_length` draws both IF loads at half their length, a slip in the load cell. It drops the transistors' gain to 5.91 dB and the model's to 5.95 dB at ff_hot, so the row `model_convert` (the model's own gain, at least 8 dB) fails, while `model_gain` still holds because the model is refitted to the faulty circuit.
 
