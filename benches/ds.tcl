@@ -45,16 +45,7 @@ if {$fitting} {
 }
 
 # Two tones at the corner's own supply and temperature, auxiliary pair on and off
-set decks {}
-foreach {name dsen} {on 1 off 0} {
-    if {[dict exists $reused $name]} {
-        file delete -force $dir/$name
-        file mkdir $dir/$name
-        file copy [wave [dict get $reused $name]] [wave $name]
-    } else {
-        dict set decks $name [twotone_deck $name $dsen $chosen]
-    }
-}
+set decks [corner_twotones $reused $chosen]
 if {[dict size $decks]} { run_parallel $decks 2 }
 foreach name {on off} { set iip3($name) [twotone_post $name] }
 puts "code = $chosen"

@@ -316,16 +316,7 @@ if {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.8} {
     dict set reused off fit_off
     if {$chosen == $searched} { dict set reused on fit_on }
 }
-set decks {}
-foreach {name dsen} {on 1 off 0} {
-    if {[dict exists $reused $name]} {
-        file delete -force $dir/$name
-        file mkdir $dir/$name
-        file copy [wave [dict get $reused $name]] [wave $name]
-    } else {
-        dict set decks $name [twotone_deck $name $dsen $chosen]
-    }
-}
+set decks [corner_twotones $reused $chosen]
 
 # Model at the chosen code, the remainder B fitted to the aux-off run
 lassign [card $chosen chosen] result chosen_card

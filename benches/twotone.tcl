@@ -234,6 +234,23 @@ proc twotone_deck {name dsen code {text ""} {amplitude ""}} {
     return $deck
 }
 
+# Decks of the corner's aux-on and aux-off runs at a code, less those whose
+# fit run at 27 C and 1.8 V (named in reused) is copied in their place
+proc corner_twotones {reused code} {
+    global dir
+    set decks {}
+    foreach {name dsen} {on 1 off 0} {
+        if {[dict exists $reused $name]} {
+            file delete -force $dir/$name
+            file mkdir $dir/$name
+            file copy [wave [dict get $reused $name]] [wave $name]
+        } else {
+            dict set decks $name [twotone_deck $name $dsen $code]
+        }
+    }
+    return $decks
+}
+
 proc wave {name} {
     global dir
     return $dir/$name/$name.txt

@@ -228,19 +228,22 @@ def remainder(arguments):
         print(f"remainder_{name}_deg = {tones.degrees(target[side] - bare[side]):.2f}")
 
 
-def twotone(arguments):
+def read_twotone(arguments):
+    """Tones and products of a model two-tone record over the window, after the two-tone checks."""
     data = tones.read_columns(arguments.file, 2)
     output, rate = tones.uniform_window(data[:, 0], data[:, 1], arguments.start, arguments.stop)
-    result = tones.two_tone(output, rate, post.TONES, post.PRODUCTS, arguments.input_dbm, post.GRID)
+    return tones.two_tone(output, rate, post.TONES, post.PRODUCTS, arguments.input_dbm, post.GRID)
+
+
+def twotone(arguments):
+    result = read_twotone(arguments)
     print(f"{arguments.name}_iip3_dbm = {result['iip3_dbm']:.4f}")
     print(f"{arguments.name}_floor_margin_db = {result['floor_margin_db']:.2f}")
 
 
 def levels(arguments):
     """Tones and IM3 products of a model two-tone run, in dBV, with the IIP3 at the given input level."""
-    data = tones.read_columns(arguments.file, 2)
-    output, rate = tones.uniform_window(data[:, 0], data[:, 1], arguments.start, arguments.stop)
-    result = tones.two_tone(output, rate, post.TONES, post.PRODUCTS, arguments.input_dbm, post.GRID)
+    result = read_twotone(arguments)
     name = arguments.name
     ratios = []
     for side, tone, product in zip(post.SIDES, result["tones"], result["im3"]):
