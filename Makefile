@@ -123,8 +123,9 @@ ds-codes: netlists
 	signoff sim $(CONFIG) dscodes --corner tt
 
 # The ds two-tone runs at tt over DS_SAMPLES fixed mismatch seeds, each
-# holding the code that the nominal run chose. Each ds run keeps two ngspice
-# processes busy, so DS_JOBS runs at a time use twice as many cores.
+# holding the code that the nominal run chose. A sample's ds run keeps two
+# ngspice processes busy (the nominal run up to five while it searches), so
+# DS_JOBS runs at a time use twice as many cores.
 DS_SAMPLES ?= 10
 DS_JOBS ?= 4
 
@@ -245,8 +246,8 @@ clean:
 # The model's long sweeps: at each corner the model bench runs its two-tone
 # part (trim search and fit, transistor and model two-tones at the fitted
 # code), then the model alone at every trim code and, at tt, over input power.
-# signoff sim exits non-zero here because the tt model_iip3 point is left to
-# the plain point, so the table step checks that every figure was printed.
+# The table step checks that every figure was printed, so a run that stopped
+# is caught there whatever signoff sim returned.
 .PHONY: model-sweeps
 model-sweeps: netlists layout merged $(MODEL)
 	-BUDLIN_MODEL_IIP3=1 BUDLIN_MODEL_SWEEPS=1 signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3

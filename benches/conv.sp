@@ -18,6 +18,7 @@ vlon lone 0 dc 0 sin(0 {-alo} 1g)
 .tran 25p 0.6u 0 5p
 
 .control
+set num_threads=1
 run
 meas tran imacro avg i(vmacro) from=0.2u to=0.6u
 meas tran iiref avg i(viref) from=0.2u to=0.6u

@@ -22,6 +22,7 @@ vlon lone 0 dc 0 sin(0 {-alo} 1g)
 .save v(ifp) v(ifn) i(vmacro) i(viref) v(xdut.vbaux) v(xdut.xopen.sp)
 
 .control
+set num_threads=1
 set wr_singlescale
 op
 let vbaux_op = v(xdut.vbaux)

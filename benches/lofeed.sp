@@ -17,6 +17,7 @@ vlon lone 0 dc 0 sin(0 {-alo} 1g)
 .tran 25p 0.4u 0 5p
 
 .control
+set num_threads=1
 run
 linearize v(ifp) v(ifn)
 set wr_singlescale

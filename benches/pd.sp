@@ -15,6 +15,7 @@ vlon lone 0 dc 0 sin(0 {-alo} 1g)
 .tran 25p 200n 0 10p
 
 .control
+set num_threads=1
 run
 meas tran imacro avg i(vmacro) from=100n to=200n
 meas tran iiref avg i(viref) from=100n to=200n

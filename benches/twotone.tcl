@@ -24,10 +24,18 @@ proc spill {path text} {
     close $stream
 }
 
+# A failing bench ends the decks that it started in the background first
 proc fail {message} {
     puts stderr "$::bench: $message"
+    foreach name $::launched {
+        set folder $::dir/$name
+        if {![file exists $folder/$name.rc] && [file exists $folder/$name.pid]} {
+            catch {exec kill [string trim [slurp $folder/$name.pid]]}
+        }
+    }
     exit 1
 }
+set launched {}
 
 # Runs one deck in the run folder (or the one given) and returns its log,
 # refusing any run that ngspice flagged.
@@ -69,8 +77,8 @@ proc post {what args} {
 # Decks run side by side, each in a folder of its own under the run folder,
 # at most limit at a time. After a failure no new deck starts, and the bench
 # stops once the running ones have finished, so no ngspice is left behind.
-proc run_parallel {decks limit} {
-    global dir
+proc run_parallel {decks limit {folder ""}} {
+    set dir [expr {$folder eq "" ? $::dir : $folder}]
     set waiting [dict keys $decks]
     set running {}
     set failed {}
@@ -100,6 +108,26 @@ proc run_parallel {decks limit} {
         fail "ngspice stopped on $name; see $dir/$name/$name.log"
     }
     foreach name [dict keys $decks] { check $dir/$name/$name.log }
+}
+
+# A deck started in the background in a folder of its own, and its wait
+proc launch {name deck} {
+    global dir
+    set folder $dir/$name
+    file delete -force $folder
+    file mkdir $folder
+    spill $folder/$name.sp $deck
+    lappend ::launched $name
+    exec sh -c "cd $folder && { stdbuf -oL ngspice -b $name.sp > $name.log 2>&1 & echo \$! > $name.pid; wait \$!; echo \$? > $name.part && mv $name.part $name.rc; }" &
+}
+
+proc await {names} {
+    global dir
+    foreach name $names {
+        while {![file exists $dir/$name/$name.rc]} { after 2000 }
+        if {[string trim [slurp $dir/$name/$name.rc]] ne "0"} { fail "ngspice stopped on $name; see $dir/$name/$name.log" }
+        check $dir/$name/$name.log
+    }
 }
 
 # The header at 27 C and 1.8 V, process and passives as the corner's
@@ -137,6 +165,7 @@ proc lo_levels {{text ""} {name levels}} {
 .save v(xdut.qp)
 .tran 10p 40n 0 5p
 .control
+set num_threads=1
 run
 meas tran lohigh max v(xdut.qp) from=30n to=40n
 meas tran lolow min v(xdut.qp) from=30n to=40n
@@ -154,43 +183,56 @@ meas tran lolow min v(xdut.qp) from=30n to=40n
 # Trim search, by default at 27 C and 1.8 V: gate amplitudes from .ac, then a
 # DC sweep per code. The sweeps stay in the folder (the run folder unless
 # given) as sweep_code_N.txt and sweep_off.txt. Returns the chosen code and
-# the test amplitude per tone.
+# the test amplitude per tone. The codes run in three decks side by side,
+# because each sweep of the whole macro takes the better part of a minute.
 proc trim_search {lohigh lolow {text ""} {folder ""}} {
     global root includes arf
     if {$text eq ""} { set text [nominal_header] }
     if {$folder eq ""} { set folder $::dir }
     set dir $folder
-    set deck "* trim search\n$text$includes.include $root/benches/frame.spice\nvpd pd 0 0\n"
-    append deck "vdsen dsen 0 {vdd}\nvtrim2 trim2 0 0\nvtrim1 trim1 0 0\nvtrim0 trim0 0 0\n"
-    append deck "vqp qp 0 $lohigh\nvqn qn 0 $lolow\n"
-    append deck "vrfp rfpe 0 dc 0 ac 0.5\nvrfn rfne 0 dc 0 ac -0.5\n"
-    append deck "vx xin 0 0\n"
-    append deck "egbp gbp vbgm xin 0 0.5\negbn gbn vbgm xin 0 -0.5\n"
-    append deck "eabp abp vbaux xin 0 0.5\neabn abn vbaux xin 0 -0.5\n"
-    append deck "xdut vddm 0 rfp rfn ifp ifn iref pd dsen trim2 trim1 trim0 qp qn vbnlo gbp gbn abp abn vbgm vbaux vbaux vbp pdb vqh budlin_open\n"
-    append deck "rlimp limp 0 50\nrlimn limn 0 50\nxlim vddm 0 limp limn limqp limqn vbnlo vbp pdb vqh budlin_limiter\n"
-    append deck ".save v(ifp) v(ifn) v(rfp) v(rfn) v(vbaux) v(xdut.xcore.gmp) v(xdut.xcore.gmn) v(xdut.xcore.axp) v(xdut.xcore.axn)\n"
-    append deck ".control\nset wr_singlescale\n"
-    for {set code 0} {$code < 8} {incr code} {
-        foreach bit {2 1 0} {
-            append deck "alter vtrim$bit dc=[expr {(($code >> $bit) & 1) * 1.8}]\n"
+    set frame "* trim search\n$text$includes.include $root/benches/frame.spice\nvpd pd 0 0\n"
+    append frame "vdsen dsen 0 {vdd}\nvtrim2 trim2 0 0\nvtrim1 trim1 0 0\nvtrim0 trim0 0 0\n"
+    append frame "vqp qp 0 $lohigh\nvqn qn 0 $lolow\n"
+    append frame "vrfp rfpe 0 dc 0 ac 0.5\nvrfn rfne 0 dc 0 ac -0.5\n"
+    append frame "vx xin 0 0\n"
+    append frame "egbp gbp vbgm xin 0 0.5\negbn gbn vbgm xin 0 -0.5\n"
+    append frame "eabp abp vbaux xin 0 0.5\neabn abn vbaux xin 0 -0.5\n"
+    append frame "xdut vddm 0 rfp rfn ifp ifn iref pd dsen trim2 trim1 trim0 qp qn vbnlo gbp gbn abp abn vbgm vbaux vbaux vbp pdb vqh budlin_open\n"
+    append frame "rlimp limp 0 50\nrlimn limn 0 50\nxlim vddm 0 limp limn limqp limqn vbnlo vbp pdb vqh budlin_limiter\n"
+    append frame ".save v(ifp) v(ifn) v(rfp) v(rfn) v(vbaux) v(xdut.xcore.gmp) v(xdut.xcore.gmn) v(xdut.xcore.axp) v(xdut.xcore.axn)\n"
+    append frame ".control\nset num_threads=1\nset wr_singlescale\n"
+
+    set decks {}
+    foreach {part codes} {search_low {0 1 2} search_mid {3 4 5} search_high {6 7 off}} {
+        set deck $frame
+        foreach code $codes {
+            if {$code eq "off"} {
+                append deck "alter vdsen dc=0\ndc vx -0.12 0.12 0.001\n"
+                append deck "let vif = v(ifp)-v(ifn)\nwrdata $dir/sweep_off.txt vif\n"
+                continue
+            }
+            foreach bit {2 1 0} {
+                append deck "alter vtrim$bit dc=[expr {(($code >> $bit) & 1) * 1.8}]\n"
+            }
+            append deck "alter egbp gain=0.5\nalter egbn gain=-0.5\nalter eabp gain=0.5\nalter eabn gain=-0.5\n"
+            append deck "ac lin 1 1.01g 1.01g\n"
+            append deck "let pin = mag(v(rfp)-v(rfn))\n"
+            append deck "let main = mag(v(xdut.xcore.gmp)-v(xdut.xcore.gmn))/pin\n"
+            append deck "let aux = mag(v(xdut.xcore.axp)-v(xdut.xcore.axn))/pin\n"
+            append deck "let main_half = main/2\nlet aux_half = aux/2\n"
+            append deck "echo \"pin_code$code = \$&pin\"\necho \"main_code$code = \$&main\"\necho \"aux_code$code = \$&aux\"\n"
+            append deck "alter egbp gain=\$&main_half\nalter egbn gain=-\$&main_half\nalter eabp gain=\$&aux_half\nalter eabn gain=-\$&aux_half\n"
+            append deck "dc vx -0.12 0.12 0.001\n"
+            append deck "meas dc vbaux_code$code find v(vbaux) at=0\n"
+            append deck "let vif = v(ifp)-v(ifn)\nwrdata $dir/sweep_code_$code.txt vif\n"
         }
-        append deck "alter egbp gain=0.5\nalter egbn gain=-0.5\nalter eabp gain=0.5\nalter eabn gain=-0.5\n"
-        append deck "ac lin 1 1.01g 1.01g\n"
-        append deck "let pin = mag(v(rfp)-v(rfn))\n"
-        append deck "let main = mag(v(xdut.xcore.gmp)-v(xdut.xcore.gmn))/pin\n"
-        append deck "let aux = mag(v(xdut.xcore.axp)-v(xdut.xcore.axn))/pin\n"
-        append deck "let main_half = main/2\nlet aux_half = aux/2\n"
-        append deck "echo \"pin_code$code = \$&pin\"\necho \"main_code$code = \$&main\"\necho \"aux_code$code = \$&aux\"\n"
-        append deck "alter egbp gain=\$&main_half\nalter egbn gain=-\$&main_half\nalter eabp gain=\$&aux_half\nalter eabn gain=-\$&aux_half\n"
-        append deck "dc vx -0.12 0.12 0.001\n"
-        append deck "meas dc vbaux_code$code find v(vbaux) at=0\n"
-        append deck "let vif = v(ifp)-v(ifn)\nwrdata $dir/sweep_code_$code.txt vif\n"
+        append deck ".endc\n.end\n"
+        dict set decks $part $deck
     }
-    append deck "alter vdsen dc=0\ndc vx -0.12 0.12 0.001\n"
-    append deck "let vif = v(ifp)-v(ifn)\nwrdata $dir/sweep_off.txt vif\n"
-    append deck ".endc\n.end\n"
-    set log [simulate search $deck $dir]
+    run_parallel $decks 3 $dir
+    set log ""
+    foreach part [dict keys $decks] { append log [slurp $dir/$part/$part.log] }
+    spill $dir/search.log $log
 
     # Test amplitude per tone at the pins: -20 dBm available through the real match
     set pin [value $log pin_code4]
@@ -229,26 +271,76 @@ proc twotone_deck {name dsen code {text ""} {amplitude ""}} {
     append deck ".option reltol=$reltol abstol=1e-14 vntol=1e-8 chgtol=1e-16\n"
     append deck ".save v(ifp) v(ifn) v(xdut.vbaux)\n"
     append deck ".tran 25p 1.5u 0 $step\n"
-    append deck ".control\nrun\nlet vif = v(ifp)-v(ifn)\nlet vbaux = v(xdut.vbaux)\nlinearize vif vbaux\n"
+    append deck ".control\nset num_threads=1\nrun\nlet vif = v(ifp)-v(ifn)\nlet vbaux = v(xdut.vbaux)\nlinearize vif vbaux\n"
     append deck "set wr_singlescale\nwrdata $name.txt vif vbaux\n.endc\n.end\n"
     return $deck
 }
 
-# Decks of the corner's aux-on and aux-off runs at a code, less those whose
-# fit run at 27 C and 1.8 V (named in reused) is copied in their place
-proc corner_twotones {reused code} {
-    global dir
-    set decks {}
-    foreach {name dsen} {on 1 off 0} {
-        if {[dict exists $reused $name]} {
-            file delete -force $dir/$name
-            file mkdir $dir/$name
-            file copy [wave [dict get $reused $name]] [wave $name]
-        } else {
-            dict set decks $name [twotone_deck $name $dsen $code]
+# The trim search, the fit at 27 C and 1.8 V and the corner's own two tones,
+# aux on and off. Aux-off runs start with the search: with DSEN low the trim
+# DAC is off, so they don't depend on the code and are made at mid-scale.
+# At 27 C and 1.8 V the fit's runs are the corner's own. A held code (a
+# mismatch sample's) skips the search and the fit. Returns the chosen code,
+# the searched one, the search's test amplitude and the fit's figures.
+proc trim_twotones {fitting held} {
+    global dir env
+    set nominal [expr {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.8}]
+    if {$held ne ""} { set fitting 0 }
+    set off_code [expr {$held eq "" ? 4 : $held}]
+    set background {}
+    if {$fitting} {
+        launch fit_off [twotone_deck fit_off 0 $off_code [nominal_header]]
+        lappend background fit_off
+    }
+    if {!$fitting || !$nominal} {
+        launch off [twotone_deck off 0 $off_code]
+        lappend background off
+    }
+
+    set outcome [dict create fit ""]
+    if {$held ne ""} {
+        set chosen $held
+    } else {
+        lassign [lo_levels] lohigh lolow
+        set search [trim_search $lohigh $lolow]
+        set chosen [dict get $search code]
+        dict set outcome amplitude [dict get $search amplitude]
+    }
+    dict set outcome searched $chosen
+
+    set reused {}
+    if {$fitting} {
+        run_parallel [dict create fit_on [twotone_deck fit_on 1 $chosen [nominal_header]]] 1
+        await fit_off
+        set result [post "trim fit" fit {*}[sweeps] --sweep-off $dir/sweep_off.txt --off [wave fit_off] \
+                        --on [wave fit_on] --code $chosen --amplitude [dict get $search amplitude]]
+        puts $result
+        dict set outcome fit $result
+        set searched $chosen
+        if {![regexp -line {^fit_code = (\d)$} $result -> chosen]} { fail "trim fit chose no code" }
+        if {$nominal} {
+            dict set reused off fit_off
+            if {$chosen == $searched} { dict set reused on fit_on }
         }
     }
-    return $decks
+
+    if {[dict exists $reused on]} {
+        reuse on fit_on
+    } else {
+        run_parallel [dict create on [twotone_deck on 1 $chosen]] 1
+    }
+    await $background
+    if {[dict exists $reused off]} { reuse off fit_off }
+    dict set outcome code $chosen
+    return $outcome
+}
+
+# A fit run at 27 C and 1.8 V copied in place of the corner's own
+proc reuse {name from} {
+    global dir
+    file delete -force $dir/$name
+    file mkdir $dir/$name
+    file copy [wave $from] [wave $name]
 }
 
 proc wave {name} {

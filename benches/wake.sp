@@ -18,6 +18,7 @@ vlon lone 0 dc 0 sin(0 {-alo} 1g)
 .save v(ifp) v(ifn) i(vmacro) i(viref) v(xdut.vbaux)
 
 .control
+set num_threads=1
 set wr_singlescale
 tran 50p 4.2u 0 20p
 let isupply = i(vmacro)+i(viref)

@@ -76,7 +76,7 @@ The areas are signoff's `area_um2` of the run named under Results. The pictures 
 
 `model/budlin.va` is a behavioural view of the converting path with the macro's pins, compiled by OpenVAF and loaded by the model bench's own decks. On each side the RF at the pin reaches the main and aux gates through each path's divider, with its magnitude and phase at 1.01 GHz. A polynomial g1..g5 of each path gives the current delivered into the quad sources. The remainder B of the back end is a cubic term with its own phase, and the aux pair's odd terms carry the step that the trim fit measured in its two-tone runs against the static sweep, as a ratio and an angle. The difference current passes a one-pole SP/SN loss, is commutated by tanh of the LO, and drives R_L in parallel with C_L and the followers' Thevenin source. DSEN low removes the aux terms and PD high turns the output off. The parameters hold at one corner and one trim code, so the TRIM pins carry nothing.
 
-The model bench (`benches/model.tcl`) fits every parameter at the corner from short runs on the transistors, with OP and ON held at their operating levels where a current is read:
+The model bench (`benches/model.tcl`) fits every parameter at the corner from short runs on the transistors, with OP and ON held at their operating levels where a current is read. At every corner it holds the model's conversion gain against the transistors'. The model's two tones at tt run inside the ds bench, against that bench's own transistor runs and trim fit, so that the search and the two-tone runs are made once (`benches/modelfit.tcl` holds what the two benches share):
 
 | Parameters | Run |
 |---|---|
@@ -107,7 +107,7 @@ The planted fault `load_half_length` draws both IF loads at half their length, a
 | `xschem/` | the twelve leaf cells, with the reason for each size beside the device |
 | `spice/budlin_core.spice`, `spice/budlin.spice` | the core and the macro, hand-written, with estimated wire loads between cells that are not drawn |
 | `layout/` | the Magic scripts of the drawn cells, the finger merge and the layout pictures |
-| `benches/` | the decks that sign off, the trim search and two-tone bench (`ds.tcl`), the model bench (`model.tcl`) and their shared Tcl (`twotone.tcl`) |
+| `benches/` | the decks that sign off, the trim search and two-tone bench (`ds.tcl`), the model bench (`model.tcl`) and their shared Tcl (`twotone.tcl`, `modelfit.tcl`) |
 | `model/` | the Verilog-A model of the macro, compiled by OpenVAF into `build/model/` |
 | `benches/design/` | design benches, run with `signoff sim` and not part of the check |
 | `benches/cells/` | the short benches of the drawn cells' own configurations |
@@ -148,7 +148,7 @@ Design runs that are not part of the check:
 | `make sweep-power` | fundamentals and IM3 at -30, -20 and -10 dBm per tone at tt, aux pair off and on at the ds run's code |
 | `make sweep-gain` | conversion gain at tt from -40 to 85 C and from 1.62 to 1.98 V, DSEN high and low |
 | `make model-sweeps` | the model bench with its two-tone part at every corner, then the model alone at every trim code and, at tt, from -35 to -5 dBm per tone |
-| `make model` | the model bench at tt |
+| `make model` | the model bench at tt (conversion; its two tones run in the ds bench) |
 | `python3 doc/plots.py` | the datasheet's plots from the recorded runs under `build/` (needs matplotlib) |
 | `python3 doc/results.py VALUES --run NAME` | the datasheet's results table from a sign-off run's `spec/values.csv` |
 | `python3 doc/area.py` | the device-area estimate of the cells that are not drawn |
