@@ -106,10 +106,53 @@ Trim current that does not follow temperature
    constant VBND, so no split of the base between MPTAT and MFIX can reach
    the figure. A source near +0.35 %/K for the whole trim current needs a
    self-biased PTAT cell with its own start-up, with the DAC mirrored from
-   it. That has not been built, and the item stays on the pending list.
+   it.
+
+   A self-biased PTAT cell was then tried on an uncommitted variant of
+   commit 8c36be7 and not kept. It was a beta multiplier in moderate
+   inversion (1 to 8 nfets at L 4 um, about 18 kohm of res_high_po, 48.5 uA
+   out at tt and 27 C) with a start-up, feeding VBND less 25 uA mirrored
+   from IDS. The ``trimtable`` bench at tt gave the code 4 aux current 0.742
+   and 1.211 times its 27 C value at -40 and 85 C (about +0.37 %/K), with
+   every code at 27 C within 0.05 % of the constant reference. Yet
+   ``tempshare`` at ff_hot read 0.556 at code 7 against 0.711 at 27 C, no
+   closer than before, because the aux pair's g3 per unit current falls
+   faster with temperature than the current rises (``trimtable`` g3 at code
+   4 of 0.183, 0.119 and 0.085 at -40, 27 and 85 C) and the cancellation
+   grows only about 1.44 times for the 2.1 times current between codes 0
+   and 7. The ss_cold ``tempshare`` run reached its 20-minute limit in gmin
+   stepping with the new cell, the 27 C level followed res_high_po (about
+   -22 % at ss and +34 % at ff), and DSEN low cost about 60 uA more, so the
+   cell was dropped. Holding the balance needs a share that tracks the aux
+   pair's g3 rather than its current, and the item stays on the pending
+   list.
    Both static nulls lie above code 7 on the drawn core (extrapolated near
    code 67 at ss and 21 at ff at 27 C), so the codes follow the two-tone
    fit, which the remainder B sets.
+
+Trim reference starved at ss_cold
+   IDS reached the trim DAC's diode MREF through a series nfet switch, MSWI,
+   that opened the reference when the aux pair was off. At ss, -40 C and
+   1.62 V its source sat at 0.79 V and its gate at the supply, so it had
+   0.83 V of gate drive, close to its threshold with the body effect. The
+   PMOS source of IDS in budlin_bias left saturation and MREF took 17.8 uA
+   instead of 23.2 uA (scratch operating point of the ``trimtable`` circuit
+   on the variant above). The ``trimtable`` bench on commit 8c36be7 gave
+   29.5 to 63.0 uA of aux current over the codes at ss_cold (39.2 uA at code
+   2). The switch is removed, and MREFPD alone pulls IDS to VSS when the aux
+   pair is off, taking its 25 uA (45 uW) in that state. The same bench now
+   gives 33.4 to 73.7 uA at ss_cold (45.0 uA at code 2), 41.24 to 87.70 uA
+   at tt against 41.24 to 87.68 uA on commit 8c36be7 (0.03 % more at code
+   4), and ff_hot within 0.02 %. The pd bench still meets its row at the
+   three corners (0.245 uA at most, at ff_hot). The ds bench at ss_cold,
+   with the full current, gives 2.68 dB of improvement at code 2 against
+   2.77 dB with the starved switch, and 6.77 dBm against 6.86 dBm, because
+   the aux pair now cancels more than the 27 C balance wants at -40 C
+   (Linearity records, "Temperature share of the trim current"). At tt the
+   figures move by 0.0003 dB (8.4515 dBm and 2.8043 dB at code 4, against
+   8.4512 dBm and 2.8040 dB). The ds runs are ``signoff sim`` at tt and
+   ss_cold of 2026-12-24 with the switch removed, on the benches of commit
+   ddbd22e.
 
 Gain and injection headroom with fast passives
    ``make crossings`` (commit d286aa3, circuits as in f2f7e72, gm, aux and
@@ -253,6 +296,21 @@ Extracted cells six times slower
    one device with the summed widths and junction areas
    (``layout/merge_fingers.tcl``), which keeps every extracted capacitor and
    brought the run back to 1.2 minutes with the same gain within 0.01 dB.
+
+CI over its 30 minutes
+   ``.ci/run`` took 2649 s on a clean clone of commit 5061fae and 2184 s on
+   the next landing. signoff already runs every ngspice on one thread, so
+   the time went into work done twice and into runs that waited. The model
+   bench's two-tone point at tt repeated the ds bench's trim search, its fit
+   and the two-tone runs at tt, about 25 CPU-minutes. The trim search ran
+   its nine DC sweeps in one deck (5.8 minutes alone), and the aux-off
+   two-tone runs waited behind it although they don't depend on the code.
+   The model's two tones now run inside the ds bench at tt against that
+   bench's own transistor runs, the search runs as three decks side by
+   side, and the aux-off runs start with the search. A ds run at tt went
+   from 20.5 minutes in that CI run to 11.5 minutes run alone, with the same
+   code and figures to the fourth decimal (``signoff sim`` of the ds bench
+   at tt, 2026-12-24, before the model part joined it).
 
 Operating-point failures in the g sweeps at ss_cold
    The composite sweep ran to +-0.15 V per gate, where the main and aux pairs

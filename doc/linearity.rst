@@ -261,6 +261,55 @@ code the fit chose would take 0.90 times the aux current at ss_cold (code 2)
 and 1.23 times at ff_hot (code 7). The ``trimtable`` bench at tt gives the
 code 4 aux current as 63.1, 67.9 and 71.6 uA at -40, 27 and 85 C, about
 +0.1 %/K, where about +0.35 %/K is needed. The trim DAC mirrors a constant
-reference, so the share needs a self-biased PTAT source and stays on the
-pending list (Design failures, "Trim current that does not follow
+reference, so the share seemed to need a self-biased PTAT source.
+
+Two things have changed since. A PTAT source was tried and not kept: it gave
+the trim current about +0.37 %/K, yet the ff_hot cancellation at code 7 came
+out at 0.556 against 0.711 at 27 C, because the aux pair's g3 per unit
+current falls faster with temperature than a PTAT current rises. And the
+series switch of the trim reference was found starving the DAC at ss_cold,
+so the cancellation at ss_cold above was read with about 13 % less aux
+current than designed. With the switch removed, the same bench at ss_cold
+(``signoff sim signoff/budlin.toml tempshare --corner ss_cold`` of
+2026-12-24 on commit ddbd22e with the switch removed, gm, aux and quad
+extracted, the table read from its sweeps as above) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conditions
+     - Code 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - ss, 27 C, 1.8 V
+     - 0.332
+     - 0.365
+     - 0.395
+     - 0.419
+     - 0.440
+     - 0.456
+     - 0.469
+     - 0.477
+   * - ss_cold (-40 C, 1.62 V)
+     - 0.422
+     - 0.460
+     - 0.491
+     - 0.515
+     - 0.534
+     - 0.546
+     - 0.552
+     - 0.553
+
+At code 2 the corner now reads 0.491 against 0.395 at 27 C. Since the
+cancellation grows only about as the square root of the aux current between
+codes, holding the 27 C balance would take roughly 0.65 times the aux current
+at ss_cold and about 1.5 times at ff_hot (0.703 against 0.572 in the table
+above), a share that follows the aux
+pair's g3 rather than its current. That is not built, and the item stays on
+the pending list (Design failures, "Trim current that does not follow
 temperature").

@@ -52,27 +52,21 @@ C {devices/lab_pin.sym} 2780 0 0 0 {name=l30 lab=ENB}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l32 lab=VSS}
 T {EN inverter} 2840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MSWI L=0.15 W=20 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l33 lab=IDS}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=EN}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l35 lab=VBND}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l36 lab=VSS}
-T {opens IDS when disabled, wide for the body effect at ss_cold} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MREF L=1 W=5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l37 lab=VBND}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l38 lab=VBND}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l37 lab=IDS}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l38 lab=IDS}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l40 lab=VSS}
-T {25 uA diode from IDS} 440 240 0 0 0.2 0.2 {}
+T {25 uA diode on IDS, no series switch so that the source keeps its headroom at ss_cold} 440 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MREFPD L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l41 lab=VBND}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l41 lab=IDS}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l42 lab=ENB}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l44 lab=VSS}
-T {VBND to VSS when disabled} 840 240 0 0 0.2 0.2 {}
+T {IDS to VSS when disabled, taking the 25 uA} 840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MPTAT L=1 W=40 nf=8 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l45 lab=PSUM}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l46 lab=VBND}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l46 lab=IDS}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l47 lab=PTS}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l48 lab=VSS}
 T {8 units against MREF, delta-VGS over RPTAT} 1240 240 0 0 0.2 0.2 {}
@@ -83,13 +77,13 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=l51 lab=VSS}
 T {sets the PTAT share} 1640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MFIX L=1 W=1.9 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l52 lab=PSUM}
-C {devices/lab_pin.sym} 1980 300 0 0 {name=l53 lab=VBND}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l53 lab=IDS}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l55 lab=VSS}
 T {constant share} 2040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MD0 L=2 W=2.2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l56 lab=SW0}
-C {devices/lab_pin.sym} 2380 300 0 0 {name=l57 lab=VBND}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l57 lab=IDS}
 C {devices/lab_pin.sym} 2420 330 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 2420 300 0 1 {name=l59 lab=VSS}
 T {DAC LSB, 5 uA into PSUM} 2440 240 0 0 0.2 0.2 {}
@@ -101,7 +95,7 @@ C {devices/lab_pin.sym} 2820 300 0 1 {name=l63 lab=VSS}
 T {TRIM0 switch} 2840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MD1 L=2 W=4.4 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l64 lab=SW1}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l65 lab=VBND}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l65 lab=IDS}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l67 lab=VSS}
 T {DAC bit 1, 2 LSB} 40 540 0 0 0.2 0.2 {}
@@ -113,7 +107,7 @@ C {devices/lab_pin.sym} 420 600 0 1 {name=l71 lab=VSS}
 T {TRIM1 switch} 440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MD2 L=2 W=8.8 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l72 lab=SW2}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l73 lab=VBND}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l73 lab=IDS}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l75 lab=VSS}
 T {DAC bit 2, 4 LSB} 840 540 0 0 0.2 0.2 {}
@@ -149,7 +143,7 @@ C {devices/lab_pin.sym} 2820 600 0 1 {name=l95 lab=VSS}
 T {aux replica, 18 of the 240 aux fingers} 2840 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNLOC L=1 W=5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l96 lab=PLOC}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l97 lab=VBND}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l97 lab=IDS}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l99 lab=VSS}
 T {25 uA into PLOC} 40 840 0 0 0.2 0.2 {}
