@@ -229,9 +229,8 @@ their netlists (``doc/area.py``): each transistor's gate area with its
 contacted diffusion, each res_high_po body and each MIM plate. It leaves out
 wiring, spacing and guard rings, so the real area will be larger. The input
 network (its MIM coupling capacitors and gate-bias resistors) makes up about
-half of it. The figures are ``python3 doc/area.py`` on the netlists of the
-commit that removed the trim reference's series switch (the commit after
-ddbd22e), and the drawn areas come from the CI run of commit 5061fae.
+half of it. The figures are ``python3 doc/area.py`` on the netlists of
+commit ab2bac4, and the drawn areas come from the CI run of commit 5061fae.
 
 .. image:: layout_budlin_gm.png
 .. image:: layout_budlin_aux.png

@@ -151,8 +151,7 @@ Trim reference starved at ss_cold
    (Linearity records, "Temperature share of the trim current"). At tt the
    figures move by 0.0003 dB (8.4515 dBm and 2.8043 dB at code 4, against
    8.4512 dBm and 2.8040 dB). The ds runs are ``signoff sim`` at tt and
-   ss_cold of 2026-12-24 with the switch removed, on the benches of commit
-   ddbd22e.
+   ss_cold of 2026-12-24 on the circuits and benches of commit ab2bac4.
 
 Gain and injection headroom with fast passives
    ``make crossings`` (commit d286aa3, circuits as in f2f7e72, gm, aux and

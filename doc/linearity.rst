@@ -271,7 +271,7 @@ series switch of the trim reference was found starving the DAC at ss_cold,
 so the cancellation at ss_cold above was read with about 13 % less aux
 current than designed. With the switch removed, the same bench at ss_cold
 (``signoff sim signoff/budlin.toml tempshare --corner ss_cold`` of
-2026-12-24 on commit ddbd22e with the switch removed, gm, aux and quad
+2026-12-24 on the circuits and benches of commit ab2bac4, gm, aux and quad
 extracted, the table read from its sweeps as above) gives:
 
 .. list-table::
