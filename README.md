@@ -155,6 +155,10 @@ Design runs that are not part of the check:
 
 The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`, `tempshare`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux pair's step against its static prediction, and the remainder B with its part off the g3 axis, and `tempshare` the static cancellation at every code at 27 C and at the corner's own supply and temperature ([Linearity records](doc/linearity.rst)).
 
+### Records made before the trim reference change
+
+The long runs below and in the Linearity, Long sweeps and Crossings records were made before commit ab2bac4 removed the series switch that starved the trim reference at ss_cold ([Design failures](doc/failures.rst), "Trim reference starved at ss_cold"). At tt the ds figures moved by 0.0003 dB with that change, and at ss_cold the improvement went from 2.77 to 2.68 dB, so the ss_cold entries of those records hold the earlier circuit and were not run again.
+
 ### Half-step check of the two-tone runs
 
 `make ds-fine DS_JOBS=3` was run on 2026-12-23 on commit 1c0439f (circuits as in f2f7e72, gm, aux and quad extracted), 2480 s of wall time. At half the step and half the relative tolerance the IIP3 and the improvement moved by at most 0.026 dB, against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin. Each corner kept the code that its trim fit chose.
