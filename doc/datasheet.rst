@@ -170,7 +170,7 @@ Wake-up
 
 After PD is released the supply current settles within 2 % and the IF tone
 within 1 dB of their final values in 0.55 us at tt and 0.8 us at ss_cold,
-the worst corner (CI run of commit 5061fae, extracted core). The plot shows the supply current and the IF output of the
+the worst corner (CI run of commit 5196a9f, extracted core). The plot shows the supply current and the IF output of the
 ``wake`` bench at tt, commit 324832b, extracted core.
 
 .. image:: plot_wake.png
@@ -230,7 +230,7 @@ contacted diffusion, each res_high_po body and each MIM plate. It leaves out
 wiring, spacing and guard rings, so the real area will be larger. The input
 network (its MIM coupling capacitors and gate-bias resistors) makes up about
 half of it. The figures are ``python3 doc/area.py`` on the netlists of
-commit ab2bac4, and the drawn areas come from the CI run of commit 5061fae.
+commit ab2bac4, and the drawn areas come from the CI run of commit 5196a9f.
 
 .. image:: layout_budlin_gm.png
 .. image:: layout_budlin_aux.png
@@ -241,5 +241,5 @@ Power
 
 The macro takes 14.9 mW at tt while converting (VDD and IREF, conv bench),
 within the 22 mW of the specification, and 0.245 uA or less in power-down
-at every corner (CI run of commit 5061fae, extracted core). The supply power
+at every corner (CI run of commit 5196a9f, extracted core). The supply power
 at tt rises from 12.6 mW at 1.62 V to 17.2 mW at 1.98 V (Long sweeps).

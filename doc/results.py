@@ -9,7 +9,8 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # The gm, aux and quad are simulated from their extraction in every bench, the
-# other cells from their schematics; the model bench's figures are the model's.
+# other cells from their schematics. The model rows (the ds bench holds the
+# model's IIP3 at tt) compare the model with those transistors.
 VIEW = {"model": "model against extracted core", "default": "extracted core"}
 
 
@@ -88,7 +89,7 @@ def main(argv=None):
         status = "met" if met else "missed"
         if row.get("stretch"):
             status += " (stretch, gates nothing)"
-        view = VIEW["model"] if row["figure"].startswith("model.") else VIEW["default"]
+        view = VIEW["model"] if row["name"].startswith("model_") else VIEW["default"]
         lines += [f"   * - {about}", f"     - {limit(row)}",
                   *[f"     - {cell}" for cell in cells], f"     - {view}", f"     - {status}"]
     lines += ["", f"Run: {arguments.run}.", ""]

@@ -16,32 +16,32 @@ The [datasheet](doc/datasheet.rst) gives the macro's pins, conditions, results a
 
 ## Results
 
-The table below is `spec/table.md` of `.ci/run` on a clean clone of commit 5061fae on 2026-12-23, which ended SIGNOFF OPEN for the macro with both planted circuit faults caught. In every row the main pair, the aux pair and the quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The model rows compare the Verilog-A model with those transistors at the same corner. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken at code 4, and the ds rows at the code that the fitted trim choice gave for each process corner (4 at tt, 2 at ss_cold, 7 at ff_hot). The three drawn cells' own configurations ended SIGNOFF PASS in the same run, and the layout fault was caught.
+The table below is `spec/table.md` of `.ci/run` on a clean clone of commit 5196a9f on 2026-12-24, which ended SIGNOFF OPEN for the macro with both planted circuit faults caught. In every row the main pair, the aux pair and the quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The model rows compare the Verilog-A model with those transistors at the same corner, its IIP3 in the ds bench's run at tt. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken at code 4, and the ds rows at the code that the fitted trim choice gave for each process corner (4 at tt, 2 at ss_cold, 7 at ff_hot). The three drawn cells' own configurations ended SIGNOFF PASS in the same run, and the layout fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain of the whole mixer at the typical corner | at least 8 | 11.614 | dB | tt | 11.614 | 11.614 | met on the schematic |
-| Voltage conversion gain, differential IF into the load over differential RF at the pins, extracted core | at least 8 | 9.5418 | dB | ff_hot | 9.5418 | 13.108 | met on the schematic |
-| IIP3, two tones at 1.010 and 1.015 GHz, -20 dBm available each, auxiliary pair on and trimmed, extracted core | at least 0 | 8.4512 | dBm | tt | 8.4512 | 8.4512 | met on the schematic |
-| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 2.4069 | dB | ff_hot | 2.4069 | 2.804 | missed on the schematic |
-| IIP3 improvement at the typical corner, stretch | at least 10 | 2.804 | dB | tt | 2.804 | 2.804 | missed on the schematic (stretch) |
-| LO power delivered to the IF load relative to the available LO power, worst mismatch sample at typical | at most -40 | -64.69 | dB | tt sample 11 | -98.547 | -64.69 | met on the schematic |
+| Conversion gain of the whole mixer at the typical corner | at least 8 | 11.615 | dB | tt | 11.615 | 11.615 | met on the schematic |
+| Voltage conversion gain, differential IF into the load over differential RF at the pins, extracted core | at least 8 | 9.5419 | dB | ff_hot | 9.5419 | 13.265 | met on the schematic |
+| IIP3, two tones at 1.010 and 1.015 GHz, -20 dBm available each, auxiliary pair on and trimmed, extracted core | at least 0 | 8.4515 | dBm | tt | 8.4515 | 8.4515 | met on the schematic |
+| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 2.4067 | dB | ff_hot | 2.4067 | 2.8043 | missed on the schematic |
+| IIP3 improvement at the typical corner, stretch | at least 10 | 2.8043 | dB | tt | 2.8043 | 2.8043 | missed on the schematic (stretch) |
+| LO power delivered to the IF load relative to the available LO power, worst mismatch sample at typical | at most -40 | -64.739 | dB | tt sample 11 | -98.506 | -64.739 | met on the schematic |
 | Wake-up from power-down until supply current is within 2 % and the IF tone within 1 dB of final | at most 2 | 0.8 | us | ss_cold | 0.45 | 0.8 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.24497 | uA | ff_hot | 8.961e-05 | 0.24497 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.24497 | uA | ff_hot | 9.0446e-05 | 0.24497 | met on the schematic |
 | Supply power while converting | at most 22 | 14.875 | mW | tt | 14.875 | 14.875 | met on the schematic |
-| Phase margin of the auxiliary bias replica loop, worst trim code | at least 45 | 80.313 | deg | ss_cold | 80.313 | 86.109 | met on the schematic |
+| Phase margin of the auxiliary bias replica loop, worst trim code | at least 45 | 81.999 | deg | ff_hot | 81.999 | 95.433 | met on the schematic |
 | Verilog-A model conversion gain against the transistors, magnitude of the difference | at most 0.5 | 0.0105 | dB | ff_hot | 0.0028 | 0.0105 | met on the schematic |
-| Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | -0.72649 | dB | ss_cold | -0.88387 | -0.72649 | met on the schematic (stretch) |
-| IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 8.4512 | dBm | tt | 8.4512 | 8.4512 | met on the schematic |
-| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 2.4069 | dB | ff_hot | 2.4069 | 2.804 | missed on the schematic |
-| Return to normal conversion from VBAUX at 1.4 V and SP/SN at VSS; the post refuses a final state unlike a run from the operating point | at most 4 | 1.25 | us | ss_cold | 0.7 | 1.25 | met on the schematic |
+| Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | -0.8542 | dB | ss_cold | -0.88401 | -0.8542 | met on the schematic (stretch) |
+| Verilog-A model IIP3 against the transistors at the fitted trim code, magnitude of the difference | at most 1 | 0.3823 | dB | tt | 0.3823 | 0.3823 | met on the schematic |
+| IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 8.4515 | dBm | tt | 8.4515 | 8.4515 | met on the schematic |
+| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 2.4067 | dB | ff_hot | 2.4067 | 2.8043 | missed on the schematic |
+| Return to normal conversion from VBAUX at 1.4 V and SP/SN at VSS; the post refuses a final state unlike a run from the operating point | at most 4 | 0.95 | us | ss_cold | 0.7 | 0.95 | met on the schematic |
 | Phase margin of the OP/ON common-mode loop, DSEN high and low | at least 45 | 74.363 | deg | ss_cold | 74.363 | 82.343 | met on the schematic |
-| OP/ON common-mode level 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 10 | 2.9283 | mV | ss_cold | 0.972 | 2.9283 | met on the schematic |
-| Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.5869 | dB | ff_hot dsen=0 | 8.5869 | 12.252 | met on the schematic |
-| Verilog-A model IIP3 against the transistors at the fitted trim code, magnitude of the difference | at most 1 | 0.3803 | dB | tt model_iip3=1 | 0.3803 | 0.3803 | met on the schematic |
-| Verilog-A model conversion gain, fitted at the corner, held to the gain limit of the transistors | at least 8 | 9.5313 | dB | ff_hot | 9.5313 | 13.105 | met on the schematic |
+| OP/ON common-mode level 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 10 | 1.318 | mV | ff_hot | 0.7242 | 1.318 | met on the schematic |
+| Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.5868 | dB | ff_hot dsen=0 | 8.5868 | 12.252 | met on the schematic |
+| Verilog-A model conversion gain, fitted at the corner, held to the gain limit of the transistors | at least 8 | 9.5314 | dB | ff_hot | 9.5314 | 13.273 | met on the schematic |
 
-The IIP3 improvement misses its 6 dB at every corner (2.80, 2.77 and 2.41 dB at tt, ss_cold and ff_hot). On the schematic the revised back end reached 5.7 to 6.05 dB at tt, and the drawn cells raise the remainder B by about 10 dB, mostly off the g3 axis ([Linearity records](doc/linearity.rst)). [Design failures](doc/failures.rst), section "IIP3 improvement below 6 dB on the revised back end", has the three attempts, and `signoff/pending` lists this row with everything not built yet.
+The IIP3 improvement misses its 6 dB at every corner (2.80, 2.68 and 2.41 dB at tt, ss_cold and ff_hot). On the schematic the revised back end reached 5.7 to 6.05 dB at tt, and the drawn cells raise the remainder B by about 10 dB, mostly off the g3 axis ([Linearity records](doc/linearity.rst)). [Design failures](doc/failures.rst), section "IIP3 improvement below 6 dB on the revised back end", has the three attempts, and `signoff/pending` lists this row with everything not built yet.
 
 ## Pins
 
@@ -157,7 +157,7 @@ The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`
 
 ### Records made before the trim reference change
 
-The long runs below and in the Linearity, Long sweeps and Crossings records were made before commit ab2bac4 removed the series switch that starved the trim reference at ss_cold ([Design failures](doc/failures.rst), "Trim reference starved at ss_cold"). At tt the ds figures moved by 0.0003 dB with that change, and at ss_cold the improvement went from 2.77 to 2.68 dB, so the ss_cold entries of those records hold the earlier circuit and were not run again.
+The model sweeps' table under Verilog-A model, the long runs below and the Linearity, Long sweeps and Crossings records were made before commit ab2bac4 removed the series switch that starved the trim reference at ss_cold ([Design failures](doc/failures.rst), "Trim reference starved at ss_cold"). At tt the ds figures moved by 0.0003 dB with that change, and at ss_cold the improvement went from 2.77 to 2.68 dB, so the ss_cold entries of those records hold the earlier circuit and were not run again.
 
 ### Half-step check of the two-tone runs
 
@@ -184,4 +184,4 @@ The samples' improvements are 2.96, 3.33, 3.01, 3.37, 2.04, 2.03, 2.98, 2.60, 2.
 
 ### CI
 
-`.ci/run` on a clean clone of commit 5061fae took 2649 s of wall time on this machine's 8 cores (the run named under Results), of which the spec check of `signoff/budlin.toml` took 2392 s and its two planted faults 205 s. That is over the 30 minutes that CI aims at. The model bench's two-tone point at tt, which repeats the trim search, its fit and the two-tone runs before the model's own, was the last run to end. Its row now comes first among the project's rows, so that signoff starts it earlier, and that change has not been timed yet. The overrun stands on the pending list.
+`.ci/run` on a clean clone of commit 5196a9f took 1513 s of wall time on this machine's 8 cores (the run named under Results), of which the spec check of `signoff/budlin.toml` took 1342 s and its two planted faults 129 s, against the 30 minutes that CI aims at. The run of commit 5061fae had taken 2649 s, because the model bench repeated the ds bench's trim search and two-tone runs at tt and the runs of the ds bench waited on each other ([Design failures](doc/failures.rst), "CI over its 30 minutes").
