@@ -164,7 +164,9 @@ Gain and injection headroom with fast passives
    to 0.53 V at ss_cold with fast passives (0.63 V with typical ones) and
    OP moves up towards the PMOS. A drop set by a current of the form V/R, and a main-pair bias
    that rises as the sheet resistance falls, would answer both. Not
-   attempted yet, so the three figures are on the pending list.
+   attempted yet, so the three figures are on the pending list. With the
+   trim reference's series switch removed the injection margin there is
+   0.090 V (Crossings).
 
 Wake-up of 2.15 us
    The aux gates followed VBAUX through 15 kohm and the 28 pF coupling
