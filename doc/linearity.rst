@@ -148,6 +148,14 @@ every corner), so sweeps and runs share their conditions.
      - 2.74
      -
 
+After commit ab2bac4 gave the trim reference its full current at -40 C, the
+same target on the normal half of ``make ds-fine`` of 2026-12-24 (circuits
+and benches of commit 9397bae) gives the same rows at tt, ff_hot and the
+three 27 C splits, and at ss_cold, code 2: aux off -48.2 dBc, a step of
+2.483 over static at 22.3 deg, B -44.2 dBc at 42 deg with -53.6 dBc off the
+axis, a best improvement of 2.72 dB and a ds improvement of 2.68 dB. B is
+1.4 dB larger there than with the starved reference.
+
 The best improvement is what an in-phase aux g3 of any size could give
 against that B, the worse side setting it, and the ds runs reach it within
 0.01 dB at tt and ss_cold. At ff_hot the code range ends at 7, and the best
