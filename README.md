@@ -157,19 +157,19 @@ The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`
 
 ### Records made before the trim reference change
 
-The model sweeps' table under Verilog-A model, the long runs below and the Linearity, Long sweeps and Crossings records were made before commit ab2bac4 removed the series switch that starved the trim reference at ss_cold ([Design failures](doc/failures.rst), "Trim reference starved at ss_cold"). At tt the ds figures moved by 0.0003 dB with that change, and at ss_cold the improvement went from 2.77 to 2.68 dB, so the ss_cold entries of those records hold the earlier circuit and were not run again.
+The model sweeps' table under Verilog-A model and the Long sweeps and Crossings records (less the reruns that they name) were made before commit ab2bac4 removed the series switch that starved the trim reference at ss_cold ([Design failures](doc/failures.rst), "Trim reference starved at ss_cold"). At tt the ds figures moved by 0.0003 dB with that change, and at ss_cold the improvement went from 2.77 to 2.68 dB, so the ss_cold entries of those records hold the earlier circuit and were not run again.
 
 ### Half-step check of the two-tone runs
 
-`make ds-fine DS_JOBS=3` was run on 2026-12-23 on commit 1c0439f (circuits as in f2f7e72, gm, aux and quad extracted), 2480 s of wall time. At half the step and half the relative tolerance the IIP3 and the improvement moved by at most 0.026 dB, against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin. Each corner kept the code that its trim fit chose.
+`make ds-fine DS_JOBS=3` was run on 2026-12-24 on commit 9397bae (gm, aux and quad extracted), 2228 s of wall time. At half the step and half the relative tolerance the IIP3 and the improvement moved by at most 0.026 dB, against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin. Each corner kept the code that its trim fit chose.
 
 | Corner | Code | IIP3, dBm | at half step | Improvement, dB | at half step |
 |---|---|---|---|---|---|
-| tt | 4 | 8.451 | 8.426 | 2.804 | 2.778 |
-| ss_cold | 2 | 6.864 | 6.865 | 2.773 | 2.771 |
+| tt | 4 | 8.452 | 8.426 | 2.804 | 2.779 |
+| ss_cold | 2 | 6.768 | 6.767 | 2.677 | 2.673 |
 | ff_hot | 7 | 8.897 | 8.889 | 2.407 | 2.402 |
 
-The first build's run (schematic netlists of commit 2b043b7) had moved the figures by at most 0.01 dB.
+The run before the trim reference change (commit 1c0439f, circuits as in f2f7e72) had moved the figures by at most 0.026 dB too, and the first build's run (schematic netlists of commit 2b043b7) by at most 0.01 dB.
 
 ### Mismatch of the two-tone runs
 
