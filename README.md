@@ -173,14 +173,14 @@ The run before the trim reference change (commit 1c0439f, circuits as in f2f7e72
 
 ### Mismatch of the two-tone runs
 
-`make ds-mismatch DS_JOBS=3` was run on 2026-12-23 on commit d286aa3 (circuits as in f2f7e72, gm, aux and quad extracted), 2134 s of wall time. The nominal ds run at tt chose code 4 (IIP3 8.45 dBm, improvement 2.80 dB), and ten mismatch samples with fixed seeds held that code. Every one of the ten samples is under the 6 dB that the improvement must reach, as the nominal run is.
+`make ds-mismatch DS_JOBS=3` was run on 2026-12-24 on commit fa533a3 (gm, aux and quad extracted), 2026 s of wall time. The nominal ds run at tt chose code 4 (IIP3 8.45 dBm, improvement 2.80 dB), and ten mismatch samples with fixed seeds held that code. Every one of the ten samples is under the 6 dB that the improvement must reach, as the nominal run is.
 
 | Figure at tt, code 4 | Nominal | Least | Mean | Greatest | Sigma |
 |---|---|---|---|---|---|
-| IIP3, dBm | 8.45 | 7.43 | 8.26 | 9.06 | 0.58 |
-| Improvement, dB | 2.80 | 2.03 | 2.71 | 3.37 | 0.51 |
+| IIP3, dBm | 8.45 | 7.45 | 8.24 | 9.16 | 0.59 |
+| Improvement, dB | 2.80 | 2.02 | 2.69 | 3.44 | 0.50 |
 
-The samples' improvements are 2.96, 3.33, 3.01, 3.37, 2.04, 2.03, 2.98, 2.60, 2.11 and 2.65 dB (samples 1 to 10).
+The samples' improvements are 3.03, 3.16, 2.97, 3.44, 2.06, 2.02, 2.98, 2.52, 2.11 and 2.63 dB (samples 1 to 10). The run before the trim reference change (commit d286aa3) gave a mean of 2.71 dB and a sigma of 0.51 dB.
 
 ### CI
 
