@@ -111,10 +111,10 @@ quad frozen, as ngspice has no periodic noise analysis, and its negative
 sign means that the aux pair adds gain as well as noise.
 
 Over ten fixed mismatch seeds at tt with the code held at 4, the IIP3 spans
-7.43 to 9.06 dBm (mean 8.26, sigma 0.58) and the improvement 2.03 to 3.37 dB
-(``make ds-mismatch``, commit d286aa3, extracted core). The half-step rerun
+7.45 to 9.16 dBm (mean 8.24, sigma 0.59) and the improvement 2.02 to 3.44 dB
+(``make ds-mismatch``, commit fa533a3, extracted core). The half-step rerun
 moves the IIP3 and the improvement by at most 0.026 dB (``make ds-fine``,
-commit 1c0439f, extracted core).
+commit 9397bae, extracted core).
 
 Crossings
 ^^^^^^^^^
