@@ -218,7 +218,7 @@ The two missed cases were run again after commit ab2bac4 removed the series
 switch of the trim reference (``signoff sim`` of the conv bench at
 ff_hot_lowv and of the margin bench at ss_cold_lowrc, 2026-12-24, on a copy
 of the configuration with the crossings appended, circuits and benches of
-commit 085ae44). The gain is 7.97 dB and 7.09 dB with DSEN low, as before.
+commit 085ae44, gm, aux and quad extracted). The gain is 7.97 dB and 7.09 dB with DSEN low, as before.
 The injection margin fell to 0.090 V, because the aux pair now gets its
 full current at -40 C. At the binding corners the same rule keeps 0.221 V
 at tt, 0.138 V at ss_cold and 0.274 V at ff_hot (margin bench, same

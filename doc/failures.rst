@@ -112,11 +112,12 @@ Trim current that does not follow temperature
    commit 8c36be7 and not kept. It was a beta multiplier in moderate
    inversion (1 to 8 nfets at L 4 um, about 18 kohm of res_high_po, 48.5 uA
    out at tt and 27 C) with a start-up, feeding VBND less 25 uA mirrored
-   from IDS. The ``trimtable`` bench at tt gave the code 4 aux current 0.742
+   from IDS. The ``trimtable`` bench at tt (schematic) gave
+   the code 4 aux current 0.742
    and 1.211 times its 27 C value at -40 and 85 C (about +0.37 %/K), with
    every code at 27 C within 0.05 % of the constant reference. Yet
-   ``tempshare`` at ff_hot read 0.556 at code 7 against 0.711 at 27 C, no
-   closer than before, because the aux pair's g3 per unit current falls
+   ``tempshare`` at ff_hot (gm, aux and quad extracted) read 0.556 at code 7
+   against 0.711 at 27 C, no closer than before, because the aux pair's g3 per unit current falls
    faster with temperature than the current rises (``trimtable`` g3 at code
    4 of 0.183, 0.119 and 0.085 at -40, 27 and 85 C) and the cancellation
    grows only about 1.44 times for the 2.1 times current between codes 0
@@ -137,21 +138,22 @@ Trim reference starved at ss_cold
    0.83 V of gate drive, close to its threshold with the body effect. The
    PMOS source of IDS in budlin_bias left saturation and MREF took 17.8 uA
    instead of 23.2 uA (scratch operating point of the ``trimtable`` circuit
-   on the variant above). The ``trimtable`` bench on commit 8c36be7 gave
-   29.5 to 63.0 uA of aux current over the codes at ss_cold (39.2 uA at code
-   2). The switch is removed, and MREFPD alone pulls IDS to VSS when the aux
-   pair is off, taking its 25 uA (45 uW) in that state. The same bench now
-   gives 33.4 to 73.7 uA at ss_cold (45.0 uA at code 2), 41.24 to 87.70 uA
-   at tt against 41.24 to 87.68 uA on commit 8c36be7 (0.03 % more at code
-   4), and ff_hot within 0.02 %. The pd bench still meets its row at the
-   three corners (0.245 uA at most, at ff_hot). The ds bench at ss_cold,
-   with the full current, gives 2.68 dB of improvement at code 2 against
-   2.77 dB with the starved switch, and 6.77 dBm against 6.86 dBm, because
-   the aux pair now cancels more than the 27 C balance wants at -40 C
-   (Linearity records, "Temperature share of the trim current"). At tt the
-   figures move by 0.0003 dB (8.4515 dBm and 2.8043 dB at code 4, against
-   8.4512 dBm and 2.8040 dB). The ds runs are ``signoff sim`` at tt and
-   ss_cold of 2026-12-24 on the circuits and benches of commit ab2bac4.
+   on the variant above, schematic). The ``trimtable`` bench on commit
+   8c36be7 (schematic) gave 29.5 to 63.0 uA of aux current over the codes at
+   ss_cold (39.2 uA at code 2). The switch is removed, and MREFPD alone
+   pulls IDS to VSS when the aux pair is off, taking its 25 uA (45 uW) in
+   that state. The same bench now gives 33.4 to 73.7 uA at ss_cold (45.0 uA
+   at code 2), 41.24 to 87.70 uA at tt against 41.24 to 87.68 uA on commit
+   8c36be7 (0.03 % more at code 4), and ff_hot within 0.02 %. The pd bench
+   still meets its row at the three corners (0.245 uA at most, at ff_hot).
+   The ds bench at ss_cold, with the full current, gives 2.68 dB of
+   improvement at code 2 against 2.77 dB with the starved switch, and 6.77
+   dBm against 6.86 dBm, because the aux pair now cancels more than the 27 C
+   balance wants at -40 C (Linearity records, "Temperature share of the trim
+   current"). At tt the figures move by 0.0003 dB (8.4515 dBm and 2.8043 dB
+   at code 4, against 8.4512 dBm and 2.8040 dB). The ds runs are ``signoff
+   sim`` at tt and ss_cold of 2026-12-24 on the circuits and benches of
+   commit ab2bac4, gm, aux and quad extracted.
 
 Gain and injection headroom with fast passives
    ``make crossings`` (commit d286aa3, circuits as in f2f7e72, gm, aux and

@@ -150,7 +150,7 @@ every corner), so sweeps and runs share their conditions.
 
 After commit ab2bac4 gave the trim reference its full current at -40 C, the
 same target on the normal half of ``make ds-fine`` of 2026-12-24 (circuits
-and benches of commit 9397bae) gives the same rows at tt, ff_hot and the
+and benches of commit 9397bae, gm, aux and quad extracted) gives the same rows at tt, ff_hot and the
 three 27 C splits, and at ss_cold, code 2: aux off -48.2 dBc, a step of
 2.483 over static at 22.3 deg, B -44.2 dBc at 42 deg with -53.6 dBc off the
 axis, a best improvement of 2.72 dB and a ds improvement of 2.68 dB. B is
@@ -272,8 +272,9 @@ code 4 aux current as 63.1, 67.9 and 71.6 uA at -40, 27 and 85 C, about
 reference, so the share seemed to need a self-biased PTAT source.
 
 Two things have changed since. A PTAT source was tried and not kept: it gave
-the trim current about +0.37 %/K, yet the ff_hot cancellation at code 7 came
-out at 0.556 against 0.711 at 27 C, because the aux pair's g3 per unit
+the trim current about +0.37 %/K (``trimtable`` at tt, schematic), yet the ff_hot cancellation at code 7 came out at 0.556 against 0.711 at
+27 C (``tempshare`` on that uncommitted variant of commit 8c36be7, gm, aux
+and quad extracted), because the aux pair's g3 per unit
 current falls faster with temperature than a PTAT current rises. And the
 series switch of the trim reference was found starving the DAC at ss_cold,
 so the cancellation at ss_cold above was read with about 13 % less aux
@@ -315,7 +316,8 @@ extracted, the table read from its sweeps as above) gives:
 
 At code 2 the corner now reads 0.491 against 0.395 at 27 C. Since the
 cancellation grows only about as the square root of the aux current between
-codes, holding the 27 C balance would take roughly 0.65 times the aux current
+codes, holding the 27 C balance would take, as a square-root estimate from these
+tables rather than a run, roughly 0.65 times the aux current
 at ss_cold and about 1.5 times at ff_hot (0.703 against 0.572 in the table
 above), a share that follows the aux
 pair's g3 rather than its current. That is not built, and the item stays on
