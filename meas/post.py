@@ -186,27 +186,59 @@ def dbc(ratio):
     return tones.db(max(abs(ratio), 1e-15))
 
 
-def im3vector(arguments):
-    """Splits the whole mixer's IM3 into the static term that the aux pair moves and the remainder B.
+def aligned(off, step):
+    """Angle theta between the aux step X and -A, size m = |X| / |A|, and the IM3 drop that theta allows.
 
-    The aux step seen in the two-tone runs, s = r_on - r_off, against the step
-    that the sweeps predict, p = q_on - q_off, gives the dynamic scale c = s / p
-    of the static term. B = r_off - c q_off is the rest, and an in-phase aux
-    g3 can cancel only its part along the g3 axis, the direction of c q_off."""
-    amplitude = arguments.amplitude
-    if amplitude is None:
-        # The search scales the tone by the pin's share of the source at code 4.
-        figures = read_figures(arguments.search_log)
-        if "pin_code4" not in figures:
-            raise tones.MeasureError(f"{arguments.search_log} gives no pin_code4")
-        amplitude = 2 * TONE_V * figures["pin_code4"]
+    Whatever its size, a step at theta from -A leaves at least |A| sin(theta)."""
+    theta = tones.degrees(step / -off)
+    size = abs(step) / abs(off)
+    floor = abs(math.sin(math.radians(theta)))
+    return theta, size, -tones.db(max(floor, 1e-15))
+
+
+def im3vector(arguments):
+    """The whole mixer's IM3 as vectors: A with the aux pair off, the aux step X = on - off, and theta between X and -A.
+
+    With the static sweeps the step is also split against the static term that
+    the aux pair moves: the step seen in the two-tone runs, s = r_on - r_off,
+    against the step that the sweeps predict, p = q_on - q_off, gives the
+    dynamic scale c = s / p of the static term. B = r_off - c q_off is the
+    rest, and an in-phase aux g3 can cancel only its part along the g3 axis,
+    the direction of c q_off."""
     off = twotone_im3(arguments.off, arguments)
     on = twotone_im3(arguments.on, arguments)
-    static_off = sweep_im3(arguments.sweep_off, amplitude)
-    static_on = sweep_im3(arguments.sweep_on, amplitude)
+    static = arguments.sweep_off is not None or arguments.sweep_on is not None
+    if static:
+        if arguments.sweep_off is None or arguments.sweep_on is None:
+            raise tones.MeasureError("the static split needs both --sweep-off and --sweep-on")
+        amplitude = arguments.amplitude
+        if amplitude is None:
+            if arguments.search_log is None:
+                raise tones.MeasureError("the static split needs --amplitude or --search-log")
+            # The search scales the tone by the pin's share of the source at code 4.
+            figures = read_figures(arguments.search_log)
+            if "pin_code4" not in figures:
+                raise tones.MeasureError(f"{arguments.search_log} gives no pin_code4")
+            amplitude = 2 * TONE_V * figures["pin_code4"]
+        static_off = sweep_im3(arguments.sweep_off, amplitude)
+        static_on = sweep_im3(arguments.sweep_on, amplitude)
     worst_off = worst_perpendicular = -math.inf
+    worst_theta_drop = math.inf
     for index, side in enumerate(SIDES):
         step = on[index] - off[index]
+        theta, size, theta_drop = aligned(off[index], step)
+        print(f"im3_off_{side}_dbc = {dbc(off[index]):.3f}")
+        print(f"im3_off_{side}_deg = {tones.degrees(off[index]):.2f}")
+        print(f"im3_on_{side}_dbc = {dbc(on[index]):.3f}")
+        print(f"im3_on_{side}_deg = {tones.degrees(on[index]):.2f}")
+        print(f"step_{side}_dbc = {dbc(step):.3f}")
+        print(f"step_{side}_deg = {tones.degrees(step):.2f}")
+        print(f"theta_{side}_deg = {theta:.2f}")
+        print(f"m_{side} = {size:.4f}")
+        print(f"theta_im3_drop_{side}_db = {theta_drop:.3f}")
+        worst_theta_drop = min(worst_theta_drop, theta_drop)
+        if not static:
+            continue
         predicted = static_on[index] - static_off[index]
         if abs(predicted) == 0:
             raise tones.MeasureError("the sweeps predict no step from the aux pair")
@@ -214,12 +246,6 @@ def im3vector(arguments):
         axis = scale * static_off[index]
         remainder = off[index] - axis
         perpendicular = tones.off_axis(remainder, axis)
-        print(f"im3_off_{side}_dbc = {dbc(off[index]):.3f}")
-        print(f"im3_off_{side}_deg = {tones.degrees(off[index]):.2f}")
-        print(f"im3_on_{side}_dbc = {dbc(on[index]):.3f}")
-        print(f"im3_on_{side}_deg = {tones.degrees(on[index]):.2f}")
-        print(f"step_{side}_dbc = {dbc(step):.3f}")
-        print(f"step_{side}_deg = {tones.degrees(step):.2f}")
         print(f"static_step_{side}_dbc = {dbc(predicted):.3f}")
         print(f"static_step_{side}_deg = {tones.degrees(predicted):.2f}")
         print(f"step_ratio_{side} = {abs(scale):.4f}")
@@ -230,8 +256,16 @@ def im3vector(arguments):
         print(f"best_im3_drop_{side}_db = {dbc(off[index]) - dbc(perpendicular):.3f}")
         worst_off = max(worst_off, dbc(off[index]))
         worst_perpendicular = max(worst_perpendicular, dbc(perpendicular))
-    # IIP3 takes the worse side and one trim serves both, so this bounds the improvement.
-    print(f"best_iip3_delta_db = {(worst_off - worst_perpendicular) / 2:.3f}")
+    print(f"theta_spread_deg = {abs(angle_between(*(on[index] - off[index] for index in range(2)), *off)):.2f}")
+    # One trim serves both products, so the worse product bounds the improvement.
+    print(f"best_theta_iip3_delta_db = {worst_theta_drop / 2:.3f}")
+    if static:
+        print(f"best_iip3_delta_db = {(worst_off - worst_perpendicular) / 2:.3f}")
+
+
+def angle_between(step_low, step_high, off_low, off_high):
+    """Difference of the two products' theta, in degrees from -180 to 180."""
+    return tones.degrees((step_low / -off_low) / (step_high / -off_high))
 
 
 def fit(arguments):
@@ -448,9 +482,9 @@ def main(argv=None):
     one = commands.add_parser("im3vector")
     one.add_argument("--off", required=True, help="two-tone run, aux pair off")
     one.add_argument("--on", required=True, help="two-tone run, aux pair on")
-    one.add_argument("--sweep-off", required=True)
-    one.add_argument("--sweep-on", required=True, help="sweep of the code that the on run used")
-    level = one.add_mutually_exclusive_group(required=True)
+    one.add_argument("--sweep-off", help="static sweep, aux pair off, for the split against the static term")
+    one.add_argument("--sweep-on", help="sweep of the code that the on run used")
+    level = one.add_mutually_exclusive_group()
     level.add_argument("--amplitude", type=float)
     level.add_argument("--search-log", help="the trim search's log, whose pin_code4 sets the amplitude")
     two_tone_window(one)

@@ -167,6 +167,33 @@ def gain(arguments):
         raise MeasureError(f"no gain at {', '.join(failed)}")
 
 
+# R_lag
+
+LAG_CORNERS = ("tt", "ss_cold", "ff_hot")
+LAG_FIGURES = ("theta_low_deg", "theta_high_deg", "m_low", "m_high", "best_theta_iip3_delta_db", "iip3_delta_db")
+
+
+def lag(arguments):
+    """theta and m of both products for each R_lag length and corner; a run without figures is marked."""
+    table = []
+    failed = []
+    for length in arguments.lengths:
+        for corner in LAG_CORNERS:
+            log = Path(arguments.folder) / length / "build/signoff/budlin.sim.im3vector/spec/im3vector" / corner / "command.log"
+            figures = read_figures(log) if log.exists() else {}
+            row = {"length_um": length, "corner": corner}
+            missing = [name for name in LAG_FIGURES if name not in figures]
+            if missing:
+                failed.append(f"{length} um at {corner}: {last_words(log.parent / 'command.log')}")
+            for name in LAG_FIGURES:
+                row[name] = number(figures.get(name), 4 if name.startswith("m_") else 2)
+            table.append(row)
+    write_table(arguments.out, ["length_um", "corner", *LAG_FIGURES], table)
+    for line in failed:
+        print(f"no figures: {line}", file=sys.stderr)
+    return 1 if failed else 0
+
+
 def numbers(text):
     return [float(word) for word in text.split(",")]
 
@@ -199,13 +226,19 @@ def main(argv=None):
     one.add_argument("--out")
     one.set_defaults(action=gain)
 
+    one = commands.add_parser("lag")
+    one.add_argument("folder", help="the lag-sweep folder, one subfolder a length")
+    one.add_argument("--lengths", nargs="+", required=True)
+    one.add_argument("--out")
+    one.set_defaults(action=lag)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.action(arguments)
+        status = arguments.action(arguments)
     except MeasureError as error:
         print(f"meas.sweeps {arguments.command}: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":
