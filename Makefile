@@ -71,13 +71,13 @@ check: netlists layout merged $(MODEL) test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Open items, from signoff/pending:"; cat signoff/pending; exit $$status
 
-typical: netlists
+typical: netlists layout merged $(MODEL)
 	signoff sim $(CONFIG) conv ds --corner tt
 
-margin: netlists
+margin: netlists layout merged
 	signoff sim $(CONFIG) margin --corner tt,ss_cold,ff_hot
 
-gsweep: netlists
+gsweep: netlists layout merged
 	signoff sim $(CONFIG) gsweep --corner tt,ss_cold,ff_hot
 
 # The two-tone runs repeat on a period of the 5 MHz grid, so step errors that
@@ -87,7 +87,7 @@ gsweep: netlists
 DS_RUN := build/signoff/budlin.sim.ds/spec/ds
 DS_AGREE_DB ?= 0.5
 
-ds-fine: netlists
+ds-fine: netlists layout merged
 	-signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot -j $(DS_JOBS)
 	rm -rf build/ds-normal && cp -r $(DS_RUN) build/ds-normal
 	-BUDLIN_STEP_SCALE=0.5 signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot -j $(DS_JOBS)
@@ -119,7 +119,7 @@ ds-vectors:
 # The two-tone improvement at all eight trim codes at tt, beside the code that
 # the trim search chose. Nine two-tone runs, four at a time (BUDLIN_JOBS=1..4).
 .PHONY: ds-codes
-ds-codes: netlists
+ds-codes: netlists layout merged
 	signoff sim $(CONFIG) dscodes --corner tt
 
 # The ds two-tone runs at tt over DS_SAMPLES fixed mismatch seeds, each

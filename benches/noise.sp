@@ -21,8 +21,10 @@ set onplot = $curplot
 alter vdsen dc=0
 noise v(ifp,ifn) vin lin 1 1.01g 1.01g
 * The penalty is the ratio of the input-referred noise voltages, aux on over
-* off, with the source's 100 ohm and the kit's poly resistors noisy. The aux
-* pair adds gain as well as noise, so the figure can be negative.
+* off, with the source's 100 ohm and the kit's poly resistors noisy. That
+* counts R_lag too, whose noise reaches both pairs through the coupling and
+* the pin. The aux pair adds gain as well as noise, so the figure can be
+* negative.
 let penalty = 20*log10({$onplot}.inoise_spectrum/inoise_spectrum)
 let output_ratio = 20*log10({$onplot}.onoise_spectrum/onoise_spectrum)
 let gain_ratio = output_ratio - penalty

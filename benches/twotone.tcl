@@ -279,9 +279,16 @@ proc twotone_deck {name dsen code {text ""} {amplitude ""}} {
 # The trim search, the fit at 27 C and 1.8 V and the corner's own two tones,
 # aux on and off. Aux-off runs start with the search: with DSEN low the trim
 # DAC is off, so they don't depend on the code and are made at mid-scale.
-# At 27 C and 1.8 V the fit's runs are the corner's own. A held code (a
-# mismatch sample's) skips the search and the fit. Returns the chosen code,
-# the searched one, the search's test amplitude and the fit's figures.
+# The fit measures the aux step at the searched code and at a partner three
+# codes towards mid-scale, because the step's slope against code can't be
+# borrowed from the static sweep past the aux pair's static g3 peak. At 27 C
+# and 1.8 V the fit's runs are the corner's own. A held code (a mismatch
+# sample's) skips the search and the fit. Returns the chosen code, the
+# searched one, the search's test amplitude and the fit's figures.
+proc partner_code {code} {
+    return [expr {$code <= 3 ? $code + 3 : $code - 3}]
+}
+
 proc trim_twotones {fitting held} {
     global dir env
     set nominal [expr {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.8}]
@@ -310,10 +317,13 @@ proc trim_twotones {fitting held} {
 
     set reused {}
     if {$fitting} {
-        run_parallel [dict create fit_on [twotone_deck fit_on 1 $chosen [nominal_header]]] 1
+        set partner [partner_code $chosen]
+        run_parallel [dict create fit_on [twotone_deck fit_on 1 $chosen [nominal_header]] \
+                                  fit_partner [twotone_deck fit_partner 1 $partner [nominal_header]]] 2
         await fit_off
         set result [post "trim fit" fit {*}[sweeps] --sweep-off $dir/sweep_off.txt --off [wave fit_off] \
-                        --on [wave fit_on] --code $chosen --amplitude [dict get $search amplitude]]
+                        --on [wave fit_on] --code $chosen --on [wave fit_partner] --code $partner \
+                        --amplitude [dict get $search amplitude]]
         puts $result
         dict set outcome fit $result
         set searched $chosen
@@ -321,11 +331,12 @@ proc trim_twotones {fitting held} {
         if {$nominal} {
             dict set reused off fit_off
             if {$chosen == $searched} { dict set reused on fit_on }
+            if {$chosen == $partner} { dict set reused on fit_partner }
         }
     }
 
     if {[dict exists $reused on]} {
-        reuse on fit_on
+        reuse on [dict get $reused on]
     } else {
         run_parallel [dict create on [twotone_deck on 1 $chosen]] 1
     }

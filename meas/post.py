@@ -269,37 +269,68 @@ def angle_between(step_low, step_high, off_low, off_high):
 
 
 def fit(arguments):
-    """Fits r_k = c (q_k - q_off) + r_off from the aux-off run and one aux-on run at code j, per side.
+    """Fits the whole mixer's IM3 at every code from the aux-off run and aux-on runs at one or two codes, per side.
 
-    Picks the code whose worse side has the least fitted IM3, which is the
-    code of the best fitted IIP3."""
+    With two codes a and b the aux step X_k follows the code along the line
+    through the measured steps, X_k = X_a + (k - a) (X_b - X_a) / (b - a),
+    because the DAC is uniform in g3 below the aux pair's g3 peak while the
+    static sweep can flatten or turn before the two-tone step does. With one
+    code the step is the static term scaled by one complex factor,
+    X_k = c (q_k - q_off). The code whose worse side has the least fitted IM3
+    is picked, which is the code of the best fitted IIP3."""
+    if len(arguments.on) != len(arguments.code) or len(arguments.code) not in (1, 2):
+        raise tones.MeasureError("the fit takes one or two aux-on runs, each with its --code")
+    if len(set(arguments.code)) != len(arguments.code):
+        raise tones.MeasureError("the two aux-on runs are at the same code")
     static = {}
     for path in arguments.files:
         code = sweep_code(path)
         if code in static:
             raise tones.MeasureError(f"two sweeps for code {code}")
         static[code] = sweep_im3(path, arguments.amplitude)
-    if arguments.code not in static:
-        raise tones.MeasureError(f"no sweep for the measured code {arguments.code}")
+    for code in arguments.code:
+        if code not in static:
+            raise tones.MeasureError(f"no sweep for the measured code {code}")
     static_off = sweep_im3(arguments.sweep_off, arguments.amplitude)
     off = twotone_im3(arguments.off, arguments)
-    on = twotone_im3(arguments.on, arguments)
-    scales = []
-    for index, side in enumerate(SIDES):
-        predicted = static[arguments.code][index] - static_off[index]
-        if abs(predicted) == 0:
-            raise tones.MeasureError(f"code {arguments.code} has the static IM3 of the aux pair off, so nothing can be fitted")
-        scale = (on[index] - off[index]) / predicted
-        scales.append(scale)
-        print(f"fit_ratio_{side} = {abs(scale):.4f}")
-        print(f"fit_angle_{side}_deg = {tones.degrees(scale):.2f}")
+    steps = {code: [on - base for on, base in zip(twotone_im3(path, arguments), off)]
+             for code, path in zip(arguments.code, arguments.on)}
+
+    def predicted(code, index):
+        value = static[code][index] - static_off[index]
+        if abs(value) == 0:
+            raise tones.MeasureError(f"code {code} has the static IM3 of the aux pair off, so nothing can be fitted")
+        return value
+
+    if len(steps) == 2:
+        first, second = arguments.code
+        slopes = [(steps[second][index] - steps[first][index]) / (second - first) for index in range(2)]
+
+        def step(code, index):
+            return steps[first][index] + (code - first) * slopes[index]
+    else:
+        (measured,) = arguments.code
+        scales = [steps[measured][index] / predicted(measured, index) for index in range(2)]
+
+        def step(code, index):
+            return scales[index] * (static[code][index] - static_off[index])
+
     best = None
     for code in sorted(static):
-        fitted = [scales[index] * (static[code][index] - static_off[index]) + off[index] for index in range(2)]
+        fitted = [off[index] + step(code, index) for index in range(2)]
         worst = max(map(abs, fitted))
         print(f"fit_im3_code{code}_dbc = {dbc(worst):.3f}")
         if best is None or worst < best[1]:
             best = (code, worst)
+    # The fitted step at the chosen code: against its static prediction, as
+    # the model takes it, and against the aux-off vector
+    for index, side in enumerate(SIDES):
+        scale = step(best[0], index) / predicted(best[0], index)
+        theta, size, _ = aligned(off[index], step(best[0], index))
+        print(f"fit_ratio_{side} = {abs(scale):.4f}")
+        print(f"fit_angle_{side}_deg = {tones.degrees(scale):.2f}")
+        print(f"fit_theta_{side}_deg = {theta:.2f}")
+        print(f"fit_m_{side} = {size:.4f}")
     print(f"fit_code = {best[0]}")
 
 
@@ -494,8 +525,9 @@ def main(argv=None):
     one.add_argument("files", nargs="+", help="sweeps sweep_code_N.txt")
     one.add_argument("--sweep-off", required=True)
     one.add_argument("--off", required=True, help="two-tone run at 27 C and 1.8 V, aux pair off")
-    one.add_argument("--on", required=True, help="two-tone run at 27 C and 1.8 V, aux pair on at --code")
-    one.add_argument("--code", type=int, required=True)
+    one.add_argument("--on", action="append", required=True,
+                     help="two-tone run at 27 C and 1.8 V, aux pair on at the --code in the same place; once or twice")
+    one.add_argument("--code", type=int, action="append", required=True)
     one.add_argument("--amplitude", type=float, required=True)
     two_tone_window(one)
     one.set_defaults(action=fit)

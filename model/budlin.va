@@ -35,7 +35,8 @@ module budlin(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, IREF, PD, DSEN, TRIM2, TRI
     parameter real ga1 = 0, ga2 = 0, ga3 = 0, ga4 = 0, ga5 = 0;
 
     // the aux pair's odd terms in a two-tone run against its static sweep,
-    // magnitude and phase in degrees
+    // magnitude and phase in degrees. The measured step already holds the aux
+    // gate's lag, so its phase is taken against the main path, not the aux one.
     parameter real kaux = 1 from [0:inf);
     parameter real chi = 0;
 
@@ -81,8 +82,8 @@ module budlin(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, IREF, PD, DSEN, TRIM2, TRI
         mn = dmain * (cos(phmain * `M_PI / 180) * vn + sin(phmain * `M_PI / 180) * dvn);
         ap = daux * (cos(phaux * `M_PI / 180) * vp + sin(phaux * `M_PI / 180) * dvp);
         an = daux * (cos(phaux * `M_PI / 180) * vn + sin(phaux * `M_PI / 180) * dvn);
-        qp = daux * (cos((phaux + chi) * `M_PI / 180) * vp + sin((phaux + chi) * `M_PI / 180) * dvp);
-        qn = daux * (cos((phaux + chi) * `M_PI / 180) * vn + sin((phaux + chi) * `M_PI / 180) * dvn);
+        qp = daux * (cos((phmain + chi) * `M_PI / 180) * vp + sin((phmain + chi) * `M_PI / 180) * dvp);
+        qn = daux * (cos((phmain + chi) * `M_PI / 180) * vn + sin((phmain + chi) * `M_PI / 180) * dvn);
         rp = cos(psi * `M_PI / 180) * vp + sin(psi * `M_PI / 180) * dvp;
         rn = cos(psi * `M_PI / 180) * vn + sin(psi * `M_PI / 180) * dvn;
 

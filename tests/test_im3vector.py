@@ -220,6 +220,99 @@ def test_fit_refuses_a_sweep_it_cannot_name(tmp_path):
     assert post.main(fit([*paths[:7], str(renamed)], sweep_off, off, on, 1)) == 1
 
 
+# The fit from two aux-on codes
+
+def fit_two(paths, sweep_off, off, runs):
+    arguments = ["fit", *paths, "--sweep-off", sweep_off, "--off", off, "--amplitude", AMPLITUDE]
+    for code, path in runs.items():
+        arguments += ["--on", path, "--code", str(code)]
+    return arguments
+
+
+def plant_steps(folder, off_vectors, steps, codes):
+    """An aux-off run and aux-on runs at the given codes, whose steps are steps(code) per side."""
+    off = write_twotone(folder / "off.txt", *off_vectors)
+    runs = {code: write_twotone(folder / f"on_{code}.txt", *(base + step for base, step in zip(off_vectors, steps(code))),
+                                1.7, 0.2, 0.9)
+            for code in codes}
+    return off, runs
+
+
+@pytest.mark.parametrize("null_code, measured", [(2, (0, 3)), (5, (1, 4)), (6, (4, 1))])
+def test_two_code_fit_finds_a_planted_null(tmp_path, capsys, null_code, measured):
+    paths, sweep_off = write_codes(tmp_path, null_code)
+    scale = 0.93 * np.exp(1j * math.radians(8))
+    static_off = static_im3(sweep_off)
+    off_vectors = [scale * q for q in static_off]
+    off, runs = plant_steps(tmp_path, off_vectors,
+                            lambda code: [scale * (q - base) for q, base in zip(static_im3(paths[code]), static_off)], measured)
+    assert post.main(fit_two(paths, sweep_off, off, runs)) == 0
+    text = capsys.readouterr().out
+    assert chosen(text, "fit_code") == [f"fit_code = {null_code}"]
+    read = figures(text)
+    assert read["fit_ratio_low"] == pytest.approx(0.93, abs=1e-3)
+    assert read["fit_angle_high_deg"] == pytest.approx(8, abs=0.1)
+    for side in ("low", "high"):
+        assert read[f"fit_theta_{side}_deg"] == pytest.approx(0, abs=0.1)
+
+
+def test_two_code_fit_moves_with_the_remainder(tmp_path, capsys):
+    # As in the one-code case, B moves the whole mixer's null from code 2 to code 5.
+    paths, sweep_off = write_codes(tmp_path, 2)
+    scale = 0.95 * np.exp(1j * math.radians(-7))
+    shift = -scale * static_im3(paths[5])[0]
+    remainder = shift + 0.2 * abs(shift) * 1j * shift / abs(shift)
+    static_off = static_im3(sweep_off)
+    off_vectors = [scale * q + remainder for q in static_off]
+    off, runs = plant_steps(tmp_path, off_vectors,
+                            lambda code: [scale * (q - base) for q, base in zip(static_im3(paths[code]), static_off)], (2, 6))
+    assert post.main(fit_two(paths, sweep_off, off, runs)) == 0
+    text = capsys.readouterr().out
+    assert chosen(text, "fit_code") == ["fit_code = 5"]
+    assert figures(text)["fit_im3_code5_dbc"] == pytest.approx(20 * math.log10(0.2 * abs(shift)), abs=0.05)
+
+
+def test_two_code_fit_follows_the_step_past_the_static_peak(tmp_path, capsys):
+    # The static IM3 stops moving after code 3, as past the aux pair's static
+    # g3 peak, while the two-tone step keeps growing by the same amount each
+    # code and cancels the aux-off vector at code 6.
+    paths = [write_sweep(tmp_path / f"sweep_code_{code}.txt", 0.25 * (min(code, 3) - 9)) for code in range(8)]
+    sweep_off = write_sweep(tmp_path / "sweep_off.txt", 2.0)
+    off_vectors = [polar(-50.0, 172.0), polar(-50.5, 174.0)]
+    unit = [-vector / 6 for vector in off_vectors]
+    off, runs = plant_steps(tmp_path, off_vectors, lambda code: [code * part for part in unit], (2, 5))
+    assert post.main(fit_two(paths, sweep_off, off, runs)) == 0
+    assert chosen(capsys.readouterr().out, "fit_code") == ["fit_code = 6"]
+    # The static shape scaled from the code-5 run alone stops at code 3 and
+    # overshoots from there on, so it settles for the lowest flat code.
+    single = {5: runs[5]}
+    assert post.main(fit_two(paths, sweep_off, off, single)) == 0
+    assert chosen(capsys.readouterr().out, "fit_code") != ["fit_code = 6"]
+
+
+def test_two_code_fit_reads_theta_of_the_step(tmp_path, capsys):
+    paths, sweep_off = write_codes(tmp_path, 3)
+    off_vectors = [polar(-51.0, 171.0), polar(-51.5, 173.0)]
+    turn = [np.exp(1j * math.radians(12)), np.exp(1j * math.radians(-9))]
+    unit = [-vector / 5 * rotation for vector, rotation in zip(off_vectors, turn)]
+    off, runs = plant_steps(tmp_path, off_vectors, lambda code: [code * part for part in unit], (1, 4))
+    assert post.main(fit_two(paths, sweep_off, off, runs)) == 0
+    read = figures(capsys.readouterr().out)
+    assert read["fit_theta_low_deg"] == pytest.approx(12, abs=0.1)
+    assert read["fit_theta_high_deg"] == pytest.approx(-9, abs=0.1)
+    # Code 5 comes nearest, with the step the size of the aux-off vector
+    assert read["fit_m_low"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_two_code_fit_refuses_one_code_twice(tmp_path):
+    paths, sweep_off = write_codes(tmp_path, 3)
+    off, runs = plant_steps(tmp_path, [polar(-51.0, 171.0), polar(-51.5, 173.0)], lambda code: [0.001j, 0.001j], (2,))
+    arguments = ["fit", *paths, "--sweep-off", sweep_off, "--off", off, "--amplitude", AMPLITUDE,
+                 "--on", runs[2], "--code", "2", "--on", runs[2], "--code", "2"]
+    assert post.main(arguments) == 1
+    assert post.main(arguments[:-2]) == 1
+
+
 # Amplitude from the trim search's log
 
 def test_search_log_sets_the_amplitude(tmp_path, capsys, sweeps):
