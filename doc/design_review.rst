@@ -326,3 +326,80 @@ shown. The table gives each with the design's answer.
        every extracted capacitor and runs about five times faster than a
        device a finger
      - CI wall time recorded in the README
+
+Review of the phase-aligned aux drive
+-------------------------------------
+
+Once the drawn core showed that the angle theta between the aux step and the
+aux-off vector limits the cancellation, the plan put a resistor R_lag in
+series with each aux gate. One reviewer read the specification, the plan with
+that change and the circuit as it stood, and worked cases by hand from the
+project's own records. Four serious faults were shown, each checked with runs
+on copies of the design before any change was kept. The table gives each
+with the design's answer and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Raising the trim range by current pushes the 600 um aux into
+       moderate inversion, so its g3 grows only about 1.2 times for 1.5
+       times the current
+     - ff_hot: the step at code 7 about half of the aux-off vector, about
+       3 dB of improvement. The copies confirmed the miss but not the
+       cause, because code 7 sat at 4 % of the aux's g3-peak current and a
+       1200 um aux did no better
+     - serious
+     - The codes are moved to bracket the two-tone optimum with every code
+       below the static g3 peak, the aux stays at 600 um, and the quad's
+       source node is made more linear (Linearity records)
+     - ``trimtable`` at three corners (g3 still rising at code 7);
+       ``ds`` at three corners; ``make ds-codes``
+   * - 2
+     - With the angle fixed, the size of the 27 C code's step at 85 C
+       decides ff_hot
+     - ff_hot: the step falls to about 0.69 of its 27 C size while the
+       aux-off vector falls to 0.93; runs gave m at 0.75 to 0.81 of its
+       27 C value at ff_hot and 1.23 to 1.28 times at ss_cold
+     - serious
+     - The whole trim current, base and DAC bits, is mirrored from one
+       PTAT reference with its own start-up
+     - ``ds`` at ss_cold and ff_hot with the code chosen at 27 C (m in its
+       fit and corner runs); ``tempshare``; ``trimtable`` at -40, 27 and
+       85 C; start-up bench of the reference
+   * - 3
+     - The model counts the lag twice
+     - tt: the aux divider's .ac phase holds the lag (about -28 degrees)
+       and the fitted step angle holds it again; a copy read a model IIP3
+       of 7.80 dBm against 13.34 dBm, 5.5 dB off against the 1 dB row
+     - serious
+     - The model takes the step's angle against the main path
+       (phmain + chi)
+     - ``tests/test_model_card.py`` (a -33 degree aux divider and a -7
+       degree step: the step keeps its angle when the divider's phase
+       moves); row ``model_iip3`` in ``ds`` at tt
+   * - 4
+     - Past the static g3 peak the fit borrows the static slope and picks
+       too low a code
+     - ss_cold: the static IM3 turns after code 5 while the two-tone step
+       keeps growing
+     - serious
+     - The fit takes the step's slope against code from two two-tone codes
+       at 27 C and 1.8 V (the searched code and a partner three codes
+       towards mid-scale)
+     - ``tests/test_im3vector.py`` (planted null, planted B, and a static
+       curve that flattens while the step grows); ``make ds-codes``
+
+The reviewer found no fault in the lag's angle over the corners (res_high_po
+within 12.5 %, about 4 degrees), R_lag mismatch (about 0.3 degrees), the
+static search's DC path, the replica loop, wake-up, power-down, power, the
+margin table, gain, LO leakage or the two-tone floors. The noise of R_lag
+reaches both pairs through the pin (about 0.1 to 0.3 dB), and the ``noise``
+bench counts it, since the kit's poly resistors are noisy in ``.noise``.

@@ -258,10 +258,13 @@ product). Once the drawn gm, aux and quad are simulated from their
 extraction, B rises to -58.5 dBc at 74 degrees (-60.3 dBc off the axis),
 and the aux pair's step grows from 1.16 to 1.25 times its static prediction
 and turns from 13 to 20 degrees (same bench and commit, extracted cells).
-The remainder is mostly at right angles to the g3 axis, so no trim code can
-cancel it. We think the aux pair's gate-side dynamics, which the static
-sweep can't see, make most of it (its step rotates with every added
-capacitance), but this was not isolated.
+We read that remainder as a fixed vector nearly at right angles to the g3
+axis, which no trim code could cancel. That reading was wrong. Later runs
+(Linearity records, "Phase-aligned aux drive") show no fixed remainder: the
+capacitance that the layout adds on SP/SN turns the aux-off vector A one way
+and the aux step X the other, and the angle theta between X and -A sets how
+far any code can go (|A| sin theta at best). The split into a static term
+and B put that angle into B.
 
 Three attempts were made on the revised design.
 
