@@ -227,10 +227,16 @@ proc model_blocks {codes} {
 }
 
 # The trim fit's step of the aux pair against its static sweep, as one phasor
-# for both sides. Note that when the fit keeps the searched code, the model's
-# aux-on IIP3 is held against the very run that gave this step, so only a
-# change of code makes model_iip3 a prediction.
-proc step_card {result prefix} {
+# for both sides, taken over to the model's own static term at the code
+# (stepscale), which is larger than the search's. Note that when the fit keeps
+# the searched code, the model's aux-on IIP3 is held against the very run
+# that gave this step, so only a change of code makes model_iip3 a prediction.
+proc step_card {result prefix code search_dir amplitude} {
+    global dir
+    set scale [fitpost "aux step scale" stepscale --sweep-off $search_dir/sweep_off.txt \
+                   --sweep-code $search_dir/sweep_code_$code.txt --static-off $dir/static/static_off.txt \
+                   --static-code $dir/static/static_code_$code.txt --amplitude $amplitude]
+    puts $scale
     set real 0.0
     set imaginary 0.0
     foreach side {low high} {
@@ -239,8 +245,8 @@ proc step_card {result prefix} {
         set real [expr {$real + $ratio * cos($angle) / 2}]
         set imaginary [expr {$imaginary + $ratio * sin($angle) / 2}]
     }
-    set ratio [expr {hypot($real, $imaginary)}]
-    set angle [expr {atan2($imaginary, $real) * 180 / acos(-1)}]
+    set ratio [expr {hypot($real, $imaginary) / [value $scale static_ratio]}]
+    set angle [expr {atan2($imaginary, $real) * 180 / acos(-1) - [value $scale static_ratio_deg]}]
     puts "${prefix}_ratio = [format %.4f $ratio]"
     puts "${prefix}_deg = [format %.2f $angle]"
     return "kaux=[format %.6g $ratio] chi=[format %.4f $angle]"
@@ -269,7 +275,7 @@ proc model_gain {} {
 proc model_linearity {outcome transistor_on transistor_off refit} {
     global dir header
     set chosen [dict get $outcome code]
-    set aux_step [step_card [dict get $outcome fit] aux_step]
+    set aux_step [step_card [dict get $outcome fit] aux_step $chosen $dir [dict get $outcome amplitude]]
     lassign [card $chosen chosen] result chosen_card
     set probe [value $result b3_probe]
     run_parallel [dict create model_bare [model_twotone_deck model_bare 0 $chosen $chosen_card] \
@@ -283,7 +289,7 @@ proc model_linearity {outcome transistor_on transistor_off refit} {
         set corner_search [trim_search $corner_high $corner_low [slurp $header] $dir/corner]
         set corner_fit [post "corner fit" fit {*}[sweeps $dir/corner] --sweep-off $dir/corner/sweep_off.txt \
                             --off [wave off] --on [wave on] --code $chosen --amplitude [dict get $corner_search amplitude]]
-        set aux_step [step_card $corner_fit corner_aux_step]
+        set aux_step [step_card $corner_fit corner_aux_step $chosen $dir/corner [dict get $corner_search amplitude]]
     }
     set fitted "$chosen_card b3=[value $result b3] psi=[value $result psi] $aux_step"
     run_parallel [dict create model_off [model_twotone_deck model_off 0 $chosen $fitted] \

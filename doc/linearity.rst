@@ -12,6 +12,102 @@ taken away. Only the part of B along the g3 axis can be cancelled by a trim
 code. All figures come from the ``im3vector`` design bench unless a line says
 otherwise, at -20 dBm per tone, lower product.
 
+Phase-aligned aux drive
+-----------------------
+
+Read as phasors, the aux-off IM3 is a vector A and the aux pair adds a step
+X whose size the code sets and whose angle the circuit sets. No code can
+leave less than \|A\| sin theta, where theta is the angle between X and -A,
+so a 6 dB improvement needs theta under about 14 degrees and 10 dB under
+about 6 degrees, then a code whose step is within 25 % or 10 % of \|A\|.
+The ``im3vector`` bench prints theta and m = \|X\| / \|A\| for both
+products, the spread of theta between them, and the improvement that the
+worse theta allows (``best_theta_iip3_delta_db``).
+
+On the drawn core the capacitance on SP/SN turned A and X 32 degrees apart
+at tt. R_lag, a res_high_po in series with each aux gate in
+``budlin_rfin``, lags the aux drive by about atan(omega R_lag C_gate) and
+turns X with it. ``make lag-sweep`` ran ``im3vector`` at code 4 at the
+three corners for three lengths of the two W 5.73 um units that make each
+R_lag (started 2026-12-24 08:00 UTC on commit 167e075, gm, aux and quad
+extracted; the resistance is the PDK's res_high_po at tt for the two units
+in parallel). Figures are for the lower and upper product.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit length, um
+     - Corner
+     - theta, deg
+     - m
+     - Improvement theta allows, dB
+     - Improvement at code 4, dB
+   * - 1.6 (81 ohm)
+     - tt
+     - +6.6 / +2.9
+     - 0.65 / 0.64
+     - 9.4
+     - 4.38
+   * - 1.6 (81 ohm)
+     - ss_cold
+     - +7.7 / +5.3
+     - 0.78 / 0.77
+     - 8.7
+     - 6.02
+   * - 1.6 (81 ohm)
+     - ff_hot
+     - +3.2 / -10.0
+     - 0.41 / 0.42
+     - 7.6
+     - 2.28
+   * - 2.25 (100 ohm)
+     - tt
+     - +1.6 / -2.2
+     - 0.59 / 0.58
+     - 14.1
+     - 3.75
+   * - 2.25 (100 ohm)
+     - ss_cold
+     - +2.6 / +0.2
+     - 0.69 / 0.68
+     - 13.4
+     - 5.04
+   * - 2.25 (100 ohm)
+     - ff_hot
+     - -2.1 / -15.7
+     - 0.38 / 0.39
+     - 5.7
+     - 2.00
+   * - 2.9 (118 ohm)
+     - tt
+     - -3.4 / -7.3
+     - 0.53 / 0.52
+     - 9.0
+     - 3.12
+   * - 2.9 (118 ohm)
+     - ss_cold
+     - -2.3 / -4.9
+     - 0.61 / 0.60
+     - 10.7
+     - 3.96
+   * - 2.9 (118 ohm)
+     - ff_hot
+     - -7.2 / -21.1
+     - 0.35 / 0.36
+     - 4.4
+     - 1.72
+
+theta falls by about 0.27 degrees per ohm at every corner. Over the five
+products other than ff_hot's upper one the mean is +5.1, 0.0 and -5.0
+degrees at the three lengths, and with ff_hot's upper product +2.6, -2.6
+and -7.7. The two products at ff_hot sit 13 to 14 degrees apart at every
+length, because the OP/ON common mode at the 5 MHz beat adds products of
+opposite phase at 5 and 20 MHz, which the lag can't centre. We chose
+1.9 um (90 ohm), which puts ss_cold's lower product and ff_hot's mean about
+equally far from zero, near +5.6 and -5.6 degrees. m falls with the lag
+(the gate sees cos phi of the drive) and is 0.38 to 0.78 at code 4, so the
+trim range has to move up.
+
 Remainder at tt
 ---------------
 

@@ -293,6 +293,35 @@ def tables(arguments):
     write_csv(folder / "power.csv", sorted(rows, key=lambda row: (row["state"], float(row["level_dbm"]))))
 
 
+def stepscale(arguments):
+    """The model's own static aux step against the trim search's, at one code.
+
+    The fit measures the aux pair's two-tone step against the static step of
+    the whole transfer at the IF output, while the model applies it to the
+    static step of the current into the quad sources with the outputs held.
+    The two differ (by about 1.5 at tt), so the model's kaux is the fitted
+    ratio over this one."""
+    search_off = post.sweep_im3(arguments.sweep_off, arguments.amplitude)
+    search_code = post.sweep_im3(arguments.sweep_code, arguments.amplitude)
+    voltage, off = side_current(arguments.static_off)
+    voltage_code, on = side_current(arguments.static_code)
+    if not np.allclose(voltage, voltage_code):
+        raise tones.MeasureError("the held sweeps with the aux pair off and on differ in drive")
+    # Each side is driven with half the differential pin amplitude.
+    held_off = tones.transfer_im3_phasors(voltage, off, 0.0, arguments.amplitude / 2)
+    held_code = tones.transfer_im3_phasors(voltage, on, 0.0, arguments.amplitude / 2)
+    ratios = []
+    for index in range(2):
+        search = search_code[index] - search_off[index]
+        held = held_code[index] - held_off[index]
+        if abs(search) == 0:
+            raise tones.MeasureError("the trim search's sweeps give no aux step")
+        ratios.append(held / search)
+    ratio = sum(ratios) / 2
+    print(f"static_ratio = {abs(ratio):.4f}")
+    print(f"static_ratio_deg = {tones.degrees(ratio):.2f}")
+
+
 def write_csv(path, rows):
     lines = [",".join(rows[0])] + [",".join(row.values()) for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -344,6 +373,14 @@ def main(argv=None):
     one.add_argument("--stop", type=float, default=0.5e-6)
     one.add_argument("--input-dbm", type=float, required=True)
     one.set_defaults(action=levels)
+
+    one = commands.add_parser("stepscale")
+    one.add_argument("--sweep-off", required=True, help="trim search sweep, aux pair off")
+    one.add_argument("--sweep-code", required=True, help="trim search sweep at the code")
+    one.add_argument("--static-off", required=True, help="the model bench's held sweep, aux pair off")
+    one.add_argument("--static-code", required=True, help="the model bench's held sweep at the code")
+    one.add_argument("--amplitude", type=float, required=True, help="differential pin amplitude per tone")
+    one.set_defaults(action=stepscale)
 
     one = commands.add_parser("tables")
     one.add_argument("folder", help="copy of the model bench's run, a folder per corner")
