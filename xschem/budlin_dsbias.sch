@@ -57,60 +57,48 @@ C {devices/lab_pin.sym} 420 270 0 1 {name=l37 lab=IDS}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l38 lab=IDS}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l40 lab=VSS}
-T {25 uA diode on IDS, no series switch so that the source keeps its headroom at ss_cold} 440 240 0 0 0.2 0.2 {}
+T {25 uA diode on IDS for the OTA tail mirror, no series switch so that the source keeps its headroom at ss_cold} 440 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MREFPD L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l41 lab=IDS}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l42 lab=ENB}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l44 lab=VSS}
 T {IDS to VSS when disabled, taking the 25 uA} 840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MPTAT L=1 W=40 nf=8 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l45 lab=PSUM}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l46 lab=IDS}
-C {devices/lab_pin.sym} 1220 330 0 1 {name=l47 lab=PTS}
-C {devices/lab_pin.sym} 1220 300 0 1 {name=l48 lab=VSS}
-T {8 units against MREF, delta-VGS over RPTAT} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=RPTAT W=0.69 L=7.4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 270 0 1 {name=l49 lab=PTS}
-C {devices/lab_pin.sym} 1600 330 0 1 {name=l50 lab=VSS}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l51 lab=VSS}
-T {sets the PTAT share} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MFIX L=1 W=1.9 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l52 lab=PSUM}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l53 lab=IDS}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l55 lab=VSS}
 T {constant share} 2040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MD0 L=2 W=2.2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MD0 L=4 W=1.75 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l56 lab=SW0}
-C {devices/lab_pin.sym} 2380 300 0 0 {name=l57 lab=IDS}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l57 lab=PTN}
 C {devices/lab_pin.sym} 2420 330 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 2420 300 0 1 {name=l59 lab=VSS}
-T {DAC LSB, 5 uA into PSUM} 2440 240 0 0 0.2 0.2 {}
+T {DAC LSB, one PTAT unit (about 6.9 uA) into PSUM} 2440 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MS0 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 270 0 1 {name=l60 lab=PSUM}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l61 lab=TRIM0}
 C {devices/lab_pin.sym} 2820 330 0 1 {name=l62 lab=SW0}
 C {devices/lab_pin.sym} 2820 300 0 1 {name=l63 lab=VSS}
 T {TRIM0 switch} 2840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MD1 L=2 W=4.4 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MD1 L=4 W=3.5 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l64 lab=SW1}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l65 lab=IDS}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l65 lab=PTN}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l67 lab=VSS}
-T {DAC bit 1, 2 LSB} 40 540 0 0 0.2 0.2 {}
+T {DAC bit 1, two units} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MS1 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l68 lab=PSUM}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l69 lab=TRIM1}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l70 lab=SW1}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l71 lab=VSS}
 T {TRIM1 switch} 440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MD2 L=2 W=8.8 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MD2 L=4 W=7 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l72 lab=SW2}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l73 lab=IDS}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l73 lab=PTN}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l75 lab=VSS}
-T {DAC bit 2, 4 LSB} 840 540 0 0 0.2 0.2 {}
+T {DAC bit 2, four units} 840 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MS2 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l76 lab=PSUM}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l77 lab=TRIM2}
@@ -129,12 +117,12 @@ C {devices/lab_pin.sym} 1980 600 0 0 {name=l85 lab=EN}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l86 lab=VDD}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l87 lab=VDD}
 T {PSUM to VDD when disabled} 2040 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MOUT L=0.5 W=12 nf=3 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MOUT L=0.5 W=10.5 nf=3 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 630 0 1 {name=l88 lab=RD}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l89 lab=PSUM}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l90 lab=VDD}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l91 lab=VDD}
-T {trimmed current into the replica, 0.15 of PSUM, which centres the codes on the static IM3 null} 2440 540 0 0 0.2 0.2 {}
+T {scale of the whole trim range, about 0.14 of PSUM into the replica; W 10.5 puts every code within 1 % of the former IDS-based DAC at tt and 27 C} 2440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MREP L=0.15 W=90 nf=18 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l92 lab=RD}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l93 lab=RGATE}
@@ -241,6 +229,77 @@ C {devices/lab_pin.sym} 380 1500 0 0 {name=l157 lab=FLG}
 C {devices/lab_pin.sym} 420 1530 0 1 {name=l158 lab=CM}
 C {devices/lab_pin.sym} 420 1500 0 1 {name=l159 lab=VSS}
 T {holds CM at the floor when SP/SN collapse} 440 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MBASE L=4 W=10.5 nf=6 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l160 lab=PSUM}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l161 lab=PTN}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l162 lab=VSS}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l163 lab=VSS}
+T {base current, six PTAT units into PSUM} 1240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MPTA L=4 W=40 nf=8 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 1470 0 1 {name=l164 lab=VDD}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=l165 lab=PTP}
+C {devices/lab_pin.sym} 820 1530 0 1 {name=l166 lab=PTN}
+C {devices/lab_pin.sym} 820 1500 0 1 {name=l167 lab=VDD}
+T {core mirror, L 4 so that the unit current moves about 2 % from 1.62 to 1.98 V} 840 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MPTB L=4 W=40 nf=8 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 1470 0 1 {name=l168 lab=VDD}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l169 lab=PTP}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=l170 lab=PTP}
+C {devices/lab_pin.sym} 1220 1500 0 1 {name=l171 lab=VDD}
+T {matches MPTA, wide so that MPTN8 keeps 0.2 V at ss_cold} 1240 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MPTN1 L=4 W=1.75 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 1470 0 1 {name=l172 lab=PTN}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l173 lab=PTN}
+C {devices/lab_pin.sym} 1620 1530 0 1 {name=l174 lab=VSS}
+C {devices/lab_pin.sym} 1620 1500 0 1 {name=l175 lab=VSS}
+T {PTAT unit, moderate inversion, so the falling mobility makes up for the rising res_high_po} 1640 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MPTN8 L=4 W=14 nf=8 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 1470 0 1 {name=l176 lab=PTP}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l177 lab=PTN}
+C {devices/lab_pin.sym} 2020 1530 0 1 {name=l178 lab=PTR}
+C {devices/lab_pin.sym} 2020 1500 0 1 {name=l179 lab=VSS}
+T {eight units against MPTN1} 2040 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 1500 0 0 {name=RPT W=0.69 L=61 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 1470 0 1 {name=l180 lab=PTR}
+C {devices/lab_pin.sym} 2400 1530 0 1 {name=l181 lab=VSS}
+C {devices/lab_pin.sym} 2380 1500 0 0 {name=l182 lab=VSS}
+T {29 kohm, unit current about 6.9 uA at tt and 27 C, falling as 1/R squared} 2440 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1500 0 0 {name=MPTPU L=0.15 W=0.5 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 1470 0 1 {name=l183 lab=VDD}
+C {devices/lab_pin.sym} 2780 1500 0 0 {name=l184 lab=EN}
+C {devices/lab_pin.sym} 2820 1530 0 1 {name=l185 lab=PTP}
+C {devices/lab_pin.sym} 2820 1500 0 1 {name=l186 lab=VDD}
+T {PTP to VDD when disabled} 2840 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MPTPD L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l187 lab=PTN}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l188 lab=ENB}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l189 lab=VSS}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l190 lab=VSS}
+T {PTN to VSS when disabled} 40 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=MSTP L=20 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 1770 0 1 {name=l191 lab=VDD}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l192 lab=ENB}
+C {devices/lab_pin.sym} 420 1830 0 1 {name=l193 lab=STX}
+C {devices/lab_pin.sym} 420 1800 0 1 {name=l194 lab=VDD}
+T {start-up pull-up, about 0.5 uA and only while enabled} 440 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MSTS L=4 W=1.75 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 1770 0 1 {name=l195 lab=STX}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l196 lab=PTN}
+C {devices/lab_pin.sym} 820 1830 0 1 {name=l197 lab=VSS}
+C {devices/lab_pin.sym} 820 1800 0 1 {name=l198 lab=VSS}
+T {one unit, pulls STX low once the core runs} 840 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=MST L=0.5 W=1 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=l199 lab=PTP}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l200 lab=STX}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l201 lab=VSS}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=l202 lab=VSS}
+T {start-up kick, pulls PTP down while the core is off} 1240 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=MSTD L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 1770 0 1 {name=l203 lab=STX}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=l204 lab=ENB}
+C {devices/lab_pin.sym} 1620 1830 0 1 {name=l205 lab=VSS}
+C {devices/lab_pin.sym} 1620 1800 0 1 {name=l206 lab=VSS}
+T {STX to VSS when disabled} 1640 1740 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 2000 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 160 2000 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 320 2000 0 0 {name=p3 lab=PD}
