@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 2420 630 0 1 {name=l88 lab=RD}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l89 lab=PSUM}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l90 lab=VDD}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l91 lab=VDD}
-T {scale of the whole trim range, about 0.14 of PSUM into the replica; W 10.5 puts every code within 1 % of the former IDS-based DAC at tt and 27 C} 2440 540 0 0 0.2 0.2 {}
+T {scale of the whole trim range, about 0.15 of PSUM into the replica. W 10.5 puts every code within 1 % of the former IDS-based DAC at tt and 27 C. The ratio is not linear in W at these finger widths (W 11 gave 0.94 of W 12), so rerun trimtable after moving it} 2440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MREP L=0.15 W=90 nf=18 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l92 lab=RD}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l93 lab=RGATE}
@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} 1220 1470 0 1 {name=l168 lab=VDD}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l169 lab=PTP}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l170 lab=PTP}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l171 lab=VDD}
-T {matches MPTA, wide so that MPTN8 keeps 0.2 V at ss_cold} 1240 1440 0 0 0.2 0.2 {}
+T {matches MPTA, wide so that MPTN8 keeps 0.24 V across it at ss_cold} 1240 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MPTN1 L=4 W=1.75 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1620 1470 0 1 {name=l172 lab=PTN}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l173 lab=PTN}
