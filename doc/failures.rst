@@ -371,3 +371,18 @@ Model IIP3 away from the fitted code and away from tt
    that follows the code needs a second two-tone code in the fit, which is
    not built, so only the model's gain and its IIP3 at the fitted code at
    tt are held by rows.
+
+Model IIP3 3.4 dB high once the aux drive was lagged
+   With R_lag in place and the step's angle taken against the main path,
+   the ``ds`` bench at tt (commit 68dba96, gm, aux and quad extracted) read
+   a model IIP3 of 14.72 dBm against 11.31 dBm on the transistors at code
+   7. The model's aux step had the right angle (-5.7 degrees against -4.4
+   and -7.1 on the transistors) but was 3.9 dB too large. The trim fit
+   measures the step against the static step of the whole transfer at the
+   IF output, while the model applies the ratio to the static step of the
+   current into the quad sources with the outputs held, which is 1.52 times
+   larger at that code (a scratch comparison of the two runs' sweeps).
+   Before the lag, theta was about 30 degrees and the improvement hardly
+   depended on the step's size, so the error did not show. The model bench
+   now divides the fitted ratio by that factor (``meas.model stepscale``)
+   before it becomes kaux.
