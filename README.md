@@ -1,10 +1,10 @@
 # Budlin
 
-Budlin is a linearized double-balanced downconversion mixer macro for the first IF of a superheterodyne receiver on SKY130. It converts 1.010 GHz to a 10 MHz IF against a 1.000 GHz LO at 0 dBm. The main transconductors run in strong inversion, where their g3 is negative, and a weak-inversion auxiliary pair in parallel supplies a positive g3 that cancels it (derivative superposition). The auxiliary bias comes from a replica loop with a 3-bit static trim.
+Budlin is a linearized double-balanced downconversion mixer macro for the first IF of a superheterodyne receiver on SKY130. It converts 1.010 GHz to a 10 MHz IF against a 1.000 GHz LO at 0 dBm. The main transconductors run in strong inversion, where their g3 is negative, and a weak-inversion auxiliary pair in parallel supplies a positive g3 that cancels it (derivative superposition). The auxiliary bias comes from a replica loop with a 3-bit static trim, and the whole trim current is mirrored from one PTAT reference, so the code chosen at 27 C keeps its meaning over temperature. A 90 ohm resistor in series with each aux gate (R_lag) lags the aux drive so that the aux pair's IM3 step lines up with the IM3 of the rest of the mixer at 1 GHz ([Linearity records](doc/linearity.rst), "Phase-aligned aux drive").
 
 ```
 RFP,RFN --rfin--+-- gm   (main pair, 48 um a side) -----+                inject (PMOS, common-mode loop) --+
-                +-- aux  (aux pair, 600 um, weak inv.) --+-- SP,SN -- quad -- OP,ON -- load (760 ohm) -----+-- ifbuf -- IFP,IFN
+                +-- R_lag (90 ohm) -- aux (600 um, weak inv.) --+-- SP,SN -- quad -- OP,ON -- load (760 ohm) --+-- ifbuf -- IFP,IFN
                                    sink (NMOS) ----------+            |
 LOP,LON -- limiter (two CML stages, LO high = SP/SN target + quad-density replica VGS) -- QP,QN
 IREF, PD, DSEN, TRIM[2:0] -- bias, dsbias -- VBGM VBAUX VBNLO VBNIF VBP PDB (dsbias senses SP,SN)
@@ -141,6 +141,7 @@ Design runs that are not part of the check:
 | `make gsweep` | g1 and g3 of the main pair, the aux pair and the composite, three corners |
 | `make ds-fine` | the ds bench at every corner, again at half the step, and the agreement of IIP3 and its improvement |
 | `make ds-codes` | the two-tone improvement at all eight trim codes at tt |
+| `make lag-sweep` | theta and m of both IM3 products at three corners for each R_lag length (`LAG_LENGTHS`), each in a copy of the sources under `build/lag-sweep` |
 | `make ds-mismatch` | the ds two-tone runs at tt over 10 fixed mismatch seeds, holding the nominal code, and their spread |
 | `make ds-vectors` | the IM3 vectors of a finished ds run at every corner (`DS_VECTORS`, the normal half of ds-fine by default) |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, and their table |
@@ -153,7 +154,7 @@ Design runs that are not part of the check:
 | `python3 doc/results.py VALUES --run NAME` | the datasheet's results table from a sign-off run's `spec/values.csv` |
 | `python3 doc/area.py` | the device-area estimate of the cells that are not drawn |
 
-The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`, `tempshare`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux pair's step against its static prediction, and the remainder B with its part off the g3 axis, and `tempshare` the static cancellation at every code at 27 C and at the corner's own supply and temperature ([Linearity records](doc/linearity.rst)).
+The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`, `tempshare`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux step's angle theta against the aux-off vector and its size m for both products (with `BUDLIN_CODE` it holds a code and skips the static search), the step against its static prediction, and the remainder B with its part off the g3 axis, and `tempshare` the static cancellation at every code at 27 C and at the corner's own supply and temperature ([Linearity records](doc/linearity.rst)).
 
 ### Records made before the trim reference change
 
