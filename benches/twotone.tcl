@@ -257,11 +257,13 @@ proc sweeps {{dir ""}} {
 
 # Two tones, by default at the corner's own supply and temperature and at
 # -20 dBm available per tone (arf, open-circuit amplitude per pin). The deck
-# writes name.txt (IF and VBAUX) in its own folder.
+# writes name.txt (IF and VBAUX) in its own folder, and with commonmode set
+# also name_cm.txt, the OP/ON mean.
 set step [expr {5e-12 * $scale}]
 set reltol [expr {1e-5 * $scale}]
+set commonmode 0
 proc twotone_deck {name dsen code {text ""} {amplitude ""}} {
-    global header includes alo arf step reltol
+    global header includes alo arf step reltol commonmode
     if {$text eq ""} { set text [slurp $header] }
     if {$amplitude eq ""} { set amplitude $arf }
     set deck "* two tones, $name\n$text$includes[macro_frame $dsen $code]"
@@ -269,10 +271,18 @@ proc twotone_deck {name dsen code {text ""} {amplitude ""}} {
     append deck "vrfn1 rfne rfnm dc 0 sin(0 -$amplitude 1.01g 1u)\nvrfn2 rfnm 0 dc 0 sin(0 -$amplitude 1.015g 1u)\n"
     append deck "vlop lope 0 dc 0 sin(0 $alo 1g)\nvlon lone 0 dc 0 sin(0 -$alo 1g)\n"
     append deck ".option reltol=$reltol abstol=1e-14 vntol=1e-8 chgtol=1e-16\n"
-    append deck ".save v(ifp) v(ifn) v(xdut.vbaux)\n"
+    if {!$commonmode} {
+        append deck ".save v(ifp) v(ifn) v(xdut.vbaux)\n"
+        append deck ".tran 25p 1.5u 0 $step\n"
+        append deck ".control\nset num_threads=1\nrun\nlet vif = v(ifp)-v(ifn)\nlet vbaux = v(xdut.vbaux)\nlinearize vif vbaux\n"
+        append deck "set wr_singlescale\nwrdata $name.txt vif vbaux\n.endc\n.end\n"
+        return $deck
+    }
+    append deck ".save v(ifp) v(ifn) v(xdut.vbaux) v(xdut.xopen.op) v(xdut.xopen.on)\n"
     append deck ".tran 25p 1.5u 0 $step\n"
-    append deck ".control\nset num_threads=1\nrun\nlet vif = v(ifp)-v(ifn)\nlet vbaux = v(xdut.vbaux)\nlinearize vif vbaux\n"
-    append deck "set wr_singlescale\nwrdata $name.txt vif vbaux\n.endc\n.end\n"
+    append deck ".control\nset num_threads=1\nrun\nlet vif = v(ifp)-v(ifn)\nlet vbaux = v(xdut.vbaux)\n"
+    append deck "let vcm = (v(xdut.xopen.op)+v(xdut.xopen.on))/2\nlinearize vif vbaux vcm\n"
+    append deck "set wr_singlescale\nwrdata $name.txt vif vbaux\nwrdata ${name}_cm.txt vcm\n.endc\n.end\n"
     return $deck
 }
 

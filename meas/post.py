@@ -102,6 +102,7 @@ def wake(arguments):
 TONES = (10e6, 15e6)
 PRODUCTS = (5e6, 20e6)
 SIDES = ("low", "high")
+BEATS = (5e6, 10e6, 15e6, 20e6)
 
 
 def read_twotone(path, start, stop, input_dbm):
@@ -131,6 +132,15 @@ def twotone(arguments):
     print(f"{arguments.name}_floor_margin_db = {result['floor_margin_db']:.2f}")
     print(f"{arguments.name}_halves_db = {result['halves_db']:.5f}")
     print(f"{arguments.name}_vbaux_drift_mv = {result['vbaux_drift'] * 1e3:.4f}")
+
+
+def commonmode(arguments):
+    """OP/ON common mode of a two-tone run at the beat and its harmonics, in mV peak."""
+    data = tones.read_columns(run_folder(arguments.file), 2)
+    mean, rate = tones.uniform_window(data[:, 0], data[:, 1], arguments.start, arguments.stop)
+    for frequency in BEATS:
+        level = tones.amplitude(mean, rate, frequency) * 1e3
+        print(f"{arguments.name}_cm_{frequency / 1e6:g}mhz_mv = {level:.4f}")
 
 
 def dbv(peak):
@@ -466,6 +476,12 @@ def main(argv=None):
     one.add_argument("--name", required=True)
     two_tone_window(one)
     one.set_defaults(action=twotone)
+
+    one = commands.add_parser("commonmode")
+    one.add_argument("file")
+    one.add_argument("--name", required=True)
+    two_tone_window(one)
+    one.set_defaults(action=commonmode)
 
     one = commands.add_parser("levels")
     one.add_argument("file")

@@ -246,3 +246,14 @@ def test_spread_refuses_a_sample_without_figures(tmp_path):
     broken.mkdir()
     (broken / "command.log").write_text("code = 4\n")
     assert post.main(["spread", str(tmp_path)]) == 1
+
+
+def test_commonmode_reads_the_beat(tmp_path, capsys):
+    time = np.arange(0, 1.5e-6, 25e-12)
+    mean = 1.05 + 3e-3 * np.cos(2 * np.pi * 5e6 * time + 0.4) + 0.5e-3 * np.cos(2 * np.pi * 20e6 * time)
+    np.savetxt(tmp_path / "on_cm.txt", np.column_stack([time, mean]))
+    assert post.main(["commonmode", str(tmp_path / "on_cm.txt"), "--name", "on"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["on_cm_5mhz_mv"]) == pytest.approx(3.0, abs=1e-3)
+    assert float(figures["on_cm_20mhz_mv"]) == pytest.approx(0.5, abs=1e-3)
+    assert float(figures["on_cm_10mhz_mv"]) < 1e-3

@@ -19,8 +19,10 @@ if {$held eq ""} {
     set chosen $held
 }
 
+set commonmode 1
 run_parallel [dict create off [twotone_deck off 0 $chosen] on [twotone_deck on 1 $chosen]] 2
 foreach name {on off} { set iip3($name) [twotone_post $name] }
+foreach name {on off} { puts [post "common mode $name" commonmode $dir/$name/${name}_cm.txt --name $name] }
 set static {}
 if {$held eq ""} {
     set static [list --sweep-off $dir/sweep_off.txt --sweep-on $dir/sweep_code_$chosen.txt --amplitude [dict get $search amplitude]]
