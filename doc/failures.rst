@@ -288,6 +288,32 @@ pending list. Closing it needs an aux path whose dynamic IM3 matches its
 static g3 in phase at 1 GHz, for example a matched phase correction on the
 aux gates, and that is a change to the architecture.
 
+Common-mode loop
+----------------
+
+IM3 products 15 degrees apart at ff_hot
+   With the aux pair on, the lower and upper IM3 products' theta read -1.5
+   and -16.0 degrees at ff_hot (-20 dBm per tone, code 7), and the OP/ON
+   mean carried 2.96 mV at the 5 MHz beat. The loop crossed at 9 to 14 MHz,
+   so at 5 MHz it lowered the common-mode impedance at OP/ON only from about
+   580 to 270 ohm a side. The second stage of the loop is now ten times
+   wider and carries 250 uA, which puts the crossing at 33 to 45 MHz, and a
+   PMOS helper pair whose gates take the OP/ON mean through 1.4 pF adds a
+   common-mode conductance that damps the loop. The beat fell to 0.44 mV and
+   the products moved to -0.6 and -1.8 degrees (``BUDLIN_CODE=7 signoff sim
+   signoff/budlin.toml im3vector --corner ff_hot``), with the loop's margin
+   at 53 degrees worst (``cmloop`` at ss_cold).
+
+Helper pair took the whole injection current
+   A first helper had its gates driven from a copy of the loop's second
+   stage into a 30 kohm resistor, so that it would integrate over the
+   beat. Its DC gain was close to the main loop's 48 dB, so the two loops
+   shared the DC correction, and at ff_hot the helper ended up carrying
+   0.79 mA while MINJP fell to 1 uA (scratch AC runs on the schematic). The
+   helper's gate now takes its DC level from a replica through 100 kohm and
+   sees OP/ON only through capacitors, so the main loop alone sets the DC
+   operating point.
+
 Benches
 -------
 
