@@ -263,6 +263,55 @@ def im3vector(arguments):
         print(f"best_iip3_delta_db = {(worst_off - worst_perpendicular) / 2:.3f}")
 
 
+RF_TONES = (1.010e9, 1.015e9)
+RF_PRODUCTS = (1.005e9, 1.020e9)
+
+
+def rf_im3(path, column, columns, arguments, checked=True):
+    """IM3 phasors of one column of a record at RF, after the floor and halves checks unless told otherwise.
+
+    The gate difference of a clean input network sits near the numerical floor,
+    so that one is read unchecked."""
+    data = tones.read_columns(path, columns)
+    samples, rate = tones.uniform_window(data[:, 0], data[:, column], arguments.start, arguments.stop)
+    if checked:
+        try:
+            tones.two_tone(samples, rate, RF_TONES, RF_PRODUCTS, arguments.input_dbm, GRID)
+        except tones.MeasureError as error:
+            raise tones.MeasureError(f"{path}, column {column}: {error}") from None
+    return tones.im3_phasors(samples, rate, RF_TONES, RF_PRODUCTS)
+
+
+def srcnode(arguments):
+    """Aux-off IM3 of the main pair alone against the rest of the mixer with the main pair linear.
+
+    The main pair's record is its drain current difference with the drains
+    held, read at RF. The linear run's IF is read as a two-tone run, its SP - SN
+    and gate difference at RF, and its OP - ON at IF to split off the
+    followers. The margin is how far the remainder sits below the main pair's
+    own IM3, product by product."""
+    main = rf_im3(run_folder(arguments.main), 1, 2, arguments)
+    remainder = twotone_im3(run_folder(arguments.linear), arguments)
+    source = rf_im3(run_folder(arguments.nodes), 1, 4, arguments)
+    gate = rf_im3(run_folder(arguments.nodes), 2, 4, arguments, checked=False)
+    data = tones.read_columns(run_folder(arguments.nodes), 4)
+    samples, rate = tones.uniform_window(data[:, 0], data[:, 3], arguments.start, arguments.stop)
+    drain = tones.im3_phasors(samples, rate, TONES, PRODUCTS)
+    margins = []
+    for index, side in enumerate(SIDES):
+        margins.append(dbc(main[index]) - dbc(remainder[index]))
+        print(f"main_im3_{side}_dbc = {dbc(main[index]):.3f}")
+        print(f"main_im3_{side}_deg = {tones.degrees(main[index]):.2f}")
+        print(f"remainder_im3_{side}_dbc = {dbc(remainder[index]):.3f}")
+        print(f"remainder_im3_{side}_deg = {tones.degrees(remainder[index]):.2f}")
+        print(f"source_im3_{side}_dbc = {dbc(source[index]):.3f}")
+        print(f"gate_im3_{side}_dbc = {dbc(gate[index]):.3f}")
+        print(f"quad_drain_im3_{side}_dbc = {dbc(drain[index]):.3f}")
+        print(f"quad_drain_im3_{side}_deg = {tones.degrees(drain[index]):.2f}")
+        print(f"srcnode_margin_{side}_db = {margins[-1]:.3f}")
+    print(f"srcnode_margin_db = {min(margins):.3f}")
+
+
 def angle_between(step_low, step_high, off_low, off_high):
     """Difference of the two products' theta, in degrees from -180 to 180."""
     return tones.degrees((step_low / -off_low) / (step_high / -off_high))
@@ -489,6 +538,13 @@ def main(argv=None):
     level.add_argument("--search-log", help="the trim search's log, whose pin_code4 sets the amplitude")
     two_tone_window(one)
     one.set_defaults(action=im3vector)
+
+    one = commands.add_parser("srcnode")
+    one.add_argument("--main", required=True, help="main pair alone: time and drain current difference")
+    one.add_argument("--linear", required=True, help="two-tone run with the main pair linear: IF and VBAUX")
+    one.add_argument("--nodes", required=True, help="the same run's SP - SN, gate and OP - ON differences")
+    two_tone_window(one)
+    one.set_defaults(action=srcnode)
 
     one = commands.add_parser("fit")
     one.add_argument("files", nargs="+", help="sweeps sweep_code_N.txt")
