@@ -333,6 +333,18 @@ Scratch runs outside signoff
    replaced inside ``.control``, so every control value is taken from a
    vector of the run.
 
+Main pair's drains held at 0.23 V in the srcnode bench
+   The first version of the bench took the SP/SN level and the main pair's
+   g1 from an operating point of the whole macro with the LO pins at DC.
+   The limiter's input is AC-coupled, so the quad sat balanced with both
+   gates 0.27 V under the LO high level, and SP came out at 0.228 V against
+   0.38 V in operation (g1 11.7 mS instead of 13.3 mS at tt). The bench now
+   holds the quad gates at the corner's own LO levels from a short limiter
+   transient, as the margin table does. The model's capacitance figures for
+   the drain also left out the overlap (0.2 fF of intrinsic Cgd against
+   45 fF in all), so the drain capacitance of the linear copy is taken from
+   an .ac run of the drawn pair instead.
+
 Model
 -----
 

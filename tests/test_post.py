@@ -246,3 +246,28 @@ def test_spread_refuses_a_sample_without_figures(tmp_path):
     broken.mkdir()
     (broken / "command.log").write_text("code = 4\n")
     assert post.main(["spread", str(tmp_path)]) == 1
+
+
+def tone_pair(time, tones_hz, products_hz, level, product_db):
+    product = level * 10 ** (product_db / 20)
+    return (sum(level * np.cos(2 * np.pi * f * time) for f in tones_hz)
+            + sum(product * np.cos(2 * np.pi * f * time) for f in products_hz))
+
+
+def test_srcnode_margin_of_planted_products(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rate = 40e9
+    time = np.arange(int(1.5e-6 * rate)) / rate
+    rf = ((1.010e9, 1.015e9), (1.005e9, 1.020e9))
+    np.savetxt(tmp_path / "main.txt", np.column_stack([time, tone_pair(time, *rf, 1e-3, -58.0)]))
+    twotone_record(tmp_path, 0.0)
+    nodes = [tone_pair(time, *rf, 0.05, -52.0), tone_pair(time, *rf, 0.03, -90.0),
+             tone_pair(time, (10e6, 15e6), (5e6, 20e6), 0.2, -62.0)]
+    np.savetxt(tmp_path / "nodes.txt", np.column_stack([time, *nodes]))
+    assert post.main(["srcnode", "--main", "main.txt", "--linear", "on.txt", "--nodes", "nodes.txt"]) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "main_im3_low_dbc") == pytest.approx(-58.0, abs=1e-3)
+    assert figure(out, "remainder_im3_high_dbc") == pytest.approx(-60.0, abs=1e-3)
+    assert figure(out, "source_im3_low_dbc") == pytest.approx(-52.0, abs=1e-3)
+    assert figure(out, "quad_drain_im3_high_dbc") == pytest.approx(-62.0, abs=1e-3)
+    assert figure(out, "srcnode_margin_db") == pytest.approx(2.0, abs=1e-3)
