@@ -70,12 +70,12 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l42 lab=PD}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l44 lab=VSS}
 T {VBNLO to VSS in power-down} 840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPIF L=0.5 W=5 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPIF L=0.5 W=10 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l45 lab=VBNIF}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l46 lab=VBP}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l48 lab=VDD}
-T {25 uA into the VBNIF diode} 1240 240 0 0 0.2 0.2 {}
+T {two units, 50 uA into the VBNIF diode: 0.6 mA per follower keeps their IM3 under the quad output's} 1240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MVBNIF L=1 W=5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l49 lab=VBNIF}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l50 lab=VBNIF}

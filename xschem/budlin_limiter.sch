@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} -540 -60 0 0 {name=l48 lab=VBNLO}
 C {devices/lab_pin.sym} -500 -30 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} -500 -60 0 1 {name=l50 lab=VSS}
 T {32 units of VBNLO: 0.8 mA} -480 -70 0 0 0.2 0.2 {}
-T {Second stage, 3 mA, loads from VLO} 500 -620 0 0 0.3 0.3 {}
+T {Second stage, 3.5 mA, loads from VLO} 500 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 500 -350 0 0 {name=R12 W=5.73 L=1.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -380 0 1 {name=l54 lab=VLO}
 C {devices/lab_pin.sym} 500 -320 0 1 {name=l55 lab=QP}
@@ -106,12 +106,12 @@ C {devices/lab_pin.sym} 660 -200 0 0 {name=l65 lab=N1N}
 C {devices/lab_pin.sym} 700 -170 0 1 {name=l66 lab=T2}
 C {devices/lab_pin.sym} 700 -200 0 1 {name=l67 lab=VSS}
 T {80 um: low VOV keeps the tail out of triode at ss_cold} 720 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -60 0 0 {name=M7 L=1 W=600 nf=120 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -60 0 0 {name=M7 L=1 W=700 nf=140 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -90 0 1 {name=l68 lab=T2}
 C {devices/lab_pin.sym} 560 -60 0 0 {name=l69 lab=VBNLO}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 600 -60 0 1 {name=l71 lab=VSS}
-T {120 units of VBNLO: 3 mA} 620 -70 0 0 0.2 0.2 {}
+T {140 units of VBNLO: 3.5 mA, a steeper LO crossing shortens the time both quad devices conduct} 620 -70 0 0 0.2 0.2 {}
 T {Quad-high reference: VQH = V_T + VGS of a quad-density replica} 1400 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -420 0 0 {name=M8 L=1 W=5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1420 -450 0 1 {name=l201 lab=VPL}
