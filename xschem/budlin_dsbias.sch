@@ -123,12 +123,12 @@ C {devices/lab_pin.sym} 2380 600 0 0 {name=l89 lab=PSUM}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l90 lab=VDD}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l91 lab=VDD}
 T {scale of the whole trim range, about 0.15 of PSUM into the replica. W 10.5 puts every code within 1 % of the former IDS-based DAC at tt and 27 C. The ratio is not linear in W at these finger widths (W 11 gave 0.94 of W 12), so rerun trimtable after moving it} 2440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MREP L=0.15 W=55 nf=11 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MREP L=0.15 W=45 nf=9 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l92 lab=RD}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l93 lab=RGATE}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 2820 600 0 1 {name=l95 lab=VSS}
-T {aux replica, 11 of the 240 aux fingers: the codes sit 1.64 times higher in current, so the step with the lag reaches the aux-off vector at mid-scale} 2840 540 0 0 0.2 0.2 {}
+T {aux replica, 9 of the 240 aux fingers: twice the current of an 18-finger replica, so the lagged step reaches the aux-off vector inside the codes at ff_hot} 2840 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNLOC L=1 W=5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l96 lab=PLOC}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l97 lab=IDS}
