@@ -108,6 +108,108 @@ equally far from zero, near +5.6 and -5.6 degrees. m falls with the lag
 (the gate sees cos phi of the drive) and is 0.38 to 0.78 at code 4, so the
 trim range has to move up.
 
+Common mode at the 5 MHz beat
+-----------------------------
+
+The aux pair's even-order term in weak inversion puts a beat current at
+5 MHz into SP and SN in common mode, which the pseudo-differential
+transconductor and the quad pass to OP/ON. The quad's output conductance
+turns that common mode into products at 5 and 20 MHz of opposite phase, so
+the two IM3 products' theta drew apart, by 14.5 degrees at ff_hot. The
+first common-mode loop crossed at 9 to 14 MHz and lowered the common-mode
+impedance at 5 MHz only from about 580 to 270 ohm a side. The loop's
+second stage is now ten times wider (33 to 45 MHz crossing), a 0.1 pF MIM
+across each sense resistor cancels the sense pole, and a PMOS helper pair
+(MFP/MFN, 0.25 mA each, taken out of the injection current) whose gate
+follows the OP/ON mean through MIMs above 0.5 MHz looks like a diode to the
+common mode and like a current source to the signal. The figures are
+``BUDLIN_CODE=7 signoff sim signoff/budlin.toml im3vector`` on commit
+971a11b (before) and 89b2e93 (after), with 100 ohm R_lag, gm, aux and quad
+extracted; the common mode is the peak of the OP/ON mean with the aux on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - theta low / high / spread, before, deg
+     - after, deg
+     - Common mode at 5 MHz, mV
+     - at 20 MHz, mV
+   * - tt
+     - +1.8 / -2.2 / 4.0
+     - +6.3 / +5.9 / 0.4
+     - 3.66 to 0.49
+     - 0.155 to 0.045
+   * - ss_cold
+     - +2.9 / +0.3 / 2.6
+     - +8.5 / +8.7 / 0.2
+     - 4.32 to 0.54
+     - 0.360 to 0.071
+   * - ff_hot
+     - -1.5 / -16.0 / 14.5
+     - -0.6 / -1.8 / 1.2
+     - 2.96 to 0.44
+     - 0.103 to 0.037
+
+The gain moved by at most 0.09 dB and the loop keeps 53 degrees or more
+(``cmloop``, DSEN high and low, three corners). Since both products moved
+by about +6 degrees at tt and ss_cold, R_lag was centred again (below).
+
+Quad source node
+----------------
+
+The ``srcnode`` design bench splits the aux-off IM3 in two, with DSEN low.
+It reads the main pair's own IM3 from its drain currents with the drains
+held at the SP/SN level and its gates on the real input network, and then
+the rest of the mixer with the main pair replaced by a linear copy (its
+operating-point current, g1 and output conductance and the measured drain
+capacitance, the drawn pair left on the gates as their load). The remainder
+is read at the IF output, beside the SP-SN and OP-ON voltages. Figures are
+``signoff sim signoff/budlin.toml srcnode`` (commit 28dc2c9 and scratch
+copies of it, gm, aux and quad extracted), lower product, dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, sinks x4
+     - ss_cold, sinks x4
+     - ff_hot, sinks x4
+   * - Main pair's own
+     - -58.5
+     - -58.4
+     - -56.5
+     - -61.2
+   * - Remainder at IF
+     - -57.6
+     - -63.3
+     - -59.0
+     - -63.1
+   * - SP-SN
+     - -52.9
+     - -58.6
+     - -53.2
+     - -61.0
+   * - Remainder below the main pair
+     - -1.0
+     - 4.9
+     - 2.4
+     - 1.9
+
+Four times the sink current (quad current 1.78 to 2.46 mA at tt) cut the
+remainder by 2.2 dB, twice the follower current by 2.8 dB more and 4 mA in
+the limiter's second stage 0.5 dB more. A narrower quad gained nothing and
+a wider one broke the OTA range rule at ss_cold. Four times the sinks cost
+22.09 mW and a DSEN-low gain of 7.94 dB at ff_hot, so the design keeps
+three times the sinks (0.75 mA a side), a 3.5 mA second limiter tail and
+0.6 mA followers, which give 8.92 and 8.12 dB and 21.2 mW at ff_hot
+(``conv``, commit 3634ada). The remainder is not yet 6 dB below the main
+pair at any corner. The SP-SN IM3 falls with the square of the RF current
+over the quad current, but the quad's own output and the followers make
+the rest, and at ff_hot the main pair is so linear that the target asks for
+about -67 dBc. The split was not rerun on the kept design.
+
 Remainder at tt
 ---------------
 
