@@ -108,6 +108,66 @@ equally far from zero, near +5.6 and -5.6 degrees. m falls with the lag
 (the gate sees cos phi of the drive) and is 0.38 to 0.78 at code 4, so the
 trim range has to move up.
 
+The common-mode hold and the wider sinks moved theta up by about 6 to 10
+degrees at every corner and brought the two products together (sections
+below). ``make lag-sweep`` was run again on commit 8bf8bf5 (PTAT trim
+reference, common-mode hold, sinks three times wider, replica at 11
+fingers) for two lengths, started 2026-12-24 10:36 UTC, code 4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit length, um
+     - Corner
+     - theta, deg
+     - m
+     - Improvement theta allows, dB
+     - Improvement at code 4, dB
+   * - 1.9 (90 ohm)
+     - tt
+     - +11.7 / +12.0
+     - 0.94 / 0.94
+     - 6.8
+     - 6.85
+   * - 1.9 (90 ohm)
+     - ss_cold
+     - +13.1 / +14.4
+     - 0.98 / 0.98
+     - 6.0
+     - 6.17
+   * - 1.9 (90 ohm)
+     - ff_hot
+     - +4.9 / +3.1
+     - 0.64 / 0.65
+     - 10.7
+     - 4.41
+   * - 2.75 (114 ohm)
+     - tt
+     - +5.3 / +5.6
+     - 0.82 / 0.82
+     - 10.1
+     - 7.00
+   * - 2.75 (114 ohm)
+     - ss_cold
+     - +6.6 / +7.9
+     - 0.83 / 0.83
+     - 8.6
+     - 6.85
+   * - 2.75 (114 ohm)
+     - ff_hot
+     - -2.9 / -4.8
+     - 0.57 / 0.58
+     - 10.8
+     - 3.69
+
+theta now falls by about 7.5 to 9 degrees per micrometre at every corner,
+with ss_cold the highest and ff_hot the lowest, 9 to 11 degrees apart. We
+set 2.95 um (120 ohm), which puts them at about +5 to +6 and -5 to -7
+degrees by interpolation. m at ff_hot stays near 0.6 at code 4, so the
+replica went from 11 to 9 fingers, which raises every code's current by
+1.22 times.
+
+
 Common mode at the 5 MHz beat
 -----------------------------
 
