@@ -424,3 +424,32 @@ Model IIP3 3.4 dB high once the aux drive was lagged
    depended on the step's size, so the error did not show. The model bench
    now divides the fitted ratio by that factor (``meas.model stepscale``)
    before it becomes kaux.
+
+IIP3 improvement on the phase-aligned design
+--------------------------------------------
+
+With R_lag on the aux gates the angle theta between the aux step and the
+aux-off vector is 0 to 8 degrees at every corner (Linearity records), and
+the improvement is met at tt and ss_cold. ff_hot still misses, because the
+step at 85 C is too small. Two attempts were made on this design, each a
+``signoff sim signoff/budlin.toml ds --corner tt,ss_cold,ff_hot`` with the
+drawn gm, aux and quad extracted.
+
+1. R_lag 90 ohm, PTAT trim reference, replica at 11 fingers (commit
+   86300b0): 8.69, 9.53 and 2.92 dB at tt, ss_cold and ff_hot, code 7 at
+   every corner. At ff_hot the fit's theta was +6.0 and -13.4 degrees for
+   the two products and m 0.72 at 27 C.
+2. The common-mode hold at OP/ON, SP/SN sinks three times wider, R_lag
+   120 ohm and the replica at 9 fingers (commit 9ba3d26): 10.46, 9.02 and
+   3.46 dB, code 7 at every corner, IIP3 16.83 dBm at tt. At ff_hot the
+   27 C fit reads theta +0.8 and -1.8 degrees and m 0.79 at code 7, while
+   the corner's own runs read theta -5.3 and -7.8 degrees and m 0.55 and
+   0.56 (``meas.post im3vector`` on the ff_hot run's off and on records).
+   theta alone would allow 8.7 dB there.
+
+So at the ff process the step loses about 30 % from 27 to 85 C although
+the PTAT reference raises the aux current by 1.21 times (``trimtable`` at
+ff), and the codes end at 7 with the fit still falling. The best figure is
+3.46 dB (attempt 2). A third attempt would move the range up again, or
+give the trim current a steeper temperature slope than a PTAT current, and
+was not made for lack of time, so the row stays on the pending list.
