@@ -41,7 +41,15 @@ The table below is `spec/table.md` of `.ci/run` on a clean clone of commit 5196a
 | Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.5868 | dB | ff_hot dsen=0 | 8.5868 | 12.252 | met on the schematic |
 | Verilog-A model conversion gain, fitted at the corner, held to the gain limit of the transistors | at least 8 | 9.5314 | dB | ff_hot | 9.5314 | 13.273 | met on the schematic |
 
-The IIP3 improvement misses its 6 dB at every corner (2.80, 2.68 and 2.41 dB at tt, ss_cold and ff_hot). On the schematic the revised back end reached 5.7 to 6.05 dB at tt, and the drawn cells raise the remainder B by about 10 dB, mostly off the g3 axis ([Linearity records](doc/linearity.rst)). [Design failures](doc/failures.rst), section "IIP3 improvement below 6 dB on the revised back end", has the three attempts, and `signoff/pending` lists this row with everything not built yet.
+The table above holds the design before the phase-aligned aux drive. On the current design (R_lag 120 ohm, PTAT trim reference, common-mode hold at OP/ON, sinks three times wider; commit 9ba3d26), `signoff sim signoff/budlin.toml ds --corner tt,ss_cold,ff_hot` with the gm, aux and quad extracted gave the figures below. The CI run of this design was started at the end of the session that built it and is not recorded here yet.
+
+| Corner | Code | IIP3, dBm | Improvement, dB | theta low / high in the 27 C fit, deg | m in the 27 C fit |
+|---|---|---|---|---|---|
+| tt | 7 | 16.83 | 10.46 | +4.8 / +5.0 | 0.96 |
+| ss_cold | 7 | 13.85 | 9.02 | +4.7 / +7.0 | 0.86 |
+| ff_hot | 7 | 10.86 | 3.46 | +0.8 / -1.8 | 0.79 |
+
+The model's IIP3 at tt is within 0.53 dB of the transistors in the same run. At ff_hot the corner's own runs read theta -5.3 and -7.8 degrees and m 0.55, so the step at 85 C is too small and the row stays on the pending list ([Design failures](doc/failures.rst), "IIP3 improvement on the phase-aligned design").
 
 ## Pins
 
