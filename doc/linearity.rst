@@ -268,7 +268,10 @@ three times the sinks (0.75 mA a side), a 3.5 mA second limiter tail and
 pair at any corner. The SP-SN IM3 falls with the square of the RF current
 over the quad current, but the quad's own output and the followers make
 the rest, and at ff_hot the main pair is so linear that the target asks for
-about -67 dBc. The split was not rerun on the kept design.
+about -67 dBc. The split was not rerun on the kept design. The tt
+remainder before the change comes from the bench's first version, which
+gave the linear copy 29 fF of drain capacitance instead of the measured
+45 fF.
 
 Remainder at tt
 ---------------
