@@ -453,3 +453,12 @@ ff), and the codes end at 7 with the fit still falling. The best figure is
 3.46 dB (attempt 2). A third attempt would move the range up again, or
 give the trim current a steeper temperature slope than a PTAT current, and
 was not made for lack of time, so the row stays on the pending list.
+
+Common-mode loop at 44.8 degrees once the sinks were widened
+   The common-mode hold and the wider SP/SN sinks were designed apart.
+   Together, the injection PMOS carries the sinks' extra 0.5 mA a side,
+   its gm rose, and the loop crossed at 59.6 MHz with 44.8 degrees at
+   ss_cold (CI run of commit 246b19d, row ``cmloop_pm``). The second stage
+   went from ten to eight units (200 uA), which gives 53.6 to 58.6 degrees
+   at the three corners with crossings of 42 to 50 MHz (``cmloop`` at tt,
+   ss_cold and ff_hot), ``cm_start`` 1.69 mV at most, and the same gain.

@@ -75,18 +75,18 @@ C {devices/lab_pin.sym} 1580 400 0 0 {name=l10b lab=D2}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l10c lab=D2}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l10d lab=VDD}
 T {diode load mirrored into CMOUT} 1640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M5 L=0.5 W=50 nf=10 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M5 L=0.5 W=40 nf=8 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 370 0 1 {name=l11a lab=VDD}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l11b lab=D2}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l11c lab=CMOUT}
 C {devices/lab_pin.sym} 2020 400 0 1 {name=l11d lab=VDD}
-T {second stage pull-up, ten times M4, 250 uA at balance. Its gm into the injection gates puts the loop's crossing near 35 MHz, so OP/ON hold at the 5 MHz beat} 2040 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M6 L=1 W=50 nf=10 model=nfet_01v8 spiceprefix=X mult=1}
+T {second stage pull-up, eight times M4, 200 uA at balance. Its gm into the injection gates puts the crossing near 45 MHz with the wider sinks, so OP/ON hold at the 5 MHz beat with 45 degrees kept at ss_cold} 2040 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M6 L=1 W=40 nf=8 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l12a lab=CMOUT}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l12b lab=VBNLO}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l12c lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l12d lab=VSS}
-T {second stage pull-down, ten units to balance M5, CMOUT swings rail to rail} 40 740 0 0 0.2 0.2 {}
+T {second stage pull-down, eight units to balance M5, CMOUT swings rail to rail} 40 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MPGPU L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 770 0 1 {name=l13a lab=VDD}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l13b lab=PDB}
