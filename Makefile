@@ -95,9 +95,9 @@ ds-fine: netlists layout merged
 	$(PYTHON) -m meas.post agree build/ds-normal build/ds-fine --limit-db $(DS_AGREE_DB)
 
 # IM3 vectors of a finished ds run at every corner (the normal half of
-# ds-fine by default): the corner's own two-tone runs against the 27 C sweeps
-# at the chosen code, and the fit's two runs at 27 C and 1.8 V at the code
-# that the static search picked.
+# ds-fine by default): the corner's own two-tone runs, against the 27 C sweeps
+# at the chosen code where the run has them (tt), and the fit's runs at 27 C
+# and 1.8 V at the fit code nearer the chosen one.
 DS_VECTORS ?= build/ds-normal
 
 .PHONY: ds-vectors
@@ -106,14 +106,17 @@ ds-vectors:
 	@for corner in tt ss_cold ff_hot; do \
 	  run=$(DS_VECTORS)/$$corner; \
 	  code=$$(sed -n 's/^code = \([0-7]\)$$/\1/p' $$run/command.log); \
-	  searched=$$(sed -n 's/^search_code = \([0-7]\)$$/\1/p' $$run/command.log); \
-	  test -n "$$code" -a -n "$$searched" || { echo "$$run/command.log names no code"; exit 1; }; \
-	  $(PYTHON) -m meas.post im3vector --off $$run/off/off.txt --on $$run/on/on.txt --sweep-off $$run/sweep_off.txt \
-	    --sweep-on $$run/sweep_code_$$code.txt --search-log $$run/search.log > build/ds-vectors/$$corner.txt || exit 1; \
-	  $(PYTHON) -m meas.post im3vector --off $$run/fit_off/fit_off.txt --on $$run/fit_on/fit_on.txt \
-	    --sweep-off $$run/sweep_off.txt --sweep-on $$run/sweep_code_$$searched.txt \
-	    --search-log $$run/search.log > build/ds-vectors/$${corner}_27c.txt || exit 1; \
-	  echo "$$corner: code $$code, searched $$searched, build/ds-vectors/$$corner.txt and $${corner}_27c.txt"; \
+	  test -n "$$code" || { echo "$$run/command.log names no code"; exit 1; }; \
+	  static=""; \
+	  if [ -f $$run/sweep_code_$$code.txt ]; then \
+	    static="--sweep-off $$run/sweep_off.txt --sweep-on $$run/sweep_code_$$code.txt --search-log $$run/search.log"; \
+	  fi; \
+	  $(PYTHON) -m meas.post im3vector --off $$run/off/off.txt --on $$run/on/on.txt $$static \
+	    > build/ds-vectors/$$corner.txt || exit 1; \
+	  near=3; [ $$code -ge 5 ] && near=7; \
+	  $(PYTHON) -m meas.post im3vector --off $$run/fit_off/fit_off.txt --on $$run/fit_on$$near/fit_on$$near.txt \
+	    > build/ds-vectors/$${corner}_27c.txt || exit 1; \
+	  echo "$$corner: code $$code, 27 C fit run at code $$near, build/ds-vectors/$$corner.txt and $${corner}_27c.txt"; \
 	done
 
 # The two-tone improvement at all eight trim codes at tt, beside the code that

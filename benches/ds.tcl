@@ -31,7 +31,7 @@ if {$modelled} {
     model_blocks {0 1 2 3 4 5 6 7}
 }
 
-set outcome [trim_twotones $fitting $held]
+set outcome [trim_twotones $fitting $held $modelled]
 foreach name {on off} { set iip3($name) [twotone_post $name] }
 puts "code = [dict get $outcome code]"
 puts "iip3_dbm = $iip3(on)"

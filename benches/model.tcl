@@ -17,7 +17,7 @@ if {[info exists env(BUDLIN_MODEL_IIP3)]} {
 }
 
 model_blocks [expr {$linearity ? {0 1 2 3 4 5 6 7} : [list $gain_code]}]
-if {$linearity} { set outcome [trim_twotones 1 ""] }
+if {$linearity} { set outcome [trim_twotones 1 "" 1] }
 model_gain
 if {!$linearity} { exit 0 }
 

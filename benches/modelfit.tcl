@@ -228,9 +228,9 @@ proc model_blocks {codes} {
 
 # The trim fit's step of the aux pair against its static sweep, as one phasor
 # for both sides, taken over to the model's own static term at the code
-# (stepscale), which is larger than the search's. Note that when the fit keeps
-# the searched code, the model's aux-on IIP3 is held against the very run
-# that gave this step, so only a change of code makes model_iip3 a prediction.
+# (stepscale), which is larger than the search's. Note that when the fit picks
+# one of its own two codes, the model's aux-on IIP3 is held against a run that
+# gave this step, so only another code makes model_iip3 a prediction.
 proc step_card {result prefix code search_dir amplitude} {
     global dir
     set scale [fitpost "aux step scale" stepscale --sweep-off $search_dir/sweep_off.txt \

@@ -286,28 +286,37 @@ proc twotone_deck {name dsen code {text ""} {amplitude ""}} {
     return $deck
 }
 
-# The trim search, the fit at 27 C and 1.8 V and the corner's own two tones,
-# aux on and off. Aux-off runs start with the search: with DSEN low the trim
-# DAC is off, so they don't depend on the code and are made at mid-scale.
-# The fit measures the aux step at the searched code and at a partner three
-# codes towards mid-scale, because the step's slope against code can't be
-# borrowed from the static sweep past the aux pair's static g3 peak. At 27 C
-# and 1.8 V the fit's runs are the corner's own. A held code (a mismatch
-# sample's) skips the search and the fit. Returns the chosen code, the
-# searched one, the search's test amplitude and the fit's figures.
-proc partner_code {code} {
-    return [expr {$code <= 3 ? $code + 3 : $code - 3}]
-}
+# The fit at 27 C and 1.8 V, the corner's own two tones aux on and off, and
+# the static trim search where it is wanted. With DSEN low the trim DAC is off,
+# so the aux-off runs don't depend on the code and are made at mid-scale. The
+# fit measures the aux step at two fixed codes and takes it as a line through
+# them, because past the aux pair's static g3 peak the step's slope against
+# code can't be borrowed from the static sweep. All of these start at once,
+# since no fit code waits for the search. The search feeds the model's step
+# card and the static choice (BUDLIN_TRIM_FIT=0). At 27 C and 1.8 V the fit's
+# runs are the corner's own. A held code (a mismatch sample's) skips the
+# search and the fit. Returns the chosen code, the search's code and test
+# amplitude when it ran, and the fit's figures.
+set fit_codes {3 7}
 
-proc trim_twotones {fitting held} {
-    global dir env
+proc trim_twotones {fitting held {searching 0}} {
+    global dir env fit_codes
     set nominal [expr {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.8}]
-    if {$held ne ""} { set fitting 0 }
+    if {$held ne ""} {
+        set fitting 0
+        set searching 0
+    } elseif {!$fitting} {
+        set searching 1
+    }
     set off_code [expr {$held eq "" ? 4 : $held}]
     set background {}
     if {$fitting} {
         launch fit_off [twotone_deck fit_off 0 $off_code [nominal_header]]
         lappend background fit_off
+        foreach code $fit_codes {
+            launch fit_on$code [twotone_deck fit_on$code 1 $code [nominal_header]]
+            lappend background fit_on$code
+        }
     }
     if {!$fitting || !$nominal} {
         launch off [twotone_deck off 0 $off_code]
@@ -315,33 +324,31 @@ proc trim_twotones {fitting held} {
     }
 
     set outcome [dict create fit ""]
-    if {$held ne ""} {
-        set chosen $held
-    } else {
+    set static {}
+    if {$searching} {
         lassign [lo_levels] lohigh lolow
         set search [trim_search $lohigh $lolow]
-        set chosen [dict get $search code]
+        dict set outcome searched [dict get $search code]
         dict set outcome amplitude [dict get $search amplitude]
+        set static [list {*}[sweeps] --sweep-off $dir/sweep_off.txt --amplitude [dict get $search amplitude]]
     }
-    dict set outcome searched $chosen
+    set chosen [expr {$held ne "" ? $held : ($fitting ? "" : [dict get $search code])}]
 
     set reused {}
     if {$fitting} {
-        set partner [partner_code $chosen]
-        run_parallel [dict create fit_on [twotone_deck fit_on 1 $chosen [nominal_header]] \
-                                  fit_partner [twotone_deck fit_partner 1 $partner [nominal_header]]] 2
+        set runs {}
+        foreach code $fit_codes {
+            await fit_on$code
+            lappend runs --on [wave fit_on$code] --code $code
+        }
         await fit_off
-        set result [post "trim fit" fit {*}[sweeps] --sweep-off $dir/sweep_off.txt --off [wave fit_off] \
-                        --on [wave fit_on] --code $chosen --on [wave fit_partner] --code $partner \
-                        --amplitude [dict get $search amplitude]]
+        set result [post "trim fit" fit {*}$static --off [wave fit_off] {*}$runs]
         puts $result
         dict set outcome fit $result
-        set searched $chosen
         if {![regexp -line {^fit_code = (\d)$} $result -> chosen]} { fail "trim fit chose no code" }
         if {$nominal} {
             dict set reused off fit_off
-            if {$chosen == $searched} { dict set reused on fit_on }
-            if {$chosen == $partner} { dict set reused on fit_partner }
+            if {$chosen in $fit_codes} { dict set reused on fit_on$chosen }
         }
     }
 

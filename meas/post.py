@@ -102,6 +102,7 @@ def wake(arguments):
 TONES = (10e6, 15e6)
 PRODUCTS = (5e6, 20e6)
 SIDES = ("low", "high")
+CODES = range(8)
 BEATS = (5e6, 10e6, 15e6, 20e6)
 
 
@@ -336,21 +337,31 @@ def fit(arguments):
     static sweep can flatten or turn before the two-tone step does. With one
     code the step is the static term scaled by one complex factor,
     X_k = c (q_k - q_off). The code whose worse side has the least fitted IM3
-    is picked, which is the code of the best fitted IIP3."""
+    is picked, which is the code of the best fitted IIP3. Two codes need no
+    static sweep, and without one the ratio and angle against it are left out."""
     if len(arguments.on) != len(arguments.code) or len(arguments.code) not in (1, 2):
         raise tones.MeasureError("the fit takes one or two aux-on runs, each with its --code")
     if len(set(arguments.code)) != len(arguments.code):
         raise tones.MeasureError("the two aux-on runs are at the same code")
+    for code in arguments.code:
+        if code not in CODES:
+            raise tones.MeasureError(f"code {code} is not a trim code")
+    swept = bool(arguments.files)
+    if swept and (arguments.sweep_off is None or arguments.amplitude is None):
+        raise tones.MeasureError("the static sweeps need --sweep-off and --amplitude")
+    if not swept and len(arguments.code) == 1:
+        raise tones.MeasureError("a fit from one code scales the static sweep, and none was given")
     static = {}
     for path in arguments.files:
         code = sweep_code(path)
         if code in static:
             raise tones.MeasureError(f"two sweeps for code {code}")
         static[code] = sweep_im3(path, arguments.amplitude)
-    for code in arguments.code:
-        if code not in static:
-            raise tones.MeasureError(f"no sweep for the measured code {code}")
-    static_off = sweep_im3(arguments.sweep_off, arguments.amplitude)
+    if swept:
+        for code in arguments.code:
+            if code not in static:
+                raise tones.MeasureError(f"no sweep for the measured code {code}")
+        static_off = sweep_im3(arguments.sweep_off, arguments.amplitude)
     off = twotone_im3(arguments.off, arguments)
     steps = {code: [on - base for on, base in zip(twotone_im3(path, arguments), off)]
              for code, path in zip(arguments.code, arguments.on)}
@@ -375,7 +386,7 @@ def fit(arguments):
             return scales[index] * (static[code][index] - static_off[index])
 
     best = None
-    for code in sorted(static):
+    for code in sorted(static) if swept else CODES:
         fitted = [off[index] + step(code, index) for index in range(2)]
         worst = max(map(abs, fitted))
         print(f"fit_im3_code{code}_dbc = {dbc(worst):.3f}")
@@ -384,10 +395,11 @@ def fit(arguments):
     # The fitted step at the chosen code: against its static prediction, as
     # the model takes it, and against the aux-off vector
     for index, side in enumerate(SIDES):
-        scale = step(best[0], index) / predicted(best[0], index)
+        if swept:
+            scale = step(best[0], index) / predicted(best[0], index)
+            print(f"fit_ratio_{side} = {abs(scale):.4f}")
+            print(f"fit_angle_{side}_deg = {tones.degrees(scale):.2f}")
         theta, size, _ = aligned(off[index], step(best[0], index))
-        print(f"fit_ratio_{side} = {abs(scale):.4f}")
-        print(f"fit_angle_{side}_deg = {tones.degrees(scale):.2f}")
         print(f"fit_theta_{side}_deg = {theta:.2f}")
         print(f"fit_m_{side} = {size:.4f}")
     print(f"fit_code = {best[0]}")
@@ -594,13 +606,13 @@ def main(argv=None):
     one.set_defaults(action=srcnode)
 
     one = commands.add_parser("fit")
-    one.add_argument("files", nargs="+", help="sweeps sweep_code_N.txt")
-    one.add_argument("--sweep-off", required=True)
+    one.add_argument("files", nargs="*", help="sweeps sweep_code_N.txt")
+    one.add_argument("--sweep-off")
     one.add_argument("--off", required=True, help="two-tone run at 27 C and 1.8 V, aux pair off")
     one.add_argument("--on", action="append", required=True,
                      help="two-tone run at 27 C and 1.8 V, aux pair on at the --code in the same place; once or twice")
     one.add_argument("--code", type=int, action="append", required=True)
-    one.add_argument("--amplitude", type=float, required=True)
+    one.add_argument("--amplitude", type=float)
     two_tone_window(one)
     one.set_defaults(action=fit)
 

@@ -304,6 +304,40 @@ def test_two_code_fit_reads_theta_of_the_step(tmp_path, capsys):
     assert read["fit_m_low"] == pytest.approx(1.0, abs=1e-3)
 
 
+def test_two_code_fit_without_sweeps_matches_the_swept_one(tmp_path, capsys):
+    # The fixed fit codes 3 and 7 bracket a null at 5, and the static sweep
+    # only adds the ratio and angle against it.
+    paths, sweep_off = write_codes(tmp_path, 5)
+    off_vectors = [polar(-51.0, 171.0), polar(-51.5, 173.0)]
+    unit = [-vector / 5 for vector in off_vectors]
+    off, runs = plant_steps(tmp_path, off_vectors, lambda code: [code * part for part in unit], (3, 7))
+    assert post.main(fit_two(paths, sweep_off, off, runs)) == 0
+    swept = figures(capsys.readouterr().out)
+    bare = ["fit", "--off", off]
+    for code, path in runs.items():
+        bare += ["--on", path, "--code", str(code)]
+    assert post.main(bare) == 0
+    text = capsys.readouterr().out
+    assert chosen(text, "fit_code") == ["fit_code = 5"]
+    read = figures(text)
+    assert "fit_ratio_low" in swept and "fit_ratio_low" not in read
+    for name, value in read.items():
+        assert swept[name] == pytest.approx(value, abs=1e-6)
+
+
+def test_one_code_fit_needs_the_sweeps(tmp_path):
+    off, runs = plant_steps(tmp_path, [polar(-51.0, 171.0), polar(-51.5, 173.0)], lambda code: [0.001j, 0.001j], (3,))
+    assert post.main(["fit", "--off", off, "--on", runs[3], "--code", "3"]) == 1
+    paths, sweep_off = write_codes(tmp_path, 3)
+    assert post.main(["fit", *paths, "--off", off, "--on", runs[3], "--code", "3"]) == 1
+
+
+def test_two_code_fit_refuses_a_code_outside_the_dac(tmp_path):
+    off, runs = plant_steps(tmp_path, [polar(-51.0, 171.0), polar(-51.5, 173.0)], lambda code: [0.001j, 0.001j], (3, 8))
+    arguments = ["fit", "--off", off, "--on", runs[3], "--code", "3", "--on", runs[8], "--code", "8"]
+    assert post.main(arguments) == 1
+
+
 def test_two_code_fit_refuses_one_code_twice(tmp_path):
     paths, sweep_off = write_codes(tmp_path, 3)
     off, runs = plant_steps(tmp_path, [polar(-51.0, 171.0), polar(-51.5, 173.0)], lambda code: [0.001j, 0.001j], (2,))

@@ -32,9 +32,10 @@ foreach code {0 1 2 3 4 5 6 7} {
     puts "delta_db_code$code = [format %.4f [expr {$iip3($code) - $off}]]"
 }
 
-# The fit from the search's code and its partner, as ds makes it, to set beside the eight runs
-set partner [partner_code $chosen]
-puts [post "trim fit" fit {*}[sweeps] --sweep-off $dir/sweep_off.txt --off [wave off] --on [wave code$chosen] \
-          --code $chosen --on [wave code$partner] --code $partner --amplitude [dict get $search amplitude]]
+# The fit from the two fixed codes, as ds makes it, to set beside the eight runs
+set runs {}
+foreach code $fit_codes { lappend runs --on [wave code$code] --code $code }
+puts [post "trim fit" fit {*}[sweeps] --sweep-off $dir/sweep_off.txt --off [wave off] {*}$runs \
+          --amplitude [dict get $search amplitude]]
 puts "best_code = $best"
 puts "best_delta_db = [format %.4f [expr {$iip3($best) - $off}]]"
