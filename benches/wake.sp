@@ -20,7 +20,9 @@ vlon lone 0 dc 0 sin(0 {-alo} 1g)
 .control
 set num_threads=1
 set wr_singlescale
-tran 50p 4.2u 0 20p
+* Ends 1 us past the 2 us limit. The post takes the last IF period as final, and
+* a slow creep past the limit must still show against it.
+tran 50p 3.2u 0 20p
 let isupply = i(vmacro)+i(viref)
 let vif = v(ifp)-v(ifn)
 let vbaux = v(xdut.vbaux)
