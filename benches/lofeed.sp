@@ -14,7 +14,9 @@ vlon lone 0 dc 0 sin(0 {-alo} 1g)
 
 .option reltol=1e-4 abstol=1e-12 vntol=1e-7
 .save v(ifp) v(ifn)
-.tran 25p 0.4u 0 5p
+* 0.15 us to settle, then the post's 0.1 us window (100 LO periods). After only
+* 0.1 us the mismatch samples read up to 0.11 dB more leak than at 0.4 us.
+.tran 25p 0.25u 0 5p
 
 .control
 set num_threads=1

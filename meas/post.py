@@ -538,8 +538,8 @@ def main(argv=None):
 
     one = commands.add_parser("lofeed")
     one.add_argument("--file", default="lofeed.txt")
-    one.add_argument("--start", type=float, default=0.2e-6)
-    one.add_argument("--stop", type=float, default=0.4e-6)
+    one.add_argument("--start", type=float, default=0.15e-6)
+    one.add_argument("--stop", type=float, default=0.25e-6)
     one.add_argument("--load", type=float, default=10e3)
     one.add_argument("--lo-dbm", type=float, default=0.0)
     one.set_defaults(action=lofeed)

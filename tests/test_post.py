@@ -145,7 +145,7 @@ def test_twotone_takes_ripple_on_the_aux_bias(tmp_path):
 
 def test_lofeed_level(tmp_path, capsys, monkeypatch):
     rate = 40e9
-    time = np.arange(int(0.4e-6 * rate)) / rate
+    time = np.arange(int(0.25e-6 * rate)) / rate
     # 10 mV peak on 10 kohm is 5 nW, -53 dB below 1 mW
     np.savetxt(tmp_path / "lofeed.txt", np.column_stack([time, 0.01 * np.cos(2 * np.pi * 1e9 * time)]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
