@@ -194,3 +194,22 @@ The samples' improvements are 3.03, 3.16, 2.97, 3.44, 2.06, 2.02, 2.98, 2.52, 2.
 ### CI
 
 `.ci/run` on a clean clone of commit 5196a9f took 1513 s of wall time on this machine's 8 cores (the run named under Results), of which the spec check of `signoff/budlin.toml` took 1342 s and its two planted faults 129 s, against the 30 minutes that CI aims at. The run of commit 5061fae had taken 2649 s, because the model bench repeated the ds bench's trim search and two-tone runs at tt and the runs of the ds bench waited on each other ([Design failures](doc/failures.rst), "CI over its 30 minutes").
+
+The spec check starts its runs in the order of the `[[spec]]` rows, those of the locked `signoff/budlin.limits.toml` first, and keeps one run going for each core. The order of the `[[bench]]` entries plays no part, and `minutes` is only each run's time-out. A command bench counts as one run, although ds starts up to five ngspice of its own. The latch runs are the first of the rows in `signoff/budlin.toml` that add a bench.
+
+The CPU time of each bench at tt is given below, as user time of `signoff sim signoff/budlin.toml BENCH --corner tt -j 1` with gm, aux and quad extracted, on commit 03aff6a and, for the shortened wake and lofeed runs, on commits 8518ec3 and 9937ce6. Other jobs shared the cores. A whole check runs each bench at three corners, except lofeed, which runs 30 mismatch samples at tt.
+
+| Bench | CPU per run, s | Note |
+|---|---|---|
+| lofeed | 48 (80 with the 0.4 us run) | mean of samples 1 to 3 |
+| wake | 309 (388 with the 4.2 us run) | 313 (392) at ss_cold |
+| latch | 370 | |
+| conv | 246 | DSEN high and low together |
+| cmstart | 150 | |
+| pd | 24 | |
+| cmloop | 18 | |
+| loop | 16 | |
+| noise | 14 | |
+| ptatstart | 9 | |
+
+The shorter wake and lofeed runs save about 1200 s of CPU time in a whole check. The latch run must reach past its 4 us limit, and cmstart reads its level from 1.0 to 1.2 us, so neither was shortened.
