@@ -267,19 +267,19 @@ proc twotone_deck {name dsen code {text ""} {amplitude ""}} {
     if {$text eq ""} { set text [slurp $header] }
     if {$amplitude eq ""} { set amplitude $arf }
     set deck "* two tones, $name\n$text$includes[macro_frame $dsen $code]"
-    append deck "vrfp1 rfpe rfpm dc 0 sin(0 $amplitude 1.01g 1u)\nvrfp2 rfpm 0 dc 0 sin(0 $amplitude 1.015g 1u)\n"
-    append deck "vrfn1 rfne rfnm dc 0 sin(0 -$amplitude 1.01g 1u)\nvrfn2 rfnm 0 dc 0 sin(0 -$amplitude 1.015g 1u)\n"
+    append deck "vrfp1 rfpe rfpm dc 0 sin(0 $amplitude 1.01g 0.5u)\nvrfp2 rfpm 0 dc 0 sin(0 $amplitude 1.015g 0.5u)\n"
+    append deck "vrfn1 rfne rfnm dc 0 sin(0 -$amplitude 1.01g 0.5u)\nvrfn2 rfnm 0 dc 0 sin(0 -$amplitude 1.015g 0.5u)\n"
     append deck "vlop lope 0 dc 0 sin(0 $alo 1g)\nvlon lone 0 dc 0 sin(0 -$alo 1g)\n"
     append deck ".option reltol=$reltol abstol=1e-14 vntol=1e-8 chgtol=1e-16\n"
     if {!$commonmode} {
         append deck ".save v(ifp) v(ifn) v(xdut.vbaux)\n"
-        append deck ".tran 25p 1.5u 0 $step\n"
+        append deck ".tran 25p 1u 0 $step\n"
         append deck ".control\nset num_threads=1\nrun\nlet vif = v(ifp)-v(ifn)\nlet vbaux = v(xdut.vbaux)\nlinearize vif vbaux\n"
         append deck "set wr_singlescale\nwrdata $name.txt vif vbaux\n.endc\n.end\n"
         return $deck
     }
     append deck ".save v(ifp) v(ifn) v(xdut.vbaux) v(xdut.xopen.op) v(xdut.xopen.on)\n"
-    append deck ".tran 25p 1.5u 0 $step\n"
+    append deck ".tran 25p 1u 0 $step\n"
     append deck ".control\nset num_threads=1\nrun\nlet vif = v(ifp)-v(ifn)\nlet vbaux = v(xdut.vbaux)\n"
     append deck "let vcm = (v(xdut.xopen.op)+v(xdut.xopen.on))/2\nlinearize vif vbaux vcm\n"
     append deck "set wr_singlescale\nwrdata $name.txt vif vbaux\nwrdata ${name}_cm.txt vcm\n.endc\n.end\n"

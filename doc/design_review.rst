@@ -83,8 +83,10 @@ First review of the plan
      - ds bench: SP/SN step when the LO starts and the aux current settles
        into the window, so the half-grid floor rises to near the aux-on IM3
      - serious
-     - LO from t = 0, tones after 1 us, run refused if the window halves
-       differ by more than 0.01 dB or VBAUX drifts more than 0.1 mV
+     - LO from t = 0, tones after 0.5 us (within 0.04 dB of tones after
+       1 us at the three corners, aux on at code 7 and off), run refused if
+       the window halves differ by more than 0.01 dB or VBAUX drifts more
+       than 0.1 mV
      - ``ds`` bench; ``tests/test_tones.py`` refuses a drifting tone,
        ``tests/test_post.py`` a drifting VBAUX
    * - 8
@@ -392,8 +394,7 @@ with the design's answer and the test or run that covers it.
        keeps growing
      - serious
      - The fit takes the step's slope against code from two two-tone codes
-       at 27 C and 1.8 V (the searched code and a partner three codes
-       towards mid-scale)
+       at 27 C and 1.8 V (codes 3 and 7, which need no static sweep)
      - ``tests/test_im3vector.py`` (planted null, planted B, and a static
        curve that flattens while the step grows); ``make ds-codes``
 

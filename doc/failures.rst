@@ -431,9 +431,9 @@ IIP3 improvement on the phase-aligned design
 With R_lag on the aux gates the angle theta between the aux step and the
 aux-off vector is 0 to 8 degrees at every corner (Linearity records), and
 the improvement is met at tt and ss_cold. ff_hot still misses, because the
-step at 85 C is too small. Two attempts were made on this design, each a
-``signoff sim signoff/budlin.toml ds --corner tt,ss_cold,ff_hot`` with the
-drawn gm, aux and quad extracted.
+step at 85 C is too small. Three attempts were made on this design. The
+first two were each a ``signoff sim signoff/budlin.toml ds --corner
+tt,ss_cold,ff_hot`` with the drawn gm, aux and quad extracted.
 
 1. R_lag 90 ohm, PTAT trim reference, replica at 11 fingers (commit
    86300b0): 8.69, 9.53 and 2.92 dB at tt, ss_cold and ff_hot, code 7 at
@@ -449,10 +449,64 @@ drawn gm, aux and quad extracted.
 
 So at the ff process the step loses about 30 % from 27 to 85 C although
 the PTAT reference raises the aux current by 1.21 times (``trimtable`` at
-ff), and the codes end at 7 with the fit still falling. The best figure is
-3.46 dB (attempt 2). A third attempt would move the range up again, or
-give the trim current a steeper temperature slope than a PTAT current, and
-was not made for lack of time, so the row stays on the pending list.
+ff), and the codes end at 7 with the fit still falling.
+
+3. The trim current moved along its whole useful span at ff_hot, to find a
+   code range that reaches m near 1 at 85 C. ``im3vector`` at ff_hot with
+   the code held (``BUDLIN_CODE``), on copies of commit 03aff6a with the
+   base current of the trim DAC (MBASE) at 6, 9 and 12 PTAT units, gm, aux
+   and quad extracted. Units are the base plus the code, and the aux
+   current at ff_hot is about 21 uA a unit (``trimtable`` at ff_hot: 129,
+   190 and 269 uA at codes 0, 3 and 7 with the base at 6).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Units
+        - m low / high
+        - theta low / high, deg
+        - Improvement, dB
+      * - 6 (code 0)
+        - 0.517 / 0.523
+        - -3.9 / -6.9
+        - 3.14
+      * - 9 (code 3)
+        - 0.565 / 0.574
+        - -4.4 / -7.3
+        - 3.58
+      * - 13 (code 7)
+        - 0.554 / 0.563
+        - -4.8 / -8.2
+        - 3.46
+      * - 16 (base 9, code 7)
+        - 0.518 / 0.530
+        - -6.4 / -10.0
+        - 3.11
+      * - 19 (base 12, code 7)
+        - 0.468 / 0.483
+        - -8.3 / -12.3
+        - 2.67
+
+   The step at 85 C peaks near 9 units with m 0.57, and three times the
+   current changes it by less than 10 %. The aux pair's own static g3 with
+   SP/SN held grows 1.77 times from code 0 to code 7 at ff_hot (0.131 to
+   0.232, ``trimtable``), so the aux pair is not what saturates. Its g1
+   rises with its g3 in weak inversion and adds RF current into the quad's
+   source node, whose remainder is only 1.9 dB below the main pair's own
+   IM3 at ff_hot (Linearity records, "Quad source node"). At 85 C the
+   aux's g3 per unit g1 is (300/358)^2 = 0.70 times its 27 C value, so the
+   remainder that its g1 adds grows about as fast as its g3 cancels, and
+   no code and no temperature share of the trim current can carry m past
+   0.57 there. With theta at -4 to -8 degrees, m 0.57 allows at most about
+   3.6 dB. Moving the range up, as planned, lowers ff_hot, and the ds run
+   of the base at 9 units at ss_cold is recorded below.
+
+The best figure is 3.46 dB at ff_hot (attempt 2, code 7 chosen at 27 C),
+and the row stays on the pending list. What caps it is the quad's source
+node at the ff process and 85 C, against which the aux pair's g1 grows with
+its g3. Lifting the cap needs that node about 6 dB more linear at ff_hot
+(the target that the srcnode bench has not reached at any corner), or an
+aux drive whose linear current does not reach the quad.
 
 Common-mode loop at 44.8 degrees once the sinks were widened
    The common-mode hold and the wider SP/SN sinks were designed apart.

@@ -354,8 +354,8 @@ def main(argv=None):
     one.add_argument("--probe", type=float, required=True)
     one.add_argument("--start", type=float, default=0.1e-6)
     one.add_argument("--stop", type=float, default=0.5e-6)
-    one.add_argument("--transistor-start", type=float, default=1.1e-6)
-    one.add_argument("--transistor-stop", type=float, default=1.5e-6)
+    one.add_argument("--transistor-start", type=float, default=0.6e-6)
+    one.add_argument("--transistor-stop", type=float, default=1.0e-6)
     one.set_defaults(action=remainder)
 
     one = commands.add_parser("twotone")

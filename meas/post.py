@@ -533,8 +533,8 @@ def agree(arguments):
 
 
 def two_tone_window(parser):
-    parser.add_argument("--start", type=float, default=1.1e-6)
-    parser.add_argument("--stop", type=float, default=1.5e-6)
+    parser.add_argument("--start", type=float, default=0.6e-6)
+    parser.add_argument("--stop", type=float, default=1.0e-6)
     parser.add_argument("--input-dbm", type=float, default=-20.0)
 
 

@@ -15,9 +15,9 @@ def polar(level_dbc, angle_deg):
 
 
 def write_twotone(path, im3_low, im3_high, first=0.4, second=-1.3, lo=0.0):
-    """A two-tone IF record from 1.0 to 1.5 us with planted IM3 phasors, as ngspice writes it."""
+    """A two-tone IF record from 0.5 to 1.0 us with planted IM3 phasors, as ngspice writes it."""
     rate = 20e9
-    time = 1.0e-6 + np.arange(int(0.5e-6 * rate)) / rate
+    time = 0.5e-6 + np.arange(int(0.5e-6 * rate)) / rate
     components = [(10e6, 0.1, first - lo), (15e6, 0.13, second - lo),
                   (5e6, 0.1 * abs(im3_low), 2 * first - second - lo + np.angle(im3_low)),
                   (20e6, 0.13 * abs(im3_high), 2 * second - first - lo + np.angle(im3_high)),

@@ -14,16 +14,16 @@ def rms_dbv(peak):
 
 
 def write_record(path, tone_low=0.08, tone_high=0.1, im3_low=8e-5, im3_high=2e-4, step_db=0.0, vbaux_slope=0.0):
-    """A two-tone IF record from 1.0 to 1.5 us with planted peak amplitudes, as ngspice writes it.
+    """A two-tone IF record from 0.5 to 1.0 us with planted peak amplitudes, as ngspice writes it.
 
-    step_db raises the 10 MHz tone from 1.3 us on, and vbaux_slope (V/s) ramps VBAUX."""
+    step_db raises the 10 MHz tone from 0.8 us on, and vbaux_slope (V/s) ramps VBAUX."""
     rate = 20e9
-    time = 1.0e-6 + np.arange(int(0.5e-6 * rate)) / rate
-    low = tone_low * np.where(time >= 1.3e-6, 10 ** (step_db / 20), 1.0)
+    time = 0.5e-6 + np.arange(int(0.5e-6 * rate)) / rate
+    low = tone_low * np.where(time >= 0.8e-6, 10 ** (step_db / 20), 1.0)
     output = (low * np.cos(2 * math.pi * 10e6 * time + 0.3) + tone_high * np.cos(2 * math.pi * 15e6 * time - 1.1)
               + im3_low * np.cos(2 * math.pi * 5e6 * time + 2.0) + im3_high * np.cos(2 * math.pi * 20e6 * time - 0.4)
               + 0.02 * np.cos(2 * math.pi * 1e9 * time))
-    vbaux = 0.45 + vbaux_slope * (time - 1.0e-6)
+    vbaux = 0.45 + vbaux_slope * (time - 0.5e-6)
     np.savetxt(path, np.column_stack([time, output, vbaux]))
     return str(path)
 

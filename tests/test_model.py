@@ -163,7 +163,7 @@ def test_remainder_recovers_a_planted_cubic(tmp_path, capsys, monkeypatch):
     probed = bare + scale * probe
     two_tone_record(tmp_path / "probed.txt", abs(probed), math.degrees(cmath.phase(probed)))
     transistor = tmp_path / "off.txt"
-    two_tone_record(transistor, abs(target), math.degrees(cmath.phase(target)), 1.1e-6, 1.5e-6)
+    two_tone_record(transistor, abs(target), math.degrees(cmath.phase(target)), 0.6e-6, 1.0e-6)
     data = np.loadtxt(transistor)
     np.savetxt(transistor, np.column_stack([data, np.full(len(data), 0.55)]))
     assert model.main(["remainder", "--transistor", str(transistor), "--bare", str(tmp_path / "bare.txt"),

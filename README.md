@@ -1,10 +1,10 @@
 # Budlin
 
-Budlin is a linearized double-balanced downconversion mixer macro for the first IF of a superheterodyne receiver on SKY130. It converts 1.010 GHz to a 10 MHz IF against a 1.000 GHz LO at 0 dBm. The main transconductors run in strong inversion, where their g3 is negative, and a weak-inversion auxiliary pair in parallel supplies a positive g3 that cancels it (derivative superposition). The auxiliary bias comes from a replica loop with a 3-bit static trim, and the whole trim current is mirrored from one PTAT reference, so the code chosen at 27 C keeps its meaning over temperature. A 90 ohm resistor in series with each aux gate (R_lag) lags the aux drive so that the aux pair's IM3 step lines up with the IM3 of the rest of the mixer at 1 GHz ([Linearity records](doc/linearity.rst), "Phase-aligned aux drive").
+Budlin is a linearized double-balanced downconversion mixer macro for the first IF of a superheterodyne receiver on SKY130. It converts 1.010 GHz to a 10 MHz IF against a 1.000 GHz LO at 0 dBm. The main transconductors run in strong inversion, where their g3 is negative, and a weak-inversion auxiliary pair in parallel supplies a positive g3 that cancels it (derivative superposition). The auxiliary bias comes from a replica loop with a 3-bit static trim, and the whole trim current is mirrored from one PTAT reference, so the code chosen at 27 C keeps its meaning over temperature. A 120 ohm resistor in series with each aux gate (R_lag) lags the aux drive so that the aux pair's IM3 step lines up with the IM3 of the rest of the mixer at 1 GHz ([Linearity records](doc/linearity.rst), "Phase-aligned aux drive").
 
 ```
 RFP,RFN --rfin--+-- gm   (main pair, 48 um a side) -----+                inject (PMOS, common-mode loop) --+
-                +-- R_lag (90 ohm) -- aux (600 um, weak inv.) --+-- SP,SN -- quad -- OP,ON -- load (760 ohm) --+-- ifbuf -- IFP,IFN
+                +-- R_lag (120 ohm) -- aux (600 um, weak inv.) --+-- SP,SN -- quad -- OP,ON -- load (760 ohm) --+-- ifbuf -- IFP,IFN
                                    sink (NMOS) ----------+            |
 LOP,LON -- limiter (two CML stages, LO high = SP/SN target + quad-density replica VGS) -- QP,QN
 IREF, PD, DSEN, TRIM[2:0] -- bias, dsbias -- VBGM VBAUX VBNLO VBNIF VBP PDB (dsbias senses SP,SN)
