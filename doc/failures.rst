@@ -498,8 +498,13 @@ ff), and the codes end at 7 with the fit still falling.
    remainder that its g1 adds grows about as fast as its g3 cancels, and
    no code and no temperature share of the trim current can carry m past
    0.57 there. With theta at -4 to -8 degrees, m 0.57 allows at most about
-   3.6 dB. Moving the range up, as planned, lowers ff_hot, and the ds run
-   of the base at 9 units at ss_cold is recorded below.
+   3.6 dB. Moving the range up, as planned, lowers ff_hot, and it lowers
+   ss_cold too. With the base at 9 units the ds bench at ss_cold chose code
+   7 again (m 0.92 in the 27 C fit against 0.85) and gave 8.25 dB against
+   9.04 dB, because the step at -40 C is about 1.15 times its 27 C size
+   with the PTAT current, so the top code at 27 C lands near the -40 C
+   balance (``signoff sim signoff/budlin.toml ds --corner ss_cold`` on a
+   copy of b12a812 with the base at 9 units, and on b12a812 itself).
 
 The best figure is 3.46 dB at ff_hot (attempt 2, code 7 chosen at 27 C),
 and the row stays on the pending list. What caps it is the quad's source

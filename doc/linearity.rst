@@ -168,6 +168,76 @@ replica went from 11 to 9 fingers, which raises every code's current by
 1.22 times.
 
 
+Vectors of the phase-aligned design
+-----------------------------------
+
+The table holds theta and m for both products at the code that the trim fit
+chose, from ``make ds-vectors`` on ``signoff sim signoff/budlin.toml ds
+--corner tt,ss_cold,ff_hot`` of commit b12a812 (R_lag 120 ohm, PTAT trim
+reference, common-mode hold, sinks three times wider; gm, aux and quad
+extracted). The corner rows take the corner's own two-tone runs, and the
+27 C rows the trim fit's runs at 27 C and 1.8 V at the same code. At tt the
+two are the same runs. A is the aux-off IM3, and "theta allows" is the
+improvement that theta alone would leave room for, the worse product
+setting it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Split
+     - Code
+     - A, dBc low / high
+     - theta, deg low / high
+     - m low / high
+     - theta allows, dB
+     - ds improvement, dB
+   * - tt
+     - 7
+     - -52.7 / -52.9
+     - +4.9 / +4.9
+     - 0.963 / 0.965
+     - 10.7
+     - 10.41
+   * - ss_cold
+     - 7
+     - -49.6 / -49.9
+     - +6.0 / +7.4
+     - 0.984 / 0.983
+     - 8.9
+     - 9.04
+   * - ss, 27 C
+     - 7
+     - -51.3 / -51.6
+     - +4.7 / +7.0
+     - 0.852 / 0.852
+     - 9.2
+     -
+   * - ff_hot
+     - 7
+     - -54.8 / -55.0
+     - -4.8 / -8.2
+     - 0.554 / 0.563
+     - 8.4
+     - 3.46
+   * - ff, 27 C
+     - 7
+     - -54.1 / -54.3
+     - +1.0 / -2.3
+     - 0.764 / 0.772
+     - 14.0
+     -
+
+The two products' theta agree within 3.4 degrees at every corner, and theta
+stays inside +-8.2 degrees, so the angle no longer limits the improvement
+at any corner. m does. At ss_cold the step grows about 1.15 times from
+27 C to -40 C with the PTAT current, which brings it to 0.98 at the top
+code. At ff_hot it falls to 0.55, and the trim fit's line through codes 3
+and 7 is nearly flat at ff (-66.2 to -66.6 dBc fitted from code 0 to 7),
+so the step there barely grows with the code even at 27 C. The runs that
+show where that cap comes from are in Design failures, "IIP3 improvement on
+the phase-aligned design". The ds figures of this run differ from those of
+commit 9ba3d26 by at most 0.05 dB.
+
 Common mode at the 5 MHz beat
 -----------------------------
 
@@ -268,10 +338,54 @@ three times the sinks (0.75 mA a side), a 3.5 mA second limiter tail and
 pair at any corner. The SP-SN IM3 falls with the square of the RF current
 over the quad current, but the quad's own output and the followers make
 the rest, and at ff_hot the main pair is so linear that the target asks for
-about -67 dBc. The split was not rerun on the kept design. The tt
-remainder before the change comes from the bench's first version, which
-gave the linear copy 29 fF of drain capacitance instead of the measured
-45 fF.
+about -67 dBc. The tt remainder before the change comes from the bench's
+first version, which gave the linear copy 29 fF of drain capacitance
+instead of the measured 45 fF.
+
+The split on the kept design (``signoff sim signoff/budlin.toml srcnode
+--corner tt,ss_cold,ff_hot`` on commit fbd21ce, gm, aux and quad extracted)
+is below, in dBc for the lower product. The upper product's remainder is
+0.5 dB further down at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Main pair's own
+     - -58.5
+     - -56.6
+     - -61.3
+   * - Remainder at IF
+     - -63.1
+     - -59.3
+     - -62.7
+   * - Quad drains
+     - -62.7
+     - -60.0
+     - -62.3
+   * - SP-SN
+     - -57.0
+     - -52.3
+     - -59.3
+   * - Remainder below the main pair
+     - 4.6
+     - 2.8
+     - 1.4
+
+The remainder stays 1.4 to 4.6 dB below the main pair's own IM3, short of
+the 6 dB that the plan asks for, and ff_hot is the worst. That is where the
+aux pair's step stops growing with its current (Design failures, "IIP3
+improvement on the phase-aligned design"), and the figure stays on the
+pending list.
+
+The headroom rules at the two-tone peak hold on the kept design at every
+corner (``make margin`` on commit fbd21ce). The tightest are the quad's
+0.055 V at ss_cold, the OTA's common-mode range with 0.106 V at ss_cold,
+and the injection PMOS with 0.128 V at ss_cold against its 0.10 V rule. The
+main pair's drain keeps 0.19 to 0.20 V and the sinks 0.26 V or more.
 
 Remainder at tt
 ---------------
@@ -584,3 +698,17 @@ above), a share that follows the aux
 pair's g3 rather than its current. That is not built, and the item stays on
 the pending list (Design failures, "Trim current that does not follow
 temperature").
+
+On the phase-aligned design, with the whole trim current from the PTAT
+reference, the same bench (``signoff sim signoff/budlin.toml tempshare
+--corner ss_cold,ff_hot`` on commit fbd21ce, gm, aux and quad extracted)
+puts the static null far above the code range: extrapolated to code 66 at
+27 C and 63 at -40 C for ss, and 25 at 27 C and 100 at 85 C for ff. The
+static sweep with the quad held by a static LO therefore no longer tells
+where the two-tone balance lies, which the two-tone runs find near code 7
+at tt and ss. The share is judged by the two-tone m instead ("Vectors of
+the phase-aligned design"). It holds at ss_cold, where m goes from 0.85 at
+27 C to 0.98 at -40 C, and fails at ff_hot, where m falls from 0.76 to 0.55
+and no trim current brings it back (Design failures, "IIP3 improvement on
+the phase-aligned design"). The static ff figures agree with that in sign,
+since the null moves from code 25 to 100 as the ff corner heats.

@@ -164,7 +164,9 @@ Design runs that are not part of the check:
 
 The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`, `tempshare`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux step's angle theta against the aux-off vector and its size m for both products (with `BUDLIN_CODE` it holds a code and skips the static search), the step against its static prediction, and the remainder B with its part off the g3 axis, and `tempshare` the static cancellation at every code at 27 C and at the corner's own supply and temperature ([Linearity records](doc/linearity.rst)).
 
-### Records made before the trim reference change
+### Records of earlier designs
+
+The half-step check, the mismatch run, the model sweeps, the Long sweeps and the Crossings were made before the phase-aligned aux drive (R_lag, the PTAT trim reference, the common-mode hold and the wider sinks), on the commits that each names, and have not been run again on the current design. Their figures describe those earlier circuits, whose improvement was near 2.8 dB at every corner.
 
 The model sweeps' table under Verilog-A model and the Long sweeps and Crossings records (less the reruns that they name) were made before commit ab2bac4 removed the series switch that starved the trim reference at ss_cold ([Design failures](doc/failures.rst), "Trim reference starved at ss_cold"). At tt the ds figures moved by 0.0003 dB with that change, and at ss_cold the improvement went from 2.77 to 2.68 dB, so the ss_cold entries of those records hold the earlier circuit and were not run again.
 
