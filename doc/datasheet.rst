@@ -82,7 +82,7 @@ Operating conditions
    * - Reference
      - 50 uA into IREF
    * - Trim
-     - the code of the process corner (4 at tt, 2 at ss, 7 at ff in the runs below)
+     - the code of the process corner (7 at tt, ss and ff in the results below)
 
 Gain is the differential IF voltage into the load over the differential
 voltage at the RF pins, and input power is available power. Supply current is
@@ -101,14 +101,21 @@ compare the Verilog-A model with those transistors at the same corner.
 
 .. include:: datasheet_results.rst
 
-The IIP3 improvement misses its 6 dB at every corner, and the stretch of
-10 dB at tt too. The remainder of the back end's IM3, about -57 dBc off the
-g3 axis on the drawn core, holds it near 2.8 dB (Linearity records, "Vectors
-at the three corners"). The row stays open with its best figure, and Design
-failures, "IIP3 improvement below 6 dB on the revised back end", has the
-three attempts. The noise penalty is a .noise estimate with the switching
-quad frozen, as ngspice has no periodic noise analysis, and its negative
-sign means that the aux pair adds gain as well as noise.
+The IIP3 improvement is met at tt, where it also meets the 10 dB stretch,
+and at ss_cold, and missed at ff_hot (3.46 dB). There the aux pair's step at
+85 C stops growing with its current at about 0.57 of the aux-off IM3,
+because its g1 enlarges the quad source node's IM3 as fast as its g3
+cancels the main pair's (Linearity records, "Vectors of the phase-aligned
+design"). The row stays open with its best figure, and Design failures,
+"IIP3 improvement on the phase-aligned design", has the three attempts. The
+noise penalty is a .noise estimate with the switching quad frozen, as
+ngspice has no periodic noise analysis, and its negative sign means that
+the aux pair adds gain as well as noise.
+
+The mismatch and half-step figures below, and the plots and crossings
+further down, were made on the design before the phase-aligned aux drive
+(R_lag, PTAT trim reference, common-mode hold, wider sinks), whose
+improvement was near 2.8 dB at every corner, and have not been rerun.
 
 Over ten fixed mismatch seeds at tt with the code held at 4, the IIP3 spans
 7.45 to 9.16 dBm (mean 8.24, sigma 0.59) and the improvement 2.02 to 3.44 dB

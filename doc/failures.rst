@@ -344,6 +344,16 @@ CI over its 30 minutes
    code and figures to the fourth decimal (``signoff sim`` of the ds bench
    at tt, 2026-12-24, before the model part joined it).
 
+   The phase-aligned design took CI to 2224 s again (landing of commit
+   03aff6a), with the spec check at about 1990 s. The check was CPU-bound,
+   with 13 to 14 ngspice runs on the 8 cores on average, and the ds bench
+   at ss_cold and ff_hot waited on its static search before its fit runs
+   could start. The fit now uses two fixed codes and starts with the
+   aux-off runs, the search runs only at tt, each two-tone run lasts 1 us
+   (tones from 0.5 us, figures within 0.04 dB of the 1.5 us runs), and the
+   wake and lofeed runs are shorter. ``.ci/run`` on a clean clone of
+   commit a00bb56 took 1706 s, the spec check 1450 s.
+
 Operating-point failures in the g sweeps at ss_cold
    The composite sweep ran to +-0.15 V per gate, where the main and aux pairs
    pull SP below the quad's reach at ss_cold and the operating point is

@@ -16,40 +16,41 @@ The [datasheet](doc/datasheet.rst) gives the macro's pins, conditions, results a
 
 ## Results
 
-The table below is `spec/table.md` of `.ci/run` on a clean clone of commit 5196a9f on 2026-12-24, which ended SIGNOFF OPEN for the macro with both planted circuit faults caught. In every row the main pair, the aux pair and the quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The model rows compare the Verilog-A model with those transistors at the same corner, its IIP3 in the ds bench's run at tt. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken at code 4, and the ds rows at the code that the fitted trim choice gave for each process corner (4 at tt, 2 at ss_cold, 7 at ff_hot). The three drawn cells' own configurations ended SIGNOFF PASS in the same run, and the layout fault was caught.
+The table below is `spec/table.md` of `.ci/run` on a clean clone of commit a00bb56 on 2026-12-24, which ended SIGNOFF OPEN for the macro with both planted circuit faults caught. In every row the main pair, the aux pair and the quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The model rows compare the Verilog-A model with those transistors at the same corner, its IIP3 in the ds bench's run at tt. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken at code 4, and the ds rows at the code that the trim fit chose at 27 C and 1.8 V for each process corner (7 at all three). The three drawn cells' own configurations ended SIGNOFF PASS in the same run, and the layout fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain of the whole mixer at the typical corner | at least 8 | 11.615 | dB | tt | 11.615 | 11.615 | met on the schematic |
-| Voltage conversion gain, differential IF into the load over differential RF at the pins, extracted core | at least 8 | 9.5419 | dB | ff_hot | 9.5419 | 13.265 | met on the schematic |
-| IIP3, two tones at 1.010 and 1.015 GHz, -20 dBm available each, auxiliary pair on and trimmed, extracted core | at least 0 | 8.4515 | dBm | tt | 8.4515 | 8.4515 | met on the schematic |
-| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 2.4067 | dB | ff_hot | 2.4067 | 2.8043 | missed on the schematic |
-| IIP3 improvement at the typical corner, stretch | at least 10 | 2.8043 | dB | tt | 2.8043 | 2.8043 | missed on the schematic (stretch) |
-| LO power delivered to the IF load relative to the available LO power, worst mismatch sample at typical | at most -40 | -64.739 | dB | tt sample 11 | -98.506 | -64.739 | met on the schematic |
-| Wake-up from power-down until supply current is within 2 % and the IF tone within 1 dB of final | at most 2 | 0.8 | us | ss_cold | 0.45 | 0.8 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.24497 | uA | ff_hot | 9.0446e-05 | 0.24497 | met on the schematic |
-| Supply power while converting | at most 22 | 14.875 | mW | tt | 14.875 | 14.875 | met on the schematic |
-| Phase margin of the auxiliary bias replica loop, worst trim code | at least 45 | 81.999 | deg | ff_hot | 81.999 | 95.433 | met on the schematic |
-| Verilog-A model conversion gain against the transistors, magnitude of the difference | at most 0.5 | 0.0105 | dB | ff_hot | 0.0028 | 0.0105 | met on the schematic |
-| Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | -0.8542 | dB | ss_cold | -0.88401 | -0.8542 | met on the schematic (stretch) |
-| Verilog-A model IIP3 against the transistors at the fitted trim code, magnitude of the difference | at most 1 | 0.3823 | dB | tt | 0.3823 | 0.3823 | met on the schematic |
-| IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 8.4515 | dBm | tt | 8.4515 | 8.4515 | met on the schematic |
-| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 2.4067 | dB | ff_hot | 2.4067 | 2.8043 | missed on the schematic |
-| Return to normal conversion from VBAUX at 1.4 V and SP/SN at VSS; the post refuses a final state unlike a run from the operating point | at most 4 | 0.95 | us | ss_cold | 0.7 | 0.95 | met on the schematic |
-| Phase margin of the OP/ON common-mode loop, DSEN high and low | at least 45 | 74.363 | deg | ss_cold | 74.363 | 82.343 | met on the schematic |
-| OP/ON common-mode level 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 10 | 1.318 | mV | ff_hot | 0.7242 | 1.318 | met on the schematic |
-| Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.5868 | dB | ff_hot dsen=0 | 8.5868 | 12.252 | met on the schematic |
-| Verilog-A model conversion gain, fitted at the corner, held to the gain limit of the transistors | at least 8 | 9.5314 | dB | ff_hot | 9.5314 | 13.273 | met on the schematic |
+| Conversion gain of the whole mixer at the typical corner | at least 8 | 11.463 | dB | tt | 11.463 | 11.463 | met on the schematic |
+| Voltage conversion gain, differential IF into the load over differential RF at the pins, extracted core | at least 8 | 9.8632 | dB | ff_hot | 9.8632 | 12.698 | met on the schematic |
+| IIP3, two tones at 1.010 and 1.015 GHz, -20 dBm available each, auxiliary pair on and trimmed, extracted core | at least 0 | 16.779 | dBm | tt | 16.779 | 16.779 | met on the schematic |
+| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 3.4606 | dB | ff_hot | 3.4606 | 10.41 | missed on the schematic |
+| IIP3 improvement at the typical corner, stretch | at least 10 | 10.41 | dB | tt | 10.41 | 10.41 | met on the schematic (stretch) |
+| LO power delivered to the IF load relative to the available LO power, worst mismatch sample at typical | at most -40 | -70.203 | dB | tt sample 24 | -95.26 | -70.203 | met on the schematic |
+| Wake-up from power-down until supply current is within 2 % and the IF tone within 1 dB of final | at most 2 | 1 | us | ss_cold | 0.4 | 1 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.2459 | uA | ff_hot | 9.6334e-05 | 0.2459 | met on the schematic |
+| Supply power while converting | at most 22 | 18.854 | mW | tt | 18.854 | 18.854 | met on the schematic |
+| Phase margin of the auxiliary bias replica loop, worst trim code | at least 45 | 82.914 | deg | ss_cold | 82.914 | 94.966 | met on the schematic |
+| Verilog-A model conversion gain against the transistors, magnitude of the difference | at most 0.5 | 0.0256 | dB | ff_hot | 0.0038 | 0.0256 | met on the schematic |
+| Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | -0.76412 | dB | ss_cold | -1.6073 | -0.76412 | met on the schematic (stretch) |
+| Verilog-A model IIP3 against the transistors at the fitted trim code, magnitude of the difference | at most 1 | 0.4833 | dB | tt | 0.4833 | 0.4833 | met on the schematic |
+| IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 16.779 | dBm | tt | 16.779 | 16.779 | met on the schematic |
+| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 3.4606 | dB | ff_hot | 3.4606 | 10.41 | missed on the schematic |
+| Return to normal conversion from VBAUX at 1.4 V and SP/SN at VSS; the post refuses a final state unlike a run from the operating point | at most 4 | 0.9 | us | ss_cold | 0.65 | 0.9 | met on the schematic |
+| Phase margin of the OP/ON common-mode loop, DSEN high and low | at least 45 | 53.639 | deg | ss_cold | 53.639 | 58.607 | met on the schematic |
+| OP/ON common-mode level 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 10 | 1.692 | mV | ff_hot | 1.3938 | 1.692 | met on the schematic |
+| PTAT trim reference current 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 1 | 0.0066251 | % | tt | 0.0043809 | 0.0066251 | met on the schematic |
+| Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.0482 | dB | ff_hot dsen=0 | 8.0482 | 11.612 | met on the schematic |
+| Verilog-A model conversion gain, fitted at the corner, held to the gain limit of the transistors | at least 8 | 9.8376 | dB | ff_hot | 9.8376 | 12.691 | met on the schematic |
 
-The table above holds the design before the phase-aligned aux drive. On the current design (R_lag 120 ohm, PTAT trim reference, common-mode hold at OP/ON, sinks three times wider; commit 9ba3d26), `signoff sim signoff/budlin.toml ds --corner tt,ss_cold,ff_hot` with the gm, aux and quad extracted gave the figures below. The CI run of this design was started at the end of the session that built it and is not recorded here yet.
+The improvement is met at tt (with the 10 dB stretch) and at ss_cold, and missed at ff_hot, where the aux pair's step at 85 C stops growing with its current at m 0.57 of the aux-off IM3. The row stays on the pending list with three recorded attempts ([Design failures](doc/failures.rst), "IIP3 improvement on the phase-aligned design"). The ds bench's figures in the same run, with theta and m from its trim fit at 27 C and 1.8 V:
 
 | Corner | Code | IIP3, dBm | Improvement, dB | theta low / high in the 27 C fit, deg | m in the 27 C fit |
 |---|---|---|---|---|---|
-| tt | 7 | 16.83 | 10.46 | +4.8 / +5.0 | 0.96 |
-| ss_cold | 7 | 13.85 | 9.02 | +4.7 / +7.0 | 0.86 |
-| ff_hot | 7 | 10.86 | 3.46 | +0.8 / -1.8 | 0.79 |
+| tt | 7 | 16.78 | 10.41 | +4.8 / +4.8 | 0.96 |
+| ss_cold | 7 | 13.90 | 9.08 | +4.8 / +6.9 | 0.85 |
+| ff_hot | 7 | 10.86 | 3.46 | +1.0 / -2.2 | 0.76 |
 
-The model's IIP3 at tt is within 0.53 dB of the transistors in the same run. At ff_hot the corner's own runs read theta -5.3 and -7.8 degrees and m 0.55, so the step at 85 C is too small and the row stays on the pending list ([Design failures](doc/failures.rst), "IIP3 improvement on the phase-aligned design").
+The corner's own runs read m 0.98 at ss_cold and 0.55 at ff_hot ([Linearity records](doc/linearity.rst), "Vectors of the phase-aligned design").
 
 ## Pins
 
@@ -195,7 +196,9 @@ The samples' improvements are 3.03, 3.16, 2.97, 3.44, 2.06, 2.02, 2.98, 2.52, 2.
 
 ### CI
 
-`.ci/run` on a clean clone of commit 5196a9f took 1513 s of wall time on this machine's 8 cores (the run named under Results), of which the spec check of `signoff/budlin.toml` took 1342 s and its two planted faults 129 s, against the 30 minutes that CI aims at. The run of commit 5061fae had taken 2649 s, because the model bench repeated the ds bench's trim search and two-tone runs at tt and the runs of the ds bench waited on each other ([Design failures](doc/failures.rst), "CI over its 30 minutes").
+`.ci/run` on a clean clone of commit a00bb56 (the run named under Results, empty HOME) took 1706 s of wall time on this machine's 8 cores, of which the spec check of `signoff/budlin.toml` took 1450 s and its two planted faults 178 s, against the 30 minutes that CI aims at. The landing of commit 03aff6a had taken 2224 s. Three changes brought it down: the trim fit's two aux-on runs moved to fixed codes (3 and 7) and start with the aux-off runs, so the static search runs only at tt, where the model needs it; every two-tone run lasts 1 us instead of 1.5 us, with the tones from 0.5 us; and the wake and lofeed runs were shortened (table below). The margin left is about 90 s, so a bench added to the check needs its CPU time found elsewhere.
+
+Before that, `.ci/run` on a clean clone of commit 5196a9f took 1513 s of wall time on this machine's 8 cores (the run named under Results), of which the spec check of `signoff/budlin.toml` took 1342 s and its two planted faults 129 s, against the 30 minutes that CI aims at. The run of commit 5061fae had taken 2649 s, because the model bench repeated the ds bench's trim search and two-tone runs at tt and the runs of the ds bench waited on each other ([Design failures](doc/failures.rst), "CI over its 30 minutes").
 
 The spec check starts its runs in the order of the `[[spec]]` rows, those of the locked `signoff/budlin.limits.toml` first, and keeps one run going for each core. The order of the `[[bench]]` entries plays no part, and `minutes` is only each run's time-out. A command bench counts as one run, although ds starts up to five ngspice of its own. The latch runs are the first of the rows in `signoff/budlin.toml` that add a bench.
 
