@@ -103,7 +103,9 @@ compare the Verilog-A model with those transistors at the same corner.
 
 The IIP3 improvement is met at tt, where it also meets the 10 dB stretch,
 and at ss_cold, and missed at ff_hot (3.46 dB). There the aux pair's step at
-85 C stops growing with its current at about 0.57 of the aux-off IM3,
+85 C stops growing with its current at about 0.57 of the aux-off IM3
+(``im3vector`` at ff_hot with 6 to 19 trim units, copies of commit 03aff6a,
+extracted core),
 because its g1 enlarges the quad source node's IM3 as fast as its g3
 cancels the main pair's (Linearity records, "Vectors of the phase-aligned
 design"). The row stays open with its best figure, and Design failures,

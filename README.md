@@ -42,7 +42,7 @@ The table below is `spec/table.md` of `.ci/run` on a clean clone of commit a00bb
 | Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.0482 | dB | ff_hot dsen=0 | 8.0482 | 11.612 | met on the schematic |
 | Verilog-A model conversion gain, fitted at the corner, held to the gain limit of the transistors | at least 8 | 9.8376 | dB | ff_hot | 9.8376 | 12.691 | met on the schematic |
 
-The improvement is met at tt (with the 10 dB stretch) and at ss_cold, and missed at ff_hot, where the aux pair's step at 85 C stops growing with its current at m 0.57 of the aux-off IM3. The row stays on the pending list with three recorded attempts ([Design failures](doc/failures.rst), "IIP3 improvement on the phase-aligned design"). The ds bench's figures in the same run, with theta and m from its trim fit at 27 C and 1.8 V:
+The improvement is met at tt (with the 10 dB stretch) and at ss_cold, and missed at ff_hot, where the aux pair's step at 85 C stops growing with its current at m 0.57 of the aux-off IM3 (`im3vector` at ff_hot with 6 to 19 trim units on copies of commit 03aff6a, extracted core). The row stays on the pending list with three recorded attempts ([Design failures](doc/failures.rst), "IIP3 improvement on the phase-aligned design"). The ds bench's figures in the same run, with theta and m from its trim fit at 27 C and 1.8 V:
 
 | Corner | Code | IIP3, dBm | Improvement, dB | theta low / high in the 27 C fit, deg | m in the 27 C fit |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The improvement is met at tt (with the 10 dB stretch) and at ss_cold, and missed
 | ss_cold | 7 | 13.90 | 9.08 | +4.8 / +6.9 | 0.85 |
 | ff_hot | 7 | 10.86 | 3.46 | +1.0 / -2.2 | 0.76 |
 
-The corner's own runs read m 0.98 at ss_cold and 0.55 at ff_hot ([Linearity records](doc/linearity.rst), "Vectors of the phase-aligned design").
+The corner's own runs read m 0.98 at ss_cold and 0.55 at ff_hot (`make ds-vectors` on the ds run of commit b12a812 at three corners, gm, aux and quad extracted; [Linearity records](doc/linearity.rst), "Vectors of the phase-aligned design").
 
 ## Pins
 
