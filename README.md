@@ -196,7 +196,7 @@ The samples' improvements are 3.03, 3.16, 2.97, 3.44, 2.06, 2.02, 2.98, 2.52, 2.
 
 ### CI
 
-`.ci/run` on a clean clone of commit a00bb56 (the run named under Results, empty HOME) took 1706 s of wall time on this machine's 8 cores, of which the spec check of `signoff/budlin.toml` took 1450 s and its two planted faults 178 s, against the 30 minutes that CI aims at. The landing of commit 03aff6a had taken 2224 s. Three changes brought it down: the trim fit's two aux-on runs moved to fixed codes (3 and 7) and start with the aux-off runs, so the static search runs only at tt, where the model needs it; every two-tone run lasts 1 us instead of 1.5 us, with the tones from 0.5 us; and the wake and lofeed runs were shortened (table below). The margin left is about 90 s, so a bench added to the check needs its CPU time found elsewhere.
+`.ci/run` on a clean clone of commit a00bb56 (the run named under Results, empty HOME) took 1706 s of wall time on this machine's 8 cores, of which the spec check of `signoff/budlin.toml` took 1450 s and its two planted faults 178 s, against the 30 minutes that CI aims at. The landing of commit 03aff6a had taken 2224 s. Three changes brought it down: the trim fit's two aux-on runs moved to fixed codes (3 and 7) and start with the aux-off runs, so the static search runs only at tt, where the model needs it; every two-tone run lasts 1 us instead of 1.5 us, with the tones from 0.5 us; and the wake and lofeed runs were shortened (table below). The run of commit 253de20, whose changes to a00bb56 are to documents only, took 1648 s (spec check 1413 s, faults 169 s) with the same verdict. The margin left is 90 to 150 s, so a bench added to the check needs its CPU time found elsewhere.
 
 Before that, `.ci/run` on a clean clone of commit 5196a9f took 1513 s of wall time on this machine's 8 cores (the run named under Results), of which the spec check of `signoff/budlin.toml` took 1342 s and its two planted faults 129 s, against the 30 minutes that CI aims at. The run of commit 5061fae had taken 2649 s, because the model bench repeated the ds bench's trim search and two-tone runs at tt and the runs of the ds bench waited on each other ([Design failures](doc/failures.rst), "CI over its 30 minutes").
 
