@@ -34,17 +34,28 @@ C {devices/lab_pin.sym} 1200 -30 0 1 {name=l3a lab=ON}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l3c lab=CMS}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l3d lab=VSS}
 T {60 kohm sense} 1240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RREF W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RTOP W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=l4a lab=VDD}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l4c lab=VREF}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l4d lab=VSS}
-T {30 kohm at 25 uA: OP/ON 0.75 V under VDD, so the loads carry 1.0 mA whatever the sheet} 1640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MREF L=1 W=5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l5a lab=VREF}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l5b lab=VBNLO}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l5c lab=VSS}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l5d lab=VSS}
-T {25 uA unit of VBNLO} 2040 -60 0 0 0.2 0.2 {}
+T {upper leg of the divider across MV: the drop is 0.70 of its VGS, 0.69 V, about 6 uA of VGS/R} 1640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RBOT W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 -30 0 1 {name=l5a lab=VREF}
+C {devices/lab_pin.sym} 2000 30 0 1 {name=l5c lab=VM}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l5d lab=VSS}
+T {lower leg, same width as RTOP so the ratio holds over the sheet} 2040 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MV L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l5e lab=VDD}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l5f lab=VDD}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l5g lab=VM}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l5h lab=VSS}
+T {diode from VDD at 20 uA, near its zero-TC density with the body effect, so VGS holds 0.97 V within 1 % over process and temperature} 2440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MREF L=1 W=5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l5i lab=VM}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l5j lab=VBNLO}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l5k lab=VSS}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=l5l lab=VSS}
+T {25 uA unit of VBNLO, off in power-down} 2840 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1 L=0.5 W=10 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l6a lab=D1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l6b lab=VREF}
