@@ -15,15 +15,17 @@ Block diagram
 ::
 
    RFP,RFN --rfin--+-- gm  (main pair, 48 um a side) ------+              inject (PMOS, common-mode loop) --+
-                   +-- aux (aux pair, 600 um, weak inv.) --+-- SP,SN -- quad -- OP,ON -- load (760 ohm) ----+-- ifbuf -- IFP,IFN
+                   +-- aux (aux pair, 600 um, weak inv.) --+-- SP,SN -- quad -- OP,ON -- load (710 ohm) ----+-- ifbuf -- IFP,IFN
                                       sink (NMOS) ---------+             |
    LOP,LON -- limiter (two CML stages, LO high = SP/SN target + quad-density replica VGS) -- QP,QN
    IREF, PD, DSEN, TRIM[2:0] -- bias, dsbias -- VBGM VBAUX VBNLO VBNIF VBP PDB (dsbias senses SP,SN)
 
 The main pair and the SP/SN sinks carry the quad's current, and the
 injection PMOS pair at OP/ON supplies most of what the quad delivers, so the
-loads carry only about 1 mA and drop 0.75 V. A two-stage common-mode loop
-sets the injection gates. The limiter's LO high level follows the SP/SN
+loads carry only about 1 mA and drop 0.70 V. A two-stage common-mode loop
+sets the injection gates against a reference 0.70 of an NMOS diode's VGS
+below VDD, taken from matched res_high_po, so the drop holds over the
+sheet, the supply and temperature. The limiter's LO high level follows the SP/SN
 target plus the gate-source voltage of a quad-density replica, so SP/SN hold
 their level over supply and temperature.
 

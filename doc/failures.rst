@@ -155,20 +155,59 @@ Trim reference starved at ss_cold
    sim`` at tt and ss_cold of 2026-12-24 on the circuits and benches of
    commit ab2bac4, gm, aux and quad extracted.
 
-Gain and injection headroom with fast passives
+Injection headroom with fast passives
    ``make crossings`` (commit d286aa3, circuits as in f2f7e72, gm, aux and
-   quad extracted) found the gain 7.97 dB at ff_hot_lowv (ff, 85 C, 1.62 V,
-   fast passives) and 7.09 dB there with DSEN low, and the injection PMOS
-   margin 0.096 V at ss_cold_lowrc (ss, -40 C, 1.62 V, fast passives)
-   against its 0.10 V rule. The main pair runs from the fixed IREF, so the
-   gain follows the res_high_po loads, and the common-mode drop is a fixed
-   current through a res_high_po reference, so the drop falls from 0.75 V
-   to 0.53 V at ss_cold with fast passives (0.63 V with typical ones) and
-   OP moves up towards the PMOS. A drop set by a current of the form V/R, and a main-pair bias
-   that rises as the sheet resistance falls, would answer both. Not
-   attempted yet, so the three figures are on the pending list. With the
-   trim reference's series switch removed the injection margin there is
-   0.090 V (Crossings).
+   quad extracted) found the injection PMOS margin 0.096 V at ss_cold_lowrc
+   (ss, -40 C, 1.62 V, fast passives) against its 0.10 V rule, and 0.090 V
+   once the trim reference's series switch was removed. The common-mode
+   drop was a 25 uA VBNLO unit through a res_high_po, so it followed the
+   sheet and fell from 0.70 V at ss_cold to 0.53 V there, and OP moved up
+   towards the PMOS.
+
+   A first fix, a divider of matched res_high_po across the supply (0.425
+   VDD), kept every rule at the margin bench's eight corners (0.208 V at
+   ss_cold_lowrc) but put 0.85 V of drop under OP at 1.98 V, which took
+   0.18 dB of gain at ff_hot, and the DSEN-low gain there fell to 7.88 dB
+   against 8 dB (conv, copy of c38ef34 with the divider). The drop now
+   comes from the VGS of a W 2 um, L 1 um NMOS diode hung from VDD at about
+   20 uA, a density near its zero-TC point once its body effect is counted,
+   through a divider of matched res_high_po (0.70 of it, about 6 uA of
+   VGS/R). It holds 0.66 to 0.72 V at the binding corners and the six
+   crossings, and the injection margin at ss_cold_lowrc is 0.202 V
+   (margin at eight corners, commit e1fd4f1). The gains at the binding
+   corners moved by at most 0.02 dB (conv at tt, ss_cold and ff_hot).
+
+Gain with DSEN low at 1.62 V, fast process, 85 C
+   At ff_hot_lowv (ff, 85 C, 1.62 V, fast passives) the gain is 8.13 dB
+   with the aux pair on and 6.47 dB with DSEN low (conv, commit e1fd4f1),
+   against 8 dB. The phase-aligned aux drive supplies 1.66 dB of the gain
+   there, against 0.88 dB on the design that ``make crossings`` first ran
+   (7.97 and 7.09 dB). Three attempts were run, each at ff_hot_lowv with the
+   margin bench at ss_cold alongside, on copies of c38ef34 with the drop
+   divider in place:
+
+   1. Loads from L 5.1 to 5.9 um (1 dB more load resistance). The gain at
+      ff_hot_lowv rose to 8.79 dB, 7.16 dB with DSEN low. At ss_cold the
+      quad margin fell to 0.043 V and the injection margin to 0.053 V, since
+      the margin bench's peak swing grows with the load. Reverted.
+   2. Second limiter stage loads from L 1.9 to 2.3 um (20 % more LO swing).
+      8.09 dB and 6.41 dB with DSEN low, within 0.03 dB of no change, so the
+      quad already switches fully there. Reverted.
+   3. IREF 11 % higher at ff_hot_lowv, which brings the main pair's current
+      back to its value at 1.98 V (1.38 to 1.53 mA) and stands for a bias
+      without supply sensitivity. 8.67 dB and 7.07 dB with DSEN low, for
+      1.7 mW more.
+
+   ss_cold, also at 1.62 V, has 4.6 dB more gain than ff_hot_lowv from
+   mobility at -40 C and a 24 % higher sheet (slow passives at -40 C against
+   fast ones at 85 C), and its margin rules are already at 0.071 V (quad)
+   and 0.112 V (injection). Neither the loads nor the main current can rise
+   at 1.62 V without breaking them. Holding the gain over the range wants a
+   main-pair bias whose gm follows the loads (gm times R held by a
+   resistor-referenced bias), which moves the main pair off the density that
+   its g3 cancellation is built on. The row stays on the pending list. The
+   best DSEN-low figure of the three is 7.16 dB (attempt 1, which breaks the
+   ss_cold margins), and the design as built has 6.47 dB.
 
 Wake-up of 2.15 us
    The aux gates followed VBAUX through 15 kohm and the 28 pF coupling

@@ -4,13 +4,13 @@ Budlin is a linearized double-balanced downconversion mixer macro for the first 
 
 ```
 RFP,RFN --rfin--+-- gm   (main pair, 48 um a side) -----+                inject (PMOS, common-mode loop) --+
-                +-- R_lag (120 ohm) -- aux (600 um, weak inv.) --+-- SP,SN -- quad -- OP,ON -- load (760 ohm) --+-- ifbuf -- IFP,IFN
+                +-- R_lag (120 ohm) -- aux (600 um, weak inv.) --+-- SP,SN -- quad -- OP,ON -- load (710 ohm) --+-- ifbuf -- IFP,IFN
                                    sink (NMOS) ----------+            |
 LOP,LON -- limiter (two CML stages, LO high = SP/SN target + quad-density replica VGS) -- QP,QN
 IREF, PD, DSEN, TRIM[2:0] -- bias, dsbias -- VBGM VBAUX VBNLO VBNIF VBP PDB (dsbias senses SP,SN)
 ```
 
-Most of the quad's current (about 1.8 mA a side) comes from the main pair and the SP/SN sinks, and most of what the quad delivers to OP/ON is supplied by the injection PMOS pair, so the 760 ohm loads carry only about 1.0 mA and drop 0.75 V. A two-stage common-mode loop sets the injection gates so that OP/ON sit that drop below VDD, referenced to a res_high_po matched to the loads. The limiter's LO high level is regulated to the SP/SN target (0.38 V) plus the gate-source voltage of a quad-density replica, so SP/SN hold their level over supply and temperature.
+Most of the quad's current (about 1.8 mA a side) comes from the main pair and the SP/SN sinks, and most of what the quad delivers to OP/ON is supplied by the injection PMOS pair, so the loads (about 710 ohm at tt) carry only about 1.0 mA and drop 0.70 V. A two-stage common-mode loop sets the injection gates so that OP/ON sit that drop below VDD. The drop is 0.70 of the VGS of an NMOS diode hung from VDD, taken from a divider of matched res_high_po, so it holds within 0.66 to 0.72 V over the sheet, the supply and temperature (the diode runs near its zero-TC density). The limiter's LO high level is regulated to the SP/SN target (0.38 V) plus the gate-source voltage of a quad-density replica, so SP/SN hold their level over supply and temperature.
 
 The [datasheet](doc/datasheet.rst) gives the macro's pins, conditions, results at the three corners, long sweeps, wake-up, area and power. [Crossings](doc/crossings.rst), [Long sweeps](doc/sweeps.rst), [Linearity records](doc/linearity.rst), [Design failures](doc/failures.rst) and the [Design review](doc/design_review.rst) hold the records behind it.
 
