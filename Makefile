@@ -276,9 +276,13 @@ clean:
 # code), then the model alone at every trim code and, at tt, over input power.
 # The table step checks that every figure was printed, so a run that stopped
 # is caught there whatever signoff sim returned.
+# Each corner's model bench keeps up to four ngspice processes busy while it
+# searches and fits, so MODEL_JOBS corners at once use four times as many cores.
+MODEL_JOBS ?= 3
+
 .PHONY: model-sweeps
 model-sweeps: netlists layout merged $(MODEL)
-	-BUDLIN_MODEL_IIP3=1 BUDLIN_MODEL_SWEEPS=1 signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
+	-BUDLIN_MODEL_IIP3=1 BUDLIN_MODEL_SWEEPS=1 signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS)
 	rm -rf build/model-sweeps && mkdir -p build/model-sweeps
 	for corner in tt ss_cold ff_hot; do cp -r build/signoff/budlin.sim.model/spec/model/$$corner build/model-sweeps/; done
 	$(PYTHON) -m meas.model tables build/model-sweeps

@@ -300,7 +300,8 @@ shown. The table gives each with the design's answer.
      - An nfet_01v8 pair can't carry 10 uA with its gate at 0.7 V
      - minor
      - Not used. The sense and the reference stay near VDD minus the drop
-       (0.87 to 1.26 V), where the NMOS pair has room
+       (0.93 to 1.27 V with the diode-referenced drop), where the NMOS pair
+       has room
      - ``cmloop`` and ``cmstart`` at every corner
    * - 5
      - At ff_hot the gain falls below 8.5 dB on the schematic, and further

@@ -172,14 +172,14 @@ Vectors of the phase-aligned design
 -----------------------------------
 
 The table holds theta and m for both products at the code that the trim fit
-chose, from ``make ds-vectors`` on ``signoff sim signoff/budlin.toml ds
---corner tt,ss_cold,ff_hot`` of commit b12a812 (R_lag 120 ohm, PTAT trim
-reference, common-mode hold, sinks three times wider; gm, aux and quad
-extracted). The corner rows take the corner's own two-tone runs, and the
-27 C rows the trim fit's runs at 27 C and 1.8 V at the same code. At tt the
-two are the same runs. A is the aux-off IM3, and "theta allows" is the
-improvement that theta alone would leave room for, the worse product
-setting it.
+chose, from ``make ds-vectors`` on the normal half of ``make ds-fine`` of
+2026-12-24 on commit e1fd4f1 (R_lag 120 ohm, PTAT trim reference,
+common-mode hold, sinks three times wider, the diode-referenced common-mode
+drop; gm, aux and quad extracted). The corner rows take the corner's own
+two-tone runs, and the 27 C rows the trim fit's runs at 27 C and 1.8 V at
+the same code. At tt the two are the same runs. A is the aux-off IM3, and
+"theta allows" is the improvement that theta alone would leave room for,
+the worse product setting it.
 
 .. list-table::
    :header-rows: 1
@@ -193,50 +193,51 @@ setting it.
      - ds improvement, dB
    * - tt
      - 7
-     - -52.7 / -52.9
+     - -52.8 / -53.0
      - +4.9 / +4.9
-     - 0.963 / 0.965
+     - 0.969 / 0.971
      - 10.7
-     - 10.41
+     - 10.49
    * - ss_cold
      - 7
-     - -49.6 / -49.9
-     - +6.0 / +7.4
-     - 0.984 / 0.983
+     - -49.7 / -49.9
+     - +6.1 / +7.3
+     - 0.991 / 0.989
      - 8.9
-     - 9.04
+     - 9.06
    * - ss, 27 C
      - 7
-     - -51.3 / -51.6
-     - +4.7 / +7.0
-     - 0.852 / 0.852
-     - 9.2
-     -
+     - -51.6 / -51.9
+     - +5.1 / +7.1
+     - 0.910 / 0.907
+     - 9.1
+     - -
    * - ff_hot
      - 7
      - -54.8 / -55.0
-     - -4.8 / -8.2
-     - 0.554 / 0.563
+     - -4.7 / -8.3
+     - 0.555 / 0.565
      - 8.4
-     - 3.46
+     - 3.48
    * - ff, 27 C
      - 7
-     - -54.1 / -54.3
-     - +1.0 / -2.3
-     - 0.764 / 0.772
-     - 14.0
-     -
+     - -54.0 / -54.1
+     - +1.2 / -2.7
+     - 0.737 / 0.747
+     - 13.3
+     - -
 
-The two products' theta agree within 3.4 degrees at every corner, and theta
-stays inside +-8.2 degrees, so the angle no longer limits the improvement
-at any corner. m does. At ss_cold the step grows about 1.15 times from
-27 C to -40 C with the PTAT current, which brings it to 0.98 at the top
-code. At ff_hot it falls to 0.55, and the trim fit's line through codes 3
-and 7 is nearly flat at ff (-66.2 to -66.6 dBc fitted from code 0 to 7),
+The two products' theta agree within 3.6 degrees at every corner, and theta
+stays inside +-8.3 degrees, so the angle no longer limits the improvement
+at any corner. m does. At ss_cold the step grows about 1.09 times from
+27 C to -40 C with the PTAT current, which brings it to 0.99 at the top
+code. At ff_hot it falls to 0.56, and the trim fit's line through codes 3
+and 7 is nearly flat at ff (-65.3 to -65.5 dBc fitted from code 0 to 7),
 so the step there barely grows with the code even at 27 C. The runs that
 show where that cap comes from are in Design failures, "IIP3 improvement on
-the phase-aligned design". The ds figures of this run differ from those of
-commit 9ba3d26 by at most 0.05 dB.
+the phase-aligned design". The improvements of this run differ from those
+of commit b12a812 (10.41, 9.04 and 3.46 dB), before the common-mode drop
+moved from 0.74 to 0.70 V at tt, by at most 0.08 dB.
 
 Common mode at the 5 MHz beat
 -----------------------------

@@ -173,15 +173,15 @@ The model sweeps' table under Verilog-A model and the Long sweeps and Crossings 
 
 ### Half-step check of the two-tone runs
 
-`make ds-fine DS_JOBS=3` was run on 2026-12-24 on commit 9397bae (gm, aux and quad extracted), 2228 s of wall time. At half the step and half the relative tolerance the IIP3 and the improvement moved by at most 0.026 dB, against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin. Each corner kept the code that its trim fit chose.
+`make ds-fine DS_JOBS=2` was run on 2026-12-24 on commit e1fd4f1 (gm, aux and quad extracted), 47 min of wall time beside other runs. At half the step and half the relative tolerance the IIP3 and the improvement moved by at most 0.061 dB, against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin. Each corner kept the code that its trim fit chose.
 
 | Corner | Code | IIP3, dBm | at half step | Improvement, dB | at half step |
 |---|---|---|---|---|---|
-| tt | 4 | 8.452 | 8.426 | 2.804 | 2.779 |
-| ss_cold | 2 | 6.768 | 6.767 | 2.677 | 2.673 |
-| ff_hot | 7 | 8.897 | 8.889 | 2.407 | 2.402 |
+| tt | 7 | 16.884 | 16.945 | 10.494 | 10.553 |
+| ss_cold | 7 | 13.901 | 13.867 | 9.058 | 9.021 |
+| ff_hot | 7 | 10.885 | 10.896 | 3.478 | 3.488 |
 
-The run before the trim reference change (commit 1c0439f, circuits as in f2f7e72) had moved the figures by at most 0.026 dB too, and the first build's run (schematic netlists of commit 2b043b7) by at most 0.01 dB.
+The runs on earlier circuits (commit 9397bae before the phase-aligned aux drive, 1c0439f before the trim reference change, and the first build's schematic netlists of 2b043b7) had moved the figures by at most 0.026 dB.
 
 ### Mismatch of the two-tone runs
 
