@@ -13,10 +13,11 @@ from their extraction as in every bench. The margin bench's five headroom
 rules and its RF share are judged with the limits of the Budlin
 architecture, section "Operating point".
 
-The run below is ``make crossings CROSSING_JOBS=1`` of 2026-12-23 on commit
-d286aa3 (circuits as in f2f7e72), 5161 s of wall time for the eight benches.
-The tables are the output of ``meas.crossings`` for that run, as the target
-writes it to ``build/crossings/crossings.rst``.
+The run below is ``make crossings CROSSING_JOBS=2`` of 2026-12-24 on commit
+e1fd4f1 (the diode-referenced common-mode drop), 4662 s of wall time for the
+eight benches beside other runs. The tables are the output of
+``meas.crossings`` for that run, as the target writes it to
+``build/crossings/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -70,156 +71,148 @@ writes it to ``build/crossings/crossings.rst``.
      - tt_hot
    * - ``conv.gain_db`` (gain)
      - at least 8 dB
-     - 12.01 met
-     - 10.53 met
-     - 7.97 missed
-     - 11.33 met
-     - 12.64 met
-     - 10.89 met
+     - 11.97 met
+     - 11 met
+     - 8.126 met
+     - 11.19 met
+     - 12.32 met
+     - 10.86 met
    * - ``wake.wake_us`` (wake)
      - at most 2 us
-     - 0.75 met
+     - 0.9 met
      - 0.65 met
      - 0.5 met
-     - 0.55 met
+     - 0.4 met
      - 0.6 met
      - 0.5 met
    * - ``pd.ipd_ua`` (pd_current)
      - at most 2 uA
-     - 8.621e-05 met
-     - 8.267e-05 met
-     - 0.1414 met
-     - 0.2454 met
-     - 0.0001331 met
-     - 0.04868 met
+     - 9.599e-05 met
+     - 9.331e-05 met
+     - 0.1423 met
+     - 0.2464 met
+     - 0.0001451 met
+     - 0.04933 met
    * - ``conv.power_mw`` (power)
      - at most 22 mW (binding at tt only)
-     - 12.12 met
-     - 12.03 met
-     - 12.71 met
-     - 17.48 met
-     - 14.36 met
-     - 15.23 met
+     - 15.37 met
+     - 15.33 met
+     - 16.23 met
+     - 22.15 missed
+     - 18.11 met
+     - 19.4 met
    * - ``loop.phase_margin_deg`` (replica_pm)
      - at least 45 deg
-     - 74.95 met
-     - 68.73 met
-     - 76.08 met
-     - 95.17 met
-     - 97.47 met
-     - 81.28 met
+     - 84.44 met
+     - 86.89 met
+     - 88.24 met
+     - 84.99 met
+     - 88.56 met
+     - 86.82 met
    * - ``latch.wake_us`` (latch_release)
      - at most 4 us
-     - 1.2 met
-     - 1.7 met
-     - 0.7 met
      - 0.8 met
-     - 0.85 met
+     - 0.7 met
+     - 0.65 met
+     - 0.8 met
      - 0.75 met
+     - 0.7 met
    * - ``cmloop.phase_margin_deg`` (cmloop_pm)
      - at least 45 deg
-     - 78.65 met
-     - 87.74 met
-     - 83.45 met
-     - 77.39 met
-     - 76.97 met
-     - 80.02 met
+     - 55.53 met
+     - 58.97 met
+     - 60.45 met
+     - 50.79 met
+     - 51.9 met
+     - 54.74 met
    * - ``cmstart.op_error_mv`` (cm_start)
      - at most 10 mV
-     - 0.615 met
-     - 3.811 met
-     - 1.183 met
-     - 1.298 met
-     - 0.936 met
-     - 1.147 met
+     - 1.164 met
+     - 1.145 met
+     - 1.081 met
+     - 1.451 met
+     - 1.024 met
+     - 1.264 met
    * - ``conv.gain_db, dsen=0`` (gain_dsen_low)
      - at least 8 dB
-     - 11.1 met
-     - 9.552 met
-     - 7.09 missed
-     - 10.46 met
-     - 11.56 met
-     - 9.987 met
+     - 10.52 met
+     - 9.019 met
+     - 6.47 missed
+     - 10.21 met
+     - 10.98 met
+     - 9.447 met
    * - ``margin.m_main_vds`` (main drain)
      - at least 0.1 V
-     - 0.1828 met
-     - 0.1444 met
-     - 0.1521 met
-     - 0.2898 met
-     - 0.2177 met
-     - 0.2236 met
+     - 0.166 met
+     - 0.1226 met
+     - 0.1302 met
+     - 0.3032 met
+     - 0.2053 met
+     - 0.2099 met
    * - ``margin.m_quad`` (quad)
      - at least 0.05 V
-     - 0.2372 met
-     - 0.439 met
-     - 0.3067 met
-     - 0.07143 met
-     - 0.3121 met
-     - 0.1681 met
+     - 0.1568 met
+     - 0.2513 met
+     - 0.2759 met
+     - 0.3035 met
+     - 0.298 met
+     - 0.2174 met
    * - ``margin.m_inject`` (injection)
      - at least 0.1 V
-     - 0.1263 met
-     - 0.09643 missed
-     - 0.2415 met
-     - 0.4134 met
-     - 0.1723 met
-     - 0.2588 met
+     - 0.1542 met
+     - 0.202 met
+     - 0.2048 met
+     - 0.1379 met
+     - 0.1606 met
+     - 0.1484 met
    * - ``margin.m_sink`` (sink)
      - at least 0.05 V
-     - 0.4641 met
-     - 0.6008 met
-     - 0.6715 met
-     - 0.6318 met
-     - 0.585 met
-     - 0.6078 met
+     - 0.3162 met
+     - 0.3587 met
+     - 0.5291 met
+     - 0.714 met
+     - 0.4948 met
+     - 0.5316 met
    * - ``margin.m_ota_cm`` (OTA range)
      - at least 0.1 V
-     - 0.1412 met
-     - 0.1736 met
-     - 0.3186 met
-     - 0.4835 met
-     - 0.2545 met
-     - 0.389 met
+     - 0.1367 met
+     - 0.1699 met
+     - 0.3292 met
+     - 0.4826 met
+     - 0.264 met
+     - 0.3984 met
    * - ``margin.m_rf_ratio`` (RF share)
      - at most 0.4 (magnitude)
-     - 0.3123 met
-     - 0.3075 met
-     - 0.2513 met
-     - 0.2475 met
-     - 0.3115 met
-     - 0.2624 met
+     - 0.2561 met
+     - 0.2577 met
+     - 0.2078 met
+     - 0.2004 met
+     - 0.2519 met
+     - 0.2145 met
 
 Misses
 ------
 
-Three figures miss at the crossings, and all three are on the pending list.
+Two figures are marked missed, and one of them binds.
 
-The conversion gain at ff_hot_lowv (ff, 85 C, 1.62 V, fast passives) is
-7.97 dB with the aux pair on and 7.09 dB with DSEN low, against 8 dB. The
-same process and temperature at 1.98 V (the binding ff_hot) give 9.54 and
-8.59 dB. The main pair's current comes from the fixed IREF, so the gain
-follows the load resistance. The low supply takes about 1.6 dB more, and
-how that splits between the limiter's swing (0.37 V between LO high and
-low at the quad gates there) and the other stages has not been measured.
+The gain with DSEN low at ff_hot_lowv (ff, 85 C, 1.62 V, fast passives) is
+6.47 dB against 8 dB, while the gain with the aux pair on holds at
+8.13 dB. The phase-aligned aux drive supplies 1.66 dB of the gain there,
+so taking it away costs more than on the first design that this target
+ran (7.97 and 7.09 dB on commit d286aa3). Three attempts to raise it and
+the reason that none can go far at 1.62 V are in Design failures, "Gain
+with DSEN low at 1.62 V, fast process, 85 C", and the row stays on the
+pending list.
 
-The injection PMOS keeps 0.096 V of source-drain margin at ss_cold_lowrc
-(ss, -40 C, 1.62 V, fast passives), against the 0.10 V rule. The loads drop
-0.53 V there against 0.63 V at ss_cold_typrc and 0.75 V by design at tt, because the common-mode reference follows
-the res_high_po sheet resistance, so OP sits higher and the PMOS has less
-room below VDD.
+The supply power of 22.15 mW at ff_hot_highrc (ff, 85 C, 1.98 V, slow
+passives) is over 22 mW, but the specification binds the power at tt only.
+The binding ff_hot corner, at the same process, temperature and supply,
+draws 22.2 mW too (CI run named in the README), and tt draws 18.9 mW.
 
-Both want a reference that follows the poly resistors the other way: a
-drop set by a current of the form V/R so that it holds over the resistor
-corner, and a main-pair bias that rises as the loads fall. Neither has been
-built, and the Design failures note "Gain and injection headroom with fast
-passives" carries the analysis.
+The injection PMOS margin at ss_cold_lowrc, 0.090 V on the first design,
+is now 0.202 V. The common-mode drop comes from an NMOS diode's VGS through
+a divider of matched res_high_po, so it holds at 0.66 to 0.72 V over the
+sheet, the supply and temperature (margin bench at the binding corners and
+the crossings) instead of falling with the sheet to 0.53 V. The least
+injection margin at the crossings is now 0.138 V (ff_hot_highrc).
 
-The two missed cases were run again after commit ab2bac4 removed the series
-switch of the trim reference (``signoff sim`` of the conv bench at
-ff_hot_lowv and of the margin bench at ss_cold_lowrc, 2026-12-24, on a copy
-of the configuration with the crossings appended, circuits and benches of
-commit 085ae44, gm, aux and quad extracted). The gain is 7.97 dB and 7.09 dB with DSEN low, as before.
-The injection margin fell to 0.090 V, because the aux pair now gets its
-full current at -40 C. At the binding corners the same rule keeps 0.221 V
-at tt, 0.138 V at ss_cold and 0.274 V at ff_hot (margin bench, same
-commit). The other benches at the crossings were not run again.

@@ -234,22 +234,21 @@ Fundamentals and IM3 against input power
 
 The ``powersweep`` design bench runs the two-tone deck of the ``ds`` bench
 at tt (27 C, 1.8 V) at -30, -20 and -10 dBm available per tone, once with
-DSEN low and once with DSEN high. Both states hold code 4 on the trim pins,
+DSEN low and once with DSEN high. Both states hold code 7 on the trim pins,
 the code that the ``ds`` run chose at tt (the normal-step half of
-``make ds-fine``, finished at 20:37 UTC on the same commit). The decks
-differ from the ``ds`` bench's only in the tone amplitude, so the -20 dBm
-rows repeat its runs at tt to the last digit (IIP3 8.4512 dBm with the aux
-pair on and 5.6472 dBm with it off).
+``make ds-fine`` on the same commit). The decks differ from the ``ds``
+bench's only in the tone amplitude, so the -20 dBm rows repeat its runs at
+tt (IIP3 16.884 dBm with the aux pair on and 6.390 dBm with it off).
 
 Levels are of the differential IF (IFP less IFN) in dBV RMS. IM3 is each
 product against its neighbouring tone (5 against 10 MHz, 20 against
 15 MHz), and the table gives the worse side, from which the IIP3 is taken
 as in the ``ds`` bench. Every level passed the two-tone run's own checks
 (Budlin architecture, section "Benches"). The least floor margin was
-49.8 dB (aux on, -10 dBm), the tones' halves agreed within 0.0008 dB and
-VBAUX moved at most 0.03 mV.
+16.8 dB (aux on, -30 dBm, where the product is 95 dB under the tones), the
+tones' halves agreed within 0.0006 dB and VBAUX moved at most 0.04 mV.
 
-.. list-table:: Two tones at tt, code 4 (``make sweep-power``)
+.. list-table:: Two tones at tt, code 7 (``make sweep-power``)
    :header-rows: 1
 
    * - Per tone, dBm
@@ -262,68 +261,67 @@ VBAUX moved at most 0.03 mV.
      - IIP3, dBm
    * - -30
      - low
-     - -29.53
-     - -29.56
-     - -100.83
-     - -100.90
-     - -71.31
-     - 5.65
+     - -30.42
+     - -30.52
+     - -103.20
+     - -103.62
+     - -72.78
+     - 6.39
    * - -30
      - high
-     - -28.57
-     - -28.61
-     - -105.46
-     - -106.07
-     - -76.88
-     - 8.44
+     - -28.79
+     - -28.89
+     - -123.58
+     - -124.01
+     - -94.79
+     - 17.40
    * - -20
      - low
-     - -19.59
-     - -19.63
-     - -70.88
-     - -70.92
-     - -51.29
-     - 5.65
+     - -20.47
+     - -20.57
+     - -73.25
+     - -73.53
+     - -52.78
+     - 6.39
    * - -20
      - high
-     - -18.59
-     - -18.62
-     - -75.49
-     - -76.23
-     - -56.90
-     - 8.45
+     - -18.79
+     - -18.89
+     - -92.56
+     - -92.83
+     - -73.77
+     - 16.88
    * - -10
      - low
-     - -10.19
-     - -10.23
-     - -41.74
-     - -41.84
-     - -31.54
-     - 5.77
+     - -10.97
+     - -11.07
+     - -43.77
+     - -44.05
+     - -32.80
+     - 6.40
    * - -10
      - high
-     - -8.77
-     - -8.80
-     - -43.46
-     - -44.74
-     - -34.70
-     - 7.35
+     - -8.94
+     - -9.04
+     - -45.73
+     - -46.14
+     - -36.79
+     - 8.39
 
-From -30 to -20 dBm both states follow the cubic law. The lower product
-rises by 29.9 dB with the aux pair off and 30.0 dB with it on, and the IIP3
-holds within 0.01 dB, so the improvement is 2.79 dB at -30 dBm and 2.80 dB
-at -20 dBm. At -10 dBm the aux-off IIP3 rises by 0.12 dB, but the aux-on
-IIP3 falls by 1.10 dB and the improvement drops to 1.58 dB. Note that the
-trim search sets the code for the -20 dBm amplitude, counting the fifth
-order at that amplitude only. The fifth-order part of the IM3 bin grows
-2 dB per dB faster than the cubic part, so the cancellation that a code
-gives at -20 dBm does not carry to -10 dBm.
+With the aux pair off the mixer follows the cubic law over the whole range
+(IIP3 6.39 to 6.40 dBm). With it on, the lower product rises by 31.0 dB
+from -30 to -20 dBm, 1 dB more than the cubic law, so the IIP3 falls from
+17.40 to 16.88 dBm and the improvement from 11.00 to 10.49 dB. At -10 dBm
+the improvement is 1.99 dB. Note that the trim code is set for the -20 dBm
+amplitude, where the cubic term is nearly cancelled and the fifth-order part
+of the IM3 bin, which grows 2 dB per dB faster, is a larger share of what
+is left. At -10 dBm it dominates and the aux pair's own expansion adds
+to it.
 
-At -30 and -20 dBm the fundamentals sit 1.0 dB higher with DSEN high,
-because the aux pair adds its own transconductance (see the gain sweep
-below). From -20 to
--10 dBm the 10 MHz tone gains 9.40 dB with DSEN low and 9.82 dB with DSEN
-high, so the aux pair also takes 0.4 dB off the compression at -10 dBm.
+The fundamentals sit 1.6 to 1.7 dB higher with DSEN high, because the aux
+pair adds its own transconductance (see the gain sweep below). From -20 to
+-10 dBm the 10 MHz tone gains 9.50 dB with DSEN low and 9.84 dB with DSEN
+high.
 
 Model
    The same ``make model-sweeps`` run steps the model from -35 to -5 dBm per
