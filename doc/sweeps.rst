@@ -352,25 +352,25 @@ low, so every point also ran with the aux pair off.
      - Gain with DSEN low, dB
      - Supply power, mW
    * - -40
-     - 12.64
-     - 11.56
-     - 14.36
+     - 12.32
+     - 10.98
+     - 18.11
    * - 0
-     - 11.99
-     - 10.97
-     - 14.68
+     - 11.78
+     - 10.40
+     - 18.58
    * - 27
-     - 11.61
-     - 10.64
-     - 14.88
+     - 11.47
+     - 10.07
+     - 18.86
    * - 55
-     - 11.26
-     - 10.32
-     - 15.06
+     - 11.17
+     - 9.76
+     - 19.13
    * - 85
-     - 10.89
-     - 9.99
-     - 15.23
+     - 10.86
+     - 9.45
+     - 19.40
 
 .. list-table:: Conversion gain at tt, 27 C (``make sweep-gain``)
    :header-rows: 1
@@ -380,32 +380,34 @@ low, so every point also ran with the aux pair off.
      - Gain with DSEN low, dB
      - Supply power, mW
    * - 1.62
-     - 11.02
-     - 10.07
-     - 12.63
+     - 10.85
+     - 9.49
+     - 16.00
    * - 1.71
-     - 11.33
-     - 10.37
-     - 13.75
+     - 11.18
+     - 9.80
+     - 17.43
    * - 1.80
-     - 11.61
-     - 10.64
-     - 14.88
+     - 11.47
+     - 10.07
+     - 18.86
    * - 1.89
-     - 11.87
-     - 10.88
-     - 16.02
+     - 11.73
+     - 10.32
+     - 20.32
    * - 1.98
-     - 12.11
-     - 11.10
-     - 17.19
+     - 11.96
+     - 10.54
+     - 21.80
 
-The gain falls by 1.75 dB from -40 to 85 C, about 0.014 dB/K, and rises by
-1.09 dB from 1.62 to 1.98 V. With DSEN low it sits about 1 dB lower
+The gain falls by 1.46 dB from -40 to 85 C, about 0.012 dB/K, and rises by
+1.11 dB from 1.62 to 1.98 V. With DSEN low it sits 1.3 to 1.4 dB lower
 everywhere, because the aux pair's own transconductance adds to the main
-pair's. The lowest point, 9.99 dB at 85 C with DSEN low, keeps 2 dB above the
-8 dB that the gain rows ask for. The 27 C and 1.8 V point matches the
-sign-off run of the conversion gain at tt (11.61 dB).
+pair's. The lowest point, 9.45 dB at 85 C with DSEN low, keeps 1.45 dB above
+the 8 dB that the gain rows ask for. The 27 C and 1.8 V point matches the
+``conv`` run at tt (11.47 dB). The lowest gains of the macro lie at the fast
+process, where the crossing ff_hot_lowv (1.62 V, 85 C, fast passives)
+reaches 6.47 dB with DSEN low (Crossings).
 
 This sweep comes from the transistors alone. The model is fitted at one
 corner at a time and is held to the transistors' gain at each binding

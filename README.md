@@ -185,14 +185,14 @@ The runs on earlier circuits (commit 9397bae before the phase-aligned aux drive,
 
 ### Mismatch of the two-tone runs
 
-`make ds-mismatch DS_JOBS=3` was run on 2026-12-24 on commit fa533a3 (gm, aux and quad extracted), 2026 s of wall time. The nominal ds run at tt chose code 4 (IIP3 8.45 dBm, improvement 2.80 dB), and ten mismatch samples with fixed seeds held that code. Every one of the ten samples is under the 6 dB that the improvement must reach, as the nominal run is.
+`make ds-mismatch DS_JOBS=3` was run on 2026-12-24 on commit e1fd4f1 (gm, aux and quad extracted), 56 min of wall time beside other runs. The nominal ds run at tt chose code 7 (IIP3 16.88 dBm, improvement 10.49 dB), and ten mismatch samples with fixed seeds held that code. Every sample keeps the 6 dB improvement that the specification asks for, the least with 0.38 dB to spare, and five of the ten are under the 10 dB stretch.
 
-| Figure at tt, code 4 | Nominal | Least | Mean | Greatest | Sigma |
+| Figure at tt, code 7 | Nominal | Least | Mean | Greatest | Sigma |
 |---|---|---|---|---|---|
-| IIP3, dBm | 8.45 | 7.45 | 8.24 | 9.16 | 0.59 |
-| Improvement, dB | 2.80 | 2.02 | 2.69 | 3.44 | 0.50 |
+| IIP3, dBm | 16.88 | 12.96 | 15.66 | 17.30 | 1.54 |
+| Improvement, dB | 10.49 | 6.38 | 9.26 | 10.79 | 1.55 |
 
-The samples' improvements are 3.03, 3.16, 2.97, 3.44, 2.06, 2.02, 2.98, 2.52, 2.11 and 2.63 dB (samples 1 to 10). The run before the trim reference change (commit d286aa3) gave a mean of 2.71 dB and a sigma of 0.51 dB.
+The samples' improvements are 8.06, 9.06, 10.79, 10.00, 8.04, 6.38, 10.58, 10.75, 10.78 and 8.17 dB (samples 1 to 10). The cancellation is deep at the nominal code (m 0.97 at tt), so a few percent of mismatch in the aux step or in the aux-off vector costs several dB. Each sample held the nominal code, as the trim choice once per process corner requires, and its own best code was not searched. The earlier circuits' runs (commit fa533a3 before the phase-aligned aux drive, d286aa3 before the trim reference change) had a mean of 2.69 and 2.71 dB and a sigma near 0.5 dB.
 
 ### CI
 
