@@ -60,121 +60,71 @@ then the two-tone deck at the corner's own supply and temperature, once with
 the aux pair off and once at each of the eight codes with it on, at -20 dBm
 per tone. The aux-off run holds the search's code on the trim pins. The
 improvement is the IIP3 at a code less the aux-off IIP3 of the same corner.
-Every run passed the two-tone run's own checks, with at least 52.9 dB of
-floor margin.
+``make sweep-codes CODES_CORNERS=tt`` ran it at tt. Every run passed the
+two-tone run's own checks, with at least 34.4 dB of floor margin.
 
-.. list-table:: IIP3 and improvement at every trim code (``make sweep-codes``)
+At ss_cold and ff_hot, where the trim fit chose the top code, the two codes
+below it were run with ``im3vector`` holding the code (``BUDLIN_CODE=6`` and
+``5``, ``signoff sim signoff/budlin.toml im3vector --corner ss_cold,ff_hot``
+on commit fa49d01, circuits as in e1fd4f1). Its aux-off run gives the same
+IIP3 as the ``ds`` bench's to the last digit, so the code-7 column comes
+from the normal half of ``make ds-fine``.
+
+.. list-table:: IIP3 in dBm (improvement in dB) at every trim code
    :header-rows: 1
 
    * - Code
-     - tt IIP3, dBm
-     - tt improvement, dB
-     - ss_cold IIP3, dBm
-     - ss_cold improvement, dB
-     - ff_hot IIP3, dBm
-     - ff_hot improvement, dB
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Aux off
+     - 6.39
+     - 4.84
+     - 7.41
    * - 0
-     - 8.09
-     - 2.44
-     - 6.72
-     - 2.63
-     - 8.18
-     - 1.69
+     - 11.29 (4.90)
+     -
+     -
    * - 1
-     - 8.28
-     - 2.63
-     - 6.84
-     - 2.75
-     - 8.34
-     - 1.85
+     - 12.13 (5.74)
+     -
+     -
    * - 2
-     - 8.40
-     - 2.75
-     - 6.86
-     - 2.77
-     - 8.48
-     - 1.99
+     - 13.00 (6.61)
+     -
+     -
    * - 3
-     - 8.45
-     - 2.81
-     - 6.82
-     - 2.73
-     - 8.59
-     - 2.10
+     - 13.92 (7.53)
+     -
+     -
    * - 4
-     - 8.45
-     - 2.80
-     - 6.71
-     - 2.62
-     - 8.69
-     - 2.20
+     - 14.84 (8.45)
+     -
+     -
    * - 5
-     - 8.41
-     - 2.76
-     - 6.57
-     - 2.47
-     - 8.77
-     - 2.28
+     - 15.72 (9.33)
+     - 13.51 (8.67)
+     - 11.02 (3.61)
    * - 6
-     - 8.33
-     - 2.68
-     - 6.40
-     - 2.31
-     - 8.84
-     - 2.35
+     - 16.45 (10.06)
+     - 13.85 (9.01)
+     - 10.96 (3.56)
    * - 7
-     - 8.22
-     - 2.58
-     - 6.22
-     - 2.13
-     - 8.90
-     - 2.41
+     - 16.88 (10.49)
+     - 13.90 (9.06)
+     - 10.89 (3.48)
 
-The table below sets each corner's best code beside the codes that the
-trim choice gives. The ``ds`` bench's code comes from its run at the
-normal step in ``make ds-fine`` (20:37 UTC, commit 1c0439f, same
-circuits), which fits the whole mixer's IM3 from two two-tone runs at
-27 C and 1.8 V. The ``dscodes`` bench prints a fit of its own from the
-corner's aux-off run and the run at the search's code, which at ss_cold
-lands one code lower.
-
-.. list-table:: Trim choices against the best code
-   :header-rows: 1
-
-   * - Corner
-     - Aux off IIP3, dBm
-     - Static search
-     - ``dscodes`` fit
-     - ``ds`` bench
-     - Best
-   * - tt
-     - 5.65
-     - 7
-     - 4
-     - 4
-     - 3
-   * - ss_cold
-     - 4.09
-     - 7
-     - 1
-     - 2
-     - 2
-   * - ff_hot
-     - 6.49
-     - 7
-     - 7
-     - 7
-     - 7
-
-At tt and ss_cold the improvement has a flat top. The ``ds`` bench's code
-is within 0.01 dB of the best at tt and is the best at ss_cold. At ff_hot
-the improvement still rises at code 7, so the optimum lies above the trim
-range, as the static null does in the temperature share records (Linearity
-records, section "Temperature share of the trim current"). No code reaches
-the 6 dB improvement at any corner. Across the eight codes the improvement
-moves by only 0.37 dB at tt, 0.65 dB at ss_cold and 0.72 dB at ff_hot,
-because the remainder B off the g3 axis, which no trim code can cancel,
-sets the floor (Linearity records, section "Remainder at tt").
+The static search, the ``dscodes`` fit and the ``ds`` bench all chose code
+7 at tt, the best of the eight. The improvement still rises by 0.43 dB from
+code 6 to 7 there, with m 0.97 at code 7 (Linearity records, "Vectors of the
+phase-aligned design"), so the optimum lies just above the range. At
+ss_cold the trim fit's code 7 is the best of the three codes run, 0.05 dB
+over code 6. At ff_hot the order is reversed: code 5 gives 3.61 dB and the
+chosen code 7 gives 3.48 dB, because at 85 C the aux step stops growing
+with the trim current (m 0.569, 0.563 and 0.555 at codes 5, 6 and 7 from
+the same runs). The codes below 5 were not run at ss_cold and ff_hot. No code
+reaches 6 dB at ff_hot, as Design failures, "IIP3 improvement on the
+phase-aligned design", records.
 
 Model
    ``make model-sweeps`` (2026-12-23, 23:26 to 23:57 UTC, commit 9410e69,
