@@ -457,7 +457,11 @@ Model IIP3 away from the fitted code and away from tt
    code while the transistors' step also changes with the code. A step
    that follows the code needs a second two-tone code in the fit, which is
    not built, so only the model's gain and its IIP3 at the fitted code at
-   tt are held by rows.
+   tt are held by rows. On the phase-aligned design with the
+   diode-referenced drop (``make model-sweeps``, commit ad86d94, circuits
+   as in e1fd4f1) the model is 0.75 dB low at tt and code 7, 0.41 dB low at
+   ss_cold and 2.14 dB high at ff_hot, and across the codes at tt it runs
+   from 0.75 dB low to 1.85 dB high (peaking at code 5).
 
 Model IIP3 3.4 dB high once the aux drive was lagged
    With R_lag in place and the step's angle taken against the main path,
@@ -556,7 +560,11 @@ ff), and the codes end at 7 with the fit still falling.
    copy of b12a812 with the base at 9 units, and on b12a812 itself).
 
 The best figure is 3.46 dB at ff_hot (attempt 2, code 7 chosen at 27 C),
-and the row stays on the pending list. What caps it is the quad's source
+and the row stays on the pending list. With the diode-referenced
+common-mode drop the chosen code gives 3.48 dB, and the two codes below it
+3.56 and 3.61 dB (code 6 and 5, ``im3vector`` holding each code on commit
+fa49d01), the step falling slightly as the current rises (m 0.563 and
+0.569 against 0.555). What caps it is the quad's source
 node at the ff process and 85 C, against which the aux pair's g1 grows with
 its g3. Lifting the cap needs that node about 6 dB more linear at ff_hot
 (the target that the srcnode bench has not reached at any corner), or an

@@ -545,37 +545,18 @@ the fitted trim choice takes into account.
 Two-tone improvement at every code
 ----------------------------------
 
-``make ds-codes`` at tt on the schematic netlists of commit 4f60c47
-(improvement in dB, IIP3 with the aux pair on in brackets). The static
-search chose code 4 and the fit of the trim choice code 2.
+``make sweep-codes CODES_CORNERS=tt`` (the ``dscodes`` bench, commit
+ad86d94, circuits as in e1fd4f1) gives the improvement at tt as 4.90, 5.74,
+6.61, 7.53, 8.45, 9.33, 10.06 and 10.49 dB at codes 0 to 7 (Long sweeps,
+"Two-tone IIP3 at every trim code"). The static search, the trim fit and
+the best code agree on code 7. The improvement still rises from code 6 to 7,
+so the top code sits just under the optimum at tt. At ss_cold the fit's
+code 7 is again the best of codes 5 to 7, and at ff_hot code 5 is 0.13 dB
+better than the chosen code 7, as the step shrinks with current at 85 C.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - Improvement, dB
-     - 5.18 (11.88)
-     - 5.82 (12.52)
-     - 6.05 (12.75)
-     - 5.84 (12.55)
-     - 5.38 (12.08)
-     - 4.82 (11.52)
-     - 4.28 (10.98)
-     - 3.78 (10.48)
-
-Since the two-tone optimum lay two codes from the static null, the ``ds``
-bench fits the whole mixer's IM3 from two two-tone runs at 27 C and 1.8 V
-and picks the code of the least fitted IM3. On the first build the fit
-chose code 7, which was also the best, and on commit 4f60c47 code 2, the
-best.
+On the first build the fit chose code 7, which was also the best, and on
+commit 4f60c47, before the phase-aligned aux drive, code 2, the best of
+eight codes that spanned only 3.8 to 6.1 dB.
 
 Temperature share of the trim current
 -------------------------------------

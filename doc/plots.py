@@ -61,8 +61,9 @@ def codes():
         colour = COLOURS[corner]
         for axis, name in ((left, "iip3_dbm"), (right, "delta_db")):
             axis.plot(numbers(model, "code"), numbers(model, f"{corner}_{name}"), "-", color=colour, label=f"{corner} model")
-            axis.plot(numbers(transistors, "code"), numbers(transistors, f"{corner}_{name}"), "o", color=colour,
-                      label=f"{corner} transistors")
+            points = numbers(transistors, f"{corner}_{name}")
+            if np.isfinite(points).any():
+                axis.plot(numbers(transistors, "code"), points, "o", color=colour, label=f"{corner} transistors")
     left.set_ylabel("IIP3, dBm")
     right.set_ylabel("Improvement, dB")
     for axis in (left, right):

@@ -25,32 +25,34 @@ so.
      - Commit
      - Wall time
      - ngspice at once
-   * - ``make sweep-codes``
-     - 2026-12-23, 21:10 to 22:14 UTC
-     - f3b74ce with uncommitted changes to the README, the linearity records
-       and the model bench, none to the circuits or the two-tone decks
-     - 63 min
-     - 3
+   * - ``make sweep-codes CODES_CORNERS=tt``
+     - 2026-12-24, 22:11 to 22:52 UTC
+     - ad86d94 (circuits as in e1fd4f1) with untracked logs only
+     - 41 min beside other runs
+     - 4
    * - ``make sweep-power``
-     - 2026-12-23, 21:10 to 21:40 UTC
-     - f3b74ce with uncommitted changes to the README, the linearity records
-       and the model bench, none to the circuits or the two-tone decks
-     - 30 min
-     - 1
+     - 2026-12-24, 21:40 to 21:57 UTC
+     - e1fd4f1 with untracked logs only
+     - 17 min beside other runs
+     - 2
    * - ``make sweep-gain``
-     - 2026-12-23, 20:32 to 21:01 UTC
-     - 1c0439f with uncommitted changes to benches, measurement code, tests
-       and the Makefile, none to the circuits
-     - 29 min
-     - 1
+     - 2026-12-24, 21:57 to 22:44 UTC
+     - e1fd4f1 with untracked logs only
+     - 47 min beside other runs
+     - 2
+   * - ``make model-sweeps``
+     - 2026-12-24, 22:31 to 23:09 UTC
+     - ad86d94 (circuits as in e1fd4f1)
+     - 38 min beside other runs
+     - up to 8 a corner
 
-Each target copies its runs to ``build/sweep-codes``, ``build/sweep-power``
-or ``build/sweep-gain`` and writes its table there as CSV, with ``run.txt``
-naming the commit, the start and end of the run and every file that differed
-from the commit. The tables below are those files, rounded. In the gain
-run the target's last step stopped on a wrongly passed argument after every
-simulation had finished, so its table was written by running that step by
-hand on the copied runs. The target has been corrected since.
+Each target copies its runs to ``build/sweep-codes``, ``build/sweep-power``,
+``build/sweep-gain`` or ``build/model-sweeps`` and writes its table there as
+CSV. The first three write ``run.txt`` naming the commit, the start and end
+of the run and every file that differed from the commit. The tables below
+are those files, rounded. The runs of the earlier circuits (before the
+phase-aligned aux drive and the diode-referenced common-mode drop) are in
+the history of this document.
 
 Two-tone IIP3 at every trim code
 --------------------------------
@@ -127,17 +129,18 @@ reaches 6 dB at ff_hot, as Design failures, "IIP3 improvement on the
 phase-aligned design", records.
 
 Model
-   ``make model-sweeps`` (2026-12-23, 23:26 to 23:57 UTC, commit 9410e69,
-   three corners side by side) fits the model at each corner, then runs its
+   ``make model-sweeps`` fits the model at each corner, then runs its
    two-tone deck at every code with the aux polynomial of that code's static
    sweep and the remainder B and the aux step fitted at the chosen code. Away
    from 27 C and 1.8 V the aux step is fitted again from the corner's own
-   two-tone runs against a static search at the corner. The model's IIP3
-   matches the transistors at the fitted code at tt (8.07 against 8.45 dBm)
-   but not its slope over the codes, and misses by 1.10 dB at ss_cold and
-   1.49 dB at ff_hot at the fitted codes (Design failures, "Model IIP3 away
-   from the fitted code and away from tt"). The model's figures are
-   therefore not a substitute for this table.
+   two-tone runs against a static search at the corner. At the fitted code
+   (7 at every corner) the model's IIP3 is 0.75 dB low at tt (16.13 against
+   16.88 dBm), 0.41 dB low at ss_cold and 2.14 dB high at ff_hot. Over the
+   codes at tt it peaks at code 5 (11.2 dB) where the transistors still
+   rise to code 7, because one aux step, fitted at the chosen code, serves
+   every code (Design failures, "Model IIP3 away from the fitted code and
+   away from tt"). The model's figures are therefore not a substitute for
+   this table.
 
    .. list-table:: Model IIP3 in dBm (improvement in dB) at every code
       :header-rows: 1
@@ -147,37 +150,37 @@ Model
         - ss_cold
         - ff_hot
       * - 0
-        - 8.86 (3.26)
-        - 6.80 (2.76)
-        - 9.84 (3.38)
+        - 11.15 (4.80)
+        - 9.47 (4.67)
+        - 10.32 (2.93)
       * - 1
-        - 8.86 (3.26)
-        - 6.31 (2.27)
-        - 10.22 (3.76)
+        - 12.18 (5.82)
+        - 10.42 (5.62)
+        - 10.73 (3.34)
       * - 2
-        - 8.69 (3.09)
-        - 5.76 (1.73)
-        - 10.50 (4.04)
+        - 13.35 (6.99)
+        - 11.51 (6.71)
+        - 11.13 (3.74)
       * - 3
-        - 8.40 (2.81)
-        - 5.25 (1.21)
-        - 10.67 (4.22)
+        - 14.73 (8.37)
+        - 12.67 (7.87)
+        - 11.53 (4.14)
       * - 4
-        - 8.07 (2.47)
-        - 4.77 (0.73)
-        - 10.73 (4.28)
+        - 16.30 (9.94)
+        - 13.92 (9.12)
+        - 11.91 (4.52)
       * - 5
-        - 7.72 (2.12)
-        - 4.35 (0.31)
-        - 10.69 (4.24)
+        - 17.57 (11.22)
+        - 14.57 (9.77)
+        - 12.28 (4.90)
       * - 6
-        - 7.37 (1.78)
-        - 3.96 (-0.08)
-        - 10.57 (4.11)
+        - 17.36 (11.00)
+        - 14.34 (9.54)
+        - 12.65 (5.27)
       * - 7
-        - 7.05 (1.45)
-        - 3.62 (-0.42)
-        - 10.38 (3.93)
+        - 16.13 (9.77)
+        - 13.49 (8.69)
+        - 13.02 (5.63)
 
 Fundamentals and IM3 against input power
 ----------------------------------------
@@ -275,13 +278,13 @@ high.
 
 Model
    The same ``make model-sweeps`` run steps the model from -35 to -5 dBm per
-   tone at tt and code 4. At the three transistor levels the model's
-   fundamentals lie within 0.05 dB of the transistors', except 0.44 dB high
-   at -10 dBm with DSEN high, and its IM3 with DSEN low within 0.25 dB. With DSEN high its IIP3 is 8.19, 8.07 and 6.89 dBm
-   at -30, -20 and -10 dBm against 8.44, 8.45 and 7.35 dBm, so the model
-   follows the fall of the improvement at high level. Beyond the transistor
-   points it gives an IIP3 of 5.02 dBm at -5 dBm with DSEN high and 5.98 dBm
-   with DSEN low, where the aux pair's expansion works against it.
+   tone at tt and code 7. At the three transistor levels the model's
+   fundamentals lie within 0.08 dB of the transistors', except 0.24 dB high
+   at -10 dBm with DSEN high, and its IM3 with DSEN low within 0.17 dB. With DSEN high its IIP3 is 16.62, 16.13 and
+   12.62 dBm at -30, -20 and -10 dBm against 17.40, 16.88 and 8.39 dBm, so
+   it follows the fall of the improvement with level but not its depth at
+   -10 dBm. Beyond the transistor points it gives an IIP3 of 9.04 dBm at
+   -5 dBm with DSEN high and 6.87 dBm with DSEN low.
 
 Conversion gain against temperature and supply
 ----------------------------------------------
