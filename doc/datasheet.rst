@@ -104,7 +104,7 @@ compare the Verilog-A model with those transistors at the same corner.
 .. include:: datasheet_results.rst
 
 The IIP3 improvement is met at tt, where it also meets the 10 dB stretch,
-and at ss_cold, and missed at ff_hot (3.46 dB). There the aux pair's step at
+and at ss_cold, and missed at ff_hot (3.48 dB). There the aux pair's step at
 85 C stops growing with its current at about 0.57 of the aux-off IM3
 (``im3vector`` at ff_hot with 6 to 19 trim units, copies of commit 03aff6a,
 extracted core),
@@ -116,40 +116,37 @@ noise penalty is a .noise estimate with the switching quad frozen, as
 ngspice has no periodic noise analysis, and its negative sign means that
 the aux pair adds gain as well as noise.
 
-The mismatch and half-step figures below, and the plots and crossings
-further down, were made on the design before the phase-aligned aux drive
-(R_lag, PTAT trim reference, common-mode hold, wider sinks), whose
-improvement was near 2.8 dB at every corner, and have not been rerun.
-
-Over ten fixed mismatch seeds at tt with the code held at 4, the IIP3 spans
-7.45 to 9.16 dBm (mean 8.24, sigma 0.59) and the improvement 2.02 to 3.44 dB
-(``make ds-mismatch``, commit fa533a3, extracted core). The half-step rerun
-moves the IIP3 and the improvement by at most 0.026 dB (``make ds-fine``,
-commit 9397bae, extracted core).
+Over ten fixed mismatch seeds at tt with the code held at 7, the IIP3 spans
+12.96 to 17.30 dBm (mean 15.66, sigma 1.54) and the improvement 6.38 to
+10.79 dB (mean 9.26, sigma 1.55), so every sample keeps 6 dB and five of
+the ten keep the 10 dB stretch (``make ds-mismatch``, commit e1fd4f1,
+extracted core). The half-step rerun moves the IIP3 and the improvement by
+at most 0.061 dB (``make ds-fine``, commit e1fd4f1, extracted core).
 
 Crossings
 ^^^^^^^^^
 
 Each block's shortest bench was also run at six crossings of the supply,
-temperature and passive ranges (Crossings). Everything holds there except
-the gain at ff, 85 C and 1.62 V with fast passives (7.97 dB, and 7.09 dB
-with DSEN low) and the injection PMOS margin at ss, -40 C and 1.62 V with
-fast passives (0.096 V against its 0.10 V rule).
+temperature and passive ranges (``make crossings``, commit e1fd4f1;
+Crossings). Everything holds there except the gain with DSEN low at ff,
+85 C and 1.62 V with fast passives (6.47 dB, and 8.13 dB with the aux pair
+on), which stays open with three recorded attempts. The power at ff, 85 C
+and 1.98 V (22.15 mW) is over 22 mW, which the specification holds at tt
+only.
 
 Linearity against trim code
 ---------------------------
 
 The two-tone IIP3 at -20 dBm per tone and its improvement over the aux-off
-run, at every trim code and the three corners. The points are the
-transistors (``make sweep-codes``, commit f3b74ce, extracted core), the lines
-the Verilog-A model fitted at each corner (``make model-sweeps``, commit
-9410e69). The transistors' improvement stays between 1.7 and 2.8 dB at
-every code and corner, with its best at code 3 at tt (2.81 dB, against
-2.80 dB at the chosen code 4), at code 2 at ss_cold (the chosen code) and
-above the trim range at ff_hot. The model agrees only at the fitted code at
-tt (8.07 against 8.45 dBm), and its slope over the codes and its corner
-figures are not to be relied on (Long sweeps, "Two-tone IIP3 at every trim
-code").
+run, at every trim code. The points are the transistors at tt (``make
+sweep-codes``, commit ad86d94, circuits as in e1fd4f1, extracted core), the
+lines the Verilog-A model fitted at each corner (``make model-sweeps``, same
+circuits). The transistors' improvement at tt rises from 4.90 dB at code 0
+to 10.49 dB at code 7, the chosen code. At ss_cold and ff_hot the codes 5,
+6 and 7 give 8.67, 9.01 and 9.06 dB and 3.61, 3.56 and 3.48 dB (Long
+sweeps, "Two-tone IIP3 at every trim code"). The model agrees only near the
+fitted code at tt (16.13 against 16.88 dBm), and its slope over the codes
+and its corner figures are not to be relied on.
 
 .. image:: plot_codes.png
 
@@ -157,22 +154,23 @@ Fundamentals and IM3 against input power
 ----------------------------------------
 
 Tones and IM3 at the lower product against the available power per tone,
-at tt and code 4. The points are the transistors at -30, -20 and -10 dBm
-(``make sweep-power``, commit f3b74ce, extracted core), the lines the model
-from -35 to -5 dBm (``make model-sweeps``, commit 9410e69). The IM3 rises close to 3 dB/dB up to -10 dBm and more
-steeply beyond (model). The improvement is 2.79 dB at -30 dBm,
-2.80 dB at -20 dBm and 1.58 dB at -10 dBm on the transistors, because the
-code is chosen at -20 dBm.
+at tt and code 7. The points are the transistors at -30, -20 and -10 dBm
+(``make sweep-power``, commit e1fd4f1, extracted core), the lines the model
+from -35 to -5 dBm (``make model-sweeps``, commit ad86d94). With the aux
+pair off the IM3 follows 3 dB/dB. With it on the improvement is 11.00 dB
+at -30 dBm, 10.49 dB at -20 dBm and 1.99 dB at -10 dBm on the transistors,
+because the code is chosen at -20 dBm, where the cubic term is nearly
+cancelled and the fifth-order part grows faster.
 
 .. image:: plot_power.png
 
 Gain against temperature and supply
 -----------------------------------
 
-At the tt process and code 4 the gain falls from 12.64 dB at -40 C to
-10.89 dB at 85 C, and rises from 11.02 dB at 1.62 V to 12.11 dB at 1.98 V.
-With DSEN low it is about 1 dB lower throughout (``make sweep-gain``, commit
-1c0439f, extracted core; Long sweeps).
+At the tt process and code 4 the gain falls from 12.32 dB at -40 C to
+10.86 dB at 85 C, and rises from 10.85 dB at 1.62 V to 11.96 dB at 1.98 V.
+With DSEN low it is 1.3 to 1.4 dB lower throughout (``make sweep-gain``,
+commit e1fd4f1, extracted core; Long sweeps).
 
 .. image:: plot_gain.png
 
@@ -180,9 +178,10 @@ Wake-up
 -------
 
 After PD is released the supply current settles within 2 % and the IF tone
-within 1 dB of their final values in 0.55 us at tt and 0.8 us at ss_cold,
-the worst corner (CI run of commit 5196a9f, extracted core). The plot shows the supply current and the IF output of the
-``wake`` bench at tt, commit 324832b, extracted core.
+within 1 dB of their final values in 0.55 us at tt and 1.0 us at
+ss_cold, the worst corner (CI run of commit 5db268d, extracted core). The plot
+shows the supply current and the IF output of the ``wake`` bench at tt,
+commit ad86d94 (circuits as in e1fd4f1), extracted core.
 
 .. image:: plot_wake.png
 
@@ -196,13 +195,13 @@ remainder with its own phase and the aux pair's measured two-tone step, then
 the SP/SN pole, tanh commutation, the loads with their capacitance and the
 followers. Its parameters are fitted by the ``model`` bench at every corner
 from short runs of the transistors, and the bench compares the two
-conversion gains in the same run. The model's gain agrees within 0.003 dB
-at tt and ss_cold and 0.011 dB at ff_hot (``make model-sweeps``, commit
-9410e69, against the extracted core), within the 0.5 dB of the
-specification. Its IIP3 at the fitted code at tt is within 0.38 dB of the
-transistors. Away from that code and at the other corners it is not
-(Design failures, "Model IIP3 away from the fitted code and away from
-tt").
+conversion gains in the same run. The model's gain agrees within 0.005 dB
+at tt, 0.011 dB at ss_cold and 0.026 dB at ff_hot (``make model-sweeps``,
+commit ad86d94, circuits as in e1fd4f1, against the extracted core), within
+the 0.5 dB of the specification. Its IIP3 at the fitted code at tt is
+within 0.75 dB of the transistors. Away from that code and at the other
+corners it is not (Design failures, "Model IIP3 away from the fitted code
+and away from tt").
 
 Layout and area
 ---------------
@@ -229,10 +228,10 @@ of the cells' own configurations.
      - 831.2
      - drawn
    * - the eight other cells
-     - 30016
+     - 32932
      - estimate, device bodies only
    * - total
-     - 32496
+     - 35411
      - drawn plus estimate
 
 The estimate for the cells that are not drawn sums the device bodies from
@@ -241,7 +240,7 @@ contacted diffusion, each res_high_po body and each MIM plate. It leaves out
 wiring, spacing and guard rings, so the real area will be larger. The input
 network (its MIM coupling capacitors and gate-bias resistors) makes up about
 half of it. The figures are ``python3 doc/area.py`` on the netlists of
-commit ab2bac4, and the drawn areas come from the CI run of commit 5196a9f.
+commit e1fd4f1, and the drawn areas come from the CI run of commit 5db268d.
 
 .. image:: layout_budlin_gm.png
 .. image:: layout_budlin_aux.png
@@ -250,7 +249,7 @@ commit ab2bac4, and the drawn areas come from the CI run of commit 5196a9f.
 Power
 -----
 
-The macro takes 14.9 mW at tt while converting (VDD and IREF, conv bench),
-within the 22 mW of the specification, and 0.245 uA or less in power-down
-at every corner (CI run of commit 5196a9f, extracted core). The supply power
-at tt rises from 12.6 mW at 1.62 V to 17.2 mW at 1.98 V (Long sweeps).
+The macro takes 18.9 mW at tt while converting (VDD and IREF, conv bench),
+within the 22 mW of the specification, and 0.246 uA or less in power-down
+at every corner (CI run of commit 5db268d, extracted core). The supply power
+at tt rises from 16.0 mW at 1.62 V to 21.8 mW at 1.98 V (Long sweeps).

@@ -213,9 +213,14 @@ before any of it was built. Each is fixed in the design.
        from 600 to about 105 ohm
      - serious
      - About 0.8 mA injected and 1.0 mA in the loads, a 0.75 V drop set
-       below VDD by a res_high_po matched to the loads; PMOS L 1, W 1600 um
+       below VDD by a res_high_po matched to the loads; PMOS L 1, W 1600 um.
+       The fixed current through that reference let the drop fall with the
+       sheet to 0.53 V at ss_cold_lowrc (0.090 V of margin), so the drop is
+       now 0.70 of an NMOS diode's VGS through matched res_high_po, 0.66 to
+       0.72 V everywhere
      - ``margin`` rule ``m_inject`` (at least 0.10 V at the peak) at tt,
-       ss_cold and ff_hot (``make margin``)
+       ss_cold and ff_hot (``make margin``) and at the six crossings
+       (``make crossings``, 0.138 V least)
    * - 2
      - An LO high level taken from a reference minus a threshold grounds
        SP/SN

@@ -16,41 +16,43 @@ The [datasheet](doc/datasheet.rst) gives the macro's pins, conditions, results a
 
 ## Results
 
-The table below is `spec/table.md` of `.ci/run` on a clean clone of commit a00bb56 on 2026-12-24, which ended SIGNOFF OPEN for the macro with both planted circuit faults caught. In every row the main pair, the aux pair and the quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The model rows compare the Verilog-A model with those transistors at the same corner, its IIP3 in the ds bench's run at tt. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken at code 4, and the ds rows at the code that the trim fit chose at 27 C and 1.8 V for each process corner (7 at all three). The three drawn cells' own configurations ended SIGNOFF PASS in the same run, and the layout fault was caught.
+The table below is `spec/table.md` of `.ci/run` on a clean clone of commit 5db268d on 2026-12-24, which ended SIGNOFF OPEN for the macro with both planted circuit faults caught. In every row the main pair, the aux pair and the quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The model rows compare the Verilog-A model with those transistors at the same corner, its IIP3 in the ds bench's run at tt. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken at code 4, and the ds rows at the code that the trim fit chose at 27 C and 1.8 V for each process corner (7 at all three). The three drawn cells' own configurations ended SIGNOFF PASS in the same run, and the layout fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain of the whole mixer at the typical corner | at least 8 | 11.463 | dB | tt | 11.463 | 11.463 | met on the schematic |
-| Voltage conversion gain, differential IF into the load over differential RF at the pins, extracted core | at least 8 | 9.8632 | dB | ff_hot | 9.8632 | 12.698 | met on the schematic |
-| IIP3, two tones at 1.010 and 1.015 GHz, -20 dBm available each, auxiliary pair on and trimmed, extracted core | at least 0 | 16.779 | dBm | tt | 16.779 | 16.779 | met on the schematic |
-| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 3.4606 | dB | ff_hot | 3.4606 | 10.41 | missed on the schematic |
-| IIP3 improvement at the typical corner, stretch | at least 10 | 10.41 | dB | tt | 10.41 | 10.41 | met on the schematic (stretch) |
-| LO power delivered to the IF load relative to the available LO power, worst mismatch sample at typical | at most -40 | -70.203 | dB | tt sample 24 | -95.26 | -70.203 | met on the schematic |
+| Conversion gain of the whole mixer at the typical corner | at least 8 | 11.468 | dB | tt | 11.468 | 11.468 | met on the schematic |
+| Voltage conversion gain, differential IF into the load over differential RF at the pins, extracted core | at least 8 | 9.8836 | dB | ff_hot | 9.8836 | 12.697 | met on the schematic |
+| IIP3, two tones at 1.010 and 1.015 GHz, -20 dBm available each, auxiliary pair on and trimmed, extracted core | at least 0 | 16.884 | dBm | tt | 16.884 | 16.884 | met on the schematic |
+| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 3.478 | dB | ff_hot | 3.478 | 10.494 | missed on the schematic |
+| IIP3 improvement at the typical corner, stretch | at least 10 | 10.494 | dB | tt | 10.494 | 10.494 | met on the schematic (stretch) |
+| LO power delivered to the IF load relative to the available LO power, worst mismatch sample at typical | at most -40 | -70.521 | dB | tt sample 24 | -95.447 | -70.521 | met on the schematic |
 | Wake-up from power-down until supply current is within 2 % and the IF tone within 1 dB of final | at most 2 | 1 | us | ss_cold | 0.4 | 1 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.2459 | uA | ff_hot | 9.6334e-05 | 0.2459 | met on the schematic |
-| Supply power while converting | at most 22 | 18.854 | mW | tt | 18.854 | 18.854 | met on the schematic |
-| Phase margin of the auxiliary bias replica loop, worst trim code | at least 45 | 82.914 | deg | ss_cold | 82.914 | 94.966 | met on the schematic |
-| Verilog-A model conversion gain against the transistors, magnitude of the difference | at most 0.5 | 0.0256 | dB | ff_hot | 0.0038 | 0.0256 | met on the schematic |
-| Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | -0.76412 | dB | ss_cold | -1.6073 | -0.76412 | met on the schematic (stretch) |
-| Verilog-A model IIP3 against the transistors at the fitted trim code, magnitude of the difference | at most 1 | 0.4833 | dB | tt | 0.4833 | 0.4833 | met on the schematic |
-| IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 16.779 | dBm | tt | 16.779 | 16.779 | met on the schematic |
-| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 3.4606 | dB | ff_hot | 3.4606 | 10.41 | missed on the schematic |
+| Supply current in power-down | at most 2 | 0.24591 | uA | ff_hot | 9.9571e-05 | 0.24591 | met on the schematic |
+| Supply power while converting | at most 22 | 18.863 | mW | tt | 18.863 | 18.863 | met on the schematic |
+| Phase margin of the auxiliary bias replica loop, worst trim code | at least 45 | 82.911 | deg | ss_cold | 82.911 | 94.957 | met on the schematic |
+| Verilog-A model conversion gain against the transistors, magnitude of the difference | at most 0.5 | 0.0263 | dB | ff_hot | 0.005 | 0.0263 | met on the schematic |
+| Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | -0.7647 | dB | ss_cold | -1.6087 | -0.7647 | met on the schematic (stretch) |
+| Verilog-A model IIP3 against the transistors at the fitted trim code, magnitude of the difference | at most 1 | 0.7516 | dB | tt | 0.7516 | 0.7516 | met on the schematic |
+| IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 16.884 | dBm | tt | 16.884 | 16.884 | met on the schematic |
+| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 3.478 | dB | ff_hot | 3.478 | 10.494 | missed on the schematic |
 | Return to normal conversion from VBAUX at 1.4 V and SP/SN at VSS; the post refuses a final state unlike a run from the operating point | at most 4 | 0.9 | us | ss_cold | 0.65 | 0.9 | met on the schematic |
-| Phase margin of the OP/ON common-mode loop, DSEN high and low | at least 45 | 53.639 | deg | ss_cold | 53.639 | 58.607 | met on the schematic |
-| OP/ON common-mode level 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 10 | 1.692 | mV | ff_hot | 1.3938 | 1.692 | met on the schematic |
-| PTAT trim reference current 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 1 | 0.0066251 | % | tt | 0.0043809 | 0.0066251 | met on the schematic |
-| Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.0482 | dB | ff_hot dsen=0 | 8.0482 | 11.612 | met on the schematic |
-| Verilog-A model conversion gain, fitted at the corner, held to the gain limit of the transistors | at least 8 | 9.8376 | dB | ff_hot | 9.8376 | 12.691 | met on the schematic |
+| Phase margin of the OP/ON common-mode loop, DSEN high and low | at least 45 | 51.408 | deg | ss_cold | 51.408 | 56.567 | met on the schematic |
+| OP/ON common-mode level 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 10 | 1.1765 | mV | ss_cold | 1.115 | 1.1765 | met on the schematic |
+| PTAT trim reference current 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 1 | 0.0065757 | % | tt | 0.0043809 | 0.0065757 | met on the schematic |
+| Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.0654 | dB | ff_hot dsen=0 | 8.0654 | 11.61 | met on the schematic |
+| Verilog-A model conversion gain, fitted at the corner, held to the gain limit of the transistors | at least 8 | 9.8573 | dB | ff_hot | 9.8573 | 12.686 | met on the schematic |
 
 The improvement is met at tt (with the 10 dB stretch) and at ss_cold, and missed at ff_hot, where the aux pair's step at 85 C stops growing with its current at m 0.57 of the aux-off IM3 (`im3vector` at ff_hot with 6 to 19 trim units on copies of commit 03aff6a, extracted core). The row stays on the pending list with three recorded attempts ([Design failures](doc/failures.rst), "IIP3 improvement on the phase-aligned design"). The ds bench's figures in the same run, with theta and m from its trim fit at 27 C and 1.8 V:
 
 | Corner | Code | IIP3, dBm | Improvement, dB | theta low / high in the 27 C fit, deg | m in the 27 C fit |
 |---|---|---|---|---|---|
-| tt | 7 | 16.78 | 10.41 | +4.8 / +4.8 | 0.96 |
-| ss_cold | 7 | 13.90 | 9.08 | +4.8 / +6.9 | 0.85 |
-| ff_hot | 7 | 10.86 | 3.46 | +1.0 / -2.2 | 0.76 |
+| tt | 7 | 16.88 | 10.49 | +4.9 / +4.9 | 0.97 |
+| ss_cold | 7 | 13.90 | 9.06 | +5.1 / +7.1 | 0.91 |
+| ff_hot | 7 | 10.89 | 3.48 | +1.2 / -2.7 | 0.74 |
 
-The corner's own runs read m 0.98 at ss_cold and 0.55 at ff_hot (`make ds-vectors` on the ds run of commit b12a812 at three corners, gm, aux and quad extracted; [Linearity records](doc/linearity.rst), "Vectors of the phase-aligned design").
+The corner's own runs read m 0.99 at ss_cold and 0.56 at ff_hot (`make ds-vectors` on the normal half of `make ds-fine`, commit e1fd4f1, the same runs as CI's to the last digit; [Linearity records](doc/linearity.rst), "Vectors of the phase-aligned design"). At ff_hot the codes 6 and 5 give 3.56 and 3.61 dB ([Long sweeps](doc/sweeps.rst), "Two-tone IIP3 at every trim code").
+
+The crossings of the supply, temperature and passive ranges ([Crossings](doc/crossings.rst), `make crossings` on commit e1fd4f1) hold every figure except the gain with DSEN low at ff, 85 C and 1.62 V with fast passives (6.47 dB against 8 dB), which stays on the pending list with three recorded attempts.
 
 ## Pins
 
@@ -99,13 +101,13 @@ The model bench (`benches/model.tcl`) fits every parameter at the corner from sh
 
 Two choices are not obvious. The loads are measured under the LO because the commutating quad loads OP and ON by about 1 dB at tt (594 ohm against 674 ohm from an .ac run with a static LO), which the first cut of the model missed. The knee is held at no less than a tenth of the quad LO amplitude (0.04 dB short of a hard switch), because a sharper edge falls between the time steps and lifts the two-tone floor.
 
-The figures below come from `make model-sweeps` of 2026-12-23 on commit 9410e69, which runs the model bench with its two-tone part at every corner, with the gm, aux and quad from their extraction and the other cells from their schematics. The two-tone figures are at the code that the trim fit chose (4 at tt, 2 at ss_cold, 7 at ff_hot). At tt the search chose code 7 and the fit moved it to 4, so the model's aux-on IIP3 there is a prediction from the code-7 runs. Away from tt the model's IIP3 misses by 1.1 to 1.5 dB even with the aux pair's two-tone step fitted at the corner ([Design failures](doc/failures.rst), "Model IIP3 away from the fitted code and away from tt"), so only its gain at every corner and its IIP3 at tt are held by rows.
+The figures below come from `make model-sweeps` of 2026-12-24 on commit ad86d94 (circuits as in e1fd4f1), which runs the model bench with its two-tone part at every corner, with the gm, aux and quad from their extraction and the other cells from their schematics. The two-tone figures are at the code that the trim fit chose (7 at every corner). Away from tt the model's IIP3 misses by 0.4 to 2.1 dB even with the aux pair's two-tone step fitted at the corner ([Design failures](doc/failures.rst), "Model IIP3 away from the fitted code and away from tt"), so only its gain at every corner and its IIP3 at tt are held by rows.
 
 | Corner | Transistors, gain | Model, gain | Difference | Transistors, IIP3 and improvement | Model, IIP3 and improvement |
 |---|---|---|---|---|---|
-| tt | 11.614 dB | 11.612 dB | 0.003 dB | 8.45 dBm, 2.80 dB | 8.07 dBm, 2.47 dB |
-| ss_cold | 13.108 dB | 13.105 dB | 0.003 dB | 6.86 dBm, 2.77 dB | 5.76 dBm, 1.73 dB |
-| ff_hot | 9.542 dB | 9.531 dB | 0.011 dB | 8.90 dBm, 2.41 dB | 10.38 dBm, 3.93 dB |
+| tt | 11.468 dB | 11.463 dB | 0.005 dB | 16.88 dBm, 10.49 dB | 16.13 dBm, 9.77 dB |
+| ss_cold | 12.697 dB | 12.686 dB | 0.011 dB | 13.90 dBm, 9.06 dB | 13.49 dBm, 8.69 dB |
+| ff_hot | 9.884 dB | 9.857 dB | 0.026 dB | 10.89 dBm, 3.48 dB | 13.02 dBm, 5.63 dB |
 
 The planted fault `load_half_length` draws both IF loads at half their length, a slip in the load cell. It drops the transistors' gain to 5.91 dB and the model's to 5.95 dB at ff_hot, so the row `model_convert` (the model's own gain, at least 8 dB) fails, while `model_gain` still holds because the model is refitted to the faulty circuit.
 
@@ -167,9 +169,7 @@ The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`
 
 ### Records of earlier designs
 
-The half-step check, the mismatch run, the model sweeps, the Long sweeps and the Crossings were made before the phase-aligned aux drive (R_lag, the PTAT trim reference, the common-mode hold and the wider sinks), on the commits that each names, and have not been run again on the current design. Their figures describe those earlier circuits, whose improvement was near 2.8 dB at every corner.
-
-The model sweeps' table under Verilog-A model and the Long sweeps and Crossings records (less the reruns that they name) were made before commit ab2bac4 removed the series switch that starved the trim reference at ss_cold ([Design failures](doc/failures.rst), "Trim reference starved at ss_cold"). At tt the ds figures moved by 0.0003 dB with that change, and at ss_cold the improvement went from 2.77 to 2.68 dB, so the ss_cold entries of those records hold the earlier circuit and were not run again.
+The half-step check, the mismatch run, the model sweeps, the Long sweeps and the Crossings below and in the documents they name were run again on commit e1fd4f1 or on later commits with the same circuits. The Linearity records other than "Vectors of the phase-aligned design" and "Two-tone improvement at every code" hold the circuits of the commits that each names, all from before commit e1fd4f1 moved the common-mode drop from a fixed current through a res_high_po to the diode-referenced divider (0.74 to 0.70 V at tt). On the phase-aligned design that change moved the ds improvement by at most 0.08 dB at the three corners.
 
 ### Half-step check of the two-tone runs
 
@@ -196,7 +196,9 @@ The samples' improvements are 8.06, 9.06, 10.79, 10.00, 8.04, 6.38, 10.58, 10.75
 
 ### CI
 
-`.ci/run` on a clean clone of commit a00bb56 (the run named under Results, empty HOME) took 1706 s of wall time on this machine's 8 cores, of which the spec check of `signoff/budlin.toml` took 1450 s and its two planted faults 178 s, against the 30 minutes that CI aims at. The landing of commit 03aff6a had taken 2224 s. Three changes brought it down: the trim fit's two aux-on runs moved to fixed codes (3 and 7) and start with the aux-off runs, so the static search runs only at tt, where the model needs it; every two-tone run lasts 1 us instead of 1.5 us, with the tones from 0.5 us; and the wake and lofeed runs were shortened (table below). The run of commit 253de20, whose changes to a00bb56 are to documents only, took 1648 s (spec check 1413 s, faults 169 s) with the same verdict. The margin left is 90 to 150 s, so a bench added to the check needs its CPU time found elsewhere.
+`.ci/run` on a clean clone of commit 5db268d (the run named under Results, empty HOME) took 1644 s of wall time on this machine's 8 cores, of which the spec check of `signoff/budlin.toml` took 1413 s and its two planted faults 155 s, against the 30 minutes that CI aims at. The diode-referenced common-mode drop added no bench, and the margin left is about 150 s, so a bench added to the check needs its CPU time found elsewhere.
+
+Before it, the run of commit a00bb56 took 1706 s (spec check 1450 s, faults 178 s) and that of 253de20 1648 s. The landing of commit 03aff6a had taken 2224 s. Three changes brought it down: the trim fit's two aux-on runs moved to fixed codes (3 and 7) and start with the aux-off runs, so the static search runs only at tt, where the model needs it; every two-tone run lasts 1 us instead of 1.5 us, with the tones from 0.5 us; and the wake and lofeed runs were shortened (table below).
 
 Before that, `.ci/run` on a clean clone of commit 5196a9f took 1513 s of wall time on this machine's 8 cores (the run named under Results), of which the spec check of `signoff/budlin.toml` took 1342 s and its two planted faults 129 s, against the 30 minutes that CI aims at. The run of commit 5061fae had taken 2649 s, because the model bench repeated the ds bench's trim search and two-tone runs at tt and the runs of the ds bench waited on each other ([Design failures](doc/failures.rst), "CI over its 30 minutes").
 
