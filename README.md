@@ -16,7 +16,7 @@ The [datasheet](doc/datasheet.rst) gives the macro's pins, conditions, results a
 
 ## Results
 
-The table below is `spec/table.md` of `.ci/run` on a clean clone of commit 5db268d on 2026-12-24, which ended SIGNOFF OPEN for the macro with both planted circuit faults caught. In every row the main pair, the aux pair and the quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The model rows compare the Verilog-A model with those transistors at the same corner, its IIP3 in the ds bench's run at tt. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken at code 4, and the ds rows at the code that the trim fit chose at 27 C and 1.8 V for each process corner (7 at all three). The three drawn cells' own configurations ended SIGNOFF PASS in the same run, and the layout fault was caught.
+The table below is `spec/table.md` of `.ci/run` on a clean clone of commit 5db268d on 2026-12-24, which ended SIGNOFF OPEN for the macro with both planted circuit faults caught. In every row the main pair, the aux pair and the quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The model rows compare the Verilog-A model with those transistors at the same corner, its IIP3 in the ds bench's run at tt. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken at code 4, and the ds rows at the code that the trim fit chose at 27 C and 1.8 V for each process corner (7 at all three). The three drawn cells' own configurations ended SIGNOFF PASS in the same run, and the layout fault was caught. `.ci/run` on a clean clone of commit 653d271, whose changes after 5db268d are in the records and docs only, gave the same table row for row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -196,7 +196,7 @@ The samples' improvements are 8.06, 9.06, 10.79, 10.00, 8.04, 6.38, 10.58, 10.75
 
 ### CI
 
-`.ci/run` on a clean clone of commit 5db268d (the run named under Results, empty HOME) took 1644 s of wall time on this machine's 8 cores, of which the spec check of `signoff/budlin.toml` took 1413 s and its two planted faults 155 s, against the 30 minutes that CI aims at. The diode-referenced common-mode drop added no bench, and the margin left is about 150 s, so a bench added to the check needs its CPU time found elsewhere.
+`.ci/run` on a clean clone of commit 5db268d (the run named under Results, empty HOME) took 1644 s of wall time on this machine's 8 cores, of which the spec check of `signoff/budlin.toml` took 1413 s and its two planted faults 155 s, against the 30 minutes that CI aims at. The diode-referenced common-mode drop added no bench, and the margin left is about 150 s, so a bench added to the check needs its CPU time found elsewhere. The same run on a clean clone of commit 653d271 took 1719 s (spec 1482 s, faults 166 s), which leaves about 80 s; both runs ran the same benches.
 
 Before it, the run of commit a00bb56 took 1706 s (spec check 1450 s, faults 178 s) and that of 253de20 1648 s. The landing of commit 03aff6a had taken 2224 s. Three changes brought it down: the trim fit's two aux-on runs moved to fixed codes (3 and 7) and start with the aux-off runs, so the static search runs only at tt, where the model needs it; every two-tone run lasts 1 us instead of 1.5 us, with the tones from 0.5 us; and the wake and lofeed runs were shortened (table below).
 
