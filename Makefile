@@ -6,7 +6,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/budlin.toml
 
-CELLS := budlin_rfin budlin_gm budlin_aux budlin_sink budlin_quad budlin_load budlin_inject \
+CELLS := budlin_rfin budlin_gm budlin_aux budlin_sink budlin_quad budlin_auxquad budlin_auxsink budlin_load budlin_inject \
          budlin_limiter budlin_ifbuf budlin_bias budlin_dsbias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 

@@ -17,8 +17,8 @@ vrfn rfne 0 0
 
 * The macro's blocks, with the CMOUT to CMGATE wire brought out for the probe
 xbias vddm 0 iref pd vbgm vbp vbnlo vbnif ids pdb vqh budlin_bias
-xdsbias vddm 0 pd dsen trim2 trim1 trim0 sp sn vbaux vbaux ids budlin_dsbias
-xcore vddm 0 rfp rfn qp qn op on sp sn vbnlo pdb cmout cmgate vbgm vbgm vbaux vbaux budlin_core
+xdsbias vddm 0 pd dsen trim2 trim1 trim0 spa sna vbaux vbaux ids budlin_dsbias
+xcore vddm 0 rfp rfn qp qn op on sp sn spa sna vbnlo pdb dsen cmout cmgate vbgm vbgm vbaux vbaux budlin_core
 xifbuf vddm 0 op on ifp ifn vbnif budlin_ifbuf
 
 * Loop probe on the CMOUT wire. Two .ac runs inject a voltage in series and a

@@ -11,5 +11,6 @@ rslon lone lon 50
 xlevels vddm 0 lop lon qpl qnl vbnlo vbp pdb vqh budlin_limiter
 vqsource qsource 0 0.55
 xqload qsource qsource qpl qnl vddm vddm 0 budlin_quad
+xqauxload qsource qsource qpl qnl vddm vddm 0 budlin_auxquad
 vqp qp 0 {vdd - 0.4}
 vqn qn 0 {vdd - 0.9}

@@ -8,10 +8,10 @@
 * can break the replica loop.
 .subckt budlin_open VDD VSS RFP RFN IFP IFN IREF PD DSEN TRIM2 TRIM1 TRIM0
 + QP QN VBNLO GBP GBN ABP ABN VBGM VBAUX RGATE VBP PDB VQH
-xcore VDD VSS RFP RFN QP QN OP ON SP SN VBNLO PDB CMG CMG GBP GBN ABP ABN budlin_core
+xcore VDD VSS RFP RFN QP QN OP ON SP SN SPA SNA VBNLO PDB DSEN CMG CMG GBP GBN ABP ABN budlin_core
 xifbuf VDD VSS OP ON IFP IFN VBNIF budlin_ifbuf
 xbias VDD VSS IREF PD VBGM VBP VBNLO VBNIF IDS PDB VQH budlin_bias
-xdsbias VDD VSS PD DSEN TRIM2 TRIM1 TRIM0 SP SN VBAUX RGATE IDS budlin_dsbias
+xdsbias VDD VSS PD DSEN TRIM2 TRIM1 TRIM0 SPA SNA VBAUX RGATE IDS budlin_dsbias
 
 * wire estimates
 cw_ifp IFP VSS 20f
@@ -28,7 +28,7 @@ xopen VDD VSS RFP RFN IFP IFN IREF PD DSEN TRIM2 TRIM1 TRIM0
 + QP QN VBNLO VBGM VBGM VBAUX VBAUX VBGM VBAUX VBAUX VBP PDB VQH budlin_open
 xlimiter VDD VSS LOP LON QP QN VBNLO VBP PDB VQH budlin_limiter
 
-* wire estimates
-cw_qp QP VSS 30f
-cw_qn QN VSS 30f
+* wire estimates, the LO lines reaching both quads
+cw_qp QP VSS 45f
+cw_qn QN VSS 45f
 .ends budlin

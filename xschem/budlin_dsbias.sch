@@ -123,12 +123,12 @@ C {devices/lab_pin.sym} 2380 600 0 0 {name=l89 lab=PSUM}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l90 lab=VDD}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l91 lab=VDD}
 T {scale of the whole trim range, about 0.15 of PSUM into the replica. W 10.5 puts every code within 1 % of the former IDS-based DAC at tt and 27 C. The ratio is not linear in W at these finger widths (W 11 gave 0.94 of W 12), so rerun trimtable after moving it} 2440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MREP L=0.15 W=45 nf=9 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MREP L=0.15 W=90 nf=18 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l92 lab=RD}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l93 lab=RGATE}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 2820 600 0 1 {name=l95 lab=VSS}
-T {aux replica, 9 of the 240 aux fingers: twice the current of an 18-finger replica, so the lagged step reaches the aux-off vector inside the codes at ff_hot} 2840 540 0 0 0.2 0.2 {}
+T {aux replica, 18 of the 240 aux fingers: on its own quad the step outgrows the aux-off vector at tt and ss_cold with half the current of a 9-finger replica, so the codes bracket the optimum} 2840 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNLOC L=1 W=5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l96 lab=PLOC}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l97 lab=IDS}
@@ -153,25 +153,25 @@ C {devices/lab_pin.sym} 1180 900 0 0 {name=l109 lab=PLOC}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l110 lab=VDD}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l111 lab=VDD}
 T {OTA tail, 40 uA to slew the aux-gate network} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=MINA L=0.35 W=100 nf=20 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 900 0 0 {name=MINA L=0.35 W=100 nf=20 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=l112 lab=OA}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l113 lab=RD}
 C {devices/lab_pin.sym} 1620 870 0 1 {name=l114 lab=TAIL}
 C {devices/lab_pin.sym} 1620 900 0 1 {name=l115 lab=VDD}
-T {weak inversion, VSG near 1.0 V at ss_cold with CM 0.45 V} 1640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=MINB L=0.35 W=100 nf=20 model=pfet_01v8 spiceprefix=X mult=1}
+T {low threshold, weak inversion: SPA/SNA sit above SP/SN at ss_cold, and a regular-threshold pair left the tail 0.08 V of range there} 1640 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 900 0 0 {name=MINB L=0.35 W=100 nf=20 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l116 lab=VBAUX}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l117 lab=CM}
 C {devices/lab_pin.sym} 2020 870 0 1 {name=l118 lab=TAIL}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l119 lab=VDD}
 T {matches MINA} 2040 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MLDA L=1 W=8 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MLDA L=1 W=32 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 870 0 1 {name=l120 lab=OA}
 C {devices/lab_pin.sym} 2380 900 0 0 {name=l121 lab=OA}
 C {devices/lab_pin.sym} 2420 930 0 1 {name=l122 lab=VSS}
 C {devices/lab_pin.sym} 2420 900 0 1 {name=l123 lab=VSS}
-T {mirror load} 2440 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 900 0 0 {name=MLDB L=1 W=8 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+T {mirror load, wide for a low VGS, so the low-threshold pair keeps its drain under gate plus threshold at ff_hot} 2440 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 900 0 0 {name=MLDB L=1 W=32 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 870 0 1 {name=l124 lab=VBAUX}
 C {devices/lab_pin.sym} 2780 900 0 0 {name=l125 lab=OA}
 C {devices/lab_pin.sym} 2820 930 0 1 {name=l126 lab=VSS}
@@ -193,12 +193,12 @@ C {devices/lab_pin.sym} 820 1230 0 1 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l136 lab=VSS}
 T {VBAUX to VSS when disabled} 840 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RSP W=0.35 L=106 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1170 0 1 {name=l137 lab=SP}
+C {devices/lab_pin.sym} 1200 1170 0 1 {name=l137 lab=SPA}
 C {devices/lab_pin.sym} 1200 1230 0 1 {name=l138 lab=CM}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l139 lab=VSS}
 T {100 kohm sense} 1240 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=RSN W=0.35 L=106 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1170 0 1 {name=l140 lab=SN}
+C {devices/lab_pin.sym} 1600 1170 0 1 {name=l140 lab=SNA}
 C {devices/lab_pin.sym} 1600 1230 0 1 {name=l141 lab=CM}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l142 lab=VSS}
 T {100 kohm sense} 1640 1140 0 0 0.2 0.2 {}
@@ -307,8 +307,8 @@ C {devices/ipin.sym} 480 2000 0 0 {name=p4 lab=DSEN}
 C {devices/ipin.sym} 640 2000 0 0 {name=p5 lab=TRIM2}
 C {devices/ipin.sym} 800 2000 0 0 {name=p6 lab=TRIM1}
 C {devices/ipin.sym} 960 2000 0 0 {name=p7 lab=TRIM0}
-C {devices/ipin.sym} 1120 2000 0 0 {name=p8 lab=SP}
-C {devices/ipin.sym} 1280 2000 0 0 {name=p9 lab=SN}
+C {devices/ipin.sym} 1120 2000 0 0 {name=p8 lab=SPA}
+C {devices/ipin.sym} 1280 2000 0 0 {name=p9 lab=SNA}
 C {devices/opin.sym} 1440 2000 0 0 {name=p10 lab=VBAUX}
 C {devices/ipin.sym} 1600 2000 0 0 {name=p11 lab=RGATE}
 C {devices/iopin.sym} 1760 2000 0 0 {name=p12 lab=IDS}

@@ -8,15 +8,15 @@ C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=SP}
 C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=SN}
 C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=VBNLO}
 C {devices/iopin.sym} -400 -80 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=150 nf=30 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=100 nf=20 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBNLO}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {30 units of VBNLO: 0.75 mA more quad current, so the RF current stays near 22 % of it and the quad source node stays linear; L 1 for output resistance at SP} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2 L=1 W=150 nf=30 model=nfet_01v8 spiceprefix=X mult=1}
+T {20 units of VBNLO, 0.5 mA: the aux current no longer passes SP/SN, so the main quad keeps its linearity with less; L 1 for output resistance at SP} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2 L=1 W=100 nf=20 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=VBNLO}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {30 units of VBNLO: 0.75 mA more quad current, so the RF current stays near 22 % of it and the quad source node stays linear; L 1 for output resistance at SP} 400 40 0 0 0.2 0.2 {}
+T {20 units of VBNLO, 0.5 mA: the aux current no longer passes SP/SN, so the main quad keeps its linearity with less; L 1 for output resistance at SP} 400 40 0 0 0.2 0.2 {}

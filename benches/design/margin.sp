@@ -22,7 +22,7 @@ vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 xbias vdd 0 iref pd vbgm vbp vbnlo vbnif ids pdb vqh budlin_bias
-xdsbias vdd 0 pd dsen trim2 trim1 trim0 sp sn vbaux vbaux ids budlin_dsbias
+xdsbias vdd 0 pd dsen trim2 trim1 trim0 spa sna vbaux vbaux ids budlin_dsbias
 
 * limiter with its LO pins at rest
 rlop lop 0 50
@@ -51,7 +51,7 @@ egbn gbn vbgm pkm 0 -1
 eabp abp vbaux pka 0 1
 eabn abn vbaux pka 0 -1
 
-xcore vdd 0 rfp rfn qp qn op on sp sn vbnlo pdb cmg cmg gbp gbn abp abn budlin_core
+xcore vdd 0 rfp rfn qp qn op on sp sn spa sna vbnlo pdb dsen cmg cmg gbp gbn abp abn budlin_core
 
 .nodeset v(sp)={vdd - 1.25} v(sn)={vdd - 1.25}
 
@@ -73,7 +73,7 @@ alter vqp dc = $&lo_high
 alter vqn dc = $&lo_low
 save all @m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[id]
 + @m.xifbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdsbias.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdsbias.xmina.msky130_fd_pr__pfet_01v8[vth] @m.xdsbias.xminb.msky130_fd_pr__pfet_01v8[vth]
++ @m.xdsbias.xmina.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xdsbias.xminb.msky130_fd_pr__pfet_01v8_lvt[vth]
 + @m.xcore.xinject.xminjp.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xinject.xminjn.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xcore.xinject.xminjp.msky130_fd_pr__pfet_01v8[id] @m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
 
@@ -110,10 +110,13 @@ echo "vbaux_v = $&vbaux_v"
 
 * OTA input range: tail in saturation, input pair drains below gate plus threshold
 let ota_top = v(vdd) - v(xdsbias.tail) - abs(@m.xdsbias.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
-let ota_bottom_a = v(xdsbias.rd) + abs(@m.xdsbias.xmina.msky130_fd_pr__pfet_01v8[vth]) - v(xdsbias.oa)
-let ota_bottom_b = v(xdsbias.cm) + abs(@m.xdsbias.xminb.msky130_fd_pr__pfet_01v8[vth]) - v(vbaux)
+let ota_bottom_a = v(xdsbias.rd) + abs(@m.xdsbias.xmina.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(xdsbias.oa)
+let ota_bottom_b = v(xdsbias.cm) + abs(@m.xdsbias.xminb.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(vbaux)
 let m_ota_cm = min(ota_top, min(ota_bottom_a, ota_bottom_b))
 echo "ota_cm_v = $&v(xdsbias.cm)"
+echo "ota_top_v = $&ota_top"
+echo "ota_bottom_a_v = $&ota_bottom_a"
+echo "ota_bottom_b_v = $&ota_bottom_b"
 echo "m_ota_cm = $&m_ota_cm"
 
 * small offset for the static transfer
