@@ -1,5 +1,11 @@
 # Array of kit nfet rows with gate lines, drain and source tracks, columns and a substrate ring
-# The cell script sets cell, w, rows, lines, columns, trackheight and trackgap first.
+# The cell script sets cell, w, rows, lines, columns, trackheight and trackgap first,
+# and may set stubs, trackheights and straps.
+
+if {![info exists stubs]} { set stubs 0 }
+if {![info exists trackheights]} { set trackheights {} }
+if {![info exists straps]} { set straps {} }
+if {![info exists strapwidth]} { set strapwidth 0.4 }
 
 set slots [llength [lindex $rows 0 4]]
 
@@ -29,20 +35,32 @@ proc channel {y0} {
     list [list [expr {$y0 - 1.3}] [expr {$y0 - 0.9}]] [list [expr {$y0 - 0.6}] [expr {$y0 - 0.2}]]
 }
 
-proc track {y0 index} {
-    global w trackheight trackgap
+# A track keeps its centre whatever its own height
+proc track {y0 index net} {
+    global w trackheight trackgap trackheights
     set middle [expr {$y0 + 0.44 + $w / 2.0 + ($index - 1) * ($trackheight + $trackgap)}]
-    list [expr {$middle - $trackheight / 2}] [expr {$middle + $trackheight / 2}]
+    set height $trackheight
+    if {[dict exists $trackheights $net]} { set height [dict get $trackheights $net] }
+    list [expr {$middle - $height / 2}] [expr {$middle + $height / 2}]
 }
 
 # One row of fingers: dummies, strip vias and gate stubs
+# With stubs the generator draws no metal on the strips, and each strip gets
+# its contact and metal only under its own track. That takes the metal
+# sidewall between neighbouring strips out of the drain capacitance, but the
+# current then runs along the li strip, so we use it only where each finger
+# carries microamperes.
 proc row {name x0 y0 source gate drain tracks pattern} {
-    global w pitch height rowpitch nf lines
+    global w pitch height rowpitch nf lines stubs spans
     set params [sky130::sky130_fd_pr__nfet_01v8_defaults]
     dict set params w $w
     dict set params l 0.15
     dict set params nf $nf
     dict set params guard 0
+    if {$stubs} {
+        dict set params viasrc 0
+        dict set params viadrn 0
+    }
     box values ${x0}um ${y0}um ${x0}um ${y0}um
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$params
 
@@ -54,9 +72,24 @@ proc row {name x0 y0 source gate drain tracks pattern} {
     set k 0
     foreach net $strips {
         set x [expr {$x0 + 0.145 + $k * $pitch}]
-        lassign [track $y0 [lsearch $tracks $net]] bottom top
+        lassign [track $y0 [lsearch $tracks $net] $net] bottom top
         rect m1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
         rect via1 [expr {$x - 0.13}] [expr {$bottom + 0.05}] [expr {$x + 0.13}] [expr {$top - 0.05}]
+        if {$stubs} {
+            rect mcon [expr {$x - 0.085}] [expr {$bottom + 0.06}] [expr {$x + 0.085}] [expr {$top - 0.06}]
+            # the end strips carry the dummy gates down or up to their contacts
+            if {$k == 0} {
+                rect m1 [expr {$x - 0.115}] [expr {$y0 + 0.05}] [expr {$x + 0.13}] $top
+            } elseif {$k == $nf} {
+                rect m1 [expr {$x - 0.13}] $bottom [expr {$x + 0.115}] [expr {$y0 + $height - 0.05}]
+            }
+        }
+        if {[dict exists $spans $y0 $net]} {
+            lassign [dict get $spans $y0 $net] left right
+            dict set spans $y0 $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
+        } else {
+            dict set spans $y0 $net [list $x $x]
+        }
         incr k
     }
 
@@ -84,6 +117,7 @@ proc row {name x0 y0 source gate drain tracks pattern} {
 
 load $cell -silent
 
+set spans [dict create]
 set count [llength $rows]
 for {set r 0} {$r < $count} {incr r} {
     row row$r 0 [expr {$r * $rowpitch}] {*}[lindex $rows $r]
@@ -114,13 +148,20 @@ for {set c 0} {$c <= $count} {incr c} {
     rect psc [expr {$ringleft + 0.3}] [expr {$y - 0.085}] [expr {$ringright - 0.3}] [expr {$y + 0.085}]
 }
 
-# Drain and source tracks. VSS joins the ring, and a net with no column is
-# labelled on its track.
+# Drain and source tracks. VSS joins the ring, a strapped net's track ends at
+# its last strip, and a net with neither column nor strap is labelled on its
+# track.
 for {set r 0} {$r < $count} {incr r} {
     set tracks [lindex $rows $r 3]
+    set y0 [expr {$r * $rowpitch}]
     foreach net $tracks index {0 1 2} {
-        lassign [track [expr {$r * $rowpitch}] $index] bottom top
-        if {$net eq "VSS"} {
+        lassign [track $y0 $index $net] bottom top
+        if {[dict exists $straps $net]} {
+            lassign [dict get $spans $y0 $net] first last
+            set x [expr {[dict get $straps $net] * $rowwidth}]
+            set half [expr {$strapwidth / 2}]
+            rect m2 [expr {min($first - 0.13, $x - $half)}] $bottom [expr {max($last + 0.13, $x + $half)}] $top
+        } elseif {$net eq "VSS"} {
             rect m2 [expr {$ringleft - 0.25}] $bottom [expr {$ringright + 0.25}] $top
             foreach x [list $ringleft $ringright] {
                 rect via1 [expr {$x - 0.13}] [expr {$bottom + 0.05}] [expr {$x + 0.13}] [expr {$top - 0.05}]
@@ -148,7 +189,7 @@ proc bands {net} {
     for {set r 0} {$r < $count} {incr r} {
         set tracks [lindex $rows $r 3]
         if {[lsearch $tracks $net] >= 0} {
-            lappend bands [track [expr {$r * $rowpitch}] [lsearch $tracks $net]]
+            lappend bands [track [expr {$r * $rowpitch}] [lsearch $tracks $net] $net]
         }
     }
     return $bands
@@ -167,6 +208,22 @@ foreach net $columns mirror [string map [list $first $second $second $first] $co
     }
     tag $net m3 [expr {$left - 1.2 * $index - 0.8}] $low [expr {$left - 1.2 * $index}] [expr {$low + 0.8}]
     incr index
+}
+
+# Straps over the rows, from the lowest to the highest track of their net, at
+# their share of the row width
+foreach net [dict keys $straps] {
+    set x1 [expr {[dict get $straps $net] * $rowwidth - $strapwidth / 2}]
+    set x2 [expr {$x1 + $strapwidth}]
+    set bands [bands $net]
+    set bottom [tcl::mathfunc::min {*}[lmap band $bands {lindex $band 0}]]
+    set top [tcl::mathfunc::max {*}[lmap band $bands {lindex $band 1}]]
+    rect m3 $x1 $bottom $x2 $top
+    foreach band $bands {
+        lassign $band lower upper
+        rect via2 [expr {$x1 + 0.06}] [expr {$lower + 0.06}] [expr {$x2 - 0.06}] [expr {$upper - 0.06}]
+    }
+    tag $net m3 $x1 $bottom $x2 [expr {$bottom + $strapwidth}]
 }
 
 # Substrate ring
