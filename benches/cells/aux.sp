@@ -10,29 +10,29 @@ ebias vbias 0 vol='max(0, min(1.2, 0.5 + 100 * (v(replica) - 0.45)))'
 
 vgp axp vbias dc 0 ac 1
 vgn axn vbias dc 0 ac 0
-vsp sp 0 0.45
-vsn sn 0 0.45
+vspa spa 0 0.45
+vsna sna 0 0.45
 
-xdut axp axn sp sn 0 budlin_aux
+xdut axp axn spa sna 0 budlin_aux
 
 .control
 set num_threads=1
 op
 let vg = v(vbias)
-let idp = -i(vsp) * 1e6
-let idn = -i(vsn) * 1e6
+let idp = -i(vspa) * 1e6
+let idn = -i(vsna) * 1e6
 echo "vgate_v = $&vg"
 echo "id_ua = $&idp"
 echo "id_ua = $&idn"
 
 * one side driven at a time
 ac lin 1 1meg 1meg
-let gp = abs(i(vsp)) * 1000
+let gp = abs(i(vspa)) * 1000
 echo "g1_ms = $&gp"
 alter vgp ac = 0
 alter vgn ac = 1
 ac lin 1 1meg 1meg
-let gn = abs(i(vsn)) * 1000
+let gn = abs(i(vsna)) * 1000
 echo "g1_ms = $&gn"
 .endc
 .end
