@@ -27,7 +27,8 @@ build/xschem/%.spice: xschem/%.sch
 
 # Drawn cells. Magic, like xschem, needs a HOME that it can write to, and it
 # drops into its prompt after an error in a script, so stdin is closed.
-LAYOUTS := build/layout/budlin_gm.gds build/layout/budlin_aux.gds build/layout/budlin_quad.gds
+LAYOUTS := build/layout/budlin_gm.gds build/layout/budlin_aux.gds build/layout/budlin_quad.gds \
+           build/layout/budlin_auxquad.gds
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: layout
@@ -43,7 +44,8 @@ build/layout/%.gds: layout/%.tcl layout/array.tcl
 # The benches simulate the drawn cells from Magic's extraction with each
 # device's parallel fingers merged, which runs several times faster than a
 # device a finger and keeps every extracted capacitor.
-MERGED := build/merged/budlin_gm.spice build/merged/budlin_aux.spice build/merged/budlin_quad.spice
+MERGED := build/merged/budlin_gm.spice build/merged/budlin_aux.spice build/merged/budlin_quad.spice \
+          build/merged/budlin_auxquad.spice
 
 .PHONY: merged
 
