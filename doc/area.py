@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-DRAWN = {"budlin_gm", "budlin_aux", "budlin_quad"}
+DRAWN = {"budlin_gm", "budlin_aux", "budlin_quad", "budlin_auxquad"}
 
 # Source and drain diffusion beside each finger, contacted, in um
 DIFFUSION = 0.29

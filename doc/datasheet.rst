@@ -206,11 +206,13 @@ and away from tt").
 Layout and area
 ---------------
 
-The main pair, the aux pair and the quad are drawn in Magic on the PDK's
-device generators. The pairs are common-centroid with dummy fingers, the quad
+The main pair, the aux pair and both quads are drawn in Magic on the PDK's
+device generators. The pairs are common-centroid with dummy fingers, each quad
 is one interdigitated row per side with shared source diffusion, and each
-cell has its own substrate ring. The drawn areas are signoff's ``area_um2``
-of the cells' own configurations.
+cell has its own substrate ring. The aux pair's drains are contacted only
+under their own tracks and meet on one m3 strap a side, to keep the aux
+quad's source node light. The drawn areas are signoff's ``area_um2`` of the
+cells' own configurations.
 
 .. list-table::
    :header-rows: 1
@@ -222,29 +224,35 @@ of the cells' own configurations.
      - 212.3
      - drawn
    * - budlin_aux
-     - 1435.8
+     - 1276.8
      - drawn
    * - budlin_quad
      - 831.2
      - drawn
-   * - the eight other cells
-     - 32932
+   * - budlin_auxquad
+     - 831.2
+     - drawn
+   * - the nine other cells
+     - 35507
      - estimate, device bodies only
    * - total
-     - 35411
+     - 38658
      - drawn plus estimate
 
 The estimate for the cells that are not drawn sums the device bodies from
 their netlists (``doc/area.py``): each transistor's gate area with its
 contacted diffusion, each res_high_po body and each MIM plate. It leaves out
 wiring, spacing and guard rings, so the real area will be larger. The input
-network (its MIM coupling capacitors and gate-bias resistors) makes up about
-half of it. The figures are ``python3 doc/area.py`` on the netlists of
-commit e1fd4f1, and the drawn areas come from the CI run of commit 5db268d.
+network (its MIM coupling capacitors and gate-bias resistors) makes up 43 %
+of it. The figures are ``python3 doc/area.py`` on the netlists of commit
+4068e62. The areas of budlin_gm and budlin_quad come from the CI run of
+commit 5db268d, and those of budlin_aux and budlin_auxquad from the runs of
+their own configurations on commit 4068e62.
 
 .. image:: layout_budlin_gm.png
 .. image:: layout_budlin_aux.png
 .. image:: layout_budlin_quad.png
+.. image:: layout_budlin_auxquad.png
 
 Power
 -----

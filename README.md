@@ -71,17 +71,20 @@ Supply current is the current into VDD plus the current into IREF.
 
 ## Layout
 
-The main pair, the aux pair and the quad are drawn in Magic by one Tcl script each (`layout/`), on the PDK's device generators. The pairs are common-centroid with dummy fingers and the quad is interdigitated with shared source diffusion per side. Every cell has a substrate ring. Each has its own sign-off configuration of kind analog with one row on the block alone, and every bench of `signoff/budlin.toml` simulates the three cells from their extraction (capacitance only), with each device's parallel fingers merged by `layout/merge_fingers.tcl`, which keeps every extracted capacitor.
+The main pair, the aux pair and both quads are drawn in Magic by one Tcl script each (`layout/`), on the PDK's device generators. The pairs are common-centroid with dummy fingers and the quads are interdigitated with shared source diffusion per side. Every cell has a substrate ring. Each has its own sign-off configuration of kind analog with one row on the block alone, and every bench of `signoff/budlin.toml` simulates the four cells from their extraction (capacitance only), with each device's parallel fingers merged by `layout/merge_fingers.tcl`, which keeps every extracted capacitor.
 
 | Cell | Structure | Area, um2 | Row on the extracted cell |
 |---|---|---|---|
 | budlin_gm | one row, ABBA ABBA ABBA, 4 um fingers | 212.3 | g1 of each side, at least 10.5 mS |
-| budlin_aux | four rows of 30 fingers, checkerboard, 5 um fingers | 1435.8 | g1 of each side, at least 0.5 mS |
+| budlin_aux | four rows of 30 fingers, checkerboard, 5 um fingers, one m3 drain strap a side | 1276.8 | g1 of each side, at least 0.5 mS |
 | budlin_quad | two interdigitated rows, 5 um fingers | 831.2 | share of the source current in the conducting switch, at least 99 % |
+| budlin_auxquad | as budlin_quad, sources on SPA and SNA | 831.2 | the same share at the aux quad's 1.2 mA, at least 99 % |
 
-The areas are signoff's `area_um2` of the run named under Results. The pictures are made by `layout/pictures.py` after `make layout`.
+The aux pair's drains set the aux quad's source pole, so they are drawn with as little wiring as the checkerboard allows. Each drain finger is contacted to metal only under its own 0.4 um track, each track ends at its last finger, and the four tracks of a side meet on one m3 strap over the rows. In Magic's extraction this takes the drain capacitance to VSS from 131.5 to 48.7 fF a side (commit dc6bae2 against commit 4068e62). About 37 fF of what remains is the sidewall between the li strips that the generator draws on every finger (0.31 fF for each neighbouring pair in Magic's extraction of one row), which only a shorter diffusion contact would reduce. The fingers carry microamperes, so the current that runs along the li strips costs nothing measurable.
 
-![main pair](doc/layout_budlin_gm.png) ![aux pair](doc/layout_budlin_aux.png) ![quad](doc/layout_budlin_quad.png)
+The areas of budlin_gm and budlin_quad are signoff's `area_um2` of the run named under Results, and those of budlin_aux and budlin_auxquad come from `signoff run` of their own configurations on commit 4068e62, which ended SIGNOFF PASS (the aux quad's share is 99.995 % at worst, at ff_hot). The pictures are made by `layout/pictures.py` after `make layout`.
+
+![main pair](doc/layout_budlin_gm.png) ![aux pair](doc/layout_budlin_aux.png) ![quad](doc/layout_budlin_quad.png) ![aux quad](doc/layout_budlin_auxquad.png)
 
 ## Verilog-A model
 
