@@ -65,11 +65,11 @@ C {devices/lab_pin.sym} 360 630 0 1 {name=l28 sig_type=std_logic lab=GMN}
 T {main coupling, divider 0.94 at 1.01 GHz} 400 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 600 0 0 {name=C3 model=cap_mim_m3_1 W=83.9 L=83.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 570 0 1 {name=l29 sig_type=std_logic lab=RFP}
-C {devices/lab_pin.sym} 720 630 0 1 {name=l30 sig_type=std_logic lab=AXPI}
+C {devices/lab_pin.sym} 720 630 0 1 {name=l30 sig_type=std_logic lab=AXP}
 T {aux coupling, 0.9 pF aux gate: matches the main divider} 760 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 600 0 0 {name=C4 model=cap_mim_m3_1 W=83.9 L=83.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 570 0 1 {name=l31 sig_type=std_logic lab=RFN}
-C {devices/lab_pin.sym} 1080 630 0 1 {name=l32 sig_type=std_logic lab=AXNI}
+C {devices/lab_pin.sym} 1080 630 0 1 {name=l32 sig_type=std_logic lab=AXN}
 T {aux coupling, 0.9 pF aux gate: matches the main divider} 1120 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=R9 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l33 sig_type=std_logic lab=GBP}
@@ -83,51 +83,11 @@ C {devices/lab_pin.sym} 340 900 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {15 kohm gate bias, far above the coupling reactance} 400 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 900 0 0 {name=R11 W=0.35 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 870 0 1 {name=l39 sig_type=std_logic lab=ABP}
-C {devices/lab_pin.sym} 720 930 0 1 {name=l40 sig_type=std_logic lab=AXPI}
+C {devices/lab_pin.sym} 720 930 0 1 {name=l40 sig_type=std_logic lab=AXP}
 C {devices/lab_pin.sym} 700 900 0 0 {name=l41 sig_type=std_logic lab=VSS}
 T {4 kohm aux gate bias, gates within 0.12 us of VBAUX} 760 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1080 900 0 0 {name=R12 W=0.35 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 870 0 1 {name=l42 sig_type=std_logic lab=ABN}
-C {devices/lab_pin.sym} 1080 930 0 1 {name=l43 sig_type=std_logic lab=AXNI}
+C {devices/lab_pin.sym} 1080 930 0 1 {name=l43 sig_type=std_logic lab=AXN}
 C {devices/lab_pin.sym} 1060 900 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {4 kohm aux gate bias, gates within 0.12 us of VBAUX} 1120 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R13 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1170 0 1 {name=l45 sig_type=std_logic lab=AXPI}
-C {devices/lab_pin.sym} 0 1230 0 1 {name=l46 sig_type=std_logic lab=AXP}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {R_lag, four in parallel, 25 ohm: with the aux quad the SPA pole adds most of the lag, so the gate needs only a small one to centre the step on the aux-off vector over both products and three corners (make lag-sweep). The contacts set most of its value} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 360 1200 0 0 {name=R14 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 360 1170 0 1 {name=l48 sig_type=std_logic lab=AXPI}
-C {devices/lab_pin.sym} 360 1230 0 1 {name=l49 sig_type=std_logic lab=AXP}
-C {devices/lab_pin.sym} 340 1200 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {matches the resistor beside it, interdigitated as a pair} 400 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 1200 0 0 {name=R15 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 1170 0 1 {name=l51 sig_type=std_logic lab=AXNI}
-C {devices/lab_pin.sym} 720 1230 0 1 {name=l52 sig_type=std_logic lab=AXN}
-C {devices/lab_pin.sym} 700 1200 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {R_lag, four in parallel, 25 ohm: with the aux quad the SPA pole adds most of the lag, so the gate needs only a small one to centre the step on the aux-off vector over both products and three corners (make lag-sweep). The contacts set most of its value} 760 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 1200 0 0 {name=R16 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1080 1170 0 1 {name=l54 sig_type=std_logic lab=AXNI}
-C {devices/lab_pin.sym} 1080 1230 0 1 {name=l55 sig_type=std_logic lab=AXN}
-C {devices/lab_pin.sym} 1060 1200 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {matches the resistor beside it, interdigitated as a pair} 1120 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R17 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1470 0 1 {name=l57 sig_type=std_logic lab=AXPI}
-C {devices/lab_pin.sym} 0 1530 0 1 {name=l58 sig_type=std_logic lab=AXP}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l59 sig_type=std_logic lab=VSS}
-T {matches the R_lag resistors above it} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 360 1500 0 0 {name=R18 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 360 1470 0 1 {name=l60 sig_type=std_logic lab=AXPI}
-C {devices/lab_pin.sym} 360 1530 0 1 {name=l61 sig_type=std_logic lab=AXP}
-C {devices/lab_pin.sym} 340 1500 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {matches the R_lag resistors above it} 400 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 1500 0 0 {name=R19 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 1470 0 1 {name=l63 sig_type=std_logic lab=AXNI}
-C {devices/lab_pin.sym} 720 1530 0 1 {name=l64 sig_type=std_logic lab=AXN}
-C {devices/lab_pin.sym} 700 1500 0 0 {name=l65 sig_type=std_logic lab=VSS}
-T {matches the R_lag resistors above it} 760 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 1500 0 0 {name=R20 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1080 1470 0 1 {name=l66 sig_type=std_logic lab=AXNI}
-C {devices/lab_pin.sym} 1080 1530 0 1 {name=l67 sig_type=std_logic lab=AXN}
-C {devices/lab_pin.sym} 1060 1500 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {matches the R_lag resistors above it} 1120 1540 0 0 0.2 0.2 {}
