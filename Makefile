@@ -146,30 +146,30 @@ ds-mismatch: netlists layout merged
 	rm -rf build/ds-mismatch && cp -r $(DS_RUN) build/ds-mismatch
 	$(PYTHON) -m meas.post spread build/ds-mismatch --nominal build/ds-nominal/tt/command.log
 
-# The R_lag sweep: im3vector at a held code at three corners for each length
-# of the lag resistors (two W 5.73 units in parallel a side, so 2.25 um is
-# 100 ohm). Each length runs in a copy of the sources under build/lag-sweep,
-# with its own build, so the project's build/ is left alone.
-LAG_LENGTHS ?= 1.6 2.25 2.9
-LAG_CODE ?= 4
-LAG_JOBS ?= 2
-LAG_SOURCES := Makefile benches layout meas signoff spice xschem
+# The phase sweep: im3vector at held codes at three corners for each side of
+# the square MIM capacitors on SP and SN (C1 and C2 of budlin_sink, 9.8 um is
+# about 0.2 pF). Each size runs in a copy of the sources under
+# build/phase-sweep, with its own build, so the project's build/ is left alone.
+PHASE_SIDES ?= 8.0 9.8 11.0
+PHASE_CODES ?= 3 7
+PHASE_JOBS ?= 2
+PHASE_SOURCES := Makefile benches layout meas signoff spice xschem
 
-.PHONY: lag-sweep
-lag-sweep:
-	@mkdir -p build/lag-sweep
-	$(call sweep_record,build/lag-sweep)
-	@for length in $(LAG_LENGTHS); do \
-	  tree=build/lag-sweep/$$length; rm -rf $$tree; mkdir -p $$tree; \
-	  cp -r $(LAG_SOURCES) $$tree/; \
-	  sed -i -E '/name=R1[3-6] /s/ L=[0-9.]+ / L='$$length' /' $$tree/xschem/budlin_rfin.sch; \
-	  test $$(grep -c "name=R1[3-6] .* L=$$length " $$tree/xschem/budlin_rfin.sch) = 4 || { echo "R_lag not set in $$tree"; exit 1; }; \
+.PHONY: phase-sweep
+phase-sweep:
+	@mkdir -p build/phase-sweep
+	$(call sweep_record,build/phase-sweep)
+	@for side in $(PHASE_SIDES); do \
+	  tree=build/phase-sweep/$$side; rm -rf $$tree; mkdir -p $$tree; \
+	  cp -r $(PHASE_SOURCES) $$tree/; \
+	  sed -i -E '/name=C[12] /s/ W=[0-9.]+ L=[0-9.]+ / W='$$side' L='$$side' /' $$tree/xschem/budlin_sink.sch; \
+	  test $$(grep -c "name=C[12] .* W=$$side L=$$side " $$tree/xschem/budlin_sink.sch) = 2 || { echo "SP/SN capacitors not set in $$tree"; exit 1; }; \
 	  $(MAKE) -C $$tree netlists layout merged > $$tree/build.log 2>&1 || { echo "$$tree did not build; see $$tree/build.log"; exit 1; }; \
-	  (cd $$tree && BUDLIN_CODE=$(LAG_CODE) signoff sim signoff/budlin.toml im3vector --corner tt,ss_cold,ff_hot -j $(LAG_JOBS) > signoff.log 2>&1); \
-	  echo "R_lag length $$length: exit $$?, $$tree/signoff.log"; \
+	  (cd $$tree && BUDLIN_CODE="$(PHASE_CODES)" BUDLIN_JOBS=3 signoff sim signoff/budlin.toml im3vector --corner tt,ss_cold,ff_hot -j $(PHASE_JOBS) > signoff.log 2>&1); \
+	  echo "SP/SN capacitor side $$side: exit $$?, $$tree/signoff.log"; \
 	done
-	$(call sweep_finish,build/lag-sweep)
-	$(PYTHON) -m meas.sweeps lag build/lag-sweep --lengths $(LAG_LENGTHS) --out build/lag-sweep/lag.csv
+	$(call sweep_finish,build/phase-sweep)
+	$(PYTHON) -m meas.sweeps phase build/phase-sweep --sides $(PHASE_SIDES) --codes $(PHASE_CODES) --out build/phase-sweep/phase.csv
 
 # Each block's shortest bench at the crossings of the supply, temperature and
 # passive ranges. The corners sit in a .txt file so that check never picks them

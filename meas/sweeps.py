@@ -167,28 +167,29 @@ def gain(arguments):
         raise MeasureError(f"no gain at {', '.join(failed)}")
 
 
-# R_lag
+# SP/SN phase capacitors
 
-LAG_CORNERS = ("tt", "ss_cold", "ff_hot")
-LAG_FIGURES = ("theta_low_deg", "theta_high_deg", "m_low", "m_high", "best_theta_iip3_delta_db", "iip3_delta_db")
+PHASE_CORNERS = ("tt", "ss_cold", "ff_hot")
+PHASE_FIGURES = ("theta_low_deg", "theta_high_deg", "m_low", "m_high", "best_theta_iip3_delta_db", "iip3_delta_db")
 
 
-def lag(arguments):
-    """theta and m of both products for each R_lag length and corner; a run without figures is marked."""
+def phase(arguments):
+    """theta and m of both products for each SP/SN capacitor, corner and held code; a run without figures is marked."""
     table = []
     failed = []
-    for length in arguments.lengths:
-        for corner in LAG_CORNERS:
-            log = Path(arguments.folder) / length / "build/signoff/budlin.sim.im3vector/spec/im3vector" / corner / "command.log"
+    for side in arguments.sides:
+        for corner in PHASE_CORNERS:
+            log = Path(arguments.folder) / side / "build/signoff/budlin.sim.im3vector/spec/im3vector" / corner / "command.log"
             figures = read_figures(log) if log.exists() else {}
-            row = {"length_um": length, "corner": corner}
-            missing = [name for name in LAG_FIGURES if name not in figures]
-            if missing:
-                failed.append(f"{length} um at {corner}: {last_words(log.parent / 'command.log')}")
-            for name in LAG_FIGURES:
-                row[name] = number(figures.get(name), 4 if name.startswith("m_") else 2)
-            table.append(row)
-    write_table(arguments.out, ["length_um", "corner", *LAG_FIGURES], table)
+            for code in arguments.codes:
+                row = {"side_um": side, "corner": corner, "code": code}
+                names = [f"{name}_code{code}" for name in PHASE_FIGURES]
+                if any(name not in figures for name in names):
+                    failed.append(f"{side} um at {corner}, code {code}: {last_words(log)}")
+                for name, key in zip(PHASE_FIGURES, names):
+                    row[name] = number(figures.get(key), 4 if name.startswith("m_") else 2)
+                table.append(row)
+    write_table(arguments.out, ["side_um", "corner", "code", *PHASE_FIGURES], table)
     for line in failed:
         print(f"no figures: {line}", file=sys.stderr)
     return 1 if failed else 0
@@ -226,11 +227,12 @@ def main(argv=None):
     one.add_argument("--out")
     one.set_defaults(action=gain)
 
-    one = commands.add_parser("lag")
-    one.add_argument("folder", help="the lag-sweep folder, one subfolder a length")
-    one.add_argument("--lengths", nargs="+", required=True)
+    one = commands.add_parser("phase")
+    one.add_argument("folder", help="the phase-sweep folder, one subfolder a capacitor side")
+    one.add_argument("--sides", nargs="+", required=True)
+    one.add_argument("--codes", nargs="+", required=True)
     one.add_argument("--out")
-    one.set_defaults(action=lag)
+    one.set_defaults(action=phase)
 
     arguments = parser.parse_args(argv)
     try:

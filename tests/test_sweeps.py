@@ -148,3 +148,47 @@ def test_gain_table_needs_one_temperature_per_deck(tmp_path, lines):
     run.joinpath("run.sp").write_text("* run\n" + lines)
     (tmp_path / "vdd").mkdir()
     assert sweeps.main(gain_arguments(tmp_path, temps="27", supplies="1.8")) == 1
+
+
+# SP/SN phase capacitors
+
+def write_phase_log(folder, side, corner, codes):
+    lines = []
+    for code in codes:
+        theta = float(side) - 10 + code
+        lines += [f"theta_low_deg_code{code} = {theta:.2f}", f"theta_high_deg_code{code} = {theta - 1:.2f}",
+                  f"m_low_code{code} = 0.9500", f"m_high_code{code} = 0.9600",
+                  f"best_theta_iip3_delta_db_code{code} = 9.000", f"iip3_delta_db_code{code} = 8.5000"]
+    log = folder / side / "build/signoff/budlin.sim.im3vector/spec/im3vector" / corner / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("\n".join(lines) + "\n")
+
+
+def test_phase_table_has_a_row_per_size_corner_and_code(tmp_path):
+    for corner in sweeps.PHASE_CORNERS:
+        write_phase_log(tmp_path, "9.8", corner, [3, 7])
+    assert sweeps.main(["phase", str(tmp_path), "--sides", "9.8", "--codes", "3", "7",
+                        "--out", str(tmp_path / "phase.csv")]) == 0
+    rows = table(tmp_path / "phase.csv")
+    assert len(rows) == 6
+    row = [row for row in rows if row["corner"] == "ff_hot" and row["code"] == "7"][0]
+    assert row["theta_low_deg"] == "6.80"
+    assert row["theta_high_deg"] == "5.80"
+    assert row["m_high"] == "0.9600"
+
+
+def test_phase_marks_a_code_without_figures(tmp_path, capsys):
+    for corner in sweeps.PHASE_CORNERS:
+        write_phase_log(tmp_path, "8.0", corner, [3] if corner == "ss_cold" else [3, 7])
+    assert sweeps.main(["phase", str(tmp_path), "--sides", "8.0", "--codes", "3", "7",
+                        "--out", str(tmp_path / "phase.csv")]) == 1
+    assert "8.0 um at ss_cold, code 7" in capsys.readouterr().err
+    row = [row for row in table(tmp_path / "phase.csv") if row["corner"] == "ss_cold" and row["code"] == "7"][0]
+    assert row["theta_low_deg"] == ""
+
+
+def test_phase_marks_a_missing_run(tmp_path, capsys):
+    write_phase_log(tmp_path, "11.0", "tt", [3])
+    assert sweeps.main(["phase", str(tmp_path), "--sides", "11.0", "--codes", "3",
+                        "--out", str(tmp_path / "phase.csv")]) == 1
+    assert "no command.log" in capsys.readouterr().err
