@@ -53,6 +53,9 @@ eabn abn vbaux pka 0 -1
 
 xcore vdd 0 rfp rfn qp qn op on sp sn spa sna vbnlo pdb dsen cmg cmg gbp gbn abp abn budlin_core
 
+* four kT/q at the run temperature, the aux pair's weak-inversion saturation figure
+bkt4 kt4 0 v=4 * 1.380649e-23 * (temper + 273.15) / 1.602176634e-19
+
 .nodeset v(sp)={vdd - 1.25} v(sn)={vdd - 1.25}
 
 .control
@@ -90,7 +93,13 @@ echo "div_mismatch = $&div_mismatch"
 
 * bias point
 op
-let iq0 = @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[id]
+let iq0 = 0
+foreach dev xm1 xm2 xm3 xm4
+  let id_dev = @m.xcore.xquad.{$dev}.msky130_fd_pr__nfet_01v8[id]
+  if id_dev > iq0
+    let iq0 = id_dev
+  end
+end
 let sp_cm = 0.5 * (v(sp) + v(sn))
 let op0 = v(op) - v(on)
 let vbaux_v = v(vbaux)
@@ -134,11 +143,44 @@ let peaka = 44.7m * $diva
 alter vpkm dc = $&peakm
 alter vpka dc = $&peaka
 op
-let vdsat_main = @m.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let vth_quad = @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[vth]
-let iqpk = @m.xcore.xquad.xm1.msky130_fd_pr__nfet_01v8[id]
+
+* Devices are picked by their current, so the extracted cells' device names
+* don't matter (the finger merge numbers them in drawing order). At the
+* positive peak the higher-current pair device drains SP (SPA), and of the
+* four quad devices the two gated by QP conduct, the larger from SP (SPA)
+* into OP.
+
+* main pair and quad
+let id_hi = 0
+let vdsat_main = 0
+foreach dev xm1 xm2
+  let id_dev = @m.xcore.xgm.{$dev}.msky130_fd_pr__nfet_01v8[id]
+  if id_dev > id_hi
+    let id_hi = id_dev
+    let vdsat_main = @m.xcore.xgm.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  end
+end
+let iqpk = 0
+let iq_next = 0
+let vth_quad = 0
+let vth_quad_next = 0
+foreach dev xm1 xm2 xm3 xm4
+  let id_dev = @m.xcore.xquad.{$dev}.msky130_fd_pr__nfet_01v8[id]
+  let vth_dev = @m.xcore.xquad.{$dev}.msky130_fd_pr__nfet_01v8[vth]
+  if id_dev > iqpk
+    let iq_next = iqpk
+    let vth_quad_next = vth_quad
+    let iqpk = id_dev
+    let vth_quad = vth_dev
+  else
+    if id_dev > iq_next
+      let iq_next = id_dev
+      let vth_quad_next = vth_dev
+    end
+  end
+end
 let m_main_vds = v(sp) - vdsat_main
-let m_quad = v(op) - (v(qp) - vth_quad)
+let m_quad = min(v(op) - (v(qp) - vth_quad), v(on) - (v(qp) - vth_quad_next))
 let m_rf_ratio = (iqpk - ($iq0)) / ($iq0)
 let sp_peak = v(sp)
 let op_peak = v(op)
@@ -153,6 +195,61 @@ let m_inject = min(vsd_p, vsd_n)
 echo "m_inject = $&m_inject"
 let m_sink = min(v(ifp), v(ifn)) - @m.xifbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 echo "m_sink = $&m_sink"
+
+* aux pair and aux quad
+let id_hi = 0
+let vdsat_aux = 0
+foreach dev xm1 xm2
+  let id_dev = @m.xcore.xaux.{$dev}.msky130_fd_pr__nfet_01v8[id]
+  if id_dev > id_hi
+    let id_hi = id_dev
+    let vdsat_aux = @m.xcore.xaux.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  end
+end
+let iaq_pk = 0
+let iaq_next = 0
+let vth_auxquad = 0
+let vth_auxquad_next = 0
+foreach dev xm1 xm2 xm3 xm4
+  let id_dev = @m.xcore.xauxquad.{$dev}.msky130_fd_pr__nfet_01v8[id]
+  let vth_dev = @m.xcore.xauxquad.{$dev}.msky130_fd_pr__nfet_01v8[vth]
+  if id_dev > iaq_pk
+    let iaq_next = iaq_pk
+    let vth_auxquad_next = vth_auxquad
+    let iaq_pk = id_dev
+    let vth_auxquad = vth_dev
+  else
+    if id_dev > iaq_next
+      let iaq_next = id_dev
+      let vth_auxquad_next = vth_dev
+    end
+  end
+end
+let m_auxquad = min(v(op) - (v(qp) - vth_auxquad), v(on) - (v(qp) - vth_auxquad_next))
+
+* The aux pair runs near an inversion coefficient of 0.1, where the model's
+* VDSAT falls well under the few kT/q that weak-inversion saturation needs, so
+* its drain is held to the larger of the two.
+let aux_sat = max(vdsat_aux, v(kt4))
+let m_aux_vds = v(spa) - aux_sat
+
+let m_auxsink = min(v(spa) - @m.xcore.xauxsink.xmsp.msky130_fd_pr__nfet_01v8[vdsat], v(sna) - @m.xcore.xauxsink.xmsn.msky130_fd_pr__nfet_01v8[vdsat])
+let vsd_auxp = v(vdd) - v(op) - abs(@m.xcore.xauxsink.xmpp.msky130_fd_pr__pfet_01v8[vdsat])
+let vsd_auxn = v(vdd) - v(on) - abs(@m.xcore.xauxsink.xmpn.msky130_fd_pr__pfet_01v8[vdsat])
+let m_auxsource = min(vsd_auxp, vsd_auxn)
+let spa_peak = v(spa)
+let auxquad_ma = 1000 * iaq_pk
+let auxsource_ma = 1000 * abs(@m.xcore.xauxsink.xmpp.msky130_fd_pr__pfet_01v8[id])
+echo "m_auxquad = $&m_auxquad"
+echo "m_aux_vds = $&m_aux_vds"
+echo "m_auxsink = $&m_auxsink"
+echo "m_auxsource = $&m_auxsource"
+echo "spa_peak = $&spa_peak"
+echo "vth_auxquad = $&vth_auxquad"
+echo "vdsat_aux = $&vdsat_aux"
+echo "kt4_v = $&v(kt4)"
+echo "auxquad_peak_ma = $&auxquad_ma"
+echo "auxsource_ma = $&auxsource_ma"
 echo "sp_peak = $&sp_peak"
 echo "op_peak = $&op_peak"
 echo "sp_cm_peak = $&sp_cm_peak"
