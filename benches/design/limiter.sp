@@ -44,21 +44,27 @@ cprobe probe VQH {probe_c}
 
 xdut VDDL 0 LOP LON QP QN VBNLO VBP PDB VQH budlin_limiter
 
-* Quad as the next stage. The SP/SN sinks stand for the main pair, aux pair
-* and quad sinks (1.78 mA per side), and iop/ion for the injection PMOS, so
-* the loads carry 1.0 mA and OP/ON sit about 0.6 V under VDD.
+* Both quads as the next stage, on the macro's wire estimate of QP/QN. The
+* SP/SN sinks stand for the main pair and its sinks (1.94 mA a side at tt),
+* SPA/SNA for the aux pair and its sinks (1.2 mA), and iop/ion for the
+* injection and aux PMOS sources, so the loads carry 1.2 mA as in the macro.
 xquad SP SN QP QN OP ON 0 budlin_quad
+xauxquad SPA SNA QP QN OP ON 0 budlin_auxquad
 xload VDD OP ON 0 budlin_load
-iop VDD OP pwl(0 {(1-held)*0.78m} {t_release} {(1-held)*0.78m} {t_release+1n} 0.78m)
-ion VDD ON pwl(0 {(1-held)*0.78m} {t_release} {(1-held)*0.78m} {t_release+1n} 0.78m)
-isp SP 0 pwl(0 {(1-held)*1.78m} {t_release} {(1-held)*1.78m} {t_release+1n} 1.78m)
-isn SN 0 pwl(0 {(1-held)*1.78m} {t_release} {(1-held)*1.78m} {t_release+1n} 1.78m)
-cwqp QP 0 30f
-cwqn QN 0 30f
+iop VDD OP pwl(0 {(1-held)*1.94m} {t_release} {(1-held)*1.94m} {t_release+1n} 1.94m)
+ion VDD ON pwl(0 {(1-held)*1.94m} {t_release} {(1-held)*1.94m} {t_release+1n} 1.94m)
+isp SP 0 pwl(0 {(1-held)*1.94m} {t_release} {(1-held)*1.94m} {t_release+1n} 1.94m)
+isn SN 0 pwl(0 {(1-held)*1.94m} {t_release} {(1-held)*1.94m} {t_release+1n} 1.94m)
+ispa SPA 0 pwl(0 {(1-held)*1.2m} {t_release} {(1-held)*1.2m} {t_release+1n} 1.2m)
+isna SNA 0 pwl(0 {(1-held)*1.2m} {t_release} {(1-held)*1.2m} {t_release+1n} 1.2m)
+cwqp QP 0 45f
+cwqn QN 0 45f
 cwop OP 0 20f
 cwon ON 0 20f
 cwsp SP 0 60f
 cwsn SN 0 60f
+cwspa SPA 0 60f
+cwsna SNA 0 60f
 
 .control
 set num_threads=1
@@ -69,7 +75,7 @@ set num_threads=1
 foreach level 0 -3 3
   alterparam lo_dbm = $level
   reset
-  save v(QP) v(QN) v(LOP) v(OP) v(SP) v(VQH) v(VDDL) v(xdut.vlo) v(xdut.vt) i(vlim)
+  save v(QP) v(QN) v(LOP) v(OP) v(ON) v(SP) v(SPA) v(VQH) v(VDDL) v(xdut.vlo) v(xdut.vt) i(vlim)
   tran 1p 104n 0 1p
 
   meas tran high max v(QP) from=100n to=104n
@@ -96,6 +102,27 @@ foreach level 0 -3 3
     let rise = (rise80 - rise20)/1p
     let fall = (fall20 - fall80)/1p
 
+    * 10-90 % edges of both gate lines, which drive both quads
+    meas tran qn_high max v(QN) from=100n to=104n
+    meas tran qn_low min v(QN) from=100n to=104n
+    let qn_swing = qn_high - qn_low
+    let qp10 = low + 0.1*swing
+    let qp90 = low + 0.9*swing
+    let qn10 = qn_low + 0.1*qn_swing
+    let qn90 = qn_low + 0.9*qn_swing
+    meas tran qp_rise10 when v(QP)=qp10 rise=1 td=100n
+    meas tran qp_rise90 when v(QP)=qp90 rise=1 td=qp_rise10
+    meas tran qp_fall90 when v(QP)=qp90 fall=1 td=100n
+    meas tran qp_fall10 when v(QP)=qp10 fall=1 td=qp_fall90
+    meas tran qn_rise10 when v(QN)=qn10 rise=1 td=100n
+    meas tran qn_rise90 when v(QN)=qn90 rise=1 td=qn_rise10
+    meas tran qn_fall90 when v(QN)=qn90 fall=1 td=100n
+    meas tran qn_fall10 when v(QN)=qn10 fall=1 td=qn_fall90
+    let qp_rise = (qp_rise90 - qp_rise10)/1p
+    let qp_fall = (qp_fall10 - qp_fall90)/1p
+    let qn_rise = (qn_rise90 - qn_rise10)/1p
+    let qn_fall = (qn_fall10 - qn_fall90)/1p
+
     * duty from the differential zero crossings
     let lo_diff = v(QP) - v(QN)
     meas tran cross_up when lo_diff=0 rise=1 td=100n
@@ -109,8 +136,10 @@ foreach level 0 -3 3
     meas tran qn_off find v(QN) at=quarter
     meas tran op_on find v(OP) at=quarter
     meas tran sp_on find v(SP) at=quarter
+    meas tran spa_on find v(SPA) at=quarter
     let vgs_off = qn_off - sp_on
     let vgd_on = qp_on - op_on
+    let aux_vgs_off = qn_off - spa_on
     let high_error = 1000*(high - vqh_dc)
     let vlo_error = 1000*(vlo_dc - vqh_dc)
     let sp_error = 1000*(sp_on - vt_dc)
@@ -136,6 +165,14 @@ foreach level 0 -3 3
     echo "op_min = $&op_low"
     echo "quad_vgs_off = $&vgs_off"
     echo "quad_vgd_on = $&vgd_on"
+    echo "auxquad_vgs_off = $&aux_vgs_off"
+    echo "spa_on = $&spa_on"
+    echo "qn_high = $&qn_high"
+    echo "qn_low = $&qn_low"
+    echo "qp_rise_10_90_ps = $&qp_rise"
+    echo "qp_fall_10_90_ps = $&qp_fall"
+    echo "qn_rise_10_90_ps = $&qn_rise"
+    echo "qn_fall_10_90_ps = $&qn_fall"
   end
   if $level = -3
     echo "lo_swing_m3dbm = $&swing"
