@@ -1,4 +1,4 @@
-Budlin start-up of the OP/ON common-mode loop, from power-down and from every node at VSS
+Budlin start-up of the OP/ON common-mode loop, from power-down and from every node at VSS, DSEN high and low
 .include ../spice/budlin.spice
 .include rig.spice
 
@@ -18,36 +18,53 @@ vlon lone 0 dc 0 sin(0 {-alo} 1g)
 
 .control
 set num_threads=1
+set worst = 0
 
-* steady level from the operating point in normal operation
-alterparam pdhigh=0
-reset
-op
-let steady = (v(xdut.xopen.op) + v(xdut.xopen.on))/2
-set steadyv = "$&steady"
-echo "steady_op_v = $steadyv"
+foreach state 1 0
+  alterparam dsen = $state
 
-* from power-down
-* The level is read as a mean over 0.2 us, because OP/ON carry LO ripple.
-alterparam pdhigh=1
-reset
-tran 50p 1.2u 0 20p
-let opcm = (v(xdut.xopen.op) + v(xdut.xopen.on))/2
-meas tran final_pd avg opcm from=1.0u to=1.2u
-let error_pd = abs(final_pd - $steadyv)*1000
-set errorpd = "$&error_pd"
-echo "op_error_mv_pd = $errorpd"
+  * steady level from the operating point in normal operation
+  alterparam pdhigh=0
+  reset
+  op
+  let steady = (v(xdut.xopen.op) + v(xdut.xopen.on))/2
+  set steadyv = "$&steady"
+  echo "steady_op_v_dsen$state = $steadyv"
 
-* from every node at VSS, PD low from the start
-alterparam pdhigh=0
-reset
-tran 50p 1.2u 0 20p uic
-let opcm = (v(xdut.xopen.op) + v(xdut.xopen.on))/2
-meas tran final_rail avg opcm from=1.0u to=1.2u
-let error_rail = abs(final_rail - $steadyv)*1000
-echo "op_error_mv_rail = $&error_rail"
+  * from power-down
+  * The level is read as a mean over 0.2 us, because OP/ON carry LO ripple.
+  alterparam pdhigh=1
+  reset
+  tran 50p 1.2u 0 20p
+  if time[length(time) - 1] < 1.19e-6
+    echo "cmstart: the run from power-down stopped early with DSEN $state"
+    quit 1
+  end
+  let opcm = (v(xdut.xopen.op) + v(xdut.xopen.on))/2
+  meas tran final_pd avg opcm from=1.0u to=1.2u
+  let error_pd = abs(final_pd - $steadyv)*1000
+  echo "op_error_mv_pd_dsen$state = $&error_pd"
+  if error_pd > $worst
+    set worst = "$&error_pd"
+  end
 
-let worst = max(error_rail, $errorpd)
-echo "op_error_mv = $&worst"
+  * from every node at VSS, PD low from the start
+  alterparam pdhigh=0
+  reset
+  tran 50p 1.2u 0 20p uic
+  if time[length(time) - 1] < 1.19e-6
+    echo "cmstart: the run from VSS stopped early with DSEN $state"
+    quit 1
+  end
+  let opcm = (v(xdut.xopen.op) + v(xdut.xopen.on))/2
+  meas tran final_rail avg opcm from=1.0u to=1.2u
+  let error_rail = abs(final_rail - $steadyv)*1000
+  echo "op_error_mv_rail_dsen$state = $&error_rail"
+  if error_rail > $worst
+    set worst = "$&error_rail"
+  end
+end
+
+echo "op_error_mv = $worst"
 .endc
 .end
