@@ -694,3 +694,313 @@ the phase-aligned design"). It holds at ss_cold, where m goes from 0.85 at
 and no trim current brings it back (Design failures, "IIP3 improvement on
 the phase-aligned design"). The static ff figures agree with that in sign,
 since the null moves from code 25 to 100 as the ff corner heats.
+
+Aux quad benches
+----------------
+
+Since commit dc6bae2 the aux pair drains into its own nodes SPA/SNA, which
+a quad of its own (``budlin_auxquad``, four 160 um devices at L 0.15 on
+QP/QN) commutates into OP/ON. ``budlin_auxsink`` holds the 1.0 mA sinks on
+SPA/SNA and a PMOS source at OP/ON that returns the same current, so the
+injection PMOS keeps its own. DSEN low and power-down turn both off. The
+benches below were extended to cover it. Every run is on the circuits of
+dc6bae2, with the main pair, the aux pair and the main quad from their
+extraction (capacitance only, fingers merged) and every other cell,
+including the aux quad and its sinks, from its schematic.
+
+Headroom at the two-tone peak
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/budlin.toml margin --corner tt,ss_cold,ff_hot -j 3``
+on commit 453d736, trim code 4, DSEN high. The bench now picks each pair
+and quad device by its current rather than by its name, because the finger
+merge numbers an extracted cell's devices in drawing order (the merged main
+pair's XM1 drains SN, the schematic's drains SP). At the positive peak the
+pair device with more current drains SP (or SPA), and of the four quad
+devices the two gated by QP conduct, the larger one from SP (or SPA) into
+OP. The aux drain is held to the larger of the model's VDSAT and 4 kT/q,
+because near an inversion coefficient of 0.1 the model's VDSAT (35 to
+55 mV) is well under what weak-inversion saturation needs. The rules are
+those of the Budlin architecture, section "Operating point".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Rule
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``m_main_vds``, main drain above VDSAT
+     - at least 0.10 V
+     - 0.184
+     - 0.183
+     - 0.171
+   * - ``m_quad``, OP above QP high less the quad's threshold
+     - at least 0.05 V
+     - 0.283
+     - 0.095
+     - 0.516
+   * - ``m_auxquad``, OP above QP high less the aux quad's threshold
+     - none given
+     - 0.290
+     - 0.102
+     - 0.523
+   * - ``m_aux_vds``, SPA above the larger of VDSAT and 4 kT/q
+     - none given
+     - 0.283
+     - 0.277
+     - 0.271
+   * - ``m_auxsink``, SPA/SNA sink VDS above VDSAT
+     - none given
+     - 0.215
+     - 0.224
+     - 0.192
+   * - ``m_auxsource``, aux PMOS VSD above VDSAT at OP/ON
+     - none given
+     - 0.151
+     - 0.114
+     - 0.190
+   * - ``m_inject``, injection PMOS VSD above VDSAT
+     - at least 0.10 V
+     - 0.200
+     - 0.149
+     - 0.252
+   * - ``m_sink``, follower sink above VDSAT
+     - at least 0.05 V
+     - 0.542
+     - 0.302
+     - 0.798
+   * - ``m_ota_cm``, OTA input range on SPA
+     - at least 0.10 V
+     - 0.277
+     - 0.388
+     - 0.148
+   * - ``m_rf_ratio``, RF share of the quad current
+     - at most 0.40
+     - 0.271
+     - 0.310
+     - 0.231
+
+The architecture gives no rule for the four aux rows. Held to the rule of each
+one's counterpart (quad, main drain, follower sink, injection PMOS) they
+all pass, the aux PMOS source most narrowly (0.114 V at ss_cold). At the
+peak the conducting aux quad device carries 1.11, 1.00 and 1.24 mA, SPA sits
+at 0.386, 0.358 and 0.395 V, and the aux PMOS returns 0.96, 0.85 and
+1.05 mA at tt, ss_cold and ff_hot.
+
+Picking the devices by current moved the main rows, which had read the
+merged cells' XM1, the device on the falling side. On the same circuits
+the previous bench gave ``m_main_vds`` 0.221, 0.217 and 0.211 V, ``m_quad``
+0.290, 0.099 and 0.525 V and ``m_rf_ratio`` -0.238, -0.269 and -0.208, so
+the main drain's margin is 34 to 40 mV smaller than that bench showed.
+
+LO edges with both quads
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The limiter bench now loads the limiter with both quads on the macro's
+45 fF gate-line estimate. Ideal sinks stand for the main pair and its sinks
+(1.94 mA a side, the tt operating point) and for the aux pair and its sinks
+(1.2 mA), and the OP/ON sources are set so that the loads carry 1.2 mA.
+After is ``signoff sim signoff/budlin.toml limiter --corner
+tt,ss_cold,ff_hot -j 3`` on commit 958dea5. Before is the same command on a
+copy of commit bc67741 (one quad, 30 fF, 1.78 mA sinks, loads at 1.0 mA)
+whose bench only gained the 10 to 90 % readings of 958dea5. The main quad
+comes from its extraction and the limiter and aux quad from their
+schematics. Edges are those of QP, and QN's agree within 0.2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before / after
+     - ss_cold before / after
+     - ff_hot before / after
+   * - LO high, V
+     - 1.201 / 1.191
+     - 1.249 / 1.235
+     - 1.124 / 1.114
+   * - LO low, V
+     - 0.611 / 0.655
+     - 0.631 / 0.681
+     - 0.618 / 0.649
+   * - Swing, V
+     - 0.590 / 0.536
+     - 0.618 / 0.553
+     - 0.506 / 0.465
+   * - Rise 10-90 %, ps
+     - 236 / 313
+     - 243 / 332
+     - 237 / 294
+   * - Fall 90-10 %, ps
+     - 189 / 242
+     - 184 / 249
+     - 216 / 247
+   * - Main quad VGS off, V
+     - 0.247 / 0.336
+     - 0.303 / 0.405
+     - 0.238 / 0.304
+   * - Aux quad VGS off, V
+     - none / 0.307
+     - none / 0.380
+     - none / 0.273
+   * - SP a quarter period after the crossing, against the limiter's V_T, mV
+     - -18 / -57
+     - -36 / -79
+     - +5 / -27
+
+The second quad and the larger gate line slow the edges by 14 to 37 %
+and take 41 to 65 mV off the swing, mostly at the low level. The LO high
+level now ends 10 to 18 mV under the regulated level (within 9 mV
+before), and SP sits 27 to 79 mV under V_T at the quarter period, part of
+it from the larger stand-in current (1.94 against 1.78 mA). Both
+quads see the same gate levels, because they hang on the same QP/QN lines.
+The tt deck of 958dea5 with 400 fF in place of the 60 fF stand-in on
+SPA/SNA moved the edges by 2 % (rise 319 ps, fall 237 ps), so the result
+does not depend on that estimate. The supply into the limiter is unchanged
+(4.15 mA at tt).
+
+Common-mode loop at both DSEN states
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``cmloop`` breaks the OP/ON common-mode loop at the injection gates with the
+quads held static. It now runs DSEN high at codes 0, 4 and 7 and DSEN low
+at code 4, and prints the worst as ``phase_margin_deg`` (row ``cmloop_pm``,
+at least 45 degrees). ``signoff sim signoff/budlin.toml cmloop --corner
+tt,ss_cold,ff_hot -j 3`` on commit db85933:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt, deg (UGF, MHz)
+     - ss_cold, deg (UGF, MHz)
+     - ff_hot, deg (UGF, MHz)
+   * - DSEN high, code 4
+     - 56.5 (37.6)
+     - 54.2 (42.2)
+     - 61.5 (31.6)
+   * - DSEN high, code 0
+     - 58.0 (35.5)
+     - 55.8 (39.8)
+     - 61.4 (31.6)
+   * - DSEN high, code 7
+     - 56.6 (37.6)
+     - 54.3 (42.2)
+     - 60.2 (33.5)
+   * - DSEN low, code 4
+     - 56.5 (37.6)
+     - 54.0 (42.2)
+     - 61.5 (31.6)
+
+The worst is 53.98 degrees at ss_cold with DSEN low. At each corner the
+four cases agree within 1.8 degrees, as the aux PMOS return intends, so
+the injection PMOS keeps its current and its gm in both states. The
+loads' drop stays at 0.700, 0.683 and 0.710 V within 0.4 mV over the four
+cases.
+
+``cmstart`` now starts the macro with DSEN high and with DSEN low, each from
+power-down and from every node at VSS, and prints the worst as
+``op_error_mv`` (row ``cm_start``, at most 10 mV). ``signoff sim
+signoff/budlin.toml cmstart --corner tt,ss_cold,ff_hot`` on commit cd96bfb:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt, mV
+     - ss_cold, mV
+     - ff_hot, mV
+   * - DSEN high, from power-down
+     - 1.195
+     - 1.511
+     - 1.130
+   * - DSEN high, from VSS
+     - 1.134
+     - 1.322
+     - 1.105
+   * - DSEN low, from power-down
+     - 0.876
+     - 0.839
+     - 0.957
+   * - DSEN low, from VSS
+     - 0.840
+     - 0.849
+     - 0.945
+
+Noise with the aux quad
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise bench drives ``budlin_open``, whose QP/QN lines reach both quads,
+from static sources at the limiter's levels, so the aux quad is frozen with
+the main one. With DSEN high its sinks and PMOS return carry current and
+their noise reaches OP/ON through the conducting aux quad devices. A
+breakdown of the output noise at 1.01 GHz at tt (the bench's deck with
+per-device contributions, same commit) puts 9.2 % of the output noise power
+in ``budlin_auxsink``, 0.9 % in the aux quad and 0.6 % in the aux pair with
+DSEN high, and 0.02 %, 0 and 0 with DSEN low, so the penalty counts them.
+``signoff sim signoff/budlin.toml noise --corner tt,ss_cold,ff_hot`` on
+commit db85933 gives ``nf_penalty_db`` -0.08, +0.16 and -0.46 dB at tt,
+ss_cold and ff_hot (row at most 1 dB, stretch).
+
+Step of the start-up benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+wake, latch and cmstart read bias settling, so their step was tried
+coarser. Under the LO the truncation error control keeps the step near
+25 to 30 ps. A step cap of 40 ps alone therefore traded accepted steps for
+rejected ones (15,484 of 55,579 in cmstart's 1.2 us run from power-down
+at tt) and saved no CPU, and a longer print step changes only the output.
+With the cap at 50 ps and trtol at 40 the runs take 43 to 51 % less CPU. CPU is the user time of
+``/usr/bin/time -v signoff sim signoff/budlin.toml BENCH --corner tt -j 1``
+with other jobs on the machine, which moves it by up to 10 % (copies of
+the wake and latch decks with the same step took 179 and 207 s). The
+20 ps column is the benches of commit cd96bfb (the DSEN-high-only cmstart
+that of dc6bae2), the 40 ps column copies of
+them with only the cap changed, and the last column commit bba1bdc for
+wake and latch and a copy of cmstart with the same change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU at tt, s, 20 ps cap
+     - 40 ps cap
+     - 50 ps cap, trtol 40
+     - Figure at tt / ss_cold / ff_hot, 20 ps cap
+     - Same, 50 ps cap, trtol 40
+   * - wake
+     - 290
+     - 280
+     - 164
+     - 0.45 / 1.0 / 0.4 us
+     - 0.45 / 1.0 / 0.4 us
+   * - latch
+     - 338
+     - 352
+     - 193
+     - 0.45 / 0.70 / 0.45 us
+     - 0.45 / 0.70 / 0.45 us
+   * - cmstart, DSEN high only
+     - 151
+     - -
+     - -
+     - 1.195 mV at tt
+     - -
+   * - cmstart, DSEN high and low
+     - 283
+     - 281
+     - 140
+     - 1.195 / 1.511 / 1.130 mV
+     - 1.159 / 1.514 / 1.020 mV
+
+The wake times step by 0.05 us (half an IF period), and they did not move
+at any corner. The final supply current moved by at most 0.06 %, and both
+posts accepted every run. wake and latch take the coarser step (commit
+bba1bdc). cmstart keeps its 20 ps cap. Its figure is a mean of OP/ON over
+0.2 us against the operating point, and halving the cap moves it by
+0.058 mV at tt and 0.064 mV at ff_hot (1.253 and 1.066 mV in single runs
+of its DSEN-high start from power-down with a 10 ps cap). The coarser step moved it by 0.11 mV at ff_hot, outside that
+resolution, although still nearer the 10 ps figure than the 20 ps one.
+With DSEN low added, cmstart costs about 130 s more CPU per corner, while
+wake and latch save about 126 and 145 s.
