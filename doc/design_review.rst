@@ -410,3 +410,82 @@ static search's DC path, the replica loop, wake-up, power-down, power, the
 margin table, gain, LO leakage or the two-tone floors. The noise of R_lag
 reaches both pairs through the pin (about 0.1 to 0.3 dB), and the ``noise``
 bench counts it, since the kit's poly resistors are noisy in ``.noise``.
+
+Review of the aux quad
+----------------------
+
+Once ff_hot showed that the aux pair's own g1 through the main quad's source
+node caps its step, the plan gave the aux current a quad of its own. Two
+reviewers read the specification, the plan with that change and the circuit
+as it stood, and worked cases by hand from the project's records and the
+kit's model cards. Findings 1 to 5 concern the aux quad and are below.
+Findings 6 to 8 concern the I/Q pair, which is not built yet and stands on
+the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The replica OTA leaves its input range once it senses SPA/SNA
+     - ss_cold: SPA sits 20 to 40 mV above SP (the aux quad carries less
+       current at the same gate level), and the OTA's top margin falls to
+       about 0.08 V against 0.10 V. Measured 0.075 V on commit dc6bae2
+       before the fix
+     - serious
+     - The OTA senses SPA/SNA through a low-threshold input pair
+       (pfet_01v8_lvt), with mirror loads four times wider so that the pair
+       keeps its drain under gate plus threshold at ff_hot
+     - ``margin`` rows ``ota_top_v``, ``ota_bottom_a_v``, ``ota_bottom_b_v``
+       and ``m_ota_cm`` at three corners (0.28, 0.39 and 0.15 V at tt,
+       ss_cold and ff_hot); ``loop`` at codes 0 and 7 (row ``replica_pm``)
+   * - 2
+     - The aux quad's DC current through the injection PMOS takes the
+       common-mode loop under 45 degrees
+     - ss_cold, DSEN high: 0.6 to 0.77 mA a side more in the injection
+       PMOS raises its gm 1.5 to 2.3 times, as once gave 44.8 degrees
+     - serious
+     - ``budlin_auxsink`` returns the aux quad's sink current at OP/ON
+       through a PMOS mirror of its own, switched off with the sinks by
+       DSEN low and power-down, so the injection PMOS keeps its current
+     - ``cmloop`` at DSEN high with codes 0, 4 and 7 and at DSEN low (row
+       ``cmloop_pm``, 54.0 degrees at worst); ``cmstart`` at both DSEN
+       states (row ``cm_start``); ``margin`` rows ``m_inject`` and
+       ``m_auxsource``
+   * - 3
+     - DSEN-high gain misses 8 dB at the ff, 85 C, 1.62 V crossing
+     - 8.13 dB before the aux quad, and every aux-quad copy cost about 1 dB
+       at ff_hot
+     - moderate
+     - The aux quad's sinks are off with DSEN low, and the main quad's sinks
+       went from 0.75 to 0.5 mA, which the main quad no longer needs for
+       the aux current. The crossing itself is on the pending list
+     - ``conv`` at every corner with DSEN high and low (rows ``gain`` and
+       ``gain_dsen_low``); ``make crossings``
+   * - 4
+     - The limiter can't give both quads the main quad's edges within
+       22 mW
+     - tt: about 0.8 pF on each LO line in place of 0.46 pF
+     - moderate
+     - The limiter keeps its current and the edges slow (10 to 90 % rise
+       313 ps against 236 ps at tt), which the gain rows absorb. Power at
+       tt stays under 22 mW with the aux quad's 2 mA because the main
+       sinks gave back 0.5 mA
+     - ``limiter`` with both quads as its load at three corners (Linearity
+       records, "Aux quad benches"); ``conv`` row ``power``
+   * - 5
+     - CI loses its remaining margin
+     - the aux quad adds about 5 % to every deck and a configuration of its
+       own
+     - moderate
+     - ``wake`` and ``latch`` take a 50 ps step cap with trtol 40, which
+       reads the same wake times at every corner in about 60 % of the CPU
+       time; ``cmstart`` keeps its step, because a coarser one moved its
+       figure by more than its resolution
+     - CI wall time on a clean clone, in the README

@@ -578,3 +578,45 @@ Common-mode loop at 44.8 degrees once the sinks were widened
    went from ten to eight units (200 uA), which gives 53.6 to 58.6 degrees
    at the three corners with crossings of 42 to 50 MHz (``cmloop`` at tt,
    ss_cold and ff_hot), ``cm_start`` 1.69 mV at most, and the same gain.
+
+Aux quad with a lag on the aux gates
+   The first cut of the aux quad (commit dc6bae2) kept a 25 ohm R_lag on
+   each aux gate, since the copies that led to the aux quad had needed some
+   lag. With the aux current on its own quad the lag came out far too large.
+   ``im3vector`` at codes 0, 3 and 7 (gm, aux and quad extracted, aux quad
+   from its schematic) read theta -20.5, -15.8 and -11.4 degrees at tt and
+   -22.5, -18.6 and -15.0 at ss_cold for the lower product, so the best
+   code gave 5.6 dB at tt and 4.8 dB at ss_cold, while ff_hot reached 9.9 dB
+   at code 7 with theta -1.4 degrees. The aux quad's source node adds a lag
+   of its own that the main quad's faster source node does not match, and
+   R_lag added more. Copies of commit 97ef88b with R_lag shorted and ideal
+   capacitors on SP and SN showed that slowing the main quad's source node
+   turns the aux-off vector after the aux step, and that it does so more at
+   the slow corner than at the fast one, which is the tracking that R_lag
+   lacked (Linearity records, "Source-node phase with the aux quad"). R_lag
+   was removed and a 0.2 pF MIM capacitor was put on SP and on SN
+   (commit 9aa2879).
+
+IIP3 improvement at ff_hot on the aux-quad design
+   On commit 9aa2879 (61d3856 at tt, the same circuits) the ds bench gives
+   13.71 dB at tt (code 4), 8.75 dB at ss_cold (code 5) and 6.59 dB at
+   ff_hot (code 1), with theta within 3.6 degrees at every corner, so every
+   corner meets the 6 dB row and ff_hot holds the 0.5 dB half-step margin by
+   0.09 dB only. What is left at ff_hot is the step's size at 85 C. The code
+   chosen at 27 C and 1.8 V reads m 0.98 in the fit, and m 0.78 in the
+   corner's own runs. With the code held at 1 on the ff process, m is 1.09
+   at 27 C and 1.98 V and 0.69 at 85 C and 1.8 V (``im3vector`` at ff_hot
+   with ``--at vdd=1.8`` and ``--at temp=27``), so the loss is temperature.
+   The aux pair's g3 in weak inversion goes as its current over (n kT/q)
+   cubed, and the PTAT trim current rises only 1.22 times from 27 to 85 C
+   (``trimtable`` at ff), so the step falls to about (300/358) squared, 0.70
+   of its 27 C size, as it did on the phase-aligned design. At ss_cold the
+   same law leaves the step 1.13 times too large at -40 C, where the aux
+   pair sits closer to moderate inversion. A trim current rising as the cube
+   of temperature would hold the step. A PTAT cell pushed further into
+   strong inversion steepens it only a little (L 8 in place of L 4 in the
+   PTAT core, 1.28 in place of 1.22 at 85 C, on a copy of commit 61d3856,
+   with the 27 C current doubled and not yet rescaled), and subtracting a
+   current taken from IREF would make the slope follow the resistor's
+   process spread. The row is met, so no attempt counts against it, and the
+   figure is kept here for the next revision of the trim reference.

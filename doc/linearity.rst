@@ -695,6 +695,130 @@ and no trim current brings it back (Design failures, "IIP3 improvement on
 the phase-aligned design"). The static ff figures agree with that in sign,
 since the null moves from code 25 to 100 as the ff corner heats.
 
+Source-node phase with the aux quad
+-----------------------------------
+
+With the aux current on its own quad, the aux step X passes the aux quad's
+source node (SPA/SNA) and the aux-off vector A passes the main quad's
+(SP/SN). Each node is a pole set by its quad's transconductance and its
+capacitance, and the two differ: SPA carries the aux pair's 600 um of drain
+and the aux quad's 1.2 mA, SP the main pair's 48 um and the main quad's
+1.9 mA. A pole that lags X more than A turns theta negative, and because
+both poles slow at the slow corner, an unmatched pair of poles also spreads
+theta over the corners.
+
+The first cut (commit dc6bae2, 25 ohm R_lag, gm, aux and quad extracted, the
+aux quad from its schematic) read, with ``BUDLIN_CODE="0 3 7"``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - m at codes 0 / 3 / 7
+     - theta low at codes 0 / 3 / 7, deg
+     - theta high, deg
+     - Improvement, dB
+   * - tt
+     - 0.74 / 0.98 / 1.22
+     - -20.5 / -15.8 / -11.4
+     - -21.1 / -16.4 / -11.9
+     - 3.97 / 5.62 / 5.05
+   * - ss_cold
+     - 0.78 / 1.04 / 1.31
+     - -22.5 / -18.6 / -15.0
+     - -21.6 / -17.8 / -14.1
+     - 3.90 / 4.79 / 3.66
+   * - ff_hot
+     - 0.74 / 0.91 / 1.05
+     - -11.6 / -6.5 / -1.4
+     - -14.9 / -9.9 / -5.0
+     - 4.78 / 7.42 / 9.86
+
+The trim range halved (replica at 18 fingers) puts m near 1 inside the
+codes at every corner, but theta is 10 to 20 degrees too negative at tt and
+ss_cold. Copies of commit 97ef88b (aux pair redrawn, aux quad drawn, both
+from their extraction) then had R_lag shorted by 0 V sources and ideal
+capacitors added on SP and on SN, with code 3 held at tt and ss_cold and
+code 7 at ff_hot (``im3vector``, theta and m for the lower / upper
+product):
+
+.. list-table::
+   :header-rows: 1
+
+   * - SP/SN capacitor
+     - tt, code 3
+     - ss_cold, code 3
+     - ff_hot, code 7
+   * - none
+     - -11.2 / -11.8 deg, m 1.00, 7.02 dB
+     - -15.1 / -14.2 deg, m 1.08, 5.46 dB
+     - +5.8 / +2.1 deg, m 1.06, 9.19 dB
+   * - 150 fF
+     - -5.5 / -6.0 deg, m 0.96, 9.70 dB
+     - -5.8 / -4.8 deg, m 1.02, 9.79 dB
+     - +8.7 / +5.0 deg, m 1.04, 7.95 dB
+   * - 250 fF
+     - -0.3 / -0.8 deg, m 0.94, 11.88 dB
+     - +1.5 / +2.6 deg, m 0.98, 13.19 dB
+     - +11.3 / +7.6 deg, m 1.03, 6.94 dB
+   * - 600 fF
+     - +17.7 / +16.9 deg, m 0.86, 5.01 dB
+     - +20.5 / +21.4 deg, m 0.86, 4.45 dB
+     - +23.2 / +19.3 deg, m 1.01, 3.94 dB
+
+Removing the 25 ohm lag alone turned theta by about 4 degrees. The
+capacitor turns A after X, 29 degrees at tt, 36 at ss_cold and 17 at ff_hot
+for 600 fF, so it pulls the slow corner up more than the fast one. Between
+no capacitor and 600 fF the spread of theta over the corners falls from
+about 20 degrees to about 6. A also grows with it (-51.6 to -50.4 dBc at
+tt), which is why the improvement against the aux pair off is not the
+measure of the absolute IIP3 here. We chose 0.2 pF, a MIM capacitor of
+9.8 um a side on each node in ``budlin_sink``, between the 150 and 250 fF
+copies, and ``make phase-sweep`` reruns the comparison for other sizes.
+
+The ds bench on commit 9aa2879 at ss_cold and ff_hot and on 61d3856 (the
+same circuits) at tt, with 0.2 pF, no R_lag and gm, aux, quad and aux quad
+extracted, then chose its codes from the trim fit at 27 C and 1.8 V.
+The corner's own vectors come from ``meas.post im3vector`` on the run's off
+and on records, the fit's from its 27 C runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - IIP3, dBm
+     - Improvement, dB
+     - theta low / high, deg
+     - m
+     - m in the 27 C fit
+   * - tt
+     - 4
+     - 19.27
+     - 13.71
+     - -1.8 / -2.4
+     - 1.02
+     - 1.01
+   * - ss_cold
+     - 5
+     - 12.68
+     - 8.75
+     - +1.7 / +2.8
+     - 1.13
+     - 0.99
+   * - ff_hot
+     - 1
+     - 13.42
+     - 6.59
+     - -0.2 / -3.6
+     - 0.78
+     - 0.98
+
+theta is now within 3.6 degrees at every corner, so the improvement at
+ss_cold and ff_hot is set by m at the corner's temperature, not by the
+angle (Design failures, "IIP3 improvement at ff_hot on the aux-quad
+design").
+
 Aux quad benches
 ----------------
 

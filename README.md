@@ -1,16 +1,19 @@
 # Budlin
 
-Budlin is a linearized double-balanced downconversion mixer macro for the first IF of a superheterodyne receiver on SKY130. It converts 1.010 GHz to a 10 MHz IF against a 1.000 GHz LO at 0 dBm. The main transconductors run in strong inversion, where their g3 is negative, and a weak-inversion auxiliary pair in parallel supplies a positive g3 that cancels it (derivative superposition). The auxiliary bias comes from a replica loop with a 3-bit static trim, and the whole trim current is mirrored from one PTAT reference, so the code chosen at 27 C keeps its meaning over temperature. A 120 ohm resistor in series with each aux gate (R_lag) lags the aux drive so that the aux pair's IM3 step lines up with the IM3 of the rest of the mixer at 1 GHz ([Linearity records](doc/linearity.rst), "Phase-aligned aux drive").
+Budlin is a linearized double-balanced downconversion mixer macro for the first IF of a superheterodyne receiver on SKY130. It converts 1.010 GHz to a 10 MHz IF against a 1.000 GHz LO at 0 dBm. The main transconductors run in strong inversion, where their g3 is negative, and a weak-inversion auxiliary pair beside them supplies a positive g3 that cancels it (derivative superposition). The auxiliary bias comes from a replica loop with a 3-bit static trim, and the whole trim current is mirrored from one PTAT reference, so the code chosen at 27 C keeps most of its meaning over temperature.
+
+The aux pair's current is commutated by a switching quad of its own (the aux quad), so its linear current never reaches the main quad's source node, where it used to add IM3 as fast as its g3 cancelled at 85 C. The aux quad's source node (SPA/SNA) is held at 1.0 mA a side by sinks that DSEN switches, and a PMOS mirror returns that current at OP/ON, so the injection PMOS and its common-mode loop see the same current with DSEN high and low. A 0.2 pF MIM capacitor on each of SP and SN sets the main quad's source pole near the aux quad's, so the aux-off IM3 and the aux pair's step turn together over process and temperature and stay within a few degrees of opposition at every corner ([Linearity records](doc/linearity.rst), "Source-node phase with the aux quad").
 
 ```
-RFP,RFN --rfin--+-- gm   (main pair, 48 um a side) -----+                inject (PMOS, common-mode loop) --+
-                +-- R_lag (120 ohm) -- aux (600 um, weak inv.) --+-- SP,SN -- quad -- OP,ON -- load (710 ohm) --+-- ifbuf -- IFP,IFN
-                                   sink (NMOS) ----------+            |
-LOP,LON -- limiter (two CML stages, LO high = SP/SN target + quad-density replica VGS) -- QP,QN
-IREF, PD, DSEN, TRIM[2:0] -- bias, dsbias -- VBGM VBAUX VBNLO VBNIF VBP PDB (dsbias senses SP,SN)
+RFP,RFN --rfin--+-- gm  (main pair, 48 um a side) -------+-- SP,SN ---- quad -----+-- OP,ON -- load (710 ohm) --+-- ifbuf -- IFP,IFN
+                |                  sink (NMOS, 0.5 mA) ---+  0.2 pF MIM each       |                             |
+                +-- aux (600 um, weak inv.) -------------+-- SPA,SNA -- auxquad --+   inject (PMOS, CM loop) ---+
+                                   auxsink (1.0 mA, DSEN) +-- PMOS return at OP,ON
+LOP,LON -- limiter (two CML stages, LO high = SP/SN target + quad-density replica VGS) -- QP,QN (both quads)
+IREF, PD, DSEN, TRIM[2:0] -- bias, dsbias -- VBGM VBAUX VBNLO VBNIF VBP PDB (dsbias senses SPA,SNA)
 ```
 
-Most of the quad's current (about 1.8 mA a side) comes from the main pair and the SP/SN sinks, and most of what the quad delivers to OP/ON is supplied by the injection PMOS pair, so the loads (about 710 ohm at tt) carry only about 1.0 mA and drop 0.70 V. A two-stage common-mode loop sets the injection gates so that OP/ON sit that drop below VDD. The drop is 0.70 of the VGS of an NMOS diode hung from VDD, taken from a divider of matched res_high_po, so it holds within 0.66 to 0.72 V over the sheet, the supply and temperature (the diode runs near its zero-TC density). The limiter's LO high level is regulated to the SP/SN target (0.38 V) plus the gate-source voltage of a quad-density replica, so SP/SN hold their level over supply and temperature.
+Most of the main quad's current (about 1.9 mA a side) comes from the main pair and the SP/SN sinks, and most of what the quads deliver to OP/ON is supplied by the injection PMOS pair and the aux quad's PMOS return, so the loads (about 710 ohm at tt) carry only about 1.0 mA and drop 0.70 V. A two-stage common-mode loop sets the injection gates so that OP/ON sit that drop below VDD. The drop is 0.70 of the VGS of an NMOS diode hung from VDD, taken from a divider of matched res_high_po, so it holds over the sheet, the supply and temperature. The limiter's LO high level is regulated to the SP/SN target (0.38 V) plus the gate-source voltage of a quad-density replica, and it drives the gates of both quads. The replica OTA senses SPA/SNA, which sit slightly above SP/SN, through a low-threshold input pair.
 
 The [datasheet](doc/datasheet.rst) gives the macro's pins, conditions, results at the three corners, long sweeps, wake-up, area and power. [Crossings](doc/crossings.rst), [Long sweeps](doc/sweeps.rst), [Linearity records](doc/linearity.rst), [Design failures](doc/failures.rst) and the [Design review](doc/design_review.rst) hold the records behind it.
 
@@ -118,7 +121,7 @@ The planted fault `load_half_length` draws both IF loads at half their length, a
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the twelve leaf cells, with the reason for each size beside the device |
+| `xschem/` | the thirteen leaf cells, with the reason for each size beside the device |
 | `spice/budlin_core.spice`, `spice/budlin.spice` | the core and the macro, hand-written, with estimated wire loads between cells that are not drawn |
 | `layout/` | the Magic scripts of the drawn cells, the finger merge and the layout pictures |
 | `benches/` | the decks that sign off, the trim search and two-tone bench (`ds.tcl`), the model bench (`model.tcl`) and their shared Tcl (`twotone.tcl`, `modelfit.tcl`) |
@@ -155,7 +158,7 @@ Design runs that are not part of the check:
 | `make gsweep` | g1 and g3 of the main pair, the aux pair and the composite, three corners |
 | `make ds-fine` | the ds bench at every corner, again at half the step, and the agreement of IIP3 and its improvement |
 | `make ds-codes` | the two-tone improvement at all eight trim codes at tt |
-| `make lag-sweep` | theta and m of both IM3 products at three corners for each R_lag length (`LAG_LENGTHS`), each in a copy of the sources under `build/lag-sweep` |
+| `make phase-sweep` | theta and m of both IM3 products at three corners and the held codes `PHASE_CODES` for each side of the SP/SN capacitors (`PHASE_SIDES`, um), each in a copy of the sources under `build/phase-sweep` |
 | `make ds-mismatch` | the ds two-tone runs at tt over 10 fixed mismatch seeds, holding the nominal code, and their spread |
 | `make ds-vectors` | the IM3 vectors of a finished ds run at every corner (`DS_VECTORS`, the normal half of ds-fine by default) |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, and their table |
@@ -168,7 +171,7 @@ Design runs that are not part of the check:
 | `python3 doc/results.py VALUES --run NAME` | the datasheet's results table from a sign-off run's `spec/values.csv` |
 | `python3 doc/area.py` | the device-area estimate of the cells that are not drawn |
 
-The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`, `tempshare`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux step's angle theta against the aux-off vector and its size m for both products (with `BUDLIN_CODE` it holds a code and skips the static search), the step against its static prediction, and the remainder B with its part off the g3 axis, and `tempshare` the static cancellation at every code at 27 C and at the corner's own supply and temperature ([Linearity records](doc/linearity.rst)).
+The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`, `tempshare`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux step's angle theta against the aux-off vector and its size m for both products (with `BUDLIN_CODE` it holds one code or a list of codes, which share one aux-off run, and skips the static search), the step against its static prediction, and the remainder B with its part off the g3 axis, and `tempshare` the static cancellation at every code at 27 C and at the corner's own supply and temperature ([Linearity records](doc/linearity.rst)).
 
 ### Records of earlier designs
 
