@@ -4,9 +4,10 @@ Budlin datasheet
 Budlin is a double-balanced Gilbert downconversion mixer macro for the first
 IF of a superheterodyne receiver on SKY130. It converts 1.010 GHz to a 10 MHz
 IF against a 1.000 GHz LO at 0 dBm. The main transconductors run in strong
-inversion, where their g3 is negative, and a weak-inversion auxiliary pair in
-parallel supplies a positive g3 that cancels part of it (derivative
-superposition). The auxiliary bias comes from a replica loop with a 3-bit
+inversion, where their g3 is negative, and a weak-inversion auxiliary pair
+beside them supplies a positive g3 that cancels part of it (derivative
+superposition). The auxiliary pair's current is commutated by a switching
+quad of its own. The auxiliary bias comes from a replica loop with a 3-bit
 static trim, chosen once per process corner at 27 C and 1.8 V.
 
 Block diagram
@@ -14,20 +15,26 @@ Block diagram
 
 ::
 
-   RFP,RFN --rfin--+-- gm  (main pair, 48 um a side) ------+              inject (PMOS, common-mode loop) --+
-                   +-- aux (aux pair, 600 um, weak inv.) --+-- SP,SN -- quad -- OP,ON -- load (710 ohm) ----+-- ifbuf -- IFP,IFN
-                                      sink (NMOS) ---------+             |
-   LOP,LON -- limiter (two CML stages, LO high = SP/SN target + quad-density replica VGS) -- QP,QN
-   IREF, PD, DSEN, TRIM[2:0] -- bias, dsbias -- VBGM VBAUX VBNLO VBNIF VBP PDB (dsbias senses SP,SN)
+   RFP,RFN --rfin--+-- gm  (main pair, 48 um a side) -------+-- SP,SN ---- quad -----+-- OP,ON -- load (710 ohm) --+-- ifbuf -- IFP,IFN
+                   |                  sink (NMOS, 0.5 mA) ---+  0.2 pF MIM each       |                             |
+                   +-- aux (600 um, weak inv.) -------------+-- SPA,SNA -- auxquad --+   inject (PMOS, CM loop) ---+
+                                      auxsink (1.0 mA, DSEN) +-- PMOS return at OP,ON
+   LOP,LON -- limiter (two CML stages, LO high = SP/SN target + quad-density replica VGS) -- QP,QN (both quads)
+   IREF, PD, DSEN, TRIM[2:0] -- bias, dsbias -- VBGM VBAUX VBNLO VBNIF VBP PDB (dsbias senses SPA,SNA)
 
-The main pair and the SP/SN sinks carry the quad's current, and the
-injection PMOS pair at OP/ON supplies most of what the quad delivers, so the
-loads carry only about 1 mA and drop 0.70 V. A two-stage common-mode loop
-sets the injection gates against a reference 0.70 of an NMOS diode's VGS
-below VDD, taken from matched res_high_po, so the drop holds over the
-sheet, the supply and temperature. The limiter's LO high level follows the SP/SN
-target plus the gate-source voltage of a quad-density replica, so SP/SN hold
-their level over supply and temperature.
+The main pair and the SP/SN sinks carry the main quad's current, the aux
+pair and 1.0 mA sinks carry the aux quad's, and the injection PMOS pair and
+the aux quad's PMOS return at OP/ON supply most of what the quads deliver,
+so the loads carry only about 1 mA and drop 0.70 V. A two-stage common-mode
+loop sets the injection gates against a reference 0.70 of an NMOS diode's
+VGS below VDD, taken from matched res_high_po, so the drop holds over the
+sheet, the supply and temperature. The limiter's LO high level follows the
+SP/SN target plus the gate-source voltage of a quad-density replica, so SP/SN
+hold their level over supply and temperature. A 0.2 pF capacitor on each of
+SP and SN sets the main quad's source pole near the aux quad's, so that the
+aux pair's IM3 step stays in opposition to the rest of the mixer's IM3 at
+every corner. With DSEN low the aux quad's sinks and PMOS return are off and
+the macro is a plain mixer.
 
 Pins
 ----

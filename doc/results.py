@@ -8,7 +8,7 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# The gm, aux and quad are simulated from their extraction in every bench, the
+# The gm, aux, quad and aux quad are simulated from their extraction in every bench, the
 # other cells from their schematics. The model rows (the ds bench holds the
 # model's IIP3 at tt) compare the model with those transistors.
 VIEW = {"model": "model against extracted core", "default": "extracted core"}
