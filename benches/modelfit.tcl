@@ -61,30 +61,45 @@ proc held_frame {text code} {
     global root includes
     set deck "$text$includes.include $root/benches/frame.spice\nvpd pd 0 0\nvdsen dsen 0 {vdd}\n[code_sources $code]"
     append deck "vx xin 0 0\negbp gbp vbgm xin 0 0.5\negbn gbn vbgm xin 0 -0.5\n"
-    append deck "eabp abp vbaux xin 0 0\neabn abn vbaux xin 0 0\n"
+    append deck "vabias abias vbaux 0\neabp abp abias xin 0 0\neabn abn abias xin 0 0\n"
     append deck "vholdp holdp 0 0\nrholdp holdp xdut.op 1e12\nvholdn holdn 0 0\nrholdn holdn xdut.on 1e12\n"
     return $deck
 }
 
 proc hold {} {
-    return "op\nlet level_p = v(xdut.op)\nlet level_n = v(xdut.on)\necho \"level_p = \$&level_p\"\necho \"level_n = \$&level_n\"
+    return "alter rholdp resistance = 1e12\nalter rholdn resistance = 1e12\nop
+let level_p = v(xdut.op)\nlet level_n = v(xdut.on)\necho \"level_p = \$&level_p\"\necho \"level_n = \$&level_n\"
 alter vholdp dc = \$&level_p\nalter vholdn dc = \$&level_n\nalter rholdp resistance = 1e-3\nalter rholdn resistance = 1e-3\n"
 }
 
-# Limiter and quad under the LO, with a main-gate offset and the RF tone
+# Limiter and both quads under the LO, with the RF tone and a main-gate
+# offset. The first run takes the aux gates to VSS, so it holds the main path
+# alone, and the second restores their bias. DSEN stays high in both, because
+# the aux quad's sink current loads the LO lines (DSEN low lifts the quad LO by
+# about 3 %).
 proc transient_deck {} {
     global header arf alo offset gain_code
-    set deck "* limiter and quad, outputs held\n[held_frame [slurp $header] $gain_code]"
+    set deck "* limiter and quads, outputs held\n[held_frame [slurp $header] $gain_code]"
     append deck "xdut vddm 0 rfp rfn ifp ifn iref pd dsen trim2 trim1 trim0 qp qn vbnlo gbp gbn abp abn vbgm vbaux vbaux vbp pdb vqh budlin_open\n"
-    append deck "rslop lope lop 50\nrslon lone lon 50\nxlim vddm 0 lop lon qp qn vbnlo vbp pdb vqh budlin_limiter\ncw_qp qp 0 30f\ncw_qn qn 0 30f\n"
+    append deck "rslop lope lop 50\nrslon lone lon 50\nxlim vddm 0 lop lon qp qn vbnlo vbp pdb vqh budlin_limiter\ncw_qp qp 0 45f\ncw_qn qn 0 45f\n"
     append deck "vrfp rfpe 0 dc 0 sin(0 $arf 1.01g)\nvrfn rfne 0 dc 0 sin(0 -$arf 1.01g)\n"
     append deck "vlop lope 0 dc 0 sin(0 $alo 1g)\nvlon lone 0 dc 0 sin(0 -$alo 1g)\n"
     append deck ".option reltol=1e-4 abstol=1e-12 vntol=1e-7\n"
-    append deck ".save v(qp) v(qn) v(lop) v(lon) v(rfp) v(rfn) v(xdut.op) v(xdut.on) i(vholdp) i(vholdn)\n"
-    append deck ".control\nset num_threads=1\nalter vx dc = $offset\n[hold]tran 25p 0.4u 0 5p\n"
+    append deck ".save v(qp) v(qn) v(lop) v(lon) v(rfp) v(rfn) v(vbaux) v(xdut.op) v(xdut.on) i(vholdp) i(vholdn)\n"
+    append deck ".control\nset num_threads=1\nset wr_singlescale\n"
+
+    # main path alone
+    append deck "alter vx dc = $offset\nop\nlet drop = -v(vbaux)\nalter vabias dc = \$&drop\n"
+    append deck "[hold]tran 25p 0.4u 0 5p\n"
+    append deck "let quad = v(qp)-v(qn)\nlet lo = v(lop)-v(lon)\nlet rf = v(rfp)-v(rfn)\nlet current = i(vholdp)-i(vholdn)\n"
+    append deck "linearize quad lo rf current\nwrdata held.txt quad lo rf current\n"
+
+    # both paths
+    append deck "alter vabias dc = 0\n"
+    append deck "[hold]tran 25p 0.4u 0 5p\n"
     append deck "meas tran lohigh max v(qp) from=0.2u to=0.4u\nmeas tran lolow min v(qp) from=0.2u to=0.4u\n"
     append deck "let quad = v(qp)-v(qn)\nlet lo = v(lop)-v(lon)\nlet rf = v(rfp)-v(rfn)\nlet current = i(vholdp)-i(vholdn)\n"
-    append deck "linearize quad lo rf current\nset wr_singlescale\nwrdata held.txt quad lo rf current\n.endc\n.end\n"
+    append deck "linearize quad lo rf current\nwrdata held_aux.txt quad lo rf current\n.endc\n.end\n"
     return $deck
 }
 
@@ -147,6 +162,11 @@ proc static_deck {lohigh lolow codes folder} {
         append deck "dc vx -0.12 0.12 0.002\nlet ip = -i(vholdp)\nlet in = -i(vholdn)\nwrdata $folder/static_code_$code.txt ip in\n"
     }
     append deck "alter vdsen dc=0\ndc vx -0.12 0.12 0.002\nlet ip = -i(vholdp)\nlet in = -i(vholdn)\nwrdata $folder/static_off.txt ip in\n"
+
+    # main divider with the aux pair off, as in the main-path transient
+    append deck "ac lin 1 1.01g 1.01g\nlet main = (v(xdut.xcore.gmp)-v(xdut.xcore.gmn))/(v(rfp)-v(rfn))\n"
+    append deck "let main_re = real(main)\nlet main_im = imag(main)\n"
+    append deck "echo \"main_off_re = \$&main_re\"\necho \"main_off_im = \$&main_im\"\n"
     append deck ".endc\n.end\n"
     return $deck
 }
@@ -205,7 +225,7 @@ proc gain {name} {
 
 proc card {code name} {
     global dir power
-    set result [fitpost "model fit" fit --log $dir/static/static.log --transient $dir/held/held.txt --code $code \
+    set result [fitpost "model fit" fit --log $dir/static/static.log --transient $dir/held/held.txt --transient-aux $dir/held/held_aux.txt --code $code \
                     --card $dir/$name.card --backend $dir/backend/backend.txt --load-current $::load_current --amplitude [expr {2 * $::arf * [value [slurp $dir/static/static.log] pin_code$code]}] \
                     --power-mw $power --vdd $::env(SIGNOFF_VDD)]
     return [list $result [string trim [slurp $dir/$name.card]]]
@@ -228,10 +248,13 @@ proc model_blocks {codes} {
 
 # The trim fit's step of the aux pair against its static sweep, as one phasor
 # for both sides, taken over to the model's own static term at the code
-# (stepscale), which is larger than the search's. Note that when the fit picks
-# one of its own two codes, the model's aux-on IIP3 is held against a run that
-# gave this step, so only another code makes model_iip3 a prediction.
-proc step_card {result prefix code search_dir amplitude} {
+# (stepscale), which is larger than the search's. The fit reads the step
+# against fundamentals that take both quads, and the model's step takes the
+# aux quad alone, so the card fit's step_path factor comes on top. Note that
+# when the fit picks one of its own two codes, the model's aux-on IIP3 is held
+# against a run that gave this step, so only another code makes model_iip3 a
+# prediction.
+proc step_card {result prefix code search_dir amplitude card_result} {
     global dir
     set scale [fitpost "aux step scale" stepscale --sweep-off $search_dir/sweep_off.txt \
                    --sweep-code $search_dir/sweep_code_$code.txt --static-off $dir/static/static_off.txt \
@@ -245,8 +268,10 @@ proc step_card {result prefix code search_dir amplitude} {
         set real [expr {$real + $ratio * cos($angle) / 2}]
         set imaginary [expr {$imaginary + $ratio * sin($angle) / 2}]
     }
-    set ratio [expr {hypot($real, $imaginary) / [value $scale static_ratio]}]
-    set angle [expr {atan2($imaginary, $real) * 180 / acos(-1) - [value $scale static_ratio_deg]}]
+    set ratio [expr {hypot($real, $imaginary) / [value $scale static_ratio] * [value $card_result step_path_ratio]}]
+    set angle [expr {atan2($imaginary, $real) * 180 / acos(-1) - [value $scale static_ratio_deg] + [value $card_result step_path_deg]}]
+    puts "${prefix}_path_ratio = [value $card_result step_path_ratio]"
+    puts "${prefix}_path_deg = [value $card_result step_path_deg]"
     puts "${prefix}_ratio = [format %.4f $ratio]"
     puts "${prefix}_deg = [format %.2f $angle]"
     return "kaux=[format %.6g $ratio] chi=[format %.4f $angle]"
@@ -275,9 +300,9 @@ proc model_gain {} {
 proc model_linearity {outcome transistor_on transistor_off refit} {
     global dir header
     set chosen [dict get $outcome code]
-    set aux_step [step_card [dict get $outcome fit] aux_step $chosen $dir [dict get $outcome amplitude]]
-    lassign [card $chosen chosen] result chosen_card
-    set probe [value $result b3_probe]
+    lassign [card $chosen chosen] card_result chosen_card
+    set aux_step [step_card [dict get $outcome fit] aux_step $chosen $dir [dict get $outcome amplitude] $card_result]
+    set probe [value $card_result b3_probe]
     run_parallel [dict create model_bare [model_twotone_deck model_bare 0 $chosen $chosen_card] \
                               model_probed [model_twotone_deck model_probed 0 $chosen "$chosen_card b3=$probe psi=0"]] 2
     set result [fitpost "remainder" remainder --transistor [wave off] --bare [wave model_bare] \
@@ -289,7 +314,7 @@ proc model_linearity {outcome transistor_on transistor_off refit} {
         set corner_search [trim_search $corner_high $corner_low [slurp $header] $dir/corner]
         set corner_fit [post "corner fit" fit {*}[sweeps $dir/corner] --sweep-off $dir/corner/sweep_off.txt \
                             --off [wave off] --on [wave on] --code $chosen --amplitude [dict get $corner_search amplitude]]
-        set aux_step [step_card $corner_fit corner_aux_step $chosen $dir/corner [dict get $corner_search amplitude]]
+        set aux_step [step_card $corner_fit corner_aux_step $chosen $dir/corner [dict get $corner_search amplitude] $card_result]
     }
     set fitted "$chosen_card b3=[value $result b3] psi=[value $result psi] $aux_step"
     run_parallel [dict create model_off [model_twotone_deck model_off 0 $chosen $fitted] \

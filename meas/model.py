@@ -15,8 +15,8 @@ IF = 10e6
 IF_LOAD = 10e3
 IF_CAP = 1e-12
 CARD = ("rterm", "dmain", "phmain", "daux", "phaux", "gm1", "gm2", "gm3", "gm4", "gm5",
-        "ga1", "ga2", "ga3", "ga4", "ga5", "alo", "vknee", "tau", "rload", "cload", "afollow", "rfollow",
-        "isupply")
+        "ga1", "ga2", "ga3", "ga4", "ga5", "alo", "vknee", "tau", "aaux", "tauaux", "rload", "cload",
+        "afollow", "rfollow", "isupply")
 
 
 def figure(figures, name):
@@ -88,6 +88,36 @@ def pole_tau(ratio, frequency=RF):
     return math.sqrt(1 / ratio ** 2 - 1) / (2 * math.pi * frequency)
 
 
+def aux_path(relative, tau, frequency=RF):
+    """Amplitude and pole of the aux quad's path from its conversion against the main path's.
+
+    relative is the aux path's conversion over the main path's, each per unit
+    of its static current at the carrier. The model gives the ratio
+    aaux (1 + j w tau) / (1 + j w tauaux), so both follow in closed form. The
+    aux path must lag the main one, which a pole can't lead."""
+    if abs(relative) == 0:
+        raise tones.MeasureError("the aux path converts nothing")
+    scaled = (1 + 2j * math.pi * frequency * tau) / relative
+    phase = -tones.degrees(scaled)
+    if not -90 < phase <= 0:
+        raise tones.MeasureError(f"the aux path needs {phase:.1f} degrees at the carrier, "
+                                 "outside the 0 to -90 that a pole gives")
+    return 1 / scaled.real, scaled.imag / scaled.real / (2 * math.pi * frequency)
+
+
+def step_path(main, aux, relative):
+    """Factor on the aux step when the aux current takes a path of its own.
+
+    The trim fit reads the aux step against the fundamentals, which take both
+    paths, while the model's step takes the aux path alone. main and aux are
+    each path's linear current per pin volt at the carrier, and relative is the
+    aux path's conversion over the main path's. With one path for both the
+    factor is 1."""
+    if abs(relative) == 0 or abs(main + aux) == 0:
+        raise tones.MeasureError("a path with no transfer carries no step")
+    return (main + aux * relative) / ((main + aux) * relative)
+
+
 # Back end
 
 def load(impedance, frequency=IF):
@@ -142,35 +172,47 @@ def fit(arguments):
     for order, value in enumerate(polynomial(voltage, on - off, abs(aux), span), 1):
         card[f"ga{order}"] = value
 
-    # commutation from the transient with the outputs held
-    data = tones.read_columns(arguments.transient, 5)
-    columns = {}
-    for index, name in enumerate(("quad", "lo", "rf", "current"), 1):
-        columns[name], rate = tones.uniform_window(data[:, 0], data[:, index], arguments.start, arguments.stop)
-    quad = tones.amplitude(columns["quad"], rate, LO)
-    drive = tones.amplitude(columns["lo"], rate, LO)
-    pins = tones.amplitude(columns["rf"], rate, RF)
-    if drive <= 0 or pins <= 0:
-        raise tones.MeasureError("the transient carries no LO or no RF at the pins")
+    # held transients, the main path alone and then both paths
+    runs = []
+    for record in (arguments.transient, arguments.transient_aux):
+        data = tones.read_columns(record, 5)
+        columns = {}
+        for index, name in enumerate(("quad", "lo", "rf", "current"), 1):
+            columns[name], rate = tones.uniform_window(data[:, 0], data[:, index], arguments.start, arguments.stop)
+        run = {"quad": tones.amplitude(columns["quad"], rate, LO), "lo": tones.amplitude(columns["lo"], rate, LO),
+               "rf": tones.goertzel(columns["rf"], rate, RF),
+               "switched": tones.amplitude(columns["current"], rate, LO),
+               "converted": tones.goertzel(columns["current"], rate, IF)}
+        if run["lo"] <= 0 or abs(run["rf"]) <= 0:
+            raise tones.MeasureError(f"{record} carries no LO or no RF at the pins")
+        runs.append(run)
+    main_run, both_run = runs
+
+    # commutation of the main quad, from its gate offset
     offset = figure(figures, "offset_current") - figure(figures, "zero_current")
     if abs(offset) < 1e-9:
         raise tones.MeasureError("the gate offset moved no current between the sides")
-    fundamental = tones.amplitude(columns["current"], rate, LO) / abs(offset)
+    fundamental = main_run["switched"] / abs(offset)
     ratio = knee_ratio(fundamental)
-    card["alo"] = quad / drive
-    card["vknee"] = quad / ratio
+    card["alo"] = both_run["quad"] / both_run["lo"]
+    card["vknee"] = both_run["quad"] / ratio
 
-    # SP/SN pole: what the static transconductance and the switch leave unexplained
+    # SP/SN pole: what the main pair's static transconductance and the switch leave unexplained
     held = arguments.transient_code
     _, held_on = side_current(folder / f"static_code_{held}.txt")
     held_main = phasor(figures, f"main_code{held}")
     held_aux = phasor(figures, f"aux_code{held}")
-    held_gm1 = polynomial(voltage, off, abs(held_main), span)[0]
-    held_ga1 = polynomial(voltage, held_on - off, abs(held_aux), span)[0]
-    static = abs(held_gm1 * held_main + held_ga1 * held_aux) * pins
-    converted = tones.amplitude(columns["current"], rate, IF)
-    loss = converted / (static * harmonic(ratio) / 2)
+    main_off = phasor(figures, "main_off")
+    main_gate = polynomial(voltage, off, abs(held_main), span)[0]
+    aux_gate = polynomial(voltage, held_on - off, abs(held_aux), span)[0]
+    loss = abs(main_run["converted"]) / (main_gate * abs(main_off * main_run["rf"]) * harmonic(ratio) / 2)
     card["tau"] = pole_tau(loss)
+
+    # aux path against the main path in the second run, whose main share is
+    # the first run's conversion moved to the second's pins and divider
+    main_share = main_run["converted"] * both_run["rf"] / main_run["rf"] * held_main / main_off
+    relative = (both_run["converted"] / main_share - 1) * (main_gate * held_main) / (aux_gate * held_aux)
+    card["aaux"], card["tauaux"] = aux_path(relative, card["tau"])
 
     # loads under the LO, from a sine current into OP and out of ON
     data = tones.read_columns(arguments.backend, 3)
@@ -188,9 +230,15 @@ def fit(arguments):
     Path(arguments.card).write_text(" ".join(f"{name}={card[name]:.8g}" for name in CARD) + "\n")
     for name in CARD:
         print(f"{name} = {card[name]:.6g}")
-    print(f"quad_lo_v = {quad:.5f}")
+    print(f"quad_lo_v = {both_run['quad']:.5f}")
+    print(f"main_quad_lo_v = {main_run['quad']:.5f}")
     print(f"commutation = {fundamental:.5f}")
     print(f"pole_loss_db = {tones.db(loss):.4f}")
+    print(f"aux_path_db = {tones.db(abs(relative)):.4f}")
+    print(f"aux_path_deg = {tones.degrees(relative):.3f}")
+    factor = step_path(card["gm1"] * main, card["ga1"] * aux, relative)
+    print(f"step_path_ratio = {abs(factor):.5f}")
+    print(f"step_path_deg = {tones.degrees(factor):.3f}")
     # A cubic that alone gives -50 dBc at the two-tone drive, to probe the remainder's phase
     amplitude = arguments.amplitude / 2
     single = abs(card["gm1"] * main + card["ga1"] * aux)
@@ -334,7 +382,8 @@ def main(argv=None):
 
     one = commands.add_parser("fit")
     one.add_argument("--log", required=True, help="log of the static deck, beside its sweeps")
-    one.add_argument("--transient", required=True, help="record of the held-output transient")
+    one.add_argument("--transient", required=True, help="held-output transient of the main path alone")
+    one.add_argument("--transient-aux", required=True, help="held-output transient of both paths")
     one.add_argument("--code", type=int, required=True)
     one.add_argument("--backend", required=True, help="record of the back end under the LO")
     one.add_argument("--load-current", type=float, required=True, help="peak of the sine current injected at OP")

@@ -2,11 +2,12 @@
 //
 // The RF at each pin reaches the main and auxiliary gates through its own
 // complex divider, and each path's polynomial transconductance gives the
-// current delivered into the quad sources. The remainder B of the back end is
-// a cubic term with its own phase. The difference current passes the SP/SN
-// pole, is commutated by tanh of the LO, and drives the loads and followers.
-// The aux pair's odd terms carry the step that a two-tone run measured against
-// the static sweep, as a magnitude and a phase.
+// current delivered into its quad's sources (SP/SN for the main pair, SPA/SNA
+// for the aux pair). The remainder B of the back end is a cubic term with its
+// own phase, added to the main current. Each difference current passes its
+// own pole and is commutated by its own tanh of the LO, and the two meet at
+// the loads and followers. The aux pair's odd terms carry the step that a
+// two-tone run measured against the static sweep, as a magnitude and a phase.
 // Every parameter holds at one corner and at the trim code that the bench
 // fitted, so TRIM2..TRIM0 carry no current and change nothing.
 
@@ -16,7 +17,7 @@
 module budlin(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, IREF, PD, DSEN, TRIM2, TRIM1, TRIM0);
     inout VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, IREF, PD, DSEN, TRIM2, TRIM1, TRIM0;
     electrical VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, IREF, PD, DSEN, TRIM2, TRIM1, TRIM0;
-    electrical pole, load;
+    electrical sp, spa, load;
 
     // terminations and supply
     parameter real rterm = 50 from (0:inf);
@@ -44,10 +45,16 @@ module budlin(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, IREF, PD, DSEN, TRIM2, TRI
     parameter real b3 = 0;
     parameter real psi = 0;
 
-    // commutation, SP/SN pole, loads and followers
+    // commutation and the quads' source poles. Both quads switch on the same
+    // LO lines with one knee. The aux quad's source current swings at twice
+    // the LO with SPA, so it converts more than a plain switch would (aaux).
     parameter real alo = 1 from [0:inf);
     parameter real vknee = 0.1 from (0:inf);
     parameter real tau = 0 from [0:inf);
+    parameter real aaux = 1 from [0:inf);
+    parameter real tauaux = 0 from [0:inf);
+
+    // loads and followers
     parameter real rload = 760 from (0:inf);
     parameter real cload = 1e-12 from [0:inf);
     parameter real afollow = 1;
@@ -55,7 +62,7 @@ module budlin(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, IREF, PD, DSEN, TRIM2, TRI
 
     real omega, vp, vn, dvp, dvn;
     real mp, mn, ap, an, qp, qn, rp, rn;
-    real ip, in, on, enable, down, commute, drive;
+    real isp, isn, ispa, isna, commute, on, enable, down, drive;
 
     analog begin
         omega = 2 * `M_PI * freq;
@@ -87,22 +94,24 @@ module budlin(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, IREF, PD, DSEN, TRIM2, TRI
         rp = cos(psi * `M_PI / 180) * vp + sin(psi * `M_PI / 180) * dvp;
         rn = cos(psi * `M_PI / 180) * vn + sin(psi * `M_PI / 180) * dvn;
 
-        // current into each side's quad source
-        ip = mp * (gm1 + mp * (gm2 + mp * (gm3 + mp * (gm4 + mp * gm5))))
-           + enable * (ap * (ga1 + ap * (ga2 + ap * ap * ga4)) + kaux * qp * qp * qp * (ga3 + qp * qp * ga5))
-           + b3 * rp * rp * rp;
-        in = mn * (gm1 + mn * (gm2 + mn * (gm3 + mn * (gm4 + mn * gm5))))
-           + enable * (an * (ga1 + an * (ga2 + an * an * ga4)) + kaux * qn * qn * qn * (ga3 + qn * qn * ga5))
-           + b3 * rn * rn * rn;
+        // main quad sources, with the remainder
+        isp = mp * (gm1 + mp * (gm2 + mp * (gm3 + mp * (gm4 + mp * gm5)))) + b3 * rp * rp * rp;
+        isn = mn * (gm1 + mn * (gm2 + mn * (gm3 + mn * (gm4 + mn * gm5)))) + b3 * rn * rn * rn;
 
-        // SP/SN pole, as a current on a one ohm node
-        I(pole) <+ V(pole) - (ip - in);
-        I(pole) <+ ddt(tau * V(pole));
+        // aux quad sources
+        ispa = enable * (ap * (ga1 + ap * (ga2 + ap * ap * ga4)) + kaux * qp * qp * qp * (ga3 + qp * qp * ga5));
+        isna = enable * (an * (ga1 + an * (ga2 + an * an * ga4)) + kaux * qn * qn * qn * (ga3 + qn * qn * ga5));
 
-        // commutation into the loads, V(load) = V(OP) - V(ON)
+        // SP/SN and SPA/SNA poles, each difference current on a one ohm node
+        I(sp) <+ V(sp) - (isp - isn);
+        I(sp) <+ ddt(tau * V(sp));
+        I(spa) <+ V(spa) - (ispa - isna);
+        I(spa) <+ ddt(tauaux * V(spa));
+
+        // both quads commutate into the loads, V(load) = V(OP) - V(ON)
         commute = tanh(alo * V(LOP, LON) / vknee);
         I(load) <+ V(load) / rload + ddt(cload * V(load));
-        I(load) <+ commute * V(pole);
+        I(load) <+ commute * (V(sp) + aaux * V(spa));
 
         // followers, each side a Thevenin source on its pin
         drive = on * afollow * V(load) / 2;

@@ -16,9 +16,19 @@ def side(gate, coefficients, bias=1.5e-3):
     return bias + sum(value * gate ** order for order, value in enumerate(coefficients, 1))
 
 
+MAIN_OFF = 0.95 * cmath.exp(1j * math.radians(-3.0))
+# aux path of the planted macro: amplitude 1.5 and a 150 ps pole
+AUX_AMPLITUDE, AUX_TAU = 1.5, 150e-12
+
+
+def relative_path(main_tau, amplitude=AUX_AMPLITUDE, tau=AUX_TAU):
+    omega = 2 * math.pi * model.RF
+    return amplitude * (1 + 1j * omega * main_tau) / (1 + 1j * omega * tau)
+
+
 def write_block_run(folder, transient_scale=1.0, knee_ratio=6.0, pole=0.9, offset=0.3e-3, code=4,
-                    load=380 - 150j, gains=(0.82 + 0.01j, 0.7 + 0.02j)):
-    """Sweeps, log and held transient of a planted macro."""
+                    load=380 - 150j, gains=(0.82 + 0.01j, 0.7 + 0.02j), relative=None):
+    """Sweeps, log and held transients of a planted macro."""
     drive = np.linspace(-0.12, 0.12, 121)
     pin = drive / 2
     for name, aux_on in ((f"static_code_{code}.txt", 1), ("static_off.txt", 0)):
@@ -30,22 +40,27 @@ def write_block_run(folder, transient_scale=1.0, knee_ratio=6.0, pole=0.9, offse
              f"follow_first_re = {gains[0].real}", f"follow_first_im = {gains[0].imag}",
              f"follow_second_re = {gains[1].real}", f"follow_second_im = {gains[1].imag}",
              "if_first = 10000", "if_second = 5000"]
-    for name, value in (("main", MAIN), ("aux", AUX)):
-        lines += [f"{name}_code{code}_re = {value.real}", f"{name}_code{code}_im = {value.imag}"]
+    for name, value in ((f"main_code{code}", MAIN), (f"aux_code{code}", AUX), ("main_off", MAIN_OFF)):
+        lines += [f"{name}_re = {value.real}", f"{name}_im = {value.imag}"]
     (folder / "static.log").write_text("\n".join(lines) + "\n")
 
-    # held transient: quad LO, pin LO, RF at the pins, the held difference current
+    # held transients: quad LO, pin LO, RF at the pins, the held difference
+    # current; the main path alone and then both paths
+    if relative is None:
+        relative = relative_path(model.pole_tau(pole))
     rate, count = 200e9, 40000
     time = 0.2e-6 + np.arange(count) / rate
     quad_amplitude, pin_amplitude, rf_amplitude = 1.2, 0.447, 0.0447
     quad = quad_amplitude * np.sin(2 * np.pi * model.LO * time)
     switch = np.tanh(quad / (quad_amplitude / knee_ratio))
-    static = abs(GM[0] * MAIN + GA[0] * AUX) * rf_amplitude
-    current = transient_scale * (offset * switch
-                                 + pole * static * model.harmonic(knee_ratio) / 2 * np.cos(2 * np.pi * model.IF * time))
-    rows = np.column_stack([time, quad, pin_amplitude * np.sin(2 * np.pi * model.LO * time),
-                            rf_amplitude * np.cos(2 * np.pi * model.RF * time), current])
-    np.savetxt(folder / "held.txt", rows)
+    main = pole * abs(GM[0] * MAIN_OFF) * rf_amplitude * model.harmonic(knee_ratio) / 2
+    share = main * MAIN / MAIN_OFF
+    aux = share * relative * GA[0] * AUX / (GM[0] * MAIN)
+    for name, converted in (("held.txt", main), ("held_aux.txt", share + aux)):
+        current = transient_scale * (offset * switch + np.real(converted * np.exp(2j * np.pi * model.IF * time)))
+        rows = np.column_stack([time, quad, pin_amplitude * np.sin(2 * np.pi * model.LO * time),
+                                rf_amplitude * np.cos(2 * np.pi * model.RF * time), current])
+        np.savetxt(folder / name, rows)
 
     # back end under the LO: a sine current into OP and out of ON
     swing = 2 * 150e-6 * abs(load) * np.sin(2 * np.pi * model.IF * time + cmath.phase(load))
@@ -54,6 +69,7 @@ def write_block_run(folder, transient_scale=1.0, knee_ratio=6.0, pole=0.9, offse
 
 def run_fit(folder):
     return model.main(["fit", "--log", str(folder / "static.log"), "--transient", str(folder / "held.txt"),
+                       "--transient-aux", str(folder / "held_aux.txt"),
                        "--code", "4", "--card", str(folder / "card"), "--amplitude", "0.0447",
                        "--backend", str(folder / "backend.txt"), "--load-current", "150e-6"])
 
@@ -81,6 +97,53 @@ def test_fit_recovers_the_planted_macro(tmp_path, capsys):
     resistance, capacitance = model.load(380 - 150j)
     assert result["rload"] == pytest.approx(resistance, rel=1e-4)
     assert result["cload"] == pytest.approx(capacitance, rel=1e-4)
+
+
+def test_fit_recovers_the_planted_aux_path(tmp_path, capsys):
+    write_block_run(tmp_path)
+    result = fitted(tmp_path, capsys)
+    assert result["aaux"] == pytest.approx(AUX_AMPLITUDE, rel=1e-3)
+    assert result["tauaux"] == pytest.approx(AUX_TAU, rel=1e-3)
+    relative = relative_path(result["tau"])
+    assert result["aux_path_deg"] == pytest.approx(math.degrees(cmath.phase(relative)), abs=0.01)
+
+
+def test_an_aux_path_that_leads_the_main_one_fails(tmp_path):
+    # The aux conversion 30 degrees ahead of the main one, which no pole gives
+    write_block_run(tmp_path, relative=cmath.exp(1j * math.radians(30)))
+    assert run_fit(tmp_path) == 1
+
+
+def test_fit_fails_on_a_garbled_aux_transient(tmp_path):
+    write_block_run(tmp_path)
+    (tmp_path / "held_aux.txt").write_text("0 1 2 x 4\n1 2 3 4 5\n")
+    assert run_fit(tmp_path) == 1
+
+
+def test_fit_needs_the_main_divider_with_the_aux_pair_off(tmp_path):
+    write_block_run(tmp_path)
+    text = (tmp_path / "static.log").read_text().replace("main_off_re", "main_of_re")
+    (tmp_path / "static.log").write_text(text)
+    assert run_fit(tmp_path) == 1
+
+
+def test_aux_path_of_a_known_ratio():
+    # aaux (1 + j w tau) / (1 + j w tauaux) with w tau = 1 and w tauaux = 3
+    omega = 2 * math.pi * model.RF
+    relative = 2 * (1 + 1j) / (1 + 3j)
+    amplitude, tau = model.aux_path(relative, 1 / omega)
+    assert amplitude == pytest.approx(2, rel=1e-9)
+    assert omega * tau == pytest.approx(3, rel=1e-9)
+
+
+def test_step_path_of_one_path_is_one():
+    assert model.step_path(0.012 - 0.001j, 0.002 + 0.0005j, 1.0) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_step_path_of_a_lagging_aux_path():
+    # main 3, aux 1, aux path 90 degrees behind: (3 - j) / (4 (-j)) = (1 + 3j) / 4
+    factor = model.step_path(3.0, 1.0, -1j)
+    assert factor == pytest.approx(0.25 + 0.75j, rel=1e-12)
 
 
 def test_a_doubled_transient_current_reads_as_a_harder_switch(tmp_path, capsys):

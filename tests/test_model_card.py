@@ -18,9 +18,15 @@ CARD = ("rterm=50 dmain=0.93 phmain=-5 daux=0.80 phaux=-33 gm1=0.025 gm3=0 ga1=0
         "kaux=1.2 chi=-7 alo=0.4 vknee=0.04 tau=2e-11 rload=760 cload=1e-12 afollow=0.8 rfollow=100")
 
 
-def deck(folder, name, dsen, card):
+def simulate(folder, name, dsen, card, tones_hz):
+    """IF output of the model card, an RF tone of -20 dBm at each frequency given, from 0.1 to 0.5 us."""
     amplitude = post.TONE_V
-    text = f"""* model card, two tones, {name}
+    sources = ""
+    for side, sign in (("p", ""), ("n", "-")):
+        nodes = [f"rf{side}e"] + [f"rf{side}m{index}" for index in range(1, len(tones_hz))] + ["0"]
+        for index, frequency in enumerate(tones_hz):
+            sources += f"vrf{side}{index} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 {sign}{amplitude} {frequency:g})\n"
+    text = f"""* model card, {name}
 vsup vdd 0 1.8
 rsrfp rfpe rfp 50
 rsrfn rfne rfn 50
@@ -32,11 +38,7 @@ riref iref vdd 10k
 vpd pd 0 0
 vdsen dsen 0 {1.8 * dsen}
 vtrim trim 0 0
-vrfp1 rfpe rfpm dc 0 sin(0 {amplitude} 1.01g)
-vrfp2 rfpm 0 dc 0 sin(0 {amplitude} 1.015g)
-vrfn1 rfne rfnm dc 0 sin(0 -{amplitude} 1.01g)
-vrfn2 rfnm 0 dc 0 sin(0 -{amplitude} 1.015g)
-vlop lope 0 dc 0 sin(0 0.316 1g)
+{sources}vlop lope 0 dc 0 sin(0 0.316 1g)
 vlon lone 0 dc 0 sin(0 -0.316 1g)
 ndut vdd 0 rfp rfn lop lon ifp ifn iref pd dsen trim trim trim card
 .model card budlin {card}
@@ -59,7 +61,11 @@ wrdata {name}.txt vif
                             env={**os.environ, "HOME": str(folder)}, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     data = tones.read_columns(folder / f"{name}.txt", 2)
-    window, rate = tones.uniform_window(data[:, 0], data[:, 1], 0.1e-6, 0.5e-6)
+    return tones.uniform_window(data[:, 0], data[:, 1], 0.1e-6, 0.5e-6)
+
+
+def deck(folder, name, dsen, card):
+    window, rate = simulate(folder, name, dsen, card, (1.01e9, 1.015e9))
     return tones.im3_phasors(window, rate, post.TONES, post.PRODUCTS)
 
 
@@ -92,3 +98,24 @@ def test_the_step_turns_with_chi(tmp_path, lagged):
     turned = step_angles(tmp_path, CARD.replace("chi=-7", "chi=-35"))
     for lag, turn in zip(lagged, turned):
         assert angle_difference(turn, lag) == pytest.approx(-28, abs=1.5)
+
+
+# The aux path alone: main pair off, a linear aux pair
+AUX_ONLY = ("rterm=50 dmain=0.93 phmain=-5 daux=0.80 phaux=-33 gm1=0 ga1=0.004 "
+            "alo=0.4 vknee=0.04 rload=760 cload=1e-12 afollow=0.8 rfollow=100")
+
+
+def converted(folder, name, card):
+    window, rate = simulate(folder, name, 1, card, (1.01e9,))
+    return tones.goertzel(window, rate, 10e6)
+
+
+def test_the_aux_quad_takes_its_own_amplitude_and_pole(tmp_path):
+    # aaux 2 and a pole at the carrier give 2 / (1 + j); the main pole, made
+    # large here, must leave the aux path alone.
+    plain = converted(tmp_path, "plain", AUX_ONLY + " aaux=1 tauaux=0 tau=0")
+    tau = 1 / (2 * math.pi * 1.01e9)
+    shaped = converted(tmp_path, "shaped", AUX_ONLY + f" aaux=2 tauaux={tau:.6g} tau=1e-9")
+    ratio = shaped / plain
+    assert abs(ratio) == pytest.approx(math.sqrt(2), rel=0.01)
+    assert tones.degrees(ratio) == pytest.approx(-45, abs=1.0)
