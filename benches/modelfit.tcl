@@ -76,7 +76,7 @@ alter vholdp dc = \$&level_p\nalter vholdn dc = \$&level_n\nalter rholdp resista
 # offset. The first run takes the aux gates to VSS, so it holds the main path
 # alone, and the second restores their bias. DSEN stays high in both, because
 # the aux quad's sink current loads the LO lines (DSEN low lifts the quad LO by
-# about 3 %).
+# about 4 % at tt).
 proc transient_deck {} {
     global header arf alo offset gain_code
     set deck "* limiter and quads, outputs held\n[held_frame [slurp $header] $gain_code]"

@@ -93,8 +93,9 @@ def aux_path(relative, tau, frequency=RF):
 
     relative is the aux path's conversion over the main path's, each per unit
     of its static current at the carrier. The model gives the ratio
-    aaux (1 + j w tau) / (1 + j w tauaux), so both follow in closed form. The
-    aux path must lag the main one, which a pole can't lead."""
+    aaux (1 + j w tau) / (1 + j w tauaux), so both follow in closed form. A
+    pole only lags, so the aux path's own phase must lie within 0 to -90
+    degrees."""
     if abs(relative) == 0:
         raise tones.MeasureError("the aux path converts nothing")
     scaled = (1 + 2j * math.pi * frequency * tau) / relative
