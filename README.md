@@ -85,31 +85,52 @@ The areas are signoff's `area_um2` of the run named under Results. The pictures 
 
 ## Verilog-A model
 
-`model/budlin.va` is a behavioural view of the converting path with the macro's pins, compiled by OpenVAF and loaded by the model bench's own decks. On each side the RF at the pin reaches the main and aux gates through each path's divider, with its magnitude and phase at 1.01 GHz. A polynomial g1..g5 of each path gives the current delivered into the quad sources. The remainder B of the back end is a cubic term with its own phase, and the aux pair's odd terms carry the step that the trim fit measured in its two-tone runs against the static sweep, as a ratio and an angle. The difference current passes a one-pole SP/SN loss, is commutated by tanh of the LO, and drives R_L in parallel with C_L and the followers' Thevenin source. DSEN low removes the aux terms and PD high turns the output off. The parameters hold at one corner and one trim code, so the TRIM pins carry nothing.
+`model/budlin.va` is a behavioural view of the converting path with the macro's pins, compiled by OpenVAF and loaded by the model bench's own decks. On each side the RF at the pin reaches the main and aux gates through each path's divider, with its magnitude and phase at 1.01 GHz. A polynomial g1..g5 of each path gives the current that the pair delivers into its own quad's sources, SP/SN for the main pair and SPA/SNA for the aux pair. The remainder B of the back end is a cubic term with its own phase, added to the main current, and the aux pair's odd terms carry the step that the trim fit measured in its two-tone runs against the static sweep, as a ratio and an angle. Each difference current passes its own one-pole loss (tau at SP/SN, tauaux at SPA/SNA) and is commutated by tanh of the LO, the aux current scaled by the aux quad's amplitude aaux. The two meet at OP/ON and drive R_L in parallel with C_L and the followers' Thevenin source. DSEN low removes the aux current and PD high turns the output off. The parameters hold at one corner and one trim code, so the TRIM pins carry nothing.
 
 The model bench (`benches/model.tcl`) fits every parameter at the corner from short runs on the transistors, with OP and ON held at their operating levels where a current is read. At every corner it holds the model's conversion gain against the transistors'. The model's two tones at tt run inside the ds bench, against that bench's own transistor runs and trim fit, so that the search and the two-tone runs are made once (`benches/modelfit.tcl` holds what the two benches share):
 
 | Parameters | Run |
 |---|---|
-| rterm, dmain, phmain, daux, phaux | .ac at 1.01 GHz, quad held by a static LO |
+| rterm, dmain, phmain, daux, phaux | .ac at 1.01 GHz, both quads held by a static LO |
 | gm1..gm5, ga1..ga5 | DC sweep of the held OP/ON currents, aux pair off and at each code |
-| alo, vknee, tau | transient of limiter, core and quad under the LO, with the RF tone and a 20 mV main-gate offset |
+| alo, vknee, tau | transient of limiter, core and both quads under the LO, with the RF tone and a 20 mV main-gate offset, aux gates at VSS |
+| aaux, tauaux | the same transient with the aux gates at their bias, less the first run |
 | rload, cload | transient under the LO with a 150 uA, 10 MHz current injected at OP and ON |
 | afollow, rfollow | .ac at 10 MHz with the IF load at 10 kohm and at 5 kohm |
 | b3, psi | at tt, two-tone runs of the model (b3 zero and a probe) against the transistors' aux-off run |
-| kaux, chi | at tt, the trim fit's step of the aux pair |
+| kaux, chi | at tt, the trim fit's step of the aux pair, times the step's path factor |
 
-Two choices are not obvious. The loads are measured under the LO because the commutating quad loads OP and ON by about 1 dB at tt (594 ohm against 674 ohm from an .ac run with a static LO), which the first cut of the model missed. The knee is held at no less than a tenth of the quad LO amplitude (0.04 dB short of a hard switch), because a sharper edge falls between the time steps and lifts the two-tone floor.
+With both quads held by the static LO, the DC sweep reads the aux pair's current where it now flows, through the aux quad's conducting switch into OP or ON. The switch that is off leaks 3 nA against 1.0 mA, and 99.4 % of a change in the aux pair's current reaches OP, the rest going to the output conductance of the SPA sink. The aux sinks and their PMOS return at OP/ON are constant and drop out of the polynomial. These figures are from DC runs of the model bench's static deck at tt, code 4, on commit dc6bae2.
 
-The figures below come from `make model-sweeps` of 2026-12-24 on commit ad86d94 (circuits as in e1fd4f1), which runs the model bench with its two-tone part at every corner, with the gm, aux and quad from their extraction and the other cells from their schematics. The two-tone figures are at the code that the trim fit chose (7 at every corner). Away from tt the model's IIP3 misses by 0.4 to 2.1 dB even with the aux pair's two-tone step fitted at the corner ([Design failures](doc/failures.rst), "Model IIP3 away from the fitted code and away from tt"), so only its gain at every corner and its IIP3 at tt are held by rows.
+The two held transients differ only in the aux gates' bias, which the first run takes to VSS. DSEN stays high in both, because with DSEN low the aux quad's sinks come off the LO lines and the quad LO rises (0.563 against 0.544 V at tt in a trial with DSEN low on the circuits of commit dc6bae2), which would move the main quad's switch between the runs. The first run gives the main quad's knee from the commutated gate offset and the SP/SN loss, as before. The second run less the first, with the main share moved to the second run's pin level and divider, is the aux path. Its conversion per unit of static current is compared with the main path's, and aaux and tauaux follow in closed form from that complex ratio.
+
+A few choices are not obvious:
+
+- Both quads share one knee, and the aux quad gets an amplitude in place of its own knee. The aux path converts 0.4 to 0.5 dB more than the main path per unit of static current, 22 to 38 degrees behind it (table below). No pole and switch can give that, because a 32 degree lag alone costs 1.4 dB. The aux pair's drain current swings at twice the LO with SPA, so the aux quad converts more than a plain switch would. In trials of the held transient at tt on the circuits of commit dc6bae2, the aux pair's drain current carried 16 uA peak at 2 GHz on its 71 uA, and with a 10 mV aux-gate offset the aux quad's LO fundamental was 1.48 times the offset current, against 1.20 for the main quad and 1.27 for a hard switch.
+- The trim fit reads the aux step against fundamentals that take both quads, while the model's step takes the aux quad alone. The card's kaux and chi therefore carry the factor (T_m + R T_a) / ((T_m + T_a) R), with T_m and T_a each path's linear current per pin volt and R the aux path's conversion against the main path's. With the factor taken out, the ds bench's model run at tt on commit 09a580a read 7.06 dBm against 11.75 dBm on the transistors.
+- The held transients are read from 0.2 to 0.4 us, where the aux path is still settling with the replica loop. At tt it sits 0.15 dB below its value at 0.6 to 0.8 us, and a card fitted from the later window gives a model gain 0.018 dB higher (a trial on commit 09a580a).
+- The loads are measured under the LO because the commutating quad loads OP and ON by about 1 dB at tt (594 ohm against 674 ohm from an .ac run with a static LO), which the first cut of the model missed.
+- The knee is held at no less than a tenth of the quad LO amplitude (0.04 dB short of a hard switch), because a sharper edge falls between the time steps and lifts the two-tone floor.
+
+The figures below are from `signoff sim signoff/budlin.toml model --corner tt,ss_cold,ff_hot -j 1` (gain) and `signoff sim signoff/budlin.toml ds --corner tt` (IIP3), both on commit 09a580a. They compare the model with the transistors at the same corner, with the gm, aux and quad from their extraction and every other cell, the aux quad among them, from its schematic. The gain is at code 4, and the ds bench's trim fit chose code 4 at tt, which is not one of its two fit codes, so the model's IIP3 there is a prediction.
 
 | Corner | Transistors, gain | Model, gain | Difference | Transistors, IIP3 and improvement | Model, IIP3 and improvement |
 |---|---|---|---|---|---|
-| tt | 11.468 dB | 11.463 dB | 0.005 dB | 16.88 dBm, 10.49 dB | 16.13 dBm, 9.77 dB |
-| ss_cold | 12.697 dB | 12.686 dB | 0.011 dB | 13.90 dBm, 9.06 dB | 13.49 dBm, 8.69 dB |
-| ff_hot | 9.884 dB | 9.857 dB | 0.026 dB | 10.89 dBm, 3.48 dB | 13.02 dBm, 5.63 dB |
+| tt | 10.062 dB | 9.999 dB | 0.064 dB | 11.75 dBm, 5.76 dB | 11.11 dBm, 5.13 dB |
+| ss_cold | 11.371 dB | 11.296 dB | 0.074 dB | | |
+| ff_hot | 8.512 dB | 8.471 dB | 0.041 dB | | |
 
-The planted fault `load_half_length` draws both IF loads at half their length, a slip in the load cell. It drops the transistors' gain to 5.91 dB and the model's to 5.95 dB at ff_hot, so the row `model_convert` (the model's own gain, at least 8 dB) fails, while `model_gain` still holds because the model is refitted to the faulty circuit.
+The fitted paths of the same model bench run, at code 4:
+
+| Corner | tau, ps | tauaux, ps | aaux | vknee, V | Aux path against main | Step's path factor |
+|---|---|---|---|---|---|---|
+| tt | 57.2 | 201 | 1.60 | 0.190 | +0.42 dB, -32.0 deg | 0.937, +28.5 deg |
+| ss_cold | 60.8 | 266 | 1.94 | 0.194 | +0.51 dB, -38.3 deg | 0.923, +34.9 deg |
+| ff_hot | 51.4 | 132 | 1.31 | 0.175 | +0.50 dB, -21.8 deg | 0.938, +18.4 deg |
+
+The model's two tones away from tt have not been run on the aux quad design. On the design before it (`make model-sweeps` on commit ad86d94, circuits as in e1fd4f1) the model's IIP3 missed by 0.4 to 2.1 dB away from tt even with the aux pair's two-tone step fitted at the corner ([Design failures](doc/failures.rst), "Model IIP3 away from the fitted code and away from tt"), so only its gain at every corner and its IIP3 at tt are held by rows.
+
+The planted fault `load_half_length` draws both IF loads at half their length, a slip in the load cell. In its run under `signoff run signoff/budlin.toml --only faults` on commit 09a580a it drops the transistors' gain to 5.28 dB and the model's to 5.29 dB at ff_hot, and the model's gain to 7.90 dB at ss_cold, so the row `model_convert` (the model's own gain, at least 8 dB) fails at every corner. `model_gain` still holds (0.058 dB at worst) because the model is refitted to the faulty circuit.
 
 ## Layout of the project
 
