@@ -5,9 +5,10 @@
 // current delivered into its quad's sources (SP/SN for the main pair, SPA/SNA
 // for the aux pair). The remainder B of the back end is a cubic term with its
 // own phase, added to the main current. Each difference current passes its
-// own pole and is commutated by its own tanh of the LO, and the two meet at
-// the loads and followers. The aux pair's odd terms carry the step that a
-// two-tone run measured against the static sweep, as a magnitude and a phase.
+// own pole and is commutated by tanh of the LO, the aux current with the aux
+// quad's own amplitude, and the two meet at the loads and followers. The aux
+// pair's odd terms carry the step that a two-tone run measured against the
+// static sweep, as a magnitude and a phase.
 // Every parameter holds at one corner and at the trim code that the bench
 // fitted, so TRIM2..TRIM0 carry no current and change nothing.
 
