@@ -144,6 +144,9 @@ only.
 Linearity against trim code
 ---------------------------
 
+This sweep is of the phase-aligned design, before the aux quad, and has not
+been run again on the aux-quad design (Long sweeps).
+
 The two-tone IIP3 at -20 dBm per tone and its improvement over the aux-off
 run, at every trim code. The points are the transistors at tt (``make
 sweep-codes``, commit ad86d94, circuits as in e1fd4f1, extracted core), the
@@ -160,6 +163,9 @@ and its corner figures are not to be relied on.
 Fundamentals and IM3 against input power
 ----------------------------------------
 
+This sweep is of the phase-aligned design, before the aux quad, and has not
+been run again on the aux-quad design (Long sweeps).
+
 Tones and IM3 at the lower product against the available power per tone,
 at tt and code 7. The points are the transistors at -30, -20 and -10 dBm
 (``make sweep-power``, commit e1fd4f1, extracted core), the lines the model
@@ -173,6 +179,9 @@ cancelled and the fifth-order part grows faster.
 
 Gain against temperature and supply
 -----------------------------------
+
+This sweep is of the phase-aligned design, before the aux quad, and has not
+been run again on the aux-quad design (Long sweeps).
 
 At the tt process and code 4 the gain falls from 12.32 dB at -40 C to
 10.86 dB at 85 C, and rises from 10.85 dB at 1.62 V to 11.96 dB at 1.98 V.

@@ -620,3 +620,21 @@ IIP3 improvement at ff_hot on the aux-quad design
    current taken from IREF would make the slope follow the resistor's
    process spread. The row is met, so no attempt counts against it, and the
    figure is kept here for the next revision of the trim reference.
+
+Model IIP3 at the deep null of the aux-quad design
+   With the aux current on its own quad the model sends it through a pole
+   and a commutation of its own, with the trim fit's two-tone step carried
+   over by a path factor. On commit 09a580a (25 ohm R_lag, a shallow null
+   with theta near -16 degrees at tt) the model's IIP3 agreed within
+   0.64 dB. Once the SP/SN capacitor brought theta to -1.8 degrees
+   (commit 9aa2879), the transistors cancel 13.7 dB at tt, and ``make
+   typical`` on a fresh clone of commit 674a32f reads the model 4.01 dB
+   under them (15.26 against 19.27 dBm). The model's aux-off vector agrees
+   (-51.09 dBc at 170.3 degrees against -51.12 dBc at 171.0 degrees), but
+   its aux step is 5 % larger and 2.8 degrees further clockwise (m 1.066 at
+   -4.65 degrees against m 1.016 at -1.81 degrees, from the model's and the
+   transistors' two-tone records of that run). At a null this deep an error
+   of about 1 % or 0.6 degrees in the step moves the IIP3 by 1 dB, so the
+   row asks more of the path factor than its held transients give (their
+   aux path still settles by 0.15 dB in the window that they read). The row
+   stays on the pending list. No attempt has been made on it yet.

@@ -9,6 +9,12 @@ code, IM3 against input power, and the conversion gain over temperature and
 supply. They take too long for CI, so each one is a make target that is run
 once and recorded below.
 
+The sweeps below were run on the phase-aligned design, before the aux pair
+got a quad of its own, and have not been run again on the aux-quad design.
+On that design the aux step's angle and its size per code are different
+(Linearity records, "Source-node phase with the aux quad"), so the figures
+here describe the earlier circuit only.
+
 Every figure in this document comes from the transistors, simulated as every
 bench of the Budlin sign-off configuration simulates them: the main pair, the
 aux pair and the quad from their extracted layout (capacitance only, parallel

@@ -194,32 +194,30 @@ Design runs that are not part of the check:
 
 The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`, `tempshare`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux step's angle theta against the aux-off vector and its size m for both products (with `BUDLIN_CODE` it holds one code or a list of codes, which share one aux-off run, and skips the static search), the step against its static prediction, and the remainder B with its part off the g3 axis, and `tempshare` the static cancellation at every code at 27 C and at the corner's own supply and temperature ([Linearity records](doc/linearity.rst)).
 
-### Records of earlier designs
+### Records on the aux-quad design
 
-The half-step check, the mismatch run, the model sweeps, the Long sweeps and the Crossings below and in the documents they name were run again on commit e1fd4f1 or on later commits with the same circuits. The Linearity records other than "Vectors of the phase-aligned design" and "Two-tone improvement at every code" hold the circuits of the commits that each names, all from before commit e1fd4f1 moved the common-mode drop from a fixed current through a res_high_po to the diode-referenced divider (0.74 to 0.70 V at tt). On the phase-aligned design that change moved the ds improvement by at most 0.08 dB at the three corners.
+On the aux-quad design (commit 9aa2879 and later commits with the same circuits) these were run: the ds bench at the three corners (Results), the half-step check at ff_hot, the mismatch run at tt, the crossings ([Crossings](doc/crossings.rst)), the margin, limiter, common-mode and noise runs and the source-node phase runs ([Linearity records](doc/linearity.rst), "Aux quad benches" and "Source-node phase with the aux quad"), and the model's gain at three corners and IIP3 at tt. These were not run again on it: the half-step check at tt and ss_cold, `make ds-codes`, `make sweep-codes`, `make sweep-power`, `make sweep-gain`, `make model-sweeps`, `make phase-sweep`, `tempshare` and `srcnode`. [Long sweeps](doc/sweeps.rst) and the datasheet's plots of those sweeps describe the phase-aligned design before the aux quad and say so, and the Linearity records name the commit of every run.
 
 ### Half-step check of the two-tone runs
 
-`make ds-fine DS_JOBS=2` was run on 2026-12-24 on commit e1fd4f1 (gm, aux and quad extracted), 47 min of wall time beside other runs. At half the step and half the relative tolerance the IIP3 and the improvement moved by at most 0.061 dB, against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin. Each corner kept the code that its trim fit chose.
+The two-tone runs repeat on a period of the 5 MHz grid, so a step error that repeats with them lands on the IM3 bins. The ds bench at ff_hot, where the improvement sits closest to its 6.5 dB margin row, was run at the normal step and again at half the step and half the relative tolerance (`signoff sim signoff/budlin.toml ds --corner ff_hot`, then with `BUDLIN_STEP_SCALE=0.5`, compared by `meas.post agree`, commit 674a32f with the circuits of 9aa2879, gm, aux, quad and aux quad extracted). Both chose code 1, and the figures moved by at most 0.020 dB against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin.
 
 | Corner | Code | IIP3, dBm | at half step | Improvement, dB | at half step |
 |---|---|---|---|---|---|
-| tt | 7 | 16.884 | 16.945 | 10.494 | 10.553 |
-| ss_cold | 7 | 13.901 | 13.867 | 9.058 | 9.021 |
-| ff_hot | 7 | 10.885 | 10.896 | 3.478 | 3.488 |
+| ff_hot | 1 | 13.422 | 13.443 | 6.587 | 6.605 |
 
-The runs on earlier circuits (commit 9397bae before the phase-aligned aux drive, 1c0439f before the trim reference change, and the first build's schematic netlists of 2b043b7) had moved the figures by at most 0.026 dB.
+On the phase-aligned design `make ds-fine` had moved the figures by at most 0.061 dB at the three corners (commit e1fd4f1), and on earlier circuits by at most 0.026 dB.
 
 ### Mismatch of the two-tone runs
 
-`make ds-mismatch DS_JOBS=3` was run on 2026-12-24 on commit e1fd4f1 (gm, aux and quad extracted), 56 min of wall time beside other runs. The nominal ds run at tt chose code 7 (IIP3 16.88 dBm, improvement 10.49 dB), and ten mismatch samples with fixed seeds held that code. Every sample keeps the 6 dB improvement that the specification asks for, the least with 0.38 dB to spare, and five of the ten are under the 10 dB stretch.
+The ds two-tone runs at tt were made for ten fixed mismatch seeds with the code held at 4, the code that the nominal run's trim fit chose (`BUDLIN_CODE=4 signoff sim signoff/budlin.toml ds --corner tt --samples 10 -j 2` and `meas.post spread`, the steps of `make ds-mismatch`, on a copy of commit a5dadb5 with the circuits of 9aa2879, gm, aux, quad and aux quad extracted). Every sample keeps the 6 dB improvement that the specification asks for, the least with 2.54 dB to spare, and four of the ten are under the 10 dB stretch.
 
-| Figure at tt, code 7 | Nominal | Least | Mean | Greatest | Sigma |
+| Figure at tt, code 4 | Nominal | Least | Mean | Greatest | Sigma |
 |---|---|---|---|---|---|
-| IIP3, dBm | 16.88 | 12.96 | 15.66 | 17.30 | 1.54 |
-| Improvement, dB | 10.49 | 6.38 | 9.26 | 10.79 | 1.55 |
+| IIP3, dBm | 19.27 | 14.30 | 15.78 | 19.59 | 1.47 |
+| Improvement, dB | 13.71 | 8.54 | 10.29 | 14.35 | 1.61 |
 
-The samples' improvements are 8.06, 9.06, 10.79, 10.00, 8.04, 6.38, 10.58, 10.75, 10.78 and 8.17 dB (samples 1 to 10). The cancellation is deep at the nominal code (m 0.97 at tt), so a few percent of mismatch in the aux step or in the aux-off vector costs several dB. Each sample held the nominal code, as the trim choice once per process corner requires, and its own best code was not searched. The earlier circuits' runs (commit fa533a3 before the phase-aligned aux drive, d286aa3 before the trim reference change) had a mean of 2.69 and 2.71 dB and a sigma near 0.5 dB.
+The samples' improvements are 9.16, 10.14, 10.62, 8.54, 14.35, 10.32, 9.51, 10.86, 9.07 and 10.34 dB (samples 1 to 10). The nominal cancellation is very deep (m 1.02, theta -1.8 degrees), so the mismatch of the aux step against the aux-off vector sets each sample's figure, and the samples sit 3 to 5 dB under the nominal. Each sample held the nominal code, as the trim choice once per process corner requires. On the phase-aligned design the same run gave 6.38 to 10.79 dB (mean 9.26, commit e1fd4f1).
 
 ### CI
 
