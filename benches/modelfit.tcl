@@ -318,7 +318,22 @@ proc model_linearity {outcome transistor_on transistor_off refit} {
     }
     set fitted "$chosen_card b3=[value $result b3] psi=[value $result psi] $aux_step"
     run_parallel [dict create model_off [model_twotone_deck model_off 0 $chosen $fitted] \
-                              model_on [model_twotone_deck model_on 1 $chosen $fitted]] 2
+                              model_step [model_twotone_deck model_step 1 $chosen $fitted]] 2
+
+    # The path factor leaves the model's step a few percent and degrees off
+    # the fit's, which a deep null turns into dB, so one model run trues it
+    # to the fit's prediction at the chosen code. A refit's corner fit may
+    # predict another code than the held one, so its step is kept as it is.
+    if {!$refit} {
+        spill $dir/step_fit.log [dict get $outcome fit]
+        regexp {kaux=(\S+) chi=(\S+)} $aux_step -> kaux chi
+        set trued [fitpost "aux step" stepfix --fit $dir/step_fit.log --code $chosen \
+                       --off [wave model_off] --on [wave model_step] --kaux $kaux --chi $chi]
+        puts $trued
+        set aux_step "kaux=[value $trued kaux] chi=[value $trued chi]"
+        set fitted "$chosen_card b3=[value $result b3] psi=[value $result psi] $aux_step"
+    }
+    run_parallel [dict create model_on [model_twotone_deck model_on 1 $chosen $fitted]] 1
     foreach name {on off} { set model($name) [model_iip3 model_$name] }
     puts "transistor_iip3_dbm = [format %.4f $transistor_on]"
     puts "transistor_iip3_delta_db = [format %.4f [expr {$transistor_on - $transistor_off}]]"

@@ -91,7 +91,7 @@ Operating conditions
    * - Reference
      - 50 uA into IREF
    * - Trim
-     - the code of the process corner (7 at tt, ss and ff in the results below)
+     - the code of the process corner (4 at tt, 5 at ss and 1 at ff in the results below)
 
 Gain is the differential IF voltage into the load over the differential
 voltage at the RF pins, and input power is available power. Supply current is
@@ -110,25 +110,23 @@ compare the Verilog-A model with those transistors at the same corner.
 
 .. include:: datasheet_results.rst
 
-The IIP3 improvement is met at tt, where it also meets the 10 dB stretch,
-and at ss_cold, and missed at ff_hot (3.48 dB). There the aux pair's step at
-85 C stops growing with its current at about 0.57 of the aux-off IM3
-(``im3vector`` at ff_hot with 6 to 19 trim units, copies of commit 03aff6a,
-extracted core),
-because its g1 enlarges the quad source node's IM3 as fast as its g3
-cancels the main pair's (Linearity records, "Vectors of the phase-aligned
-design"). The row stays open with its best figure, and Design failures,
-"IIP3 improvement on the phase-aligned design", has the three attempts. The
-noise penalty is a .noise estimate with the switching quad frozen, as
-ngspice has no periodic noise analysis, and its negative sign means that
-the aux pair adds gain as well as noise.
+The IIP3 improvement is met at every corner: 13.71 dB at tt (code 4), which
+also meets the 10 dB stretch, 8.75 dB at ss_cold (code 5) and 6.59 dB at
+ff_hot (code 1), with the aux pair's step within 3.6 degrees of opposition
+to the aux-off IM3 at every corner (Linearity records, "Source-node phase
+with the aux quad"). At ss_cold and ff_hot the figure is set by the step's
+size at the corner's temperature, which the PTAT trim current holds only in
+part (Design failures, "IIP3 improvement at ff_hot on the aux-quad design").
+The noise penalty is a .noise estimate with both switching quads frozen, as
+ngspice has no periodic noise analysis, and its negative sign means that the
+aux pair adds gain as well as noise.
 
-Over ten fixed mismatch seeds at tt with the code held at 7, the IIP3 spans
-12.96 to 17.30 dBm (mean 15.66, sigma 1.54) and the improvement 6.38 to
-10.79 dB (mean 9.26, sigma 1.55), so every sample keeps 6 dB and five of
-the ten keep the 10 dB stretch (``make ds-mismatch``, commit e1fd4f1,
-extracted core). The half-step rerun moves the IIP3 and the improvement by
-at most 0.061 dB (``make ds-fine``, commit e1fd4f1, extracted core).
+Over ten fixed mismatch seeds at tt with the code held at 4, the IIP3 spans
+14.30 to 19.59 dBm (mean 15.78, sigma 1.47) and the improvement 8.54 to
+14.35 dB (mean 10.29, sigma 1.61), so every sample keeps 6 dB and six of
+the ten keep the 10 dB stretch (the steps of ``make ds-mismatch`` on a copy
+of commit a5dadb5, extracted core). A run at half the step moves the ff_hot
+figures by at most 0.020 dB (commit 674a32f, extracted core).
 
 Crossings
 ^^^^^^^^^

@@ -277,6 +277,38 @@ def remainder(arguments):
         print(f"remainder_{name}_deg = {tones.degrees(target[side] - bare[side]):.2f}")
 
 
+def stepfix(arguments):
+    """Trues kaux and chi so that the model's aux step matches the one that the trim fit predicts.
+
+    The fit gives the step at the chosen code as m and theta against the
+    aux-off vector. The model's step moves linearly with kaux and turns with
+    chi, so one model run with the first card gives the factor to apply. The
+    target is the fit's prediction from its own codes, never the corner's run
+    at the chosen code, which the model is held against."""
+    figures = post.read_figures(arguments.fit)
+    if figures.get("fit_code") != arguments.code:
+        raise tones.MeasureError(f"{arguments.fit} predicts the step at code {figures.get('fit_code')}, "
+                                 f"not at code {arguments.code:g}")
+    off = record_im3(arguments.off, arguments.start, arguments.stop)
+    on = record_im3(arguments.on, arguments.start, arguments.stop)
+    factors = []
+    for side, name in enumerate(post.SIDES):
+        keys = (f"fit_m_{name}", f"fit_theta_{name}_deg")
+        if any(key not in figures for key in keys):
+            raise tones.MeasureError(f"{arguments.fit} gives no {' or '.join(keys)}")
+        step = on[side] - off[side]
+        if abs(step) == 0:
+            raise tones.MeasureError("the model's aux pair moved no IM3")
+        theta, size, _ = post.aligned(off[side], step)
+        print(f"model_step_m_{name} = {size:.4f}")
+        print(f"model_step_theta_{name}_deg = {theta:.2f}")
+        target = figures[keys[0]] * np.exp(1j * np.radians(figures[keys[1]]))
+        factors.append(target / (size * np.exp(1j * np.radians(theta))))
+    factor = sum(factors) / 2
+    print(f"kaux = {arguments.kaux * abs(factor):.6g}")
+    print(f"chi = {arguments.chi + tones.degrees(factor):.4f}")
+
+
 def read_twotone(arguments):
     """Tones and products of a model two-tone record over the window, after the two-tone checks."""
     data = tones.read_columns(arguments.file, 2)
@@ -407,6 +439,17 @@ def main(argv=None):
     one.add_argument("--transistor-start", type=float, default=0.6e-6)
     one.add_argument("--transistor-stop", type=float, default=1.0e-6)
     one.set_defaults(action=remainder)
+
+    one = commands.add_parser("stepfix")
+    one.add_argument("--fit", required=True, help="log of the trim fit, with fit_m_* and fit_theta_*_deg at the chosen code")
+    one.add_argument("--code", type=float, required=True, help="the chosen code, which the fit must have chosen")
+    one.add_argument("--off", required=True, help="model two-tone record, aux pair off")
+    one.add_argument("--on", required=True, help="model two-tone record, aux pair on with the first step card")
+    one.add_argument("--kaux", type=float, required=True)
+    one.add_argument("--chi", type=float, required=True)
+    one.add_argument("--start", type=float, default=0.1e-6)
+    one.add_argument("--stop", type=float, default=0.5e-6)
+    one.set_defaults(action=stepfix)
 
     one = commands.add_parser("twotone")
     one.add_argument("file")

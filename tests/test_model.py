@@ -298,3 +298,38 @@ def test_model_tables_fail_on_a_missing_code(tmp_path):
     log = tmp_path / "ff_hot" / "command.log"
     log.write_text(log.read_text().replace("model_iip3_dbm_code5", "model_iip3_dbm_codeX"))
     assert model.main(["tables", str(tmp_path)]) == 1
+
+
+def step_records(folder, size, theta):
+    """Model records with the aux pair off and on, the step at size and theta against the aux-off vector."""
+    off = 1e-3 * cmath.exp(1j * math.radians(170))
+    on = off - off * size * cmath.exp(1j * math.radians(theta))
+    two_tone_record(folder / "off.txt", abs(off), math.degrees(cmath.phase(off)))
+    two_tone_record(folder / "on.txt", abs(on), math.degrees(cmath.phase(on)))
+
+
+def stepfix(folder, code=4, fit="fit_code = 4\nfit_m_low = 1.0\nfit_theta_low_deg = -2.0\nfit_m_high = 1.0\nfit_theta_high_deg = -2.0\n"):
+    (folder / "fit.log").write_text(fit)
+    return model.main(["stepfix", "--fit", str(folder / "fit.log"), "--code", str(code), "--off", str(folder / "off.txt"),
+                       "--on", str(folder / "on.txt"), "--kaux", "0.8", "--chi", "15"])
+
+
+def test_stepfix_trues_the_step_to_the_fit(tmp_path, capsys):
+    # a step 10 % too large and 4 degrees further clockwise than the fit's
+    step_records(tmp_path, 1.1, -6.0)
+    assert stepfix(tmp_path) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["model_step_m_low"]) == pytest.approx(1.1, rel=1e-4)
+    assert float(printed["model_step_theta_high_deg"]) == pytest.approx(-6.0, abs=0.01)
+    assert float(printed["kaux"]) == pytest.approx(0.8 / 1.1, rel=1e-4)
+    assert float(printed["chi"]) == pytest.approx(19.0, abs=0.01)
+
+
+def test_stepfix_refuses_a_fit_at_another_code(tmp_path):
+    step_records(tmp_path, 1.1, -6.0)
+    assert stepfix(tmp_path, code=3) == 1
+
+
+def test_stepfix_fails_on_a_fit_without_the_step(tmp_path):
+    step_records(tmp_path, 1.1, -6.0)
+    assert stepfix(tmp_path, fit="fit_code = 4\nfit_m_low = 1.0\n") == 1
