@@ -636,5 +636,11 @@ Model IIP3 at the deep null of the aux-quad design
    transistors' two-tone records of that run). At a null this deep an error
    of about 1 % or 0.6 degrees in the step moves the IIP3 by 1 dB, so the
    row asks more of the path factor than its held transients give (their
-   aux path still settles by 0.15 dB in the window that they read). The row
-   stays on the pending list. No attempt has been made on it yet.
+   aux path still settles by 0.15 dB in the window that they read). The
+   fix keeps the path factor as a first card and then trues the model's
+   step with one more model run: its step against its own aux-off run is
+   compared with the step that the trim fit predicts at the chosen code
+   from its codes 3 and 7, and kaux and chi are scaled and turned by the
+   ratio (``meas.model stepfix``). The ds bench at tt on a clone of commit
+   71d5639 then reads the model 0.44 dB from the transistors, and the row
+   is met again.

@@ -104,7 +104,7 @@ The model bench (`benches/model.tcl`) fits every parameter at the corner from sh
 | rload, cload | transient under the LO with a 150 uA, 10 MHz current injected at OP and ON |
 | afollow, rfollow | .ac at 10 MHz with the IF load at 10 kohm and at 5 kohm |
 | b3, psi | at tt, two-tone runs of the model (b3 zero and a probe) against the transistors' aux-off run |
-| kaux, chi | at tt, the trim fit's step of the aux pair, times the step's path factor |
+| kaux, chi | at tt, the trim fit's step of the aux pair, times the step's path factor, then trued by one model run to the step that the fit predicts at the chosen code |
 
 With both quads held by the static LO, the DC sweep reads the aux pair's current where it now flows, through the aux quad's conducting switch into OP or ON. The switch that is off leaks 3 nA against 1.0 mA, and 99.4 % of a change in the aux pair's current reaches OP, the rest going to the output conductance of the SPA sink. The aux sinks and their PMOS return at OP/ON are constant and drop out of the polynomial. These figures are from DC runs of the model bench's static deck at tt, code 4, on commit dc6bae2.
 
@@ -114,6 +114,7 @@ A few choices are not obvious:
 
 - Both quads share one knee, and the aux quad gets an amplitude in place of its own knee. The aux path converts 0.4 to 0.5 dB more than the main path per unit of static current, 22 to 38 degrees behind it (table below). No pole and switch can give that, because a 32 degree lag alone costs 1.4 dB. The aux pair's drain current swings at twice the LO with SPA, so the aux quad converts more than a plain switch would. In trials of the held transient at tt on the circuits of commit dc6bae2, the aux pair's drain current carried 16 uA peak at 2 GHz on its 71 uA, and with a 10 mV aux-gate offset the aux quad's LO fundamental was 1.48 times the offset current, against 1.20 for the main quad and 1.27 for a hard switch.
 - The trim fit reads the aux step against fundamentals that take both quads, while the model's step takes the aux quad alone. The card's kaux and chi therefore carry the factor (T_m + R T_a) / ((T_m + T_a) R), with T_m and T_a each path's linear current per pin volt and R the aux path's conversion against the main path's. With the factor taken out, the ds bench's model run at tt on commit 09a580a read 7.06 dBm against 11.75 dBm on the transistors.
+- The path factor alone leaves the model's step a few percent and degrees off the fit's, which at the deep null of the aux-quad design costs dB: at tt on a fresh clone of commit 674a32f the model's step read m 1.066 at -4.65 degrees against the fit's 1.009 at -1.71, and its IIP3 4.01 dB under the transistors'. So one model run with the first card measures the model's own step against its aux-off run, and kaux and chi are scaled and turned by the ratio to the fit's prediction (`meas.model stepfix`). The target is the fit's prediction from its codes 3 and 7, never the transistors' run at the chosen code, which the row holds the model against. A refit at another corner (the long sweeps) keeps the path factor's step, because its corner fit may predict another code than the held one.
 - The held transients are read from 0.2 to 0.4 us, where the aux path is still settling with the replica loop. At tt it sits 0.15 dB below its value at 0.6 to 0.8 us, and a card fitted from the later window gives a model gain 0.018 dB higher (a trial on commit 09a580a).
 - The loads are measured under the LO because the commutating quad loads OP and ON by about 1 dB at tt (594 ohm against 674 ohm from an .ac run with a static LO), which the first cut of the model missed.
 - The knee is held at no less than a tenth of the quad LO amplitude (0.04 dB short of a hard switch), because a sharper edge falls between the time steps and lifts the two-tone floor.
