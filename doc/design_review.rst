@@ -444,7 +444,9 @@ the pending list.
        keeps its drain under gate plus threshold at ff_hot
      - ``margin`` rows ``ota_top_v``, ``ota_bottom_a_v``, ``ota_bottom_b_v``
        and ``m_ota_cm`` at three corners (0.28, 0.39 and 0.15 V at tt,
-       ss_cold and ff_hot); ``loop`` at codes 0 and 7 (row ``replica_pm``)
+       ss_cold and ff_hot); ``loop`` at codes 0 and 7 (row ``replica_pm``);
+       ``make crossings``, where ff_hot_lowv reads 0.029 V and stands on
+       the pending list
    * - 2
      - The aux quad's DC current through the injection PMOS takes the
        common-mode loop under 45 degrees
