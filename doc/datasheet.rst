@@ -102,7 +102,7 @@ the current into VDD plus the current into IREF. The binding corners are tt
 Results
 -------
 
-In every transistor figure below the main pair, the aux pair and the quad
+In every transistor figure below the main pair, the aux pair and both quads
 are simulated from their extracted layout (capacitance only, parallel
 fingers merged) and every other cell from its schematic with estimated wire
 loads. That is what "extracted core" means in the table. The model rows
@@ -132,12 +132,12 @@ Crossings
 ^^^^^^^^^
 
 Each block's shortest bench was also run at six crossings of the supply,
-temperature and passive ranges (``make crossings``, commit e1fd4f1;
-Crossings). Everything holds there except the gain with DSEN low at ff,
-85 C and 1.62 V with fast passives (6.47 dB, and 8.13 dB with the aux pair
-on), which stays open with three recorded attempts. The power at ff, 85 C
-and 1.98 V (22.15 mW) is over 22 mW, which the specification holds at tt
-only.
+temperature and passive ranges (``make crossings`` on a copy of commit
+05e53ea, extracted core; Crossings). Everything holds there except, at ff,
+85 C and 1.62 V with fast passives, the gain (6.96 dB with the aux pair on,
+6.89 dB with DSEN low) and the replica OTA's input range (0.029 V against
+0.10 V), which stand on the pending list. The power at ff, 85 C and 1.98 V
+(24.81 mW) is over 22 mW, which the specification holds at tt only.
 
 Linearity against trim code
 ---------------------------
@@ -192,10 +192,11 @@ Wake-up
 -------
 
 After PD is released the supply current settles within 2 % and the IF tone
-within 1 dB of their final values in 0.55 us at tt and 1.0 us at
-ss_cold, the worst corner (CI run of commit 5db268d, extracted core). The plot
-shows the supply current and the IF output of the ``wake`` bench at tt,
-commit ad86d94 (circuits as in e1fd4f1), extracted core.
+within 1 dB of their final values in 0.45 us at tt, 1.0 us at ss_cold, the
+worst corner, and 0.4 us at ff_hot (CI run of commit 0f22419, extracted
+core). The plot is of the phase-aligned design before the aux quad: the
+supply current and the IF output of the ``wake`` bench at tt, commit
+ad86d94 (circuits as in e1fd4f1), extracted core.
 
 .. image:: plot_wake.png
 
@@ -203,19 +204,18 @@ Model
 -----
 
 The Verilog-A model (``model/budlin.va``, compiled by OpenVAF) has the
-macro's pins. Per side it applies each path's divider to the RF, a fifth-
-order polynomial transconductance for the main and aux paths, a cubic
-remainder with its own phase and the aux pair's measured two-tone step, then
-the SP/SN pole, tanh commutation, the loads with their capacitance and the
+macro's pins. Per side it applies each path's divider to the RF and a fifth-
+order polynomial transconductance for the main and aux paths. The main
+current, with a cubic remainder of its own phase, passes the SP/SN pole and
+a tanh commutation. The aux current, with the aux pair's measured two-tone
+step, passes its own SPA/SNA pole and the same commutation scaled by the aux
+quad's amplitude. The two meet at the loads with their capacitance and the
 followers. Its parameters are fitted by the ``model`` bench at every corner
 from short runs of the transistors, and the bench compares the two
-conversion gains in the same run. The model's gain agrees within 0.005 dB
-at tt, 0.011 dB at ss_cold and 0.026 dB at ff_hot (``make model-sweeps``,
-commit ad86d94, circuits as in e1fd4f1, against the extracted core), within
-the 0.5 dB of the specification. Its IIP3 at the fitted code at tt is
-within 0.75 dB of the transistors. Away from that code and at the other
-corners it is not (Design failures, "Model IIP3 away from the fitted code
-and away from tt").
+conversion gains in the same run. The figures are in the results table
+above (rows ``model_gain`` and ``model_iip3``, CI run named there). Away
+from the fitted code and away from tt its IIP3 is not to be relied on
+(Design failures, "Model IIP3 away from the fitted code and away from tt").
 
 Layout and area
 ---------------
@@ -271,7 +271,9 @@ their own configurations on commit 4068e62.
 Power
 -----
 
-The macro takes 18.9 mW at tt while converting (VDD and IREF, conv bench),
-within the 22 mW of the specification, and 0.246 uA or less in power-down
-at every corner (CI run of commit 5db268d, extracted core). The supply power
-at tt rises from 16.0 mW at 1.62 V to 21.8 mW at 1.98 V (Long sweeps).
+The macro takes 21.1 mW at tt while converting (VDD and IREF, conv bench),
+within the 22 mW of the specification, and 0.30 uA or less in power-down at
+every corner (CI run of commit 0f22419, extracted core). The aux quad's
+sinks and PMOS return take about 3.6 mW of it, and the main quad's sinks
+gave back about 0.9 mW. With DSEN low the aux quad's current is off (17.2 mW
+at tt on commit 4068e62).

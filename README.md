@@ -19,43 +19,43 @@ The [datasheet](doc/datasheet.rst) gives the macro's pins, conditions, results a
 
 ## Results
 
-The table below is `spec/table.md` of `.ci/run` on a clean clone of commit 5db268d on 2026-12-24, which ended SIGNOFF OPEN for the macro with both planted circuit faults caught. In every row the main pair, the aux pair and the quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The model rows compare the Verilog-A model with those transistors at the same corner, its IIP3 in the ds bench's run at tt. The noise penalty is a .noise estimate with the switching quad frozen. The gain rows are taken at code 4, and the ds rows at the code that the trim fit chose at 27 C and 1.8 V for each process corner (7 at all three). The three drawn cells' own configurations ended SIGNOFF PASS in the same run, and the layout fault was caught. `.ci/run` on a clean clone of commit 653d271, whose changes after 5db268d are in the records and docs only, gave the same table row for row.
+The table below is `spec/table.md` of `.ci/run` on a clean clone of commit 0f22419 on 2026-12-25 with an empty HOME, which ended SIGNOFF PASS for the macro, with every row met and both planted circuit faults caught. In every row the main pair, the aux pair, the quad and the aux quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The model rows compare the Verilog-A model with those transistors at the same corner, its IIP3 in the ds bench's run at tt. The noise penalty is a .noise estimate with both switching quads frozen. The gain rows are taken at code 4, and the ds rows at the code that the trim fit chose at 27 C and 1.8 V for each process corner. The four drawn cells' own configurations ended SIGNOFF PASS in the same run, and the layout fault was caught. The commits after 0f22419 change the records, the docs and the project's own rows of the pending list only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain of the whole mixer at the typical corner | at least 8 | 11.468 | dB | tt | 11.468 | 11.468 | met on the schematic |
-| Voltage conversion gain, differential IF into the load over differential RF at the pins, extracted core | at least 8 | 9.8836 | dB | ff_hot | 9.8836 | 12.697 | met on the schematic |
-| IIP3, two tones at 1.010 and 1.015 GHz, -20 dBm available each, auxiliary pair on and trimmed, extracted core | at least 0 | 16.884 | dBm | tt | 16.884 | 16.884 | met on the schematic |
-| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 3.478 | dB | ff_hot | 3.478 | 10.494 | missed on the schematic |
-| IIP3 improvement at the typical corner, stretch | at least 10 | 10.494 | dB | tt | 10.494 | 10.494 | met on the schematic (stretch) |
-| LO power delivered to the IF load relative to the available LO power, worst mismatch sample at typical | at most -40 | -70.521 | dB | tt sample 24 | -95.447 | -70.521 | met on the schematic |
+| Conversion gain of the whole mixer at the typical corner | at least 8 | 9.9267 | dB | tt | 9.9267 | 9.9267 | met on the schematic |
+| Voltage conversion gain, differential IF into the load over differential RF at the pins, extracted core | at least 8 | 8.4037 | dB | ff_hot | 8.4037 | 11.228 | met on the schematic |
+| IIP3, two tones at 1.010 and 1.015 GHz, -20 dBm available each, auxiliary pair on and trimmed, extracted core | at least 0 | 19.274 | dBm | tt | 19.274 | 19.274 | met on the schematic |
+| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 6.5865 | dB | ff_hot | 6.5865 | 13.715 | met on the schematic |
+| IIP3 improvement at the typical corner, stretch | at least 10 | 13.715 | dB | tt | 13.715 | 13.715 | met on the schematic (stretch) |
+| LO power delivered to the IF load relative to the available LO power, worst mismatch sample at typical | at most -40 | -68.615 | dB | tt sample 11 | -108.31 | -68.615 | met on the schematic |
 | Wake-up from power-down until supply current is within 2 % and the IF tone within 1 dB of final | at most 2 | 1 | us | ss_cold | 0.4 | 1 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.24591 | uA | ff_hot | 9.9571e-05 | 0.24591 | met on the schematic |
-| Supply power while converting | at most 22 | 18.863 | mW | tt | 18.863 | 18.863 | met on the schematic |
-| Phase margin of the auxiliary bias replica loop, worst trim code | at least 45 | 82.911 | deg | ss_cold | 82.911 | 94.957 | met on the schematic |
-| Verilog-A model conversion gain against the transistors, magnitude of the difference | at most 0.5 | 0.0263 | dB | ff_hot | 0.005 | 0.0263 | met on the schematic |
-| Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | -0.7647 | dB | ss_cold | -1.6087 | -0.7647 | met on the schematic (stretch) |
-| Verilog-A model IIP3 against the transistors at the fitted trim code, magnitude of the difference | at most 1 | 0.7516 | dB | tt | 0.7516 | 0.7516 | met on the schematic |
-| IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 16.884 | dBm | tt | 16.884 | 16.884 | met on the schematic |
-| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 3.478 | dB | ff_hot | 3.478 | 10.494 | missed on the schematic |
-| Return to normal conversion from VBAUX at 1.4 V and SP/SN at VSS; the post refuses a final state unlike a run from the operating point | at most 4 | 0.9 | us | ss_cold | 0.65 | 0.9 | met on the schematic |
-| Phase margin of the OP/ON common-mode loop, DSEN high and low | at least 45 | 51.408 | deg | ss_cold | 51.408 | 56.567 | met on the schematic |
-| OP/ON common-mode level 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 10 | 1.1765 | mV | ss_cold | 1.115 | 1.1765 | met on the schematic |
-| PTAT trim reference current 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 1 | 0.0065757 | % | tt | 0.0043809 | 0.0065757 | met on the schematic |
-| Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.0654 | dB | ff_hot dsen=0 | 8.0654 | 11.61 | met on the schematic |
-| Verilog-A model conversion gain, fitted at the corner, held to the gain limit of the transistors | at least 8 | 9.8573 | dB | ff_hot | 9.8573 | 12.686 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.30041 | uA | ff_hot | 0.00011796 | 0.30041 | met on the schematic |
+| Supply power while converting | at most 22 | 21.082 | mW | tt | 21.082 | 21.082 | met on the schematic |
+| Phase margin of the auxiliary bias replica loop, worst trim code | at least 45 | 83.898 | deg | ss_cold | 83.898 | 93.322 | met on the schematic |
+| Verilog-A model conversion gain against the transistors, magnitude of the difference | at most 0.5 | 0.0571 | dB | ss_cold | 0.0272 | 0.0571 | met on the schematic |
+| Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | -0.065043 | dB | ss_cold | -0.66494 | -0.065043 | met on the schematic (stretch) |
+| Verilog-A model IIP3 against the transistors at the fitted trim code, magnitude of the difference | at most 1 | 0.44 | dB | tt | 0.44 | 0.44 | met on the schematic |
+| IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 19.274 | dBm | tt | 19.274 | 19.274 | met on the schematic |
+| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 6.5865 | dB | ff_hot | 6.5865 | 13.715 | met on the schematic |
+| Return to normal conversion from VBAUX at 1.4 V and SP/SN at VSS; the post refuses a final state unlike a run from the operating point | at most 4 | 0.7 | us | ss_cold | 0.45 | 0.7 | met on the schematic |
+| Phase margin of the OP/ON common-mode loop, DSEN high and low | at least 45 | 54.062 | deg | ss_cold | 54.062 | 60.095 | met on the schematic |
+| OP/ON common-mode level 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 10 | 1.6188 | mV | ss_cold | 1.116 | 1.6188 | met on the schematic |
+| PTAT trim reference current 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 1 | 0.006765 | % | ss_cold | 0.0044512 | 0.006765 | met on the schematic |
+| Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.4534 | dB | ff_hot dsen=0 | 8.4534 | 11.878 | met on the schematic |
+| Verilog-A model conversion gain, fitted at the corner, held to the gain limit of the transistors | at least 8 | 8.3765 | dB | ff_hot | 8.3765 | 11.171 | met on the schematic |
 
-The improvement is met at tt (with the 10 dB stretch) and at ss_cold, and missed at ff_hot, where the aux pair's step at 85 C stops growing with its current at m 0.57 of the aux-off IM3 (`im3vector` at ff_hot with 6 to 19 trim units on copies of commit 03aff6a, extracted core). The row stays on the pending list with three recorded attempts ([Design failures](doc/failures.rst), "IIP3 improvement on the phase-aligned design"). The ds bench's figures in the same run, with theta and m from its trim fit at 27 C and 1.8 V:
+The ds bench's figures in the same run, with theta and m of the corner's own two-tone runs (`meas.post im3vector` on the run's off and on records) and m in the trim fit at 27 C and 1.8 V:
 
-| Corner | Code | IIP3, dBm | Improvement, dB | theta low / high in the 27 C fit, deg | m in the 27 C fit |
-|---|---|---|---|---|---|
-| tt | 7 | 16.88 | 10.49 | +4.9 / +4.9 | 0.97 |
-| ss_cold | 7 | 13.90 | 9.06 | +5.1 / +7.1 | 0.91 |
-| ff_hot | 7 | 10.89 | 3.48 | +1.2 / -2.7 | 0.74 |
+| Corner | Code | IIP3, dBm | Improvement, dB | theta low / high, deg | m | m in the 27 C fit |
+|---|---|---|---|---|---|---|
+| tt | 4 | 19.27 | 13.71 | -1.8 / -2.4 | 1.02 | 1.01 |
+| ss_cold | 5 | 12.68 | 8.75 | +1.7 / +2.8 | 1.13 | 0.99 |
+| ff_hot | 1 | 13.42 | 6.59 | -0.2 / -3.6 | 0.78 | 0.98 |
 
-The corner's own runs read m 0.99 at ss_cold and 0.56 at ff_hot (`make ds-vectors` on the normal half of `make ds-fine`, commit e1fd4f1, the same runs as CI's to the last digit; [Linearity records](doc/linearity.rst), "Vectors of the phase-aligned design"). At ff_hot the codes 6 and 5 give 3.56 and 3.61 dB ([Long sweeps](doc/sweeps.rst), "Two-tone IIP3 at every trim code").
+theta stays within 3.6 degrees at every corner, so what is left at ss_cold and ff_hot is the step's size at the corner's temperature. The whole trim current follows one PTAT reference, while the aux pair's weak-inversion g3 goes as its current over the cube of kT/q, so the code chosen at 27 C over-cancels at -40 C and under-cancels at 85 C ([Design failures](doc/failures.rst), "IIP3 improvement at ff_hot on the aux-quad design"). ff_hot holds the 6.5 dB of `ds_gain_step_margin` by 0.09 dB, and the run at half the step moves it by 0.02 dB (below).
 
-The crossings of the supply, temperature and passive ranges ([Crossings](doc/crossings.rst), `make crossings` on commit e1fd4f1) hold every figure except the gain with DSEN low at ff, 85 C and 1.62 V with fast passives (6.47 dB against 8 dB), which stays on the pending list with three recorded attempts.
+`signoff run signoff/budlin.toml --release` (the release bars) was run on commit 25d1ca8, the same circuits; its verdict is given under "Release" below. The project's own rows that stand open are in `signoff/pending`: the gain and the replica OTA's input range at the ff, 85 C, 1.62 V crossing ([Crossings](doc/crossings.rst)), the quad source node's remainder, the temperature share of the trim current, the model's IIP3 away from the fitted code, and the I/Q pair, which is not built yet.
 
 ## Pins
 
@@ -119,25 +119,25 @@ A few choices are not obvious:
 - The loads are measured under the LO because the commutating quad loads OP and ON by about 1 dB at tt (594 ohm against 674 ohm from an .ac run with a static LO), which the first cut of the model missed.
 - The knee is held at no less than a tenth of the quad LO amplitude (0.04 dB short of a hard switch), because a sharper edge falls between the time steps and lifts the two-tone floor.
 
-The figures below are from `signoff sim signoff/budlin.toml model --corner tt,ss_cold,ff_hot -j 1` (gain) and `signoff sim signoff/budlin.toml ds --corner tt` (IIP3), both on commit 09a580a. They compare the model with the transistors at the same corner, with the gm, aux and quad from their extraction and every other cell, the aux quad among them, from its schematic. The gain is at code 4, and the ds bench's trim fit chose code 4 at tt, which is not one of its two fit codes, so the model's IIP3 there is a prediction.
+The figures below are from the CI run named under Results (commit 0f22419): the model bench at the three corners (gain) and the ds bench at tt (IIP3). They compare the model with the transistors at the same corner, with the gm, aux, quad and aux quad from their extraction and every other cell from its schematic. The gain is at code 4, and the ds bench's trim fit chose code 4 at tt, which is not one of its two fit codes, so the model's IIP3 there is a prediction from the fit's codes 3 and 7.
 
 | Corner | Transistors, gain | Model, gain | Difference | Transistors, IIP3 and improvement | Model, IIP3 and improvement |
 |---|---|---|---|---|---|
-| tt | 10.062 dB | 9.999 dB | 0.064 dB | 11.75 dBm, 5.76 dB | 11.11 dBm, 5.13 dB |
-| ss_cold | 11.371 dB | 11.296 dB | 0.074 dB | | |
-| ff_hot | 8.512 dB | 8.471 dB | 0.041 dB | | |
+| tt | 9.927 dB | 9.875 dB | 0.051 dB | 19.27 dBm, 13.71 dB | 18.83 dBm, 13.29 dB |
+| ss_cold | 11.228 dB | 11.171 dB | 0.057 dB | | |
+| ff_hot | 8.404 dB | 8.377 dB | 0.027 dB | | |
 
-The fitted paths of the same model bench run, at code 4:
+At tt the path factor's first card gave the model's step m 1.066 at -4.65 degrees, and the trued card kaux 0.816 and chi 17.92 degrees. The fitted paths of the same run, at code 4:
 
 | Corner | tau, ps | tauaux, ps | aaux | vknee, V | Aux path against main | Step's path factor |
 |---|---|---|---|---|---|---|
-| tt | 57.2 | 201 | 1.60 | 0.190 | +0.42 dB, -32.0 deg | 0.937, +28.5 deg |
-| ss_cold | 60.8 | 266 | 1.94 | 0.194 | +0.51 dB, -38.3 deg | 0.923, +34.9 deg |
-| ff_hot | 51.4 | 132 | 1.31 | 0.175 | +0.50 dB, -21.8 deg | 0.938, +18.4 deg |
+| tt | 61.4 | 200 | 1.60 | 0.187 | +0.55 dB, -30.5 deg | 0.932, +26.9 deg |
+| ss_cold | 69.2 | 270 | 2.00 | 0.179 | +0.85 dB, -36.0 deg | 0.899, +32.5 deg |
+| ff_hot | 50.6 | 125 | 1.28 | 0.179 | +0.44 dB, -20.6 deg | 0.949, +17.3 deg |
 
-The model's two tones away from tt have not been run on the aux quad design. On the design before it (`make model-sweeps` on commit ad86d94, circuits as in e1fd4f1) the model's IIP3 missed by 0.4 to 2.1 dB away from tt even with the aux pair's two-tone step fitted at the corner ([Design failures](doc/failures.rst), "Model IIP3 away from the fitted code and away from tt"), so only its gain at every corner and its IIP3 at tt are held by rows.
+The model's two tones away from tt have not been run on the aux-quad design. On the design before it (`make model-sweeps` on commit ad86d94, circuits as in e1fd4f1) the model's IIP3 missed by 0.4 to 2.1 dB away from tt even with the aux pair's two-tone step fitted at the corner ([Design failures](doc/failures.rst), "Model IIP3 away from the fitted code and away from tt"), so only its gain at every corner and its IIP3 at tt are held by rows.
 
-The planted fault `load_half_length` draws both IF loads at half their length, a slip in the load cell. In its run under `signoff run signoff/budlin.toml --only faults` on commit 09a580a it drops the transistors' gain to 5.28 dB and the model's to 5.29 dB at ff_hot, and the model's gain to 7.90 dB at ss_cold, so the row `model_convert` (the model's own gain, at least 8 dB) fails at every corner. `model_gain` still holds (0.058 dB at worst) because the model is refitted to the faulty circuit.
+The planted fault `load_half_length` draws both IF loads at half their length, a slip in the load cell. In the CI run named under Results it drops the transistors' gain to 5.20, 6.59 and 7.85 dB and the model's to 5.23, 6.57 and 7.81 dB at ff_hot, tt and ss_cold, so the row `model_convert` (the model's own gain, at least 8 dB) fails at every corner, while `model_gain` still holds because the model is refitted to the faulty circuit.
 
 ## Layout of the project
 
@@ -222,27 +222,21 @@ The samples' improvements are 9.16, 10.14, 10.62, 8.54, 14.35, 10.32, 9.51, 10.8
 
 ### CI
 
-`.ci/run` on a clean clone of commit 5db268d (the run named under Results, empty HOME) took 1644 s of wall time on this machine's 8 cores, of which the spec check of `signoff/budlin.toml` took 1413 s and its two planted faults 155 s, against the 30 minutes that CI aims at. The diode-referenced common-mode drop added no bench, and the margin left is about 150 s, so a bench added to the check needs its CPU time found elsewhere. The same run on a clean clone of commit 653d271 took 1719 s (spec 1482 s, faults 166 s), which leaves about 80 s; both runs ran the same benches.
+`.ci/run` on a clean clone of commit 0f22419 (the run named under Results, empty HOME) took 1901 s of wall time on this machine's 8 cores, of which the spec check of `signoff/budlin.toml` took 1582 s and its two planted faults 235 s. That is 101 s over the 30 minutes that CI aims at. The aux quad added a drawn cell to every deck and a configuration of its own, `cmstart` now starts with DSEN high and low (about 130 s more per corner), and the model's held transient runs twice, with the aux gates off and on (about 90 s more each time the model blocks run, seven times a check with the fault). The wake and latch runs took back about 270 s per corner with a coarser step (50 ps cap with trtol 40), which read the same wake times at every corner ([Linearity records](doc/linearity.rst), "Aux quad benches"). The faults grew from 155 to 235 s because the model fault's model bench carries the longer held transient at three corners.
 
-Before it, the run of commit a00bb56 took 1706 s (spec check 1450 s, faults 178 s) and that of 253de20 1648 s. The landing of commit 03aff6a had taken 2224 s. Three changes brought it down: the trim fit's two aux-on runs moved to fixed codes (3 and 7) and start with the aux-off runs, so the static search runs only at tt, where the model needs it; every two-tone run lasts 1 us instead of 1.5 us, with the tones from 0.5 us; and the wake and lofeed runs were shortened (table below).
-
-Before that, `.ci/run` on a clean clone of commit 5196a9f took 1513 s of wall time on this machine's 8 cores (the run named under Results), of which the spec check of `signoff/budlin.toml` took 1342 s and its two planted faults 129 s, against the 30 minutes that CI aims at. The run of commit 5061fae had taken 2649 s, because the model bench repeated the ds bench's trim search and two-tone runs at tt and the runs of the ds bench waited on each other ([Design failures](doc/failures.rst), "CI over its 30 minutes").
+On the phase-aligned design the run of commit 653d271 took 1719 s (spec 1482 s, faults 166 s), that of 5db268d 1644 s, that of a00bb56 1706 s, and the landing of commit 03aff6a 2224 s, before the trim fit's aux-on runs moved to fixed codes, the two-tone runs to 1 us and the wake and lofeed runs were shortened.
 
 The spec check starts its runs in the order of the `[[spec]]` rows, those of the locked `signoff/budlin.limits.toml` first, and keeps one run going for each core. The order of the `[[bench]]` entries plays no part, and `minutes` is only each run's time-out. A command bench counts as one run, although ds starts up to five ngspice of its own. The latch runs are the first of the rows in `signoff/budlin.toml` that add a bench.
 
-The CPU time of each bench at tt is given below, as user time of `signoff sim signoff/budlin.toml BENCH --corner tt -j 1` with gm, aux and quad extracted, on commit 03aff6a and, for the shortened wake and lofeed runs, on commits 8518ec3 and 9937ce6. Other jobs shared the cores. A whole check runs each bench at three corners, except lofeed, which runs 30 mismatch samples at tt.
+The CPU time of the start-up benches at tt is given below, as user time of `signoff sim signoff/budlin.toml BENCH --corner tt -j 1` on the circuits of commit dc6bae2 (main pair, aux pair and main quad extracted, the aux quad from its schematic), before and after their step change (commit bba1bdc); other jobs shared the cores and move these by up to about 10 %. The other benches were last timed on the phase-aligned design (commit 03aff6a: conv 246 s, lofeed 48 s a sample, pd 24 s, cmloop 18 s, loop 16 s, noise 14 s, ptatstart 9 s) and were not timed again. A whole check runs each bench at three corners, except lofeed, which runs 30 mismatch samples at tt.
 
-| Bench | CPU per run, s | Note |
-|---|---|---|
-| lofeed | 48 (80 with the 0.4 us run) | mean of samples 1 to 3 |
-| wake | 309 (388 with the 4.2 us run) | 313 (392) at ss_cold |
-| latch | 370 | |
-| conv | 246 | DSEN high and low together |
-| cmstart | 150 | |
-| pd | 24 | |
-| cmloop | 18 | |
-| loop | 16 | |
-| noise | 14 | |
-| ptatstart | 9 | |
+| Bench | CPU per run before, s | after, s | Note |
+|---|---|---|---|
+| wake | 290 | 164 | 50 ps step cap with trtol 40 |
+| latch | 338 | 193 | the same |
+| cmstart | 151 | 283 | DSEN high and low, old step kept: a coarser one moved its figure by 0.11 mV at ff_hot |
 
-The shorter wake and lofeed runs save about 1200 s of CPU time in a whole check. The latch run must reach past its 4 us limit, and cmstart reads its level from 1.0 to 1.2 us, so neither was shortened.
+The latch run must reach past its 4 us limit, and cmstart reads its level from 1.0 to 1.2 us, so neither is shorter in time.
+
+### Release
+
