@@ -11,7 +11,7 @@ from meas import post, tones
 ROOT = Path(__file__).parent.parent
 OSDI = ROOT / "build" / "model" / "budlin.osdi"
 
-# A card with a lagged aux divider, as R_lag gives, and a small step angle.
+# A card with a lagged aux divider, as a resistor in series with the aux gates gives, and a small step angle.
 # The main path is linear and the aux g1 small, so the step is the aux odd
 # terms alone against nearly the same fundamentals.
 CARD = ("rterm=50 dmain=0.93 phmain=-5 daux=0.80 phaux=-33 gm1=0.025 gm3=0 ga1=0.0005 ga3=0.08 "
