@@ -55,7 +55,7 @@ The ds bench's figures in the same run, with theta and m of the corner's own two
 
 theta stays within 3.6 degrees at every corner, so what is left at ss_cold and ff_hot is the step's size at the corner's temperature. The whole trim current follows one PTAT reference, while the aux pair's weak-inversion g3 goes as its current over the cube of kT/q, so the code chosen at 27 C over-cancels at -40 C and under-cancels at 85 C ([Design failures](doc/failures.rst), "IIP3 improvement at ff_hot on the aux-quad design"). ff_hot holds the 6.5 dB of `ds_gain_step_margin` by 0.09 dB, and the run at half the step moves it by 0.02 dB (below).
 
-`signoff run signoff/budlin.toml --release` (the release bars) was run on commit 25d1ca8, the same circuits; its verdict is given under "Release" below. The project's own rows that stand open are in `signoff/pending`: the gain and the replica OTA's input range at the ff, 85 C, 1.62 V crossing ([Crossings](doc/crossings.rst)), the quad source node's remainder, the temperature share of the trim current, the model's IIP3 away from the fitted code, and the I/Q pair, which is not built yet.
+`signoff run signoff/budlin.toml --release` (the release bars) ended SIGNOFF PASS on commit 25d1ca8 with the same circuits ("Release" below). The project's own rows that stand open are in `signoff/pending`: the gain and the replica OTA's input range at the ff, 85 C, 1.62 V crossing ([Crossings](doc/crossings.rst)), the quad source node's remainder, the temperature share of the trim current, the model's IIP3 away from the fitted code, and the I/Q pair, which is not built yet.
 
 ## Pins
 
@@ -240,3 +240,13 @@ The latch run must reach past its 4 us limit, and cmstart reads its level from 1
 
 ### Release
 
+`signoff run signoff/budlin.toml --release` on a clone of commit 25d1ca8 (the circuits of the CI run) ended SIGNOFF PASS for the macro: all 19 rows met at their corners with the gm, aux, quad and aux quad extracted, both planted circuit faults caught, and the lock unchanged (2065 s of wall time beside `make typical` on a fresh clone). The release bars judge the specification's rows and the signoff items only. The project's own rows that stand open in `signoff/pending` are not among them, and they are:
+
+| Row | Why it is open |
+|---|---|
+| `crossings_gain` | the gain at ff, 85 C, 1.62 V with fast passives is 6.96 dB with the aux pair on and 6.89 dB with DSEN low against 8 dB ([Crossings](doc/crossings.rst)) |
+| `crossings_ota_range` | the replica OTA's input range at the same crossing is 0.029 V against 0.10 V, while the replica loop still keeps 84.8 degrees there |
+| `temperature_share` | the PTAT trim current holds the aux step's size over temperature only in part (m 0.78 at ff_hot, 1.13 at ss_cold) |
+| `srcnode_margin` | the main quad's source node adds about as much IM3 as the main pair itself, against 6 dB less that the revised back end asked for |
+| `model_iip3_sweep` | the model's IIP3 agrees only near the fitted code at tt, and its long sweeps were not rerun on the aux-quad design |
+| `iq_pair` | the I/Q pair of the specification's later work is not built yet |
