@@ -570,6 +570,11 @@ its g3. Lifting the cap needs that node about 6 dB more linear at ff_hot
 (the target that the srcnode bench has not reached at any corner), or an
 aux drive whose linear current does not reach the quad.
 
+The aux quad took the second way: the aux pair's current now reaches the
+main quad's source node no more, and the row is met at every corner on
+that design (section "IIP3 improvement at ff_hot on the aux-quad design"
+below).
+
 Common-mode loop at 44.8 degrees once the sinks were widened
    The common-mode hold and the wider SP/SN sinks were designed apart.
    Together, the injection PMOS carries the sinks' extra 0.5 mA a side,
