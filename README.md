@@ -224,6 +224,8 @@ The samples' improvements are 9.16, 10.14, 10.62, 8.54, 14.35, 10.32, 9.51, 10.8
 
 `.ci/run` on a clean clone of commit 0f22419 (the run named under Results, empty HOME) took 1901 s of wall time on this machine's 8 cores, of which the spec check of `signoff/budlin.toml` took 1582 s and its two planted faults 235 s. That is 101 s over the 30 minutes that CI aims at. The aux quad added a drawn cell to every deck and a configuration of its own, `cmstart` now starts with DSEN high and low (about 130 s more per corner), and the model's held transient runs twice, with the aux gates off and on (about 90 s more each time the model blocks run, seven times a check with the fault). The wake and latch runs took back about 270 s per corner with a coarser step (50 ps cap with trtol 40), which read the same wake times at every corner ([Linearity records](doc/linearity.rst), "Aux quad benches"). The faults grew from 155 to 235 s because the model fault's model bench carries the longer held transient at three corners.
 
+`.ci/run` on a clean clone of commit a9408a3, whose changes after 0f22419 are in the records, the docs and the project's rows of the pending list only, took 1793 s (spec 1473 s, faults 235 s), just under the 30 minutes, and gave the same table value for value.
+
 On the phase-aligned design the run of commit 653d271 took 1719 s (spec 1482 s, faults 166 s), that of 5db268d 1644 s, that of a00bb56 1706 s, and the landing of commit 03aff6a 2224 s, before the trim fit's aux-on runs moved to fixed codes, the two-tone runs to 1 us and the wake and lofeed runs were shortened.
 
 The spec check starts its runs in the order of the `[[spec]]` rows, those of the locked `signoff/budlin.limits.toml` first, and keeps one run going for each core. The order of the `[[bench]]` entries plays no part, and `minutes` is only each run's time-out. A command bench counts as one run, although ds starts up to five ngspice of its own. The latch runs are the first of the rows in `signoff/budlin.toml` that add a bench.
