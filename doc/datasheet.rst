@@ -273,7 +273,8 @@ Power
 
 The macro takes 21.1 mW at tt while converting (VDD and IREF, conv bench),
 within the 22 mW of the specification, and 0.30 uA or less in power-down at
-every corner (CI run of commit 0f22419, extracted core). The aux quad's
-sinks and PMOS return take about 3.6 mW of it, and the main quad's sinks
-gave back about 0.9 mW. With DSEN low the aux quad's current is off (17.2 mW
-at tt on commit 4068e62).
+every corner (CI run of commit 0f22419, extracted core). With DSEN low the
+aux quad's sinks and PMOS return are off and the macro takes 17.2 mW at tt
+(the conv bench's DSEN-low run in the CI run of commit a9408a3, extracted
+core). The difference, 3.9 mW, is the aux quad's 2 x 1.0 mA and the aux
+pair's own current.
