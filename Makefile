@@ -86,13 +86,14 @@ gsweep: netlists layout merged
 # repeat with them land on the IM3 bins and the half-grid floor can't see them.
 # This reruns ds at every corner with half the step and half the tolerance and
 # requires the IIP3 and the improvement to move by no more than DS_AGREE_DB.
+# The runs at the supply and temperature ends are left out (BUDLIN_ENDS=0).
 DS_RUN := build/signoff/budlin.sim.ds/spec/ds
 DS_AGREE_DB ?= 0.5
 
 ds-fine: netlists layout merged
-	-signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot -j $(DS_JOBS)
+	-BUDLIN_ENDS=0 signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot -j $(DS_JOBS)
 	rm -rf build/ds-normal && cp -r $(DS_RUN) build/ds-normal
-	-BUDLIN_STEP_SCALE=0.5 signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot -j $(DS_JOBS)
+	-BUDLIN_ENDS=0 BUDLIN_STEP_SCALE=0.5 signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot -j $(DS_JOBS)
 	rm -rf build/ds-fine && cp -r $(DS_RUN) build/ds-fine
 	$(PYTHON) -m meas.post agree build/ds-normal build/ds-fine --limit-db $(DS_AGREE_DB)
 
@@ -130,7 +131,8 @@ ds-codes: netlists layout merged
 # The ds two-tone runs at tt over DS_SAMPLES fixed mismatch seeds, each
 # holding the code that the nominal run chose. A sample's ds run keeps two
 # ngspice processes busy (the nominal run up to five while it searches), so
-# DS_JOBS runs at a time use twice as many cores.
+# DS_JOBS runs at a time use twice as many cores. These runs leave out the
+# supply and temperature ends (BUDLIN_ENDS=0).
 DS_SAMPLES ?= 10
 DS_JOBS ?= 4
 
@@ -138,11 +140,11 @@ DS_JOBS ?= 4
 # signoff sim exits non-zero on the missed ds rows, so the steps after it
 # check that every run printed its figures.
 ds-mismatch: netlists layout merged
-	-signoff sim $(CONFIG) ds --corner tt -j $(DS_JOBS)
+	-BUDLIN_ENDS=0 signoff sim $(CONFIG) ds --corner tt -j $(DS_JOBS)
 	rm -rf build/ds-nominal && cp -r $(DS_RUN) build/ds-nominal
 	code=$$(sed -n 's/^code = \([0-7]\)$$/\1/p' build/ds-nominal/tt/command.log); \
 	  test -n "$$code" || { echo "the nominal ds run chose no code"; exit 1; }; \
-	  BUDLIN_CODE=$$code signoff sim $(CONFIG) ds --corner tt --samples $(DS_SAMPLES) -j $(DS_JOBS) || true
+	  BUDLIN_ENDS=0 BUDLIN_CODE=$$code signoff sim $(CONFIG) ds --corner tt --samples $(DS_SAMPLES) -j $(DS_JOBS) || true
 	rm -rf build/ds-mismatch && cp -r $(DS_RUN) build/ds-mismatch
 	$(PYTHON) -m meas.post spread build/ds-mismatch --nominal build/ds-nominal/tt/command.log
 

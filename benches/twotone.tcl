@@ -130,14 +130,17 @@ proc await {names} {
     }
 }
 
-# The header at 27 C and 1.8 V, process and passives as the corner's
-proc nominal_header {} {
+# The header at another temperature and supply, process and passives as the
+# corner's. The header must hold exactly one of each line that is replaced.
+proc header_at {temp vdd} {
     global header
     set text [slurp $header]
-    regsub -all -line {^\.temp .*$} $text {.temp 27} text
-    regsub -all -line {^\.param vdd=.*$} $text {.param vdd=1.8} text
+    if {[regsub -all -line {^\.temp .*$} $text ".temp $temp" text] != 1} { fail "the header has no single .temp line" }
+    if {[regsub -all -line {^\.param vdd=.*$} $text ".param vdd=$vdd" text] != 1} { fail "the header has no single vdd line" }
     return $text
 }
+
+proc nominal_header {} { return [header_at 27 1.8] }
 
 # The macro's decks use the bench frame of the other benches with their own
 # controls. The trim search needs the macro without its limiter, so it takes
@@ -295,11 +298,12 @@ proc twotone_deck {name dsen code {text ""} {amplitude ""}} {
 # since no fit code waits for the search. The search feeds the model's step
 # card and the static choice (BUDLIN_TRIM_FIT=0). At 27 C and 1.8 V the fit's
 # runs are the corner's own. A held code (a mismatch sample's) skips the
-# search and the fit. Returns the chosen code, the search's code and test
+# search and the fit. chosen_hook, where given, is called with the code as
+# soon as it is known. Returns the chosen code, the search's code and test
 # amplitude when it ran, and the fit's figures.
 set fit_codes {3 7}
 
-proc trim_twotones {fitting held {searching 0}} {
+proc trim_twotones {fitting held {searching 0} {chosen_hook ""}} {
     global dir env fit_codes
     set nominal [expr {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.8}]
     if {$held ne ""} {
@@ -352,6 +356,7 @@ proc trim_twotones {fitting held {searching 0}} {
         }
     }
 
+    if {$chosen_hook ne ""} { {*}$chosen_hook $chosen }
     if {[dict exists $reused on]} {
         reuse on [dict get $reused on]
     } else {
