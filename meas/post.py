@@ -331,10 +331,11 @@ def angle_between(step_low, step_high, off_low, off_high):
 def fit(arguments):
     """Fits the whole mixer's IM3 at every code from the aux-off run and aux-on runs at one or two codes, per side.
 
-    With two codes a and b the aux step X_k follows the code along the line
-    through the measured steps, X_k = X_a + (k - a) (X_b - X_a) / (b - a),
-    because the DAC is uniform in g3 below the aux pair's g3 peak while the
-    static sweep can flatten or turn before the two-tone step does. With one
+    With two codes a and b the aux step X_k follows the code geometrically
+    through the measured steps, X_k = X_a (X_b / X_a)^((k - a) / (b - a)),
+    because each code raises the trim current by the same ratio and the step
+    grows as a power of that current, while the static sweep can flatten or
+    turn before the two-tone step does. With one
     code the step is the static term scaled by one complex factor,
     X_k = c (q_k - q_off). The code whose worse side has the least fitted IM3
     is picked, which is the code of the best fitted IIP3. Two codes need no
@@ -374,10 +375,12 @@ def fit(arguments):
 
     if len(steps) == 2:
         first, second = arguments.code
-        slopes = [(steps[second][index] - steps[first][index]) / (second - first) for index in range(2)]
+        if not all(abs(steps[code][index]) > 0 for code in (first, second) for index in range(2)):
+            raise tones.MeasureError("an aux-on run has the IM3 of the aux-off run, so no step can be fitted")
+        ratios = [steps[second][index] / steps[first][index] for index in range(2)]
 
         def step(code, index):
-            return steps[first][index] + (code - first) * slopes[index]
+            return steps[first][index] * ratios[index] ** ((code - first) / (second - first))
     else:
         (measured,) = arguments.code
         scales = [steps[measured][index] / predicted(measured, index) for index in range(2)]

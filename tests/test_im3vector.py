@@ -220,7 +220,22 @@ def test_fit_refuses_a_sweep_it_cannot_name(tmp_path):
     assert post.main(fit([*paths[:7], str(renamed)], sweep_off, off, on, 1)) == 1
 
 
-# The fit from two aux-on codes
+# The fit from two aux-on codes. Each trim code raises the trim current by
+# RATIO, so the planted steps grow geometrically with the code.
+
+RATIO = 1.2 ** 0.6
+
+
+def write_geometric_codes(folder, null_code):
+    """Sweeps whose static aux step grows by RATIO a code and cancels the aux-off term at null_code."""
+    paths = [write_sweep(folder / f"sweep_code_{code}.txt", 2.0 * (1 - RATIO ** (code - null_code))) for code in range(8)]
+    return paths, write_sweep(folder / "sweep_off.txt", 2.0)
+
+
+def geometric(off_vectors, null_code, turns=(1, 1)):
+    """Steps that grow by RATIO a code and meet -off, turned by turns, at null_code."""
+    return lambda code: [-vector * turn * RATIO ** (code - null_code) for vector, turn in zip(off_vectors, turns)]
+
 
 def fit_two(paths, sweep_off, off, runs):
     arguments = ["fit", *paths, "--sweep-off", sweep_off, "--off", off, "--amplitude", AMPLITUDE]
@@ -238,9 +253,9 @@ def plant_steps(folder, off_vectors, steps, codes):
     return off, runs
 
 
-@pytest.mark.parametrize("null_code, measured", [(2, (0, 3)), (5, (1, 4)), (6, (4, 1))])
+@pytest.mark.parametrize("null_code, measured", [(2, (0, 3)), (5, (1, 4)), (6, (4, 1)), (0, (3, 7)), (1, (3, 7))])
 def test_two_code_fit_finds_a_planted_null(tmp_path, capsys, null_code, measured):
-    paths, sweep_off = write_codes(tmp_path, null_code)
+    paths, sweep_off = write_geometric_codes(tmp_path, null_code)
     scale = 0.93 * np.exp(1j * math.radians(8))
     static_off = static_im3(sweep_off)
     off_vectors = [scale * q for q in static_off]
@@ -258,7 +273,7 @@ def test_two_code_fit_finds_a_planted_null(tmp_path, capsys, null_code, measured
 
 def test_two_code_fit_moves_with_the_remainder(tmp_path, capsys):
     # As in the one-code case, B moves the whole mixer's null from code 2 to code 5.
-    paths, sweep_off = write_codes(tmp_path, 2)
+    paths, sweep_off = write_geometric_codes(tmp_path, 2)
     scale = 0.95 * np.exp(1j * math.radians(-7))
     shift = -scale * static_im3(paths[5])[0]
     remainder = shift + 0.2 * abs(shift) * 1j * shift / abs(shift)
@@ -274,13 +289,12 @@ def test_two_code_fit_moves_with_the_remainder(tmp_path, capsys):
 
 def test_two_code_fit_follows_the_step_past_the_static_peak(tmp_path, capsys):
     # The static IM3 stops moving after code 3, as past the aux pair's static
-    # g3 peak, while the two-tone step keeps growing by the same amount each
+    # g3 peak, while the two-tone step keeps growing by the same ratio each
     # code and cancels the aux-off vector at code 6.
     paths = [write_sweep(tmp_path / f"sweep_code_{code}.txt", 0.25 * (min(code, 3) - 9)) for code in range(8)]
     sweep_off = write_sweep(tmp_path / "sweep_off.txt", 2.0)
     off_vectors = [polar(-50.0, 172.0), polar(-50.5, 174.0)]
-    unit = [-vector / 6 for vector in off_vectors]
-    off, runs = plant_steps(tmp_path, off_vectors, lambda code: [code * part for part in unit], (2, 5))
+    off, runs = plant_steps(tmp_path, off_vectors, geometric(off_vectors, 6), (2, 5))
     assert post.main(fit_two(paths, sweep_off, off, runs)) == 0
     assert chosen(capsys.readouterr().out, "fit_code") == ["fit_code = 6"]
     # The static shape scaled from the code-5 run alone stops at code 3 and
@@ -291,11 +305,10 @@ def test_two_code_fit_follows_the_step_past_the_static_peak(tmp_path, capsys):
 
 
 def test_two_code_fit_reads_theta_of_the_step(tmp_path, capsys):
-    paths, sweep_off = write_codes(tmp_path, 3)
+    paths, sweep_off = write_geometric_codes(tmp_path, 3)
     off_vectors = [polar(-51.0, 171.0), polar(-51.5, 173.0)]
     turn = [np.exp(1j * math.radians(12)), np.exp(1j * math.radians(-9))]
-    unit = [-vector / 5 * rotation for vector, rotation in zip(off_vectors, turn)]
-    off, runs = plant_steps(tmp_path, off_vectors, lambda code: [code * part for part in unit], (1, 4))
+    off, runs = plant_steps(tmp_path, off_vectors, geometric(off_vectors, 5, turn), (1, 4))
     assert post.main(fit_two(paths, sweep_off, off, runs)) == 0
     read = figures(capsys.readouterr().out)
     assert read["fit_theta_low_deg"] == pytest.approx(12, abs=0.1)
@@ -307,10 +320,9 @@ def test_two_code_fit_reads_theta_of_the_step(tmp_path, capsys):
 def test_two_code_fit_without_sweeps_matches_the_swept_one(tmp_path, capsys):
     # The fixed fit codes 3 and 7 bracket a null at 5, and the static sweep
     # only adds the ratio and angle against it.
-    paths, sweep_off = write_codes(tmp_path, 5)
+    paths, sweep_off = write_geometric_codes(tmp_path, 5)
     off_vectors = [polar(-51.0, 171.0), polar(-51.5, 173.0)]
-    unit = [-vector / 5 for vector in off_vectors]
-    off, runs = plant_steps(tmp_path, off_vectors, lambda code: [code * part for part in unit], (3, 7))
+    off, runs = plant_steps(tmp_path, off_vectors, geometric(off_vectors, 5), (3, 7))
     assert post.main(fit_two(paths, sweep_off, off, runs)) == 0
     swept = figures(capsys.readouterr().out)
     bare = ["fit", "--off", off]

@@ -69,60 +69,24 @@ C {devices/lab_pin.sym} 1980 300 0 0 {name=l53 lab=IDS}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l55 lab=VSS}
 T {constant share} 2040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MD0 L=4 W=1.75 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2420 270 0 1 {name=l56 lab=SW0}
-C {devices/lab_pin.sym} 2380 300 0 0 {name=l57 lab=PTN}
-C {devices/lab_pin.sym} 2420 330 0 1 {name=l58 lab=VSS}
-C {devices/lab_pin.sym} 2420 300 0 1 {name=l59 lab=VSS}
-T {DAC LSB, one PTAT unit (about 6.9 uA) into PSUM} 2440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MS0 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2820 270 0 1 {name=l60 lab=PSUM}
-C {devices/lab_pin.sym} 2780 300 0 0 {name=l61 lab=TRIM0}
-C {devices/lab_pin.sym} 2820 330 0 1 {name=l62 lab=SW0}
-C {devices/lab_pin.sym} 2820 300 0 1 {name=l63 lab=VSS}
-T {TRIM0 switch} 2840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MD1 L=4 W=3.5 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l64 lab=SW1}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l65 lab=PTN}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l66 lab=VSS}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l67 lab=VSS}
-T {DAC bit 1, two units} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MS1 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l68 lab=PSUM}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l69 lab=TRIM1}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l70 lab=SW1}
-C {devices/lab_pin.sym} 420 600 0 1 {name=l71 lab=VSS}
-T {TRIM1 switch} 440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MD2 L=4 W=7 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l72 lab=SW2}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l73 lab=PTN}
-C {devices/lab_pin.sym} 820 630 0 1 {name=l74 lab=VSS}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l75 lab=VSS}
-T {DAC bit 2, four units} 840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MS2 L=0.15 W=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l76 lab=PSUM}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l77 lab=TRIM2}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l78 lab=SW2}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l79 lab=VSS}
-T {TRIM2 switch} 1240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MSUM L=0.5 W=80 nf=16 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l80 lab=PSUM}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l81 lab=PSUM}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l83 lab=VDD}
-T {sum diode, 4 to 1 onto the replica, wide to keep PSUM above the sinks' saturation at ss_cold} 1640 540 0 0 0.2 0.2 {}
+T {sum diode onto the replica, wide to keep PSUM above the sinks' saturation at ss_cold} 1640 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MSUMPU L=0.15 W=0.5 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l84 lab=PSUM}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l85 lab=EN}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l86 lab=VDD}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l87 lab=VDD}
 T {PSUM to VDD when disabled} 2040 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MOUT L=0.5 W=10.5 nf=3 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MOUT L=0.5 W=14 nf=3 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 630 0 1 {name=l88 lab=RD}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l89 lab=PSUM}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l90 lab=VDD}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l91 lab=VDD}
-T {scale of the whole trim range, about 0.15 of PSUM into the replica. W 10.5 puts every code within 1 % of the former IDS-based DAC at tt and 27 C. The ratio is not linear in W at these finger widths (W 11 gave 0.94 of W 12), so rerun trimtable after moving it} 2440 540 0 0 0.2 0.2 {}
+T {replica current, about 0.18 of PSUM. It sets where the eight codes sit for the three process corners at 27 C (ff near code 2, tt 5, ss 6), so rerun the ds fit after moving it} 2440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MREP L=0.15 W=90 nf=18 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l92 lab=RD}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l93 lab=RGATE}
@@ -165,13 +129,13 @@ C {devices/lab_pin.sym} 1980 900 0 0 {name=l117 lab=CM}
 C {devices/lab_pin.sym} 2020 870 0 1 {name=l118 lab=TAIL}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l119 lab=VDD}
 T {matches MINA} 2040 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MLDA L=1 W=32 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MLDA L=1 W=128 nf=64 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 870 0 1 {name=l120 lab=OA}
 C {devices/lab_pin.sym} 2380 900 0 0 {name=l121 lab=OA}
 C {devices/lab_pin.sym} 2420 930 0 1 {name=l122 lab=VSS}
 C {devices/lab_pin.sym} 2420 900 0 1 {name=l123 lab=VSS}
-T {mirror load, wide for a low VGS, so the low-threshold pair keeps its drain under gate plus threshold at ff_hot} 2440 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 900 0 0 {name=MLDB L=1 W=32 nf=16 model=nfet_01v8 spiceprefix=X mult=1}
+T {mirror load, wide for a low VGS, so the low-threshold pair keeps its drain under gate plus threshold at ff, 85 C, 1.62 V, where SPA sits near 0.31 V with the LO running} 2440 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 900 0 0 {name=MLDB L=1 W=128 nf=64 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 870 0 1 {name=l124 lab=VBAUX}
 C {devices/lab_pin.sym} 2780 900 0 0 {name=l125 lab=OA}
 C {devices/lab_pin.sym} 2820 930 0 1 {name=l126 lab=VSS}
@@ -229,12 +193,12 @@ C {devices/lab_pin.sym} 380 1500 0 0 {name=l157 lab=FLG}
 C {devices/lab_pin.sym} 420 1530 0 1 {name=l158 lab=CM}
 C {devices/lab_pin.sym} 420 1500 0 1 {name=l159 lab=VSS}
 T {holds CM at the floor when SP/SN collapse} 440 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MBASE L=4 W=10.5 nf=6 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MBASE L=4 W=19.25 nf=11 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l160 lab=PSUM}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l161 lab=PTN}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l161 lab=TLN}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l162 lab=VSS}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l163 lab=VSS}
-T {base current, six PTAT units into PSUM} 1240 240 0 0 0.2 0.2 {}
+T {the whole trim current, 2.75 units of the translinear output into PSUM} 1240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MPTA L=4 W=40 nf=8 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 1470 0 1 {name=l164 lab=VDD}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l165 lab=PTP}
@@ -312,3 +276,279 @@ C {devices/ipin.sym} 1280 2000 0 0 {name=p9 lab=SNA}
 C {devices/opin.sym} 1440 2000 0 0 {name=p10 lab=VBAUX}
 C {devices/ipin.sym} 1600 2000 0 0 {name=p11 lab=RGATE}
 C {devices/iopin.sym} 1760 2000 0 0 {name=p12 lab=IDS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2300 0 0 {name=MSV L=2 W=160 nf=16 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 2270 0 1 {name=l207 lab=VDD}
+C {devices/lab_pin.sym} -20 2300 0 0 {name=l208 lab=PSV}
+C {devices/lab_pin.sym} 20 2330 0 1 {name=l209 lab=PSV}
+C {devices/lab_pin.sym} 20 2300 0 1 {name=l210 lab=VDD}
+T {supply sense, low-threshold diode in weak inversion: its current is (VDD - VSG - V(SVX)) over RSV, about 6.2 uA at tt and 1.8 V, and twice as large at 1.98 V as at 1.62 V} 40 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2300 0 0 {name=RSV W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 2270 0 1 {name=l211 lab=PSV}
+C {devices/lab_pin.sym} 400 2330 0 1 {name=l212 lab=SVX}
+C {devices/lab_pin.sym} 380 2300 0 0 {name=l213 lab=VSS}
+T {about 41 kohm} 440 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2300 0 0 {name=MSVEN L=0.15 W=8 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 2270 0 1 {name=l214 lab=SVB}
+C {devices/lab_pin.sym} 780 2300 0 0 {name=l215 lab=EN}
+C {devices/lab_pin.sym} 820 2330 0 1 {name=l216 lab=VSS}
+C {devices/lab_pin.sym} 820 2300 0 1 {name=l217 lab=VSS}
+T {opens the sense and lift path when disabled} 840 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2300 0 0 {name=MTZ L=2 W=10 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 2270 0 1 {name=l218 lab=VDD}
+C {devices/lab_pin.sym} 1180 2300 0 0 {name=l219 lab=PSV}
+C {devices/lab_pin.sym} 1220 2330 0 1 {name=l220 lab=TDB}
+C {devices/lab_pin.sym} 1220 2300 0 1 {name=l221 lab=VDD}
+T {a sixteenth of the sense current, the divisor of the first stage} 1240 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2300 0 0 {name=MTP1 L=4 W=4 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 2270 0 1 {name=l222 lab=VDD}
+C {devices/lab_pin.sym} 1580 2300 0 0 {name=l223 lab=PTQ}
+C {devices/lab_pin.sym} 1620 2330 0 1 {name=l224 lab=TG1}
+C {devices/lab_pin.sym} 1620 2300 0 1 {name=l225 lab=VDD}
+T {a quarter of PTQ into MTA} 1640 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2300 0 0 {name=MTP2 L=4 W=4 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 2270 0 1 {name=l226 lab=VDD}
+C {devices/lab_pin.sym} 1980 2300 0 0 {name=l227 lab=PTQ}
+C {devices/lab_pin.sym} 2020 2330 0 1 {name=l228 lab=TG2}
+C {devices/lab_pin.sym} 2020 2300 0 1 {name=l229 lab=VDD}
+T {a quarter of PTQ into MTC} 2040 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MTA L=0.5 W=40 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l230 lab=TG1}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l231 lab=TG1}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=l232 lab=VSS}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=l233 lab=VSS}
+T {translinear loop in weak inversion, bulk at VSS: each stage sets its source node U_T ln(2 I_in / I_div) above VSS, so the unit current is I_P cubed over the sense current and the IREF copy, rising about as T cubed and falling with the supply} 40 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2600 0 0 {name=MTB L=0.5 W=80 nf=8 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 2570 0 1 {name=l234 lab=TDB}
+C {devices/lab_pin.sym} 380 2600 0 0 {name=l235 lab=TG1}
+C {devices/lab_pin.sym} 420 2630 0 1 {name=l236 lab=TS1}
+C {devices/lab_pin.sym} 420 2600 0 1 {name=l237 lab=VSS}
+T {twice MTA, so TS1 stays 20 mV or more above VSS at -40 C} 440 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2600 0 0 {name=MTF L=2 W=4 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 2570 0 1 {name=l238 lab=TS1}
+C {devices/lab_pin.sym} 780 2600 0 0 {name=l239 lab=TDB}
+C {devices/lab_pin.sym} 820 2630 0 1 {name=l240 lab=VSS}
+C {devices/lab_pin.sym} 820 2600 0 1 {name=l241 lab=VSS}
+T {sinks TS1 until MTB carries the divisor, weak so that the loop is damped by CTB} 840 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=MTC L=0.5 W=40 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 2570 0 1 {name=l242 lab=TG2}
+C {devices/lab_pin.sym} 1180 2600 0 0 {name=l243 lab=TG2}
+C {devices/lab_pin.sym} 1220 2630 0 1 {name=l244 lab=TS1}
+C {devices/lab_pin.sym} 1220 2600 0 1 {name=l245 lab=VSS}
+T {matches MTA} 1240 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2600 0 0 {name=MTO L=0.5 W=40 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 2570 0 1 {name=l246 lab=TOC}
+C {devices/lab_pin.sym} 1580 2600 0 0 {name=l247 lab=TG3}
+C {devices/lab_pin.sym} 1620 2630 0 1 {name=l248 lab=VSS}
+C {devices/lab_pin.sym} 1620 2600 0 1 {name=l249 lab=VSS}
+T {loop output, about 10 uA at tt and 27 C} 1640 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2600 0 0 {name=MTG1PD L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 2570 0 1 {name=l250 lab=TG1}
+C {devices/lab_pin.sym} 1980 2600 0 0 {name=l251 lab=ENB}
+C {devices/lab_pin.sym} 2020 2630 0 1 {name=l252 lab=VSS}
+C {devices/lab_pin.sym} 2020 2600 0 1 {name=l253 lab=VSS}
+T {TG1 to VSS when disabled} 2040 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2600 0 0 {name=MTG2PD L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 2570 0 1 {name=l254 lab=TG2}
+C {devices/lab_pin.sym} 2380 2600 0 0 {name=l255 lab=ENB}
+C {devices/lab_pin.sym} 2420 2630 0 1 {name=l256 lab=VSS}
+C {devices/lab_pin.sym} 2420 2600 0 1 {name=l257 lab=VSS}
+T {TG2 to VSS when disabled} 2440 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2900 0 0 {name=MTL L=1 W=10 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 2870 0 1 {name=l258 lab=VDD}
+C {devices/lab_pin.sym} -20 2900 0 0 {name=l259 lab=PTL}
+C {devices/lab_pin.sym} 20 2930 0 1 {name=l260 lab=PTL}
+C {devices/lab_pin.sym} 20 2900 0 1 {name=l261 lab=VDD}
+T {output diode} 40 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2900 0 0 {name=MTM L=1 W=10 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 2870 0 1 {name=l262 lab=VDD}
+C {devices/lab_pin.sym} 380 2900 0 0 {name=l263 lab=PTL}
+C {devices/lab_pin.sym} 420 2930 0 1 {name=l264 lab=TLN}
+C {devices/lab_pin.sym} 420 2900 0 1 {name=l265 lab=VDD}
+T {matches MTL} 440 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2900 0 0 {name=MTN L=4 W=7 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 2870 0 1 {name=l266 lab=TLN}
+C {devices/lab_pin.sym} 780 2900 0 0 {name=l267 lab=TLN}
+C {devices/lab_pin.sym} 820 2930 0 1 {name=l268 lab=VSS}
+C {devices/lab_pin.sym} 820 2900 0 1 {name=l269 lab=VSS}
+T {DAC diode, four fingers of MBASE} 840 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2900 0 0 {name=MTLPU L=0.15 W=0.5 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 2870 0 1 {name=l270 lab=VDD}
+C {devices/lab_pin.sym} 1180 2900 0 0 {name=l271 lab=EN}
+C {devices/lab_pin.sym} 1220 2930 0 1 {name=l272 lab=PTL}
+C {devices/lab_pin.sym} 1220 2900 0 1 {name=l273 lab=VDD}
+T {PTL to VDD when disabled} 1240 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2900 0 0 {name=MTNPD L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 2870 0 1 {name=l274 lab=TLN}
+C {devices/lab_pin.sym} 1580 2900 0 0 {name=l275 lab=ENB}
+C {devices/lab_pin.sym} 1620 2930 0 1 {name=l276 lab=VSS}
+C {devices/lab_pin.sym} 1620 2900 0 1 {name=l277 lab=VSS}
+T {TLN to VSS when disabled} 1640 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2300 0 0 {name=MTP3 L=4 W=1 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 2270 0 1 {name=l278 lab=VDD}
+C {devices/lab_pin.sym} 2380 2300 0 0 {name=l279 lab=PTQ}
+C {devices/lab_pin.sym} 2420 2330 0 1 {name=l280 lab=TG3}
+C {devices/lab_pin.sym} 2420 2300 0 1 {name=l281 lab=VDD}
+T {about a tenth of PTQ into MTE, so that MTO stays in weak inversion at ff and 85 C} 2440 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2300 0 0 {name=MTZ2 L=0.5 W=5 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 2270 0 1 {name=l282 lab=VDD}
+C {devices/lab_pin.sym} 2780 2300 0 0 {name=l283 lab=PLOC}
+C {devices/lab_pin.sym} 2820 2330 0 1 {name=l284 lab=TDD}
+C {devices/lab_pin.sym} 2820 2300 0 1 {name=l285 lab=VDD}
+T {1.55 uA from IREF, the temperature-flat divisor of the second stage} 2840 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3200 0 0 {name=MTD L=0.5 W=80 nf=8 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=l286 lab=TDD}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l287 lab=TG2}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=l288 lab=TS2}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=l289 lab=VSS}
+T {second stage, twice MTC} 40 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3200 0 0 {name=MTF2 L=2 W=4 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 3170 0 1 {name=l290 lab=TS2}
+C {devices/lab_pin.sym} 380 3200 0 0 {name=l291 lab=TDD}
+C {devices/lab_pin.sym} 420 3230 0 1 {name=l292 lab=VSS}
+C {devices/lab_pin.sym} 420 3200 0 1 {name=l293 lab=VSS}
+T {sinks TS2 until MTD carries the divisor, as MTF} 440 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3200 0 0 {name=MTE L=0.5 W=40 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 3170 0 1 {name=l294 lab=TG3}
+C {devices/lab_pin.sym} 780 3200 0 0 {name=l295 lab=TG3}
+C {devices/lab_pin.sym} 820 3230 0 1 {name=l296 lab=TS2}
+C {devices/lab_pin.sym} 820 3200 0 1 {name=l297 lab=VSS}
+T {matches MTA} 840 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3200 0 0 {name=MTG3PD L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 3170 0 1 {name=l298 lab=TG3}
+C {devices/lab_pin.sym} 1180 3200 0 0 {name=l299 lab=ENB}
+C {devices/lab_pin.sym} 1220 3230 0 1 {name=l300 lab=VSS}
+C {devices/lab_pin.sym} 1220 3200 0 1 {name=l301 lab=VSS}
+T {TG3 to VSS when disabled} 1240 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3200 0 0 {name=CTB W=11 L=11 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 1600 3170 0 1 {name=l302 lab=TDB}
+C {devices/lab_pin.sym} 1600 3230 0 1 {name=l303 lab=VSS}
+T {about 0.25 pF, the dominant pole of the MTF loop, which rings without it once kicked. More slows the start from every node at VSS} 1640 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3200 0 0 {name=CTD W=11 L=11 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 2000 3170 0 1 {name=l304 lab=TDD}
+C {devices/lab_pin.sym} 2000 3230 0 1 {name=l305 lab=VSS}
+T {matches CTB, for the MTF2 loop} 2040 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 3200 0 0 {name=MTQN L=4 W=1.75 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 3170 0 1 {name=l306 lab=TQC}
+C {devices/lab_pin.sym} 2380 3200 0 0 {name=l307 lab=PTN}
+C {devices/lab_pin.sym} 2420 3230 0 1 {name=l308 lab=VSS}
+C {devices/lab_pin.sym} 2420 3200 0 1 {name=l309 lab=VSS}
+T {one PTAT unit into PTQ, so the copies below load PTN and not the core's PMOS side, which sets its start-up} 2440 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 3200 0 0 {name=MTQ L=4 W=16 nf=4 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2820 3170 0 1 {name=l310 lab=VDD}
+C {devices/lab_pin.sym} 2780 3200 0 0 {name=l311 lab=PTQ}
+C {devices/lab_pin.sym} 2820 3230 0 1 {name=l312 lab=PTQ}
+C {devices/lab_pin.sym} 2820 3200 0 1 {name=l313 lab=VDD}
+T {PTAT diode for the loop inputs and the lift} 2840 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3500 0 0 {name=MTQPU L=0.15 W=0.5 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 3470 0 1 {name=l314 lab=VDD}
+C {devices/lab_pin.sym} -20 3500 0 0 {name=l315 lab=EN}
+C {devices/lab_pin.sym} 20 3530 0 1 {name=l316 lab=PTQ}
+C {devices/lab_pin.sym} 20 3500 0 1 {name=l317 lab=VDD}
+T {PTQ to VDD when disabled} 40 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3500 0 0 {name=MTP1X L=4.2 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 3470 0 1 {name=l318 lab=SX0}
+C {devices/lab_pin.sym} 380 3500 0 0 {name=l319 lab=PTQ}
+C {devices/lab_pin.sym} 420 3530 0 1 {name=l320 lab=TG1}
+C {devices/lab_pin.sym} 420 3500 0 1 {name=l321 lab=VDD}
+T {TRIM0 adds a fifth to the MTA current, so that code k scales the unit current by 1.2 to the power k} 440 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3500 0 0 {name=MTP2X L=4 W=1.52 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 3470 0 1 {name=l326 lab=SX1}
+C {devices/lab_pin.sym} 1180 3500 0 0 {name=l327 lab=PTQ}
+C {devices/lab_pin.sym} 1220 3530 0 1 {name=l328 lab=TG2}
+C {devices/lab_pin.sym} 1220 3500 0 1 {name=l329 lab=VDD}
+T {TRIM1 adds 0.44 to the MTC current, 1.2 squared} 1240 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3500 0 0 {name=MTMX L=1 W=12 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 3470 0 1 {name=l334 lab=SX2}
+C {devices/lab_pin.sym} 1980 3500 0 0 {name=l335 lab=PTL}
+C {devices/lab_pin.sym} 2020 3530 0 1 {name=l336 lab=TLN}
+C {devices/lab_pin.sym} 2020 3500 0 1 {name=l337 lab=VDD}
+T {TRIM2 adds 1.07 times MTM into TLN, 1.2 to the fourth. It acts on the output mirror and not in the loop, where twice the current would take MTO out of weak inversion} 2040 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 3500 0 0 {name=MTS0 L=0.15 W=2 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 3470 0 1 {name=l338 lab=VDD}
+C {devices/lab_pin.sym} 780 3500 0 0 {name=l339 lab=TRIM0B}
+C {devices/lab_pin.sym} 820 3530 0 1 {name=l340 lab=SX0}
+C {devices/lab_pin.sym} 820 3500 0 1 {name=l341 lab=VDD}
+T {TRIM0 switch, in the source so that its gate has the whole supply at ss_cold} 840 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 3500 0 0 {name=MTS1 L=0.15 W=2 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 3470 0 1 {name=l342 lab=VDD}
+C {devices/lab_pin.sym} 1580 3500 0 0 {name=l343 lab=TRIM1B}
+C {devices/lab_pin.sym} 1620 3530 0 1 {name=l344 lab=SX1}
+C {devices/lab_pin.sym} 1620 3500 0 1 {name=l345 lab=VDD}
+T {TRIM1 switch} 1640 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 3500 0 0 {name=MTS2 L=0.15 W=16 nf=2 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 3470 0 1 {name=l346 lab=VDD}
+C {devices/lab_pin.sym} 2380 3500 0 0 {name=l347 lab=TRIM2B}
+C {devices/lab_pin.sym} 2420 3530 0 1 {name=l348 lab=SX2}
+C {devices/lab_pin.sym} 2420 3500 0 1 {name=l349 lab=VDD}
+T {TRIM2 switch, wide for the 20 uA of MTMX} 2440 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3800 0 0 {name=MIT0P L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 3770 0 1 {name=l350 lab=VDD}
+C {devices/lab_pin.sym} -20 3800 0 0 {name=l351 lab=TRIM0}
+C {devices/lab_pin.sym} 20 3830 0 1 {name=l352 lab=TRIM0B}
+C {devices/lab_pin.sym} 20 3800 0 1 {name=l353 lab=VDD}
+T {TRIM0 inverter} 40 3740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3800 0 0 {name=MIT0N L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 3770 0 1 {name=l354 lab=TRIM0B}
+C {devices/lab_pin.sym} 380 3800 0 0 {name=l355 lab=TRIM0}
+C {devices/lab_pin.sym} 420 3830 0 1 {name=l356 lab=VSS}
+C {devices/lab_pin.sym} 420 3800 0 1 {name=l357 lab=VSS}
+T {TRIM0 inverter} 440 3740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 3800 0 0 {name=MIT1P L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 3770 0 1 {name=l358 lab=VDD}
+C {devices/lab_pin.sym} 780 3800 0 0 {name=l359 lab=TRIM1}
+C {devices/lab_pin.sym} 820 3830 0 1 {name=l360 lab=TRIM1B}
+C {devices/lab_pin.sym} 820 3800 0 1 {name=l361 lab=VDD}
+T {TRIM1 inverter} 840 3740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3800 0 0 {name=MIT1N L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 3770 0 1 {name=l362 lab=TRIM1B}
+C {devices/lab_pin.sym} 1180 3800 0 0 {name=l363 lab=TRIM1}
+C {devices/lab_pin.sym} 1220 3830 0 1 {name=l364 lab=VSS}
+C {devices/lab_pin.sym} 1220 3800 0 1 {name=l365 lab=VSS}
+T {TRIM1 inverter} 1240 3740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 3800 0 0 {name=MIT2P L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 3770 0 1 {name=l366 lab=VDD}
+C {devices/lab_pin.sym} 1580 3800 0 0 {name=l367 lab=TRIM2}
+C {devices/lab_pin.sym} 1620 3830 0 1 {name=l368 lab=TRIM2B}
+C {devices/lab_pin.sym} 1620 3800 0 1 {name=l369 lab=VDD}
+T {TRIM2 inverter} 1640 3740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3800 0 0 {name=MIT2N L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 3770 0 1 {name=l370 lab=TRIM2B}
+C {devices/lab_pin.sym} 1980 3800 0 0 {name=l371 lab=TRIM2}
+C {devices/lab_pin.sym} 2020 3830 0 1 {name=l372 lab=VSS}
+C {devices/lab_pin.sym} 2020 3800 0 1 {name=l373 lab=VSS}
+T {TRIM2 inverter} 2040 3740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 3800 0 0 {name=MTOC L=0.5 W=20 nf=2 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 3770 0 1 {name=l381 lab=PTL}
+C {devices/lab_pin.sym} 2380 3800 0 0 {name=l382 lab=PTN}
+C {devices/lab_pin.sym} 2420 3830 0 1 {name=l383 lab=TOC}
+C {devices/lab_pin.sym} 2420 3800 0 1 {name=l384 lab=VSS}
+T {cascode: at L 0.5, MTO would otherwise follow PTL, and so the supply, through DIBL} 2440 3740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 4100 0 0 {name=MTQNC L=0.5 W=40 nf=4 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 4070 0 1 {name=l393 lab=PTQ}
+C {devices/lab_pin.sym} 380 4100 0 0 {name=l394 lab=PTN}
+C {devices/lab_pin.sym} 420 4130 0 1 {name=l395 lab=TQC}
+C {devices/lab_pin.sym} 420 4100 0 1 {name=l396 lab=VSS}
+T {cascode of MTQN, so that PTQ does not follow the supply; wide so that MTQN keeps 0.3 V at ss_cold} 440 4040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 4100 0 0 {name=R0 W=0.35 L=27 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 4070 0 1 {name=l397 lab=SVX}
+C {devices/lab_pin.sym} 800 4130 0 1 {name=l398 lab=SVB}
+C {devices/lab_pin.sym} 780 4100 0 0 {name=l399 lab=VSS}
+T {about 28 kohm, lifted by MTPX and the sense current} 840 4040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 4100 0 0 {name=MTPX L=1 W=16 nf=4 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 4070 0 1 {name=l400 lab=VDD}
+C {devices/lab_pin.sym} 1180 4100 0 0 {name=l401 lab=PTQ}
+C {devices/lab_pin.sym} 1220 4130 0 1 {name=l402 lab=SVX}
+C {devices/lab_pin.sym} 1220 4100 0 1 {name=l403 lab=VDD}
+T {about 32 uA into R0. The sense reference is the diode's VSG plus a PTAT drop, so its current rises with the supply about as steeply at 85 C as at -40 C, although the VSG falls with temperature} 1240 4040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 4100 0 0 {name=MTK1 L=0.5 W=2 nf=1 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 4070 0 1 {name=l404 lab=VDD}
+C {devices/lab_pin.sym} 1580 4100 0 0 {name=l405 lab=TG2}
+C {devices/lab_pin.sym} 1620 4130 0 1 {name=l406 lab=TDB}
+C {devices/lab_pin.sym} 1620 4100 0 1 {name=l407 lab=VSS}
+T {start-up: from every node at VSS, TS1 and TG2 float up while MTF is still off and CTB charges from the small divisor. This follower then lifts TDB. In operation its gate sits below TDB and it is off} 1640 4040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 4100 0 0 {name=MTK2 L=0.5 W=2 nf=1 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 4070 0 1 {name=l408 lab=VDD}
+C {devices/lab_pin.sym} 1980 4100 0 0 {name=l409 lab=TG3}
+C {devices/lab_pin.sym} 2020 4130 0 1 {name=l410 lab=TDD}
+C {devices/lab_pin.sym} 2020 4100 0 1 {name=l411 lab=VSS}
+T {the same for TDD, from TG3} 2040 4040 0 0 0.2 0.2 {}
