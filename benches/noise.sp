@@ -16,15 +16,16 @@ meas tran lolow min v(qpl) from=30n to=40n
 alter vqp dc=$&lohigh
 alter vqn dc=$&lolow
 
-noise v(ifp,ifn) vin lin 1 1.01g 1.01g
+noise v(xdut.op,xdut.on) vin lin 1 1.01g 1.01g
 set onplot = $curplot
 alter vdsen dc=0
-noise v(ifp,ifn) vin lin 1 1.01g 1.01g
-* The penalty is the ratio of the input-referred noise voltages, aux on over
-* off, with the source's 100 ohm and the kit's poly resistors noisy. That
-* counts R_lag too, whose noise reaches both pairs through the coupling and
-* the pin. The aux pair adds gain as well as noise, so the figure can be
-* negative.
+noise v(xdut.op,xdut.on) vin lin 1 1.01g 1.01g
+* The estimate is read at OP/ON, ahead of the IF buffer: at 1.01 GHz the
+* OP/ON pole attenuates the RF-frequency signal and every source ahead of
+* the buffer by more than 20 dB against the 10 MHz IF, so read after the buffer
+* its own noise would count that much too heavily. The penalty is the ratio
+* of the input-referred noise voltages, aux on over off, with the source's
+* 100 ohm and the kit's poly resistors noisy.
 let penalty = 20*log10({$onplot}.inoise_spectrum/inoise_spectrum)
 let output_ratio = 20*log10({$onplot}.onoise_spectrum/onoise_spectrum)
 let gain_ratio = output_ratio - penalty
