@@ -90,7 +90,7 @@ gsweep: netlists layout merged
 DS_RUN := build/signoff/budlin.sim.ds/spec/ds
 DS_AGREE_DB ?= 0.5
 
-ds-fine: netlists layout merged
+ds-fine: netlists layout merged $(MODEL)
 	-BUDLIN_ENDS=0 signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot -j $(DS_JOBS)
 	rm -rf build/ds-normal && cp -r $(DS_RUN) build/ds-normal
 	-BUDLIN_ENDS=0 BUDLIN_STEP_SCALE=0.5 signoff sim $(CONFIG) ds --corner tt,ss_cold,ff_hot -j $(DS_JOBS)
@@ -139,7 +139,7 @@ DS_JOBS ?= 4
 .PHONY: ds-mismatch
 # signoff sim exits non-zero on the missed ds rows, so the steps after it
 # check that every run printed its figures.
-ds-mismatch: netlists layout merged
+ds-mismatch: netlists layout merged $(MODEL)
 	-BUDLIN_ENDS=0 signoff sim $(CONFIG) ds --corner tt -j $(DS_JOBS)
 	rm -rf build/ds-nominal && cp -r $(DS_RUN) build/ds-nominal
 	code=$$(sed -n 's/^code = \([0-7]\)$$/\1/p' build/ds-nominal/tt/command.log); \
