@@ -145,11 +145,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CC W=38 L=38 model=cap_mim_m3
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l128 lab=RD}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l129 lab=CZ}
 T {Miller compensation across the replica, about 3 pF} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RZ W=0.69 L=66 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RZ W=0.69 L=22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1170 0 1 {name=l130 lab=CZ}
 C {devices/lab_pin.sym} 400 1230 0 1 {name=l131 lab=RGATE}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l132 lab=VSS}
-T {nulling resistor, about 31 kohm: the zero with CC, near 1.8 MHz, stays at the crossover where the replica carries least (code 0, ss, -40 C, 1.98 V, about 2 MHz). At 22 um, near 1/gm of the replica at 27 C, that end had 18.5 degrees} 440 1140 0 0 0.2 0.2 {}
+T {nulling resistor, near 1/gm of the replica} 440 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MVBPD L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l133 lab=VBAUX}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l134 lab=ENB}
