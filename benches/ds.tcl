@@ -7,14 +7,7 @@ source [file join [file dirname [info script]] twotone.tcl]
 # a part on the g3 axis, so two two-tone runs at 27 C and 1.8 V (aux off and
 # on at the search's code) fit the whole mixer's IM3 and pick the code.
 # BUDLIN_TRIM_FIT=0 keeps the static choice.
-set fitting 1
-if {[info exists env(BUDLIN_TRIM_FIT)]} {
-    switch -- $env(BUDLIN_TRIM_FIT) {
-        0 { set fitting 0 }
-        1 {}
-        default { fail "BUDLIN_TRIM_FIT is 0 or 1, not '$env(BUDLIN_TRIM_FIT)'" }
-    }
-}
+set fitting [env_switch BUDLIN_TRIM_FIT 1]
 # BUDLIN_CODE holds a code chosen before, as a mismatch sample must (the code
 # is chosen per process corner, not per die), and then no search is run.
 set held ""
@@ -28,14 +21,7 @@ if {[info exists env(BUDLIN_CODE)] && $env(BUDLIN_CODE) ne ""} {
 # that is the corner's own is the corner's run. The aux-off runs start at
 # once and the aux-on runs as soon as the code is known. BUDLIN_ENDS=0 leaves
 # the ends out, for the design targets that repeat ds many times.
-set ending 1
-if {[info exists env(BUDLIN_ENDS)]} {
-    switch -- $env(BUDLIN_ENDS) {
-        0 { set ending 0 }
-        1 {}
-        default { fail "BUDLIN_ENDS is 0 or 1, not '$env(BUDLIN_ENDS)'" }
-    }
-}
+set ending [env_switch BUDLIN_ENDS 1]
 set ends {}
 if {$ending} {
     foreach {temp heat} {-40 cold 85 hot} {

@@ -7,14 +7,7 @@ source [file join [file dirname [info script]] modelfit.tcl]
 # The model's two-tone check at tt rides on the ds bench's own transistor
 # runs there. BUDLIN_MODEL_IIP3=1 runs it here at any corner, with the aux
 # step fitted at the corner away from 27 C and 1.8 V, for the long sweeps.
-set linearity 0
-if {[info exists env(BUDLIN_MODEL_IIP3)]} {
-    switch -- $env(BUDLIN_MODEL_IIP3) {
-        0 {}
-        1 { set linearity 1 }
-        default { fail "BUDLIN_MODEL_IIP3 is 0 or 1, not '$env(BUDLIN_MODEL_IIP3)'" }
-    }
-}
+set linearity [env_switch BUDLIN_MODEL_IIP3 0]
 
 model_blocks [expr {$linearity ? {0 1 2 3 4 5 6 7} : [list $gain_code]}]
 if {$linearity} { set outcome [trim_twotones 1 "" 1] }

@@ -37,6 +37,16 @@ proc fail {message} {
 }
 set launched {}
 
+# A switch of the environment, 0 or 1, or its default where it is not set
+proc env_switch {name default} {
+    global env
+    if {![info exists env($name)]} { return $default }
+    switch -- $env($name) {
+        0 - 1 { return $env($name) }
+        default { fail "$name is 0 or 1, not '$env($name)'" }
+    }
+}
+
 # Runs one deck in the run folder (or the one given) and returns its log,
 # refusing any run that ngspice flagged.
 proc simulate {name deck {folder ""}} {
