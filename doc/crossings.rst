@@ -15,11 +15,12 @@ section "Operating point". The aux pair's drain, the aux quad, its sinks and
 its PMOS return have no rule of their own there, so each is held to the rule
 of its counterpart on the main path.
 
-The run below is ``make crossings CROSSING_JOBS=2`` of 2026-12-25 on a copy
-of commit 05e53ea (the aux quad, circuits as in 9aa2879, with the gm, aux,
-quad and aux quad extracted), 3332 s of wall time for the eight benches
-beside other runs. The tables are the output of ``meas.crossings`` for that
-run, as the target writes it to ``build/crossings/crossings.rst``.
+The run below is ``make crossings CROSSING_JOBS=4`` of 2026-12-25 on a copy
+of commit d18be53 (the translinear trim, with the gm, aux, quad and aux
+quad extracted; the circuits of commit ca74e16), 2627 s of wall time for
+the eight benches beside other runs. The tables are the output of
+``meas.crossings`` for that run, as the target writes it to
+``build/crossings/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -73,68 +74,68 @@ run, as the target writes it to ``build/crossings/crossings.rst``.
      - tt_hot
    * - ``conv.gain_db`` (gain)
      - at least 8 dB
-     - 10.43 met
-     - 9.345 met
-     - 6.964 missed
-     - 9.691 met
-     - 10.91 met
-     - 9.222 met
+     - 10.39 met
+     - 9.984 met
+     - 7.732 missed
+     - 9.264 met
+     - 10.44 met
+     - 9.516 met
    * - ``wake.wake_us`` (wake)
      - at most 2 us
      - 0.95 met
      - 0.9 met
-     - 0.45 met
+     - 0.6 met
      - 0.45 met
      - 0.55 met
-     - 0.45 met
+     - 0.55 met
    * - ``pd.ipd_ua`` (pd_current)
      - at most 2 uA
-     - 0.0001142 met
-     - 0.0001113 met
-     - 0.1705 met
-     - 0.3009 met
-     - 0.0001725 met
-     - 0.05702 met
+     - 0.0001347 met
+     - 0.0001319 met
+     - 0.1977 met
+     - 0.3544 met
+     - 0.000198 met
+     - 0.06384 met
    * - ``conv.power_mw`` (power)
      - at most 22 mW (binding at tt only)
-     - 17.19 met
-     - 17.11 met
-     - 18.34 met
-     - 24.81 missed
-     - 20.25 met
-     - 21.68 met
+     - 17.27 met
+     - 17.45 met
+     - 19.06 met
+     - 24.72 missed
+     - 20.19 met
+     - 21.97 met
    * - ``loop.phase_margin_deg`` (replica_pm)
      - at least 45 deg
-     - 86.77 met
-     - 87.69 met
-     - 84.75 met
-     - 86.16 met
-     - 89.55 met
-     - 88.98 met
+     - 71.82 met
+     - 96.44 met
+     - 115.3 met
+     - 35.21 missed
+     - 41.17 missed
+     - 90.59 met
    * - ``latch.wake_us`` (latch_release)
      - at most 4 us
      - 0.7 met
      - 0.65 met
-     - 0.65 met
-     - 0.55 met
-     - 0.45 met
+     - 0.35 met
      - 0.5 met
+     - 0.45 met
+     - 0.4 met
    * - ``cmloop.phase_margin_deg`` (cmloop_pm)
      - at least 45 deg
      - 57.55 met
-     - 61.74 met
-     - 63.22 met
+     - 60.84 met
+     - 61.14 met
      - 53.45 met
      - 55.73 met
      - 56.71 met
    * - ``cmstart.op_error_mv`` (cm_start)
      - at most 10 mV
-     - 1.488 met
-     - 1.44 met
-     - 0.8777 met
-     - 1.494 met
-     - 1.083 met
-     - 1.291 met
+     - 1.493 met
+     - 1.416 met
+     - 1.124 met
+     - 1.495 met
+     - 1.082 met
+     - 1.299 met
    * - ``conv.gain_db, dsen=0`` (gain_dsen_low)
      - at least 8 dB
      - 10.79 met
@@ -145,109 +146,122 @@ run, as the target writes it to ``build/crossings/crossings.rst``.
      - 9.814 met
    * - ``margin.m_main_vds`` (main drain)
      - at least 0.1 V
-     - 0.1454 met
-     - 0.1042 met
-     - 0.1076 met
-     - 0.277 met
-     - 0.1835 met
-     - 0.1867 met
+     - 0.1455 met
+     - 0.1031 met
+     - 0.1031 met
+     - 0.2788 met
+     - 0.1848 met
+     - 0.1861 met
    * - ``margin.m_quad`` (quad)
      - at least 0.05 V
-     - 0.1819 met
-     - 0.279 met
-     - 0.2806 met
-     - 0.3163 met
-     - 0.3197 met
-     - 0.2397 met
+     - 0.185 met
+     - 0.2543 met
+     - 0.2383 met
+     - 0.3338 met
+     - 0.342 met
+     - 0.2288 met
    * - ``margin.m_inject`` (injection)
      - at least 0.1 V
-     - 0.194 met
-     - 0.2466 met
-     - 0.2358 met
-     - 0.1738 met
-     - 0.1998 met
-     - 0.1923 met
+     - 0.1974 met
+     - 0.2188 met
+     - 0.1857 met
+     - 0.1934 met
+     - 0.2243 met
+     - 0.1798 met
    * - ``margin.m_sink`` (sink)
      - at least 0.05 V
-     - 0.3407 met
-     - 0.3855 met
-     - 0.541 met
-     - 0.7314 met
-     - 0.5182 met
-     - 0.5543 met
+     - 0.3434 met
+     - 0.3642 met
+     - 0.5065 met
+     - 0.7461 met
+     - 0.5375 met
+     - 0.5452 met
    * - ``margin.m_aux_vds`` (aux drain)
      - at least 0.1 V
-     - 0.2392 met
-     - 0.1962 met
-     - 0.2032 met
-     - 0.3782 met
-     - 0.2751 met
-     - 0.2904 met
+     - 0.2398 met
+     - 0.1908 met
+     - 0.1872 met
+     - 0.3838 met
+     - 0.2801 met
+     - 0.2873 met
    * - ``margin.m_auxquad`` (aux quad)
      - at least 0.05 V
-     - 0.1891 met
-     - 0.2858 met
-     - 0.2875 met
-     - 0.3232 met
-     - 0.3261 met
-     - 0.2477 met
+     - 0.1923 met
+     - 0.2605 met
+     - 0.2435 met
+     - 0.3412 met
+     - 0.3488 met
+     - 0.2364 met
    * - ``margin.m_auxsink`` (aux sink)
      - at least 0.05 V
-     - 0.1856 met
-     - 0.1426 met
-     - 0.1306 met
-     - 0.2987 met
-     - 0.2198 met
-     - 0.2125 met
+     - 0.1862 met
+     - 0.1372 met
+     - 0.1145 met
+     - 0.3043 met
+     - 0.2248 met
+     - 0.2095 met
    * - ``margin.m_auxsource`` (aux return)
      - at least 0.1 V
-     - 0.1539 met
-     - 0.198 met
-     - 0.1767 met
-     - 0.1258 met
-     - 0.1565 met
-     - 0.1404 met
+     - 0.157 met
+     - 0.1736 met
+     - 0.1358 met
+     - 0.143 met
+     - 0.1784 met
+     - 0.1296 met
    * - ``margin.m_ota_cm`` (OTA range)
      - at least 0.1 V
-     - 0.3527 met
-     - 0.3151 met
-     - 0.02902 missed
-     - 0.2517 met
-     - 0.3231 met
-     - 0.2327 met
+     - 0.4022 met
+     - 0.3326 met
+     - 0.131 met
+     - 0.3381 met
+     - 0.3888 met
+     - 0.3219 met
    * - ``margin.m_rf_ratio`` (RF share)
      - at most 0.4 (magnitude)
-     - 0.3035 met
-     - 0.2924 met
-     - 0.2301 met
-     - 0.2345 met
-     - 0.3039 met
-     - 0.2511 met
+     - 0.3036 met
+     - 0.2912 met
+     - 0.2244 met
+     - 0.236 met
+     - 0.3051 met
+     - 0.2506 met
 
 Misses
 ------
 
-Four figures are marked missed. Three of them bind.
+Five figures are marked missed. Four of them bind.
 
-The gain at ff_hot_lowv (ff, 85 C, 1.62 V, fast passives) is 6.96 dB with
-the aux pair on and 6.89 dB with DSEN low, against 8 dB. On the
-phase-aligned design it was 8.13 and 6.47 dB. The aux quad costs gain with
-DSEN high, because its conducting pair shunts OP and ON while the LO
-crosses and its gates load the limiter, and the binding ff_hot corner at
-1.98 V keeps only 8.33 dB. Three attempts on the earlier design and the
-reason that none can go far at 1.62 V are in Design failures, "Gain with
-DSEN low at 1.62 V, fast process, 85 C", and the row stays on the pending
-list.
+The gain at ff_hot_lowv (ff, 85 C, 1.62 V, fast passives) is 7.73 dB with
+the aux pair on and 6.89 dB with DSEN low, against 8 dB. On the aux-quad
+design before the translinear trim it was 6.96 and 6.89 dB, and on the
+phase-aligned design 8.13 and 6.47 dB. Three attempts on the earlier
+design and the reason that none can go far at 1.62 V are in Design
+failures, "Gain with DSEN low at 1.62 V, fast process, 85 C", and the row
+stays on the pending list.
 
-The replica OTA's input range at ff_hot_lowv is 0.029 V against 0.10 V. The
-low-threshold input pair that gives the OTA its top range with SPA above SP
-leaves little room below at the fast process, 85 C and the low supply,
-where the mirror loads' VGS and the pair's threshold are both small. The
-replica loop still has 84.8 degrees there and the latch release reads
-0.65 us, so the loop works, but the rule is not met, and the case stands on
-the pending list.
+The replica loop's phase margin is 35.2 degrees at ff_hot_highrc (ff,
+85 C, 1.98 V, slow passives) and 41.2 degrees at tt_cold, both at code 0,
+against the 45 degrees that ``replica_pm`` holds at the three corners. The
+translinear trim unit falls with the supply and in the cold, and with the
+slow passives' higher resistance, so code 0 there leaves the replica
+little transconductance and the crossover falls under the zero of the
+compensation. A longer nulling resistor that lifts both crossings over
+45 degrees raises the two-tone runs' floor (Design failures, "Replica loop
+at 18.5 degrees at the ends of the trim range"), and the case stands on
+the pending list with the supply and temperature ends.
 
-The supply power of 24.81 mW at ff_hot_highrc (ff, 85 C, 1.98 V, slow
-passives) is over 22 mW, but the specification binds the power at tt only.
-The binding ff_hot corner, at the same process, temperature and supply,
-draws 24.8 mW too, and tt draws 21.1 mW (conv).
+The replica OTA's input range at ff_hot_lowv is 0.131 V, over the 0.10 V
+rule, since the wider mirror loads of the translinear trim design lowered
+their VGS; on the earlier circuits it was 0.029 V. The loop bench breaks
+the loop at RGATE alone, so its 115.3 degrees there say nothing of whether
+VBAUX is regulated through the path from the aux pair's gates, SPA/SNA and
+the OTA's sensing input. On the earlier circuits that path was not
+regulated: with the LO running the replica drain sat 174 mV (code 0) and
+104 mV (code 7) below the sensed SPA/SNA level. An operating point of the
+macro under the LO at ff, 85 C, 1.62 V on the working tree before commit
+d18be53 (a scratch run, not kept) put the replica drain within 12 mV of
+that level at both codes, so the replica loop now holds the replica drain
+at the SPA/SNA level there. The latch release reads 0.35 us.
+
+The supply power of 24.72 mW at ff_hot_highrc is over 22 mW, but the
+specification binds the power at tt only. tt draws 21.15 mW (CI run named
+in the overview's "Results").

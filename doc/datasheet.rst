@@ -8,7 +8,11 @@ inversion, where their g3 is negative, and a weak-inversion auxiliary pair
 beside them supplies a positive g3 that cancels part of it (derivative
 superposition). The auxiliary pair's current is commutated by a switching
 quad of its own. The auxiliary bias comes from a replica loop with a 3-bit
-static trim, chosen once per process corner at 27 C and 1.8 V.
+static trim, chosen once per process corner at 27 C and 1.8 V and held over
+supply and temperature. Its unit current, the PTAT reference cubed over a
+supply-sense current, rises about as the cube of temperature and at the
+low supply, which holds the aux pair's step against the aux-off IM3; each
+code multiplies it by 1.2.
 
 Block diagram
 -------------
@@ -30,7 +34,9 @@ loop sets the injection gates against a reference 0.70 of an NMOS diode's
 VGS below VDD, taken from matched res_high_po, so the drop holds over the
 sheet, the supply and temperature. The limiter's LO high level follows the
 SP/SN target plus the gate-source voltage of a quad-density replica, so SP/SN
-hold their level over supply and temperature. A 0.2 pF capacitor on each of
+follow their target over process and temperature; they still rise about
+60 mV from 1.62 to 1.98 V at tt (operating points on copies of commit
+3bcbe38). A 0.2 pF capacitor on each of
 SP and SN sets the main quad's source pole near the aux quad's, so that the
 aux pair's IM3 step stays in opposition to the rest of the mixer's IM3 at
 every corner. With DSEN low the aux quad's sinks and PMOS return are off and
@@ -91,13 +97,16 @@ Operating conditions
    * - Reference
      - 50 uA into IREF
    * - Trim
-     - the code of the process corner (4 at tt, 5 at ss and 1 at ff in the results below)
+     - the code of the process corner (5 at tt, 6 at ss and 2 at ff in the results below), held over supply and temperature
 
 Gain is the differential IF voltage into the load over the differential
 voltage at the RF pins, and input power is available power. Supply current is
 the current into VDD plus the current into IREF. The binding corners are tt
 (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, slow passives) and ff_hot (ff,
-85 C, 1.98 V, fast passives).
+85 C, 1.98 V, fast passives). The two-tone improvement is also run at the
+other ends of each process, -40 and 85 C at 1.62 and 1.98 V with the
+passives of the process's corner, holding the code chosen at 27 C and
+1.8 V; at ff, 85 C, 1.62 V it misses 6 dB (below).
 
 Results
 -------
@@ -110,34 +119,41 @@ compare the Verilog-A model with those transistors at the same corner.
 
 .. include:: datasheet_results.rst
 
-The IIP3 improvement is met at every corner: 13.71 dB at tt (code 4), which
-also meets the 10 dB stretch, 8.75 dB at ss_cold (code 5) and 6.59 dB at
-ff_hot (code 1), with the aux pair's step within 3.6 degrees of opposition
-to the aux-off IM3 at every corner (Linearity records, "Source-node phase
-with the aux quad"). At ss_cold and ff_hot the figure is set by the step's
-size at the corner's temperature, which the PTAT trim current holds only in
-part (Design failures, "IIP3 improvement at ff_hot on the aux-quad design").
-The noise penalty is a .noise estimate with both switching quads frozen, as
-ngspice has no periodic noise analysis, and its negative sign means that the
-aux pair adds gain as well as noise.
+The IIP3 improvement is met at the three corners: 12.67 dB at tt (code 5),
+which also meets the 10 dB stretch, 13.77 dB at ss_cold (code 6) and
+9.36 dB at ff_hot (code 2). With the code of 27 C and 1.8 V held at the
+other supply and temperature ends of each process it is 6.66 dB or more
+everywhere but at ff, 85 C, 1.62 V, where the row fails: 5.03 dB, with the
+aux step 13 degrees from opposition to the aux-off IM3 and m at 0.76. The
+row stands on the pending list with that figure after three recorded
+attempts (Design failures, "IIP3 improvement at the supply and temperature
+ends"). The figures are those of the CI run named in the results table,
+extracted core. The noise penalty is a .noise estimate at code 4 with both
+switching quads frozen, as ngspice has no periodic noise analysis, read at
+OP/ON ahead of the IF buffer; it is 1.39, 1.63 and 0.63 dB at tt, ss_cold
+and ff_hot against the 1 dB stretch.
 
-Over ten fixed mismatch seeds at tt with the code held at 4, the IIP3 spans
-14.30 to 19.59 dBm (mean 15.78, sigma 1.47) and the improvement 8.54 to
-14.35 dB (mean 10.29, sigma 1.61), so every sample keeps 6 dB and six of
-the ten keep the 10 dB stretch (the steps of ``make ds-mismatch`` on a copy
-of commit a5dadb5, extracted core). A run at half the step moves the ff_hot
-figures by at most 0.020 dB (commit 674a32f, extracted core).
+Over ten fixed mismatch seeds at tt with the code held at 5, nine samples
+give an IIP3 of 11.35 to 16.76 dBm (mean 13.32) and an improvement of 5.94
+to 11.38 dB (mean 7.75, sigma 1.99); two of them fall under 6 dB, and the
+tenth was refused by the two-tone floor check (the steps of ``make
+ds-mismatch`` on a copy of commit cc409bd, with the circuits described
+here, extracted core). The miss stands on the pending list. The half-step check
+was last run on the aux-quad design before the translinear trim, where it
+moved the ff_hot figures by at most 0.020 dB (commit 674a32f, extracted
+core).
 
 Crossings
 ^^^^^^^^^
 
 Each block's shortest bench was also run at six crossings of the supply,
 temperature and passive ranges (``make crossings`` on a copy of commit
-05e53ea, extracted core; Crossings). Everything holds there except, at ff,
-85 C and 1.62 V with fast passives, the gain (6.96 dB with the aux pair on,
-6.89 dB with DSEN low) and the replica OTA's input range (0.029 V against
-0.10 V), which stand on the pending list. The power at ff, 85 C and 1.98 V
-(24.81 mW) is over 22 mW, which the specification holds at tt only.
+d18be53, extracted core; Crossings). Everything holds there except the
+gain at ff, 85 C and 1.62 V with fast passives (7.73 dB with the aux pair
+on, 6.89 dB with DSEN low) and the replica loop's phase margin at code 0
+at ff, 85 C, 1.98 V with slow passives (35.2 degrees) and at tt, -40 C
+(41.2 degrees), which stand on the pending list. The power at ff, 85 C and
+1.98 V (24.72 mW) is over 22 mW, which the specification holds at tt only.
 
 Linearity against trim code
 ---------------------------
@@ -193,7 +209,7 @@ Wake-up
 
 After PD is released the supply current settles within 2 % and the IF tone
 within 1 dB of their final values in 0.45 us at tt, 1.0 us at ss_cold, the
-worst corner, and 0.4 us at ff_hot (CI run of commit 0f22419, extracted
+worst corner, and 0.4 us at ff_hot (CI run of commit ca74e16, extracted
 core). The plot is of the phase-aligned design before the aux quad: the
 supply current and the IF output of the ``wake`` bench at tt, commit
 ad86d94 (circuits as in e1fd4f1), extracted core.
@@ -247,19 +263,20 @@ cells' own configurations.
      - 831.2
      - drawn
    * - the nine other cells
-     - 35507
+     - 37169
      - estimate, device bodies only
    * - total
-     - 38658
+     - 40320
      - drawn plus estimate
 
 The estimate for the cells that are not drawn sums the device bodies from
 their netlists (``doc/area.py``): each transistor's gate area with its
 contacted diffusion, each res_high_po body and each MIM plate. It leaves out
 wiring, spacing and guard rings, so the real area will be larger. The input
-network (its MIM coupling capacitors and gate-bias resistors) makes up 43 %
-of it. The figures are ``python3 doc/area.py`` on the netlists of commit
-4068e62. The areas of budlin_gm and budlin_quad come from the CI run of
+network (its MIM coupling capacitors and gate-bias resistors) makes up 41 %
+of it, and the auxiliary bias with its translinear trim unit 14 %. The
+figures are ``python3 doc/area.py`` on the netlists of commit d18be53. The
+areas of budlin_gm and budlin_quad come from the CI run of
 commit 5db268d, and those of budlin_aux and budlin_auxquad from the runs of
 their own configurations on commit 4068e62.
 
@@ -271,10 +288,9 @@ their own configurations on commit 4068e62.
 Power
 -----
 
-The macro takes 21.1 mW at tt while converting (VDD and IREF, conv bench),
-within the 22 mW of the specification, and 0.30 uA or less in power-down at
-every corner (CI run of commit 0f22419, extracted core). With DSEN low the
-aux quad's sinks and PMOS return are off and the macro takes 17.2 mW at tt
-(the conv bench's DSEN-low run in the CI run of commit a9408a3, extracted
-core). The difference, 3.9 mW, is the aux quad's 2 x 1.0 mA and the aux
-pair's own current.
+The macro takes 21.15 mW at tt while converting (VDD and IREF, conv bench),
+within the 22 mW of the specification, and 0.354 uA or less in power-down
+at every corner (CI run of commit ca74e16, extracted core). With DSEN low
+the aux quad's sinks and PMOS return are off and the macro takes 17.16 mW
+at tt (the conv bench's DSEN-low run in the same CI run). The difference,
+4.0 mW, is the aux quad's 2 x 1.0 mA and the aux pair's own current.

@@ -445,8 +445,8 @@ the pending list.
      - ``margin`` rows ``ota_top_v``, ``ota_bottom_a_v``, ``ota_bottom_b_v``
        and ``m_ota_cm`` at three corners (0.28, 0.39 and 0.15 V at tt,
        ss_cold and ff_hot); ``loop`` at codes 0 and 7 (row ``replica_pm``);
-       ``make crossings``, where ff_hot_lowv reads 0.029 V and stands on
-       the pending list
+       ``make crossings``, where ff_hot_lowv read 0.029 V before the
+       translinear trim's wider mirror loads and reads 0.131 V since
    * - 2
      - The aux quad's DC current through the injection PMOS takes the
        common-mode loop under 45 degrees
@@ -491,3 +491,32 @@ the pending list.
        time; ``cmstart`` keeps its step, because a coarser one moved its
        figure by more than its resolution
      - CI wall time on a clean clone, in the README
+
+Faults found by the project's own runs
+--------------------------------------
+
+Faults that no review of the plan named and that runs of the design showed
+later, one row each. Their causes, attempts and runs are in Design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Held 27 C code misses 6 dB at the supply and temperature ends
+     - tt, -40 C, 1.98 V: 3.62 dB, m 1.43
+     - serious
+     - Translinear trim unit, PTAT cubed over supply sense; wider OTA loads
+     - ``ds`` end rows, three corners
+   * - 2
+     - Noise estimate read after the IF buffer hid the aux quad's noise
+     - tt, code 4: -0.30 dB read at IFP/IFN, 1.30 dB at OP/ON
+     - moderate
+     - Estimate read at OP/ON
+     - ``noise``, stretch row ``nf_penalty``

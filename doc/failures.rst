@@ -125,8 +125,9 @@ Trim current that does not follow temperature
    stepping with the new cell, the 27 C level followed res_high_po (about
    -22 % at ss and +34 % at ff), and DSEN low cost about 60 uA more, so the
    cell was dropped. Holding the balance needs a share that tracks the aux
-   pair's g3 rather than its current, and the item stays on the pending
-   list.
+   pair's g3 rather than its current, which the translinear trim unit of
+   commit d18be53 gives (section "IIP3 improvement at the supply and
+   temperature ends").
    Both static nulls lie above code 7 on the drawn core (extrapolated near
    code 67 at ss and 21 at ff at 27 C), so the codes follow the two-tone
    fit, which the remainder B sets.
@@ -302,7 +303,7 @@ axis, which no trim code could cancel. That reading was wrong. Later runs
 (Linearity records, "Phase-aligned aux drive") show no fixed remainder: the
 capacitance that the layout adds on SP/SN turns the aux-off vector A one way
 and the aux step X the other, and the angle theta between X and -A sets how
-far any code can go (|A| sin theta at best). The split into a static term
+far any code can go (the magnitude of A times sin theta at best). The split into a static term
 and B put that angle into B.
 
 Three attempts were made on the revised design.
@@ -422,6 +423,32 @@ Main pair's drains held at 0.23 V in the srcnode bench
    the drain also left out the overlap (0.2 fF of intrinsic Cgd against
    45 fF in all), so the drain capacitance of the linear copy is taken from
    an .ac run of the drawn pair instead.
+
+Noise penalty read after the IF buffer
+   The noise bench read its frozen-quad .noise estimate at IFP/IFN at
+   1.01 GHz. There the OP/ON pole (the loads with their MIM capacitors)
+   attenuates the signal and every noise source ahead of the IF buffer by
+   more than 20 dB against their level at the 10 MHz IF, while the
+   buffer's own noise is not attenuated, so the buffer's noise counted that
+   much too heavily and hid the noise of the aux quad's sinks and PMOS
+   return. The CI run of commit 0f22419 read -0.30, -0.07 and -0.66 dB at
+   tt, ss_cold and ff_hot, and the negative sign was taken for gain. The
+   estimate is now read at OP/ON, ahead of the buffer (commit cc409bd).
+   Read there, the circuits of commit 3bcbe38 give 1.30 dB at tt and code 4
+   (``noise`` at tt on a copy of 3bcbe38 with the OP/ON reading), and those
+   of d18be53 1.39 dB, over the 1 dB stretch.
+
+Replica loop judged by its break at RGATE
+   At the crossing ff_hot_lowv (ff, 85 C, 1.62 V, fast passives) the
+   replica OTA was below its input range, and the records took the loop
+   bench's 84.8 degrees and the latch release there as proof that the loop
+   still worked. The loop bench breaks the loop at RGATE alone, so the path
+   from VBAUX through the aux pair's gates, SPA/SNA and the OTA's sensing
+   input stays closed, and its phase margin says nothing of whether VBAUX
+   is regulated. With the LO running the replica drain sat 100 to 170 mV
+   below the sensed SPA/SNA level there (section "IIP3 improvement at the
+   supply and temperature ends"), so it was not. A phase margin from that
+   bench is no longer read as regulation in the records.
 
 Model
 -----
@@ -623,8 +650,10 @@ IIP3 improvement at ff_hot on the aux-quad design
    PTAT core, 1.28 in place of 1.22 at 85 C, on a copy of commit 61d3856,
    with the 27 C current doubled and not yet rescaled), and subtracting a
    current taken from IREF would make the slope follow the resistor's
-   process spread. The row is met, so no attempt counts against it, and the
-   figure is kept here for the next revision of the trim reference.
+   process spread. The row was met at the three corners, so no attempt
+   counted against it. The ends of each process, which the ds bench did
+   not run then, missed it, and the translinear trim unit that followed is
+   in section "IIP3 improvement at the supply and temperature ends".
 
 Model IIP3 at the deep null of the aux-quad design
    With the aux current on its own quad the model sends it through a pole
@@ -649,3 +678,151 @@ Model IIP3 at the deep null of the aux-quad design
    ratio (``meas.model stepfix``). The ds bench at tt on a clone of commit
    71d5639 then reads the model 0.44 dB from the transistors, and the row
    is met again.
+
+IIP3 improvement at the supply and temperature ends
+---------------------------------------------------
+
+The specification holds the trim code chosen once per process at 27 C and
+1.8 V over 1.62 to 1.98 V and -40 to 85 C, and asks for the 6 dB
+improvement at every corner. Until commit 82bc035 the ds bench ran each
+process at its own corner only (tt at 27 C and 1.8 V, ss at -40 C and
+1.62 V, ff at 85 C and 1.98 V), where the drifts described below partly
+offset, and ``make crossings`` leaves the two-tone runs out. Since that
+commit ds also runs the other ends of each process with the code of 27 C
+and 1.8 V held (rows ``ds_gain_cold_low``, ``ds_gain_cold_high``,
+``ds_gain_hot_low`` and ``ds_gain_hot_high``). On the circuits of commit
+3bcbe38 it gave at tt, code 4 (``signoff sim signoff/budlin.toml ds
+--corner tt`` on commit 82bc035, gm, aux, quad and aux quad extracted; m
+and theta of the lower product from ``meas.post im3vector`` on that run's
+records):
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, code 4 held
+     - Improvement, dB
+     - m
+     - theta, deg
+   * - -40 C, 1.62 V
+     - 8.46
+     - 1.14
+     - +1.4
+   * - -40 C, 1.98 V
+     - 3.62
+     - 1.43
+     - -0.7
+   * - 85 C, 1.62 V
+     - 5.23
+     - 0.70
+     - -3.2
+   * - 85 C, 1.98 V
+     - 8.47
+     - 0.87
+     - -3.7
+
+The angle stayed within 4 degrees, so the misses were the step's size.
+Two laws set it. The whole trim current followed one PTAT reference (1.22
+times its 27 C value at 85 C and 0.80 at -40 C), while the weak-inversion
+aux pair's g3 goes as its current over (n kT/q) cubed, so the held step
+grew in the cold and fell in the heat. And the aux-off IM3 that the step
+cancels falls from 1.62 to 1.98 V, by about 2.1 dB at tt and 3.1 dB at
+ff and 85 C, while the step itself hardly moves with the supply
+(``im3vector`` holding codes at the ends, on copies of commit 3bcbe38).
+Holding one block's supply at 1.8 V while the others went from 1.62 to
+1.98 V showed where the aux-off IM3's share comes from: at tt its IIP3
+moved 1.05 dB over the supply, 0.73 dB with the bias cell held, 0.50 dB
+with the bias cell and the limiter held and 0.18 dB with the bias cell and
+the core held; the bias chain's currents rise 6 to 13 % from 1.62 to
+1.98 V (the same copies, schematic with the drawn cells extracted). So the
+step has to rise in the heat and at the low supply, about as the cube of
+temperature and by about 30 to 40 % from 1.98 to 1.62 V. At ff, 85 C and 1.62 V
+the replica OTA was also below its input range (0.029 V, ``make
+crossings`` on a copy of commit 05e53ea), and with the LO running the
+replica drain sat 174 mV (code 0) and 104 mV (code 7) below the sensed
+SPA/SNA level (a scratch operating point of the macro under the LO, not
+kept).
+
+The trim unit is now made by a two-stage weak-inversion translinear loop,
+unit = I_P cubed over (I_S I_Z), where I_P is the PTAT reference, I_S a
+supply-sense current (a low-threshold PMOS diode and res_high_po from
+VDD) and I_Z a copy of IREF. The code scales the unit by 1.2 to the power
+of the code, through switched fractions of the loop's inputs and of its
+output mirror, and the replica OTA's mirror loads are four times wider
+(commit d18be53; the law is in Linearity records, "Trim current at the
+supply and temperature ends"). Three attempts were judged at ff, 85 C and
+1.62 V, the end that stayed short, each by the ds bench at ff_hot on the
+working tree before commit d18be53 (gm, aux, quad and aux quad
+extracted):
+
+1. The translinear unit with NMOS switches in the loop's input branches:
+   4.06 dB (m 0.61, theta +3.2 degrees). The NMOS switches ran out of
+   gate drive at 1.62 V on the slow process, so the ss runs were void.
+2. PMOS source switches, which keep the whole supply on their gates:
+   4.53 dB (m 0.66, theta +5.9 degrees), with every other end of the
+   three processes at 7.0 dB or more.
+3. The supply sense lifted by a PTAT current into its resistor, and
+   cascodes on the PTAT and output copies, so that the copies hold their
+   ratio at 1.62 V: 5.03 dB (m 0.76, theta +13 degrees), with every other
+   end at 6.66 dB or more.
+
+Each attempt raised m there, but theta turned away with it, by about 67
+degrees for each unit of m between the attempts, so no code brings that
+end past about 5 dB. The aux-off IM3 there is 3.1 dB above its level at
+1.98 V, where the main pair's drain keeps only 0.105 V above its
+saturation voltage as SP sags with the supply. The best figure is
+5.03 dB (attempt 3), and ``ds_gain_hot_low`` stays on the pending list.
+The design's figures at every end are those of the CI run named in the
+overview's "Results".
+
+Replica loop at 18.5 degrees at the ends of the trim range
+   The translinear unit falls to about a third of its 27 C, 1.8 V value at
+   -40 C and 1.98 V, and at code 0 there the replica has so little
+   transconductance that the loop's crossover falls under the zero of CC
+   and the nulling resistor RZ. The loop bench at the twelve supply and
+   temperature ends of the three processes reads 18.5 degrees at ss,
+   -40 C, 1.98 V and 28.9 degrees at tt there (``signoff sim
+   signoff/budlin.toml loop --corner ss_cold,tt,ff_hot --at temp=-40,85
+   --at vdd=1.62,1.98`` on the circuits of d18be53), and ``make
+   crossings`` on d18be53 reads 35.2 degrees at ff_hot_highrc and 41.2 at
+   tt_cold, while the three corners hold 49 degrees or more. Three lengths
+   of RZ were tried against its 22 um (about 10 kohm):
+
+   1. 66 um (about 31 kohm, a zero near 1.8 MHz with CC's 2.9 pF):
+      65.2 degrees at worst over the twelve ends and 72.8 over the six
+      crossings (commit 2e420e1). Its CI run on a clean clone refused two
+      two-tone runs: the aux-on run at tt read its IM3 only 7.9 dB above
+      the half-grid floor, and the code 7 fit run of ss at 27 C only
+      2.9 dB, against 10 dB (28.8 and 21.6 dB with RZ at 22 um).
+   2. 44 um: 41.0 degrees at ss, -40 C, 1.98 V; the same two decks, rerun
+      by hand with only RZ changed, 22.4 and 10.2 dB above the floor.
+   3. 33 um: 29.2 degrees there, 47.6 at ff_hot_highrc and 54.2 at
+      tt_cold; the two decks 26.3 and 15.7 dB above the floor.
+
+   The non-periodic content that the floor measures grows with RZ when the
+   LO runs, which the loop bench, with the quads static and the loop
+   broken at RGATE alone, does not see, so a longer RZ trades a margin
+   that the bench reads for a disturbance that it does not. RZ stays at
+   22 um (commit ca74e16), whose two-tone runs pass at every end, and the
+   margin at the ends and at the two crossings stays on the pending list.
+   The best figure at the worst end is 18.5 degrees as built, 65.2 degrees
+   with the two-tone floors broken.
+
+   A copy of the loop bench that also printed the least phase margin below
+   the crossover showed that at code 7 and 85 C the phase comes within 5.4
+   degrees of -180 (ss, 1.62 V), 8.8 (ff, 1.98 V) and 17.0 (tt, 1.98 V) at
+   frequencies where the loop gain is still above 0 dB, with RZ at 22 and
+   at 66 um alike. The loop bench reads the margin at the crossover only,
+   and that dip has not been studied further.
+
+Improvement under 6 dB in two mismatch samples
+   ``make ds-mismatch`` on a copy of commit cc409bd (the circuits of
+   d18be53, gm, aux, quad and aux quad extracted) held code 5 at tt over
+   ten fixed seeds. Nine samples gave 5.94 to 11.38 dB (mean 7.75, sigma
+   1.99); samples 6 and 7 fall under 6 dB (5.96 and 5.94 dB), and sample 5
+   was refused by the floor check (IM3 7.9 dB above the half-grid floor),
+   so it has no figure. The same run on the aux-quad design before the
+   translinear trim gave 8.54 to 14.35 dB around a nominal of 13.71 dB,
+   against 12.67 dB now. The translinear unit's weak-inversion devices
+   carry their threshold mismatch into the aux current exponentially, and
+   the nominal null is shallower; the two have not been separated. The
+   miss stands on the pending list (``ds_mismatch``).

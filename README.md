@@ -1,6 +1,6 @@
 # Budlin
 
-Budlin is a linearized double-balanced downconversion mixer macro for the first IF of a superheterodyne receiver on SKY130. It converts 1.010 GHz to a 10 MHz IF against a 1.000 GHz LO at 0 dBm. The main transconductors run in strong inversion, where their g3 is negative, and a weak-inversion auxiliary pair beside them supplies a positive g3 that cancels it (derivative superposition). The auxiliary bias comes from a replica loop with a 3-bit static trim, and the whole trim current is mirrored from one PTAT reference, so the code chosen at 27 C keeps most of its meaning over temperature.
+Budlin is a linearized double-balanced downconversion mixer macro for the first IF of a superheterodyne receiver on SKY130. It converts 1.010 GHz to a 10 MHz IF against a 1.000 GHz LO at 0 dBm. The main transconductors run in strong inversion, where their g3 is negative, and a weak-inversion auxiliary pair beside them supplies a positive g3 that cancels it (derivative superposition). The auxiliary bias comes from a replica loop with a 3-bit static trim, chosen once per process at 27 C and 1.8 V. The trim current's unit comes from a weak-inversion translinear loop, the PTAT reference cubed over a supply-sense current, so it rises about as the cube of temperature, as the aux pair's current must for its weak-inversion g3 to hold, and rises at the low supply, where the aux-off IM3 grows; each code multiplies it by 1.2.
 
 The aux pair's current is commutated by a switching quad of its own (the aux quad), so its linear current never reaches the main quad's source node, where it used to add IM3 as fast as its g3 cancelled at 85 C. The aux quad's source node (SPA/SNA) is held at 1.0 mA a side by sinks that DSEN switches, and a PMOS mirror returns that current at OP/ON, so the injection PMOS and its common-mode loop see the same current with DSEN high and low. A 0.2 pF MIM capacitor on each of SP and SN sets the main quad's source pole near the aux quad's, so the aux-off IM3 and the aux pair's step turn together over process and temperature and stay within a few degrees of opposition at every corner ([Linearity records](doc/linearity.rst), "Source-node phase with the aux quad").
 
@@ -19,43 +19,48 @@ The [datasheet](doc/datasheet.rst) gives the macro's pins, conditions, results a
 
 ## Results
 
-The table below is `spec/table.md` of `.ci/run` on a clean clone of commit 0f22419 on 2026-12-25 with an empty HOME, which ended SIGNOFF PASS for the macro, with every row met and both planted circuit faults caught. In every row the main pair, the aux pair, the quad and the aux quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The model rows compare the Verilog-A model with those transistors at the same corner, its IIP3 in the ds bench's run at tt. The noise penalty is a .noise estimate with both switching quads frozen. The gain rows are taken at code 4, and the ds rows at the code that the trim fit chose at 27 C and 1.8 V for each process corner. The four drawn cells' own configurations ended SIGNOFF PASS in the same run, and the layout fault was caught. The commits after 0f22419 change the records, the docs and the project's own rows of the pending list only.
+The table below is `spec/table.md` of `.ci/run` on a clean clone of commit ca74e16 on 2026-12-26 with an empty HOME. The macro's spec check ended OPEN: every row is met at its corners except `ds_gain_hot_low`, the improvement at ff, 85 C, 1.62 V with the code of 27 C and 1.8 V held, which stands on the pending list with its best figure after three recorded attempts. Both planted circuit faults were caught, and the four drawn cells' own configurations ended SIGNOFF PASS in the same run, with the layout fault caught. In every row the main pair, the aux pair, the quad and the aux quad are simulated from their extraction (capacitance only, fingers merged), and every other cell from its schematic with estimated wire loads; signoff labels the rows "on the schematic" because the other cells are not drawn. The model rows compare the Verilog-A model with those transistors at the same corner, its IIP3 in the ds bench's run at tt. The noise penalty is a .noise estimate at code 4 with both switching quads frozen, read at OP/ON ahead of the IF buffer; it misses its 1 dB stretch at tt and ss_cold. The gain rows are taken at code 4, and the ds rows at the code that the trim fit chose at 27 C and 1.8 V for each process corner, held at the other supply and temperature ends of that process. The commits after ca74e16 change the records, the docs and the project's rows of the pending list, and commit e8b3081 only how three bench switches are read: `make typical` on a fresh clone of e8b3081 with an empty HOME ran to the end (2370 s beside the CI run) and gave the same figures at tt, ds ends included.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain of the whole mixer at the typical corner | at least 8 | 9.9267 | dB | tt | 9.9267 | 9.9267 | met on the schematic |
-| Voltage conversion gain, differential IF into the load over differential RF at the pins, extracted core | at least 8 | 8.4037 | dB | ff_hot | 8.4037 | 11.228 | met on the schematic |
-| IIP3, two tones at 1.010 and 1.015 GHz, -20 dBm available each, auxiliary pair on and trimmed, extracted core | at least 0 | 19.274 | dBm | tt | 19.274 | 19.274 | met on the schematic |
-| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 6.5865 | dB | ff_hot | 6.5865 | 13.715 | met on the schematic |
-| IIP3 improvement at the typical corner, stretch | at least 10 | 13.715 | dB | tt | 13.715 | 13.715 | met on the schematic (stretch) |
-| LO power delivered to the IF load relative to the available LO power, worst mismatch sample at typical | at most -40 | -68.615 | dB | tt sample 11 | -108.31 | -68.615 | met on the schematic |
+| Conversion gain of the whole mixer at the typical corner | at least 8 | 9.8066 | dB | tt | 9.8066 | 9.8066 | met on the schematic |
+| Voltage conversion gain, differential IF into the load over differential RF at the pins, extracted core | at least 8 | 8.882 | dB | ff_hot | 8.882 | 10.944 | met on the schematic |
+| IIP3, two tones at 1.010 and 1.015 GHz, -20 dBm available each, auxiliary pair on and trimmed, extracted core | at least 0 | 18.224 | dBm | tt | 18.224 | 18.224 | met on the schematic |
+| IIP3 improvement, auxiliary pair on against off, trim code chosen at 27 C and 1.8 V for the process corner | at least 6 | 9.3551 | dB | ff_hot | 9.3551 | 13.768 | met on the schematic |
+| IIP3 improvement at the typical corner, stretch | at least 10 | 12.665 | dB | tt | 12.665 | 12.665 | met on the schematic (stretch) |
+| LO power delivered to the IF load relative to the available LO power, worst mismatch sample at typical | at most -40 | -68.588 | dB | tt sample 11 | -106.83 | -68.588 | met on the schematic |
 | Wake-up from power-down until supply current is within 2 % and the IF tone within 1 dB of final | at most 2 | 1 | us | ss_cold | 0.4 | 1 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.30041 | uA | ff_hot | 0.00011796 | 0.30041 | met on the schematic |
-| Supply power while converting | at most 22 | 21.082 | mW | tt | 21.082 | 21.082 | met on the schematic |
-| Phase margin of the auxiliary bias replica loop, worst trim code | at least 45 | 83.898 | deg | ss_cold | 83.898 | 93.322 | met on the schematic |
-| Verilog-A model conversion gain against the transistors, magnitude of the difference | at most 0.5 | 0.0571 | dB | ss_cold | 0.0272 | 0.0571 | met on the schematic |
-| Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | -0.065043 | dB | ss_cold | -0.66494 | -0.065043 | met on the schematic (stretch) |
-| Verilog-A model IIP3 against the transistors at the fitted trim code, magnitude of the difference | at most 1 | 0.44 | dB | tt | 0.44 | 0.44 | met on the schematic |
-| IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 19.274 | dBm | tt | 19.274 | 19.274 | met on the schematic |
-| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 6.5865 | dB | ff_hot | 6.5865 | 13.715 | met on the schematic |
-| Return to normal conversion from VBAUX at 1.4 V and SP/SN at VSS; the post refuses a final state unlike a run from the operating point | at most 4 | 0.7 | us | ss_cold | 0.45 | 0.7 | met on the schematic |
-| Phase margin of the OP/ON common-mode loop, DSEN high and low | at least 45 | 54.062 | deg | ss_cold | 54.062 | 60.095 | met on the schematic |
-| OP/ON common-mode level 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 10 | 1.6188 | mV | ss_cold | 1.116 | 1.6188 | met on the schematic |
-| PTAT trim reference current 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 1 | 0.006765 | % | ss_cold | 0.0044512 | 0.006765 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.35389 | uA | ff_hot | 0.0001385 | 0.35389 | met on the schematic |
+| Supply power while converting | at most 22 | 21.153 | mW | tt | 21.153 | 21.153 | met on the schematic |
+| Phase margin of the auxiliary bias replica loop, worst trim code | at least 45 | 49.336 | deg | ss_cold | 49.336 | 103.04 | met on the schematic |
+| Verilog-A model conversion gain against the transistors, magnitude of the difference | at most 0.5 | 0.0744 | dB | ss_cold | 0.0189 | 0.0744 | met on the schematic |
+| Noise figure penalty of the auxiliary pair, .noise estimate with the switching quad frozen, stretch | at most 1 | 1.634 | dB | ss_cold | 0.62732 | 1.634 | missed on the schematic (stretch) |
+| Verilog-A model IIP3 against the transistors at the fitted trim code, magnitude of the difference | at most 1 | 0.6079 | dB | tt | 0.6079 | 0.6079 | met on the schematic |
+| IIP3 with the 0.5 dB half-step agreement taken off the margin | at least 0.5 | 18.224 | dBm | tt | 18.224 | 18.224 | met on the schematic |
+| IIP3 improvement with the 0.5 dB half-step agreement taken off the margin | at least 6.5 | 9.3551 | dB | ff_hot | 9.3551 | 13.768 | met on the schematic |
+| IIP3 improvement at -40 C and 1.62 V, trim code of 27 C and 1.8 V held | at least 6 | 10.054 | dB | ff_hot | 10.054 | 11.666 | met on the schematic |
+| IIP3 improvement at -40 C and 1.98 V, trim code of 27 C and 1.8 V held | at least 6 | 6.6643 | dB | ff_hot | 6.6643 | 7.6604 | met on the schematic |
+| IIP3 improvement at 85 C and 1.62 V, trim code of 27 C and 1.8 V held | at least 6 | 5.0349 | dB | ff_hot | 5.0349 | 9.0624 | missed on the schematic |
+| IIP3 improvement at 85 C and 1.98 V, trim code of 27 C and 1.8 V held | at least 6 | 7.8852 | dB | ss_cold | 7.8852 | 12.242 | met on the schematic |
+| Return to normal conversion from VBAUX at 1.4 V and SP/SN at VSS; the post refuses a final state unlike a run from the operating point | at most 4 | 0.7 | us | ss_cold | 0.35 | 0.7 | met on the schematic |
+| Phase margin of the OP/ON common-mode loop, DSEN high and low | at least 45 | 54.093 | deg | ss_cold | 54.093 | 58.959 | met on the schematic |
+| OP/ON common-mode level 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 10 | 1.6138 | mV | ss_cold | 1.14 | 1.6138 | met on the schematic |
+| PTAT trim reference current 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 1 | 0.00091609 | % | ss_cold | 3.5049e-05 | 0.00091609 | met on the schematic |
+| Translinear DAC unit current 1 us after start-up, from power-down and from every node at VSS, against the operating point | at most 1 | 0.11991 | % | ss_cold | 0.00087108 | 0.11991 | met on the schematic |
 | Voltage conversion gain with the auxiliary pair off (DSEN low) | at least 8 | 8.4534 | dB | ff_hot dsen=0 | 8.4534 | 11.878 | met on the schematic |
-| Verilog-A model conversion gain, fitted at the corner, held to the gain limit of the transistors | at least 8 | 8.3765 | dB | ff_hot | 8.3765 | 11.171 | met on the schematic |
+| Verilog-A model conversion gain, fitted at the corner, held to the gain limit of the transistors | at least 8 | 8.8631 | dB | ff_hot | 8.8631 | 10.87 | met on the schematic |
 
-The ds bench's figures in the same run, with theta and m of the corner's own two-tone runs (`meas.post im3vector` on the run's off and on records) and m in the trim fit at 27 C and 1.8 V:
+The ds bench's figures in the same run, at each process's corner and at the other supply and temperature ends of the process with the code of 27 C and 1.8 V held: the improvement in dB, then theta and m of the lower product (`meas.post im3vector` on the run's off and on records). m in the trim fit at 27 C and 1.8 V is 1.02 at tt, 0.96 at ss and 1.02 at ff (the bench's log).
 
-| Corner | Code | IIP3, dBm | Improvement, dB | theta low / high, deg | m | m in the 27 C fit |
+| Process, code | IIP3 at the corner, dBm | At the corner | -40 C, 1.62 V | -40 C, 1.98 V | 85 C, 1.62 V | 85 C, 1.98 V |
 |---|---|---|---|---|---|---|
-| tt | 4 | 19.27 | 13.71 | -1.8 / -2.4 | 1.02 | 1.01 |
-| ss_cold | 5 | 12.68 | 8.75 | +1.7 / +2.8 | 1.13 | 0.99 |
-| ff_hot | 1 | 13.42 | 6.59 | -0.2 / -3.6 | 0.78 | 0.98 |
+| tt, 5 | 18.22 | 12.67 (-1.2 deg, m 1.05) | 11.67 (+0.2, 1.07) | 7.66 (-7.2, 0.88) | 7.40 (+9.3, 1.07) | 12.24 (-1.7, 0.95) |
+| ss, 6 | 17.70 | 13.77 (+0.4, 1.04), ss_cold is -40 C, 1.62 V | the corner | 6.68 (-4.0, 0.79) | 9.06 (+4.9, 0.98) | 7.89 (-3.8, 0.85) |
+| ff, 2 | 16.19 | 9.36 (+4.0, 0.91), ff_hot is 85 C, 1.98 V | 10.05 (+2.6, 0.91) | 6.66 (-7.7, 0.85) | 5.03 (+13.0, 0.76), unmet | the corner |
 
-theta stays within 3.6 degrees at every corner, so what is left at ss_cold and ff_hot is the step's size at the corner's temperature. The whole trim current follows one PTAT reference, while the aux pair's weak-inversion g3 goes as its current over the cube of kT/q, so the code chosen at 27 C over-cancels at -40 C and under-cancels at 85 C ([Design failures](doc/failures.rst), "IIP3 improvement at ff_hot on the aux-quad design"). ff_hot holds the 6.5 dB of `ds_gain_step_margin` by 0.09 dB, and the run at half the step moves it by 0.02 dB (below).
+The trim current's unit now rises about as the cube of temperature and falls with the supply ([Linearity records](doc/linearity.rst), "Trim current at the supply and temperature ends"), so m stays within 0.79 to 1.07 at every end that holds, and the least margin is at -40 C and 1.98 V (6.66 dB at ff, 6.68 dB at ss). At ff, 85 C, 1.62 V the step turns 13 degrees from the aux-off vector with m at 0.76, and the row misses by 0.97 dB ([Design failures](doc/failures.rst), "IIP3 improvement at the supply and temperature ends"). On the earlier circuits, with the whole trim current on one PTAT reference, tt alone read 3.62 dB at -40 C, 1.98 V and 5.23 dB at 85 C, 1.62 V (ds at tt on commit 82bc035).
 
-`signoff run signoff/budlin.toml --release` (the release bars) ended SIGNOFF PASS on commit 25d1ca8 with the same circuits ("Release" below). The project's own rows that stand open are in `signoff/pending`: the gain and the replica OTA's input range at the ff, 85 C, 1.62 V crossing ([Crossings](doc/crossings.rst)), the quad source node's remainder, the temperature share of the trim current, the model's IIP3 away from the fitted code, and the I/Q pair, which is not built yet.
+The project's own rows that stand open are in `signoff/pending` and listed under "Release" below.
 
 ## Pins
 
@@ -119,25 +124,25 @@ A few choices are not obvious:
 - The loads are measured under the LO because the commutating quad loads OP and ON by about 1 dB at tt (594 ohm against 674 ohm from an .ac run with a static LO), which the first cut of the model missed.
 - The knee is held at no less than a tenth of the quad LO amplitude (0.04 dB short of a hard switch), because a sharper edge falls between the time steps and lifts the two-tone floor.
 
-The figures below are from the CI run named under Results (commit 0f22419): the model bench at the three corners (gain) and the ds bench at tt (IIP3). They compare the model with the transistors at the same corner, with the gm, aux, quad and aux quad from their extraction and every other cell from its schematic. The gain is at code 4, and the ds bench's trim fit chose code 4 at tt, which is not one of its two fit codes, so the model's IIP3 there is a prediction from the fit's codes 3 and 7.
+The figures below are from the CI run named under Results (commit ca74e16): the model bench at the three corners (gain) and the ds bench at tt (IIP3). They compare the model with the transistors at the same corner, with the gm, aux, quad and aux quad from their extraction and every other cell from its schematic. The gain is at code 4, and the ds bench's trim fit chose code 5 at tt, which is not one of its two fit codes, so the model's IIP3 there is a prediction from the fit's codes 3 and 7.
 
 | Corner | Transistors, gain | Model, gain | Difference | Transistors, IIP3 and improvement | Model, IIP3 and improvement |
 |---|---|---|---|---|---|
-| tt | 9.927 dB | 9.875 dB | 0.051 dB | 19.27 dBm, 13.71 dB | 18.83 dBm, 13.29 dB |
-| ss_cold | 11.228 dB | 11.171 dB | 0.057 dB | | |
-| ff_hot | 8.404 dB | 8.377 dB | 0.027 dB | | |
+| tt | 9.807 dB | 9.752 dB | 0.055 dB | 18.22 dBm, 12.67 dB | 18.83 dBm, 13.29 dB |
+| ss_cold | 10.944 dB | 10.870 dB | 0.074 dB | | |
+| ff_hot | 8.882 dB | 8.863 dB | 0.019 dB | | |
 
-At tt the path factor's first card gave the model's step m 1.066 at -4.65 degrees, and the trued card kaux 0.816 and chi 17.92 degrees. The fitted paths of the same run, at code 4:
+At tt the path factor's first card gave the model's step m 1.083 at -4.40 degrees, and the trued card kaux 0.799 and chi 20.42 degrees. The fitted paths of the same run, at code 4:
 
 | Corner | tau, ps | tauaux, ps | aaux | vknee, V | Aux path against main | Step's path factor |
 |---|---|---|---|---|---|---|
-| tt | 61.4 | 200 | 1.60 | 0.187 | +0.55 dB, -30.5 deg | 0.932, +26.9 deg |
-| ss_cold | 69.2 | 270 | 2.00 | 0.179 | +0.85 dB, -36.0 deg | 0.899, +32.5 deg |
-| ff_hot | 50.6 | 125 | 1.28 | 0.179 | +0.44 dB, -20.6 deg | 0.949, +17.3 deg |
+| tt | 61.4 | 215 | 1.68 | 0.187 | +0.54 dB, -32.5 deg | 0.931, +29.1 deg |
+| ss_cold | 69.2 | 401 | 2.82 | 0.179 | +1.04 dB, -44.8 deg | 0.876, +41.9 deg |
+| ff_hot | 50.6 | 109 | 1.20 | 0.179 | +0.27 dB, -16.9 deg | 0.968, +13.4 deg |
 
 The model's two tones away from tt have not been run on the aux-quad design. On the design before it (`make model-sweeps` on commit ad86d94, circuits as in e1fd4f1) the model's IIP3 missed by 0.4 to 2.1 dB away from tt even with the aux pair's two-tone step fitted at the corner ([Design failures](doc/failures.rst), "Model IIP3 away from the fitted code and away from tt"), so only its gain at every corner and its IIP3 at tt are held by rows.
 
-The planted fault `load_half_length` draws both IF loads at half their length, a slip in the load cell. In the CI run named under Results it drops the transistors' gain to 5.20, 6.59 and 7.85 dB and the model's to 5.23, 6.57 and 7.81 dB at ff_hot, tt and ss_cold, so the row `model_convert` (the model's own gain, at least 8 dB) fails at every corner, while `model_gain` still holds because the model is refitted to the faulty circuit.
+The planted fault `load_half_length` draws both IF loads at half their length, a slip in the load cell. In the CI run named under Results it drops the transistors' gain to 5.68, 6.47 and 7.57 dB and the model's to 5.71, 6.45 and 7.51 dB at ff_hot, tt and ss_cold, so the row `model_convert` (the model's own gain, at least 8 dB) fails at every corner, while `model_gain` still holds because the model is refitted to the faulty circuit.
 
 ## Layout of the project
 
@@ -195,40 +200,44 @@ Design runs that are not part of the check:
 
 The other design benches (`limiter`, `ifbuf`, `trimtable`, `dsloop`, `im3vector`, `tempshare`) run one at a time with `signoff sim signoff/budlin.toml BENCH --corner tt`. `im3vector` prints the whole mixer's IM3 as a phasor against the fundamentals, the aux step's angle theta against the aux-off vector and its size m for both products (with `BUDLIN_CODE` it holds one code or a list of codes, which share one aux-off run, and skips the static search), the step against its static prediction, and the remainder B with its part off the g3 axis, and `tempshare` the static cancellation at every code at 27 C and at the corner's own supply and temperature ([Linearity records](doc/linearity.rst)).
 
+### Records on the translinear trim
+
+The trim unit became a translinear loop in commit d18be53, and the replica loop's nulling resistor grew in commit 2e420e1; no other circuit changed. On those circuits these were run: the CI run named under Results, the noise bench at tt, `ptatstart` and `trimtable` at the supply and temperature ends of tt ([Linearity records](doc/linearity.rst), "Trim current at the supply and temperature ends"), the loop bench at the twelve ends of the three processes ([Design failures](doc/failures.rst), "Replica loop at 18.5 degrees at the ends of the trim range"), the crossings ([Crossings](doc/crossings.rst)) and the mismatch run at tt (below). The ds bench at tt with the ends on commit 82bc035 gives the earlier circuits' figures at the ends ([Design failures](doc/failures.rst), "IIP3 improvement at the supply and temperature ends"). Everything in the next paragraph that was not rerun here predates the translinear trim.
+
 ### Records on the aux-quad design
 
-On the aux-quad design (commit 9aa2879 and later commits with the same circuits) these were run: the ds bench at the three corners (Results), the half-step check at ff_hot, the mismatch run at tt, the crossings ([Crossings](doc/crossings.rst)), the margin, limiter, common-mode and noise runs and the source-node phase runs ([Linearity records](doc/linearity.rst), "Aux quad benches" and "Source-node phase with the aux quad"), and the model's gain at three corners and IIP3 at tt. These were not run again on it: the half-step check at tt and ss_cold, `make ds-codes`, `make sweep-codes`, `make sweep-power`, `make sweep-gain`, `make model-sweeps`, `make phase-sweep`, `tempshare` and `srcnode`. [Long sweeps](doc/sweeps.rst) and the datasheet's plots of those sweeps describe the phase-aligned design before the aux quad and say so, and the Linearity records name the commit of every run.
+On the aux-quad design (commit 9aa2879 and later commits with the same circuits, before the translinear trim) these were run: the ds bench at the three corners (Results), the half-step check at ff_hot, the mismatch run at tt, the crossings ([Crossings](doc/crossings.rst)), the margin, limiter, common-mode and noise runs and the source-node phase runs ([Linearity records](doc/linearity.rst), "Aux quad benches" and "Source-node phase with the aux quad"), and the model's gain at three corners and IIP3 at tt. These were not run again on it: the half-step check at tt and ss_cold, `make ds-codes`, `make sweep-codes`, `make sweep-power`, `make sweep-gain`, `make model-sweeps`, `make phase-sweep`, `tempshare` and `srcnode`. [Long sweeps](doc/sweeps.rst) and the datasheet's plots of those sweeps describe the phase-aligned design before the aux quad and say so, and the Linearity records name the commit of every run.
 
 ### Half-step check of the two-tone runs
 
-The two-tone runs repeat on a period of the 5 MHz grid, so a step error that repeats with them lands on the IM3 bins. The ds bench at ff_hot, where the improvement sits closest to its 6.5 dB margin row, was run at the normal step and again at half the step and half the relative tolerance (`signoff sim signoff/budlin.toml ds --corner ff_hot`, then with `BUDLIN_STEP_SCALE=0.5`, compared by `meas.post agree`, commit 674a32f with the circuits of 9aa2879, gm, aux, quad and aux quad extracted). Both chose code 1, and the figures moved by at most 0.020 dB against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin.
+The two-tone runs repeat on a period of the 5 MHz grid, so a step error that repeats with them lands on the IM3 bins. The ds bench at ff_hot, where the improvement sat closest to its 6.5 dB margin row on the aux-quad design before the translinear trim, was run at the normal step and again at half the step and half the relative tolerance (`signoff sim signoff/budlin.toml ds --corner ff_hot`, then with `BUDLIN_STEP_SCALE=0.5`, compared by `meas.post agree`, commit 674a32f with the circuits of 9aa2879, gm, aux, quad and aux quad extracted). Both chose code 1, and the figures moved by at most 0.020 dB against the 0.5 dB that the rows `iip3_step_margin` and `ds_gain_step_margin` take off the margin.
 
 | Corner | Code | IIP3, dBm | at half step | Improvement, dB | at half step |
 |---|---|---|---|---|---|
 | ff_hot | 1 | 13.422 | 13.443 | 6.587 | 6.605 |
 
-On the phase-aligned design `make ds-fine` had moved the figures by at most 0.061 dB at the three corners (commit e1fd4f1), and on earlier circuits by at most 0.026 dB.
+On the phase-aligned design `make ds-fine` had moved the figures by at most 0.061 dB at the three corners (commit e1fd4f1), and on earlier circuits by at most 0.026 dB. The check has not been run on the translinear trim.
 
 ### Mismatch of the two-tone runs
 
-The ds two-tone runs at tt were made for ten fixed mismatch seeds with the code held at 4, the code that the nominal run's trim fit chose (`BUDLIN_CODE=4 signoff sim signoff/budlin.toml ds --corner tt --samples 10 -j 2` and `meas.post spread`, the steps of `make ds-mismatch`, on a copy of commit a5dadb5 with the circuits of 9aa2879, gm, aux, quad and aux quad extracted). Every sample keeps the 6 dB improvement that the specification asks for, the least with 2.54 dB to spare, and four of the ten are under the 10 dB stretch.
+The ds two-tone runs at tt were made for ten fixed mismatch seeds with the code held at 5, the code that the nominal run's trim fit chose (`make ds-mismatch DS_JOBS=2` on a copy of commit cc409bd, the circuits of d18be53 and ca74e16, gm, aux, quad and aux quad extracted; the supply and temperature ends are left out). Sample 5 was refused by the two-tone floor check (its aux-on IM3 only 7.9 dB above the half-grid floor), so `meas.post spread` stopped, and the figures below are of the other nine, read from their logs. Two of the nine fall under the 6 dB that the specification asks for at the corners, and the miss stands on the pending list (`ds_mismatch`).
 
-| Figure at tt, code 4 | Nominal | Least | Mean | Greatest | Sigma |
+| Figure at tt, code 5 | Nominal | Least | Mean | Greatest | Sigma |
 |---|---|---|---|---|---|
-| IIP3, dBm | 19.27 | 14.30 | 15.78 | 19.59 | 1.47 |
-| Improvement, dB | 13.71 | 8.54 | 10.29 | 14.35 | 1.61 |
+| IIP3, dBm | 18.22 | 11.35 | 13.32 | 16.76 | 2.01 |
+| Improvement, dB | 12.67 | 5.94 | 7.75 | 11.38 | 1.99 |
 
-The samples' improvements are 9.16, 10.14, 10.62, 8.54, 14.35, 10.32, 9.51, 10.86, 9.07 and 10.34 dB (samples 1 to 10). The nominal cancellation is very deep (m 1.02, theta -1.8 degrees), so the mismatch of the aux step against the aux-off vector sets each sample's figure, and the samples sit 3 to 5 dB under the nominal. Each sample held the nominal code, as the trim choice once per process corner requires. On the phase-aligned design the same run gave 6.38 to 10.79 dB (mean 9.26, commit e1fd4f1).
+The samples' improvements are 9.34, 6.06, 11.38, 8.80, none, 5.96, 5.94, 6.68, 9.28 and 6.30 dB (samples 1 to 10). Each sample held the nominal code, as the trim choice once per process corner requires. On the aux-quad design before the translinear trim the same run gave 8.54 to 14.35 dB (mean 10.29, code 4, a copy of commit a5dadb5), around a nominal of 13.71 dB ([Design failures](doc/failures.rst), "Improvement under 6 dB in two mismatch samples").
 
 ### CI
 
-`.ci/run` on a clean clone of commit 0f22419 (the run named under Results, empty HOME) took 1901 s of wall time on this machine's 8 cores, of which the spec check of `signoff/budlin.toml` took 1582 s and its two planted faults 235 s. That is 101 s over the 30 minutes that CI aims at. The aux quad added a drawn cell to every deck and a configuration of its own, `cmstart` now starts with DSEN high and low (about 130 s more per corner), and the model's held transient runs twice, with the aux gates off and on (about 90 s more each time the model blocks run, seven times a check with the fault). The wake and latch runs took back about 270 s per corner with a coarser step (50 ps cap with trtol 40), which read the same wake times at every corner ([Linearity records](doc/linearity.rst), "Aux quad benches"). The faults grew from 155 to 235 s because the model fault's model bench carries the longer held transient at three corners.
+`.ci/run` on a clean clone of commit ca74e16 (the run named under Results, empty HOME) took 4774 s of wall time on this machine's 8 cores, of which the spec check of `signoff/budlin.toml` took 4215 s and its two planted faults 464 s. That is 2974 s over the 30 minutes that CI aims at, and CI no longer meets that aim. The ds bench now runs the aux-off and aux-on two-tones at three or four more supply and temperature ends of each process, 20 more two-tone runs of the whole macro in a check, and at the start of the check it keeps more than thirty ngspice running on the eight cores. For its last 25 minutes `make typical` on a fresh clone (at nice 10) shared the machine. The run before it, of commit 2e420e1 (another nulling resistor, refused by two two-tone floors), took 3339 s for the spec check alone.
 
-`.ci/run` on a clean clone of commit a9408a3, whose changes after 0f22419 are in the records, the docs and the project's rows of the pending list only, took 1793 s (spec 1473 s, faults 235 s), just under the 30 minutes, and gave the same table value for value.
+`.ci/run` on a clean clone of commit 0f22419, before the ends, took 1901 s (spec 1582 s, faults 235 s), and that of commit a9408a3, with the same circuits, 1793 s.
 
 On the phase-aligned design the run of commit 653d271 took 1719 s (spec 1482 s, faults 166 s), that of 5db268d 1644 s, that of a00bb56 1706 s, and the landing of commit 03aff6a 2224 s, before the trim fit's aux-on runs moved to fixed codes, the two-tone runs to 1 us and the wake and lofeed runs were shortened.
 
-The spec check starts its runs in the order of the `[[spec]]` rows, those of the locked `signoff/budlin.limits.toml` first, and keeps one run going for each core. The order of the `[[bench]]` entries plays no part, and `minutes` is only each run's time-out. A command bench counts as one run, although ds starts up to five ngspice of its own. The latch runs are the first of the rows in `signoff/budlin.toml` that add a bench.
+The spec check starts its runs in the order of the `[[spec]]` rows, those of the locked `signoff/budlin.limits.toml` first, and keeps one run going for each core. The order of the `[[bench]]` entries plays no part, and `minutes` is only each run's time-out. A command bench counts as one run, although ds starts more than ten ngspice of its own at tt (its search and fit runs beside the aux-off runs of the supply and temperature ends). The latch runs are the first of the rows in `signoff/budlin.toml` that add a bench.
 
 The CPU time of the start-up benches at tt is given below, as user time of `signoff sim signoff/budlin.toml BENCH --corner tt -j 1` on the circuits of commit dc6bae2 (main pair, aux pair and main quad extracted, the aux quad from its schematic), before and after their step change (commit bba1bdc); other jobs shared the cores and move these by up to about 10 %. The other benches were last timed on the phase-aligned design (commit 03aff6a: conv 246 s, lofeed 48 s a sample, pd 24 s, cmloop 18 s, loop 16 s, noise 14 s, ptatstart 9 s) and were not timed again. A whole check runs each bench at three corners, except lofeed, which runs 30 mismatch samples at tt.
 
@@ -242,13 +251,14 @@ The latch run must reach past its 4 us limit, and cmstart reads its level from 1
 
 ### Release
 
-`signoff run signoff/budlin.toml --release` on a clone of commit 25d1ca8 (the circuits of the CI run) ended SIGNOFF PASS for the macro: all 19 rows met at their corners with the gm, aux, quad and aux quad extracted, both planted circuit faults caught, and the lock unchanged (2065 s of wall time beside `make typical` on a fresh clone). The release bars judge the specification's rows and the signoff items only. The project's own rows that stand open in `signoff/pending` are not among them, and they are:
+`signoff run signoff/budlin.toml --release` on a clone of commit 25d1ca8 ended SIGNOFF PASS for the macro, before the ds bench ran the supply and temperature ends: all 19 rows then in the configuration were met at their corners with the gm, aux, quad and aux quad extracted, both planted circuit faults caught, and the lock unchanged (2065 s of wall time beside `make typical` on a fresh clone). It has not been run on the translinear trim. The row `ds_gain_hot_low` is unmet there (ff, 85 C, 1.62 V; best figure in the table below), and the release bars, with nothing open allowed, would not pass while it stands. The release bars judge the specification's rows and the signoff items only. The open items of `signoff/pending` are:
 
 | Row | Why it is open |
 |---|---|
-| `crossings_gain` | the gain at ff, 85 C, 1.62 V with fast passives is 6.96 dB with the aux pair on and 6.89 dB with DSEN low against 8 dB ([Crossings](doc/crossings.rst)) |
-| `crossings_ota_range` | the replica OTA's input range at the same crossing is 0.029 V against 0.10 V, while the replica loop still keeps 84.8 degrees there |
-| `temperature_share` | the PTAT trim current holds the aux step's size over temperature only in part (m 0.78 at ff_hot, 1.13 at ss_cold) |
+| `budlin:spec:ds_gain_hot_low` | at ff, 85 C, 1.62 V the code of 27 C and 1.8 V held gives 5.03 dB against 6 after three recorded attempts ([Design failures](doc/failures.rst), "IIP3 improvement at the supply and temperature ends") |
+| `crossings_gain` | the gain at ff, 85 C, 1.62 V with fast passives is 7.73 dB with the aux pair on and 6.89 dB with DSEN low against 8 dB ([Crossings](doc/crossings.rst)) |
+| `replica_pm_ends` | the replica loop bench reads 18.5 degrees at ss, -40 C, 1.98 V (code 0), and 35.2 and 41.2 degrees at the crossings ff_hot_highrc and tt_cold, against the 45 degrees held at the three corners |
+| `ds_mismatch` | two of ten mismatch samples at tt fall under 6 dB (5.94 and 5.96 dB), and one has no figure (below) |
 | `srcnode_margin` | the main quad's source node adds about as much IM3 as the main pair itself, against 6 dB less that the revised back end asked for |
 | `model_iip3_sweep` | the model's IIP3 agrees only near the fitted code at tt, and its long sweeps were not rerun on the aux-quad design |
 | `iq_pair` | the I/Q pair of the specification's later work is not built yet |
