@@ -152,7 +152,11 @@ d18be53, extracted core; Crossings). Everything holds there except the
 gain at ff, 85 C and 1.62 V with fast passives (7.73 dB with the aux pair
 on, 6.89 dB with DSEN low) and the replica loop's phase margin at code 0
 at ff, 85 C, 1.98 V with slow passives (35.2 degrees) and at tt, -40 C
-(41.2 degrees), which stand on the pending list. The power at ff, 85 C and
+(41.2 degrees), which stand on the pending list. The loop bench at the
+supply and temperature ends of each process reads 18.5 degrees at ss,
+-40 C, 1.98 V and 28.9 degrees at tt there, both at code 0, where the
+translinear trim unit is least (Design failures, "Replica loop at 18.5
+degrees at the ends of the trim range"). The power at ff, 85 C and
 1.98 V (24.72 mW) is over 22 mW, which the specification holds at tt only.
 
 Linearity against trim code
