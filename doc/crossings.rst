@@ -258,7 +258,7 @@ the OTA's sensing input. On the earlier circuits that path was not
 regulated: with the LO running the replica drain sat 174 mV (code 0) and
 104 mV (code 7) below the sensed SPA/SNA level. An operating point of the
 macro under the LO at ff, 85 C, 1.62 V on the working tree before commit
-d18be53 (a scratch run, not kept) put the replica drain within 12 mV of
+d18be53 (a scratch run with the drawn cells extracted, not kept) put the replica drain within 12 mV of
 that level at both codes, so the replica loop now holds the replica drain
 at the SPA/SNA level there. The latch release reads 0.35 us.
 

@@ -36,7 +36,7 @@ sheet, the supply and temperature. The limiter's LO high level follows the
 SP/SN target plus the gate-source voltage of a quad-density replica, so SP/SN
 follow their target over process and temperature; they still rise about
 60 mV from 1.62 to 1.98 V at tt (operating points on copies of commit
-3bcbe38). A 0.2 pF capacitor on each of
+3bcbe38, extracted core). A 0.2 pF capacitor on each of
 SP and SN sets the main quad's source pole near the aux quad's, so that the
 aux pair's IM3 step stays in opposition to the rest of the mixer's IM3 at
 every corner. With DSEN low the aux quad's sinks and PMOS return are off and

@@ -727,7 +727,8 @@ aux pair's g3 goes as its current over (n kT/q) cubed, so the held step
 grew in the cold and fell in the heat. And the aux-off IM3 that the step
 cancels falls from 1.62 to 1.98 V, by about 2.1 dB at tt and 3.1 dB at
 ff and 85 C, while the step itself hardly moves with the supply
-(``im3vector`` holding codes at the ends, on copies of commit 3bcbe38).
+(``im3vector`` holding codes at the ends, on copies of commit 3bcbe38,
+gm, aux, quad and aux quad extracted).
 Holding one block's supply at 1.8 V while the others went from 1.62 to
 1.98 V showed where the aux-off IM3's share comes from: at tt its IIP3
 moved 1.05 dB over the supply, 0.73 dB with the bias cell held, 0.50 dB
@@ -782,7 +783,8 @@ Replica loop at 18.5 degrees at the ends of the trim range
    temperature ends of the three processes reads 18.5 degrees at ss,
    -40 C, 1.98 V and 28.9 degrees at tt there (``signoff sim
    signoff/budlin.toml loop --corner ss_cold,tt,ff_hot --at temp=-40,85
-   --at vdd=1.62,1.98`` on the circuits of d18be53), and ``make
+   --at vdd=1.62,1.98`` on the circuits of d18be53, gm, aux, quad and aux
+   quad extracted), and ``make
    crossings`` on d18be53 reads 35.2 degrees at ff_hot_highrc and 41.2 at
    tt_cold, while the three corners hold 49 degrees or more. Three lengths
    of RZ were tried against its 22 um (about 10 kohm):

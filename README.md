@@ -259,6 +259,7 @@ The latch run must reach past its 4 us limit, and cmstart reads its level from 1
 | `crossings_gain` | the gain at ff, 85 C, 1.62 V with fast passives is 7.73 dB with the aux pair on and 6.89 dB with DSEN low against 8 dB ([Crossings](doc/crossings.rst)) |
 | `replica_pm_ends` | the replica loop bench reads 18.5 degrees at ss, -40 C, 1.98 V (code 0), and 35.2 and 41.2 degrees at the crossings ff_hot_highrc and tt_cold, against the 45 degrees held at the three corners |
 | `ds_mismatch` | two of ten mismatch samples at tt fall under 6 dB (5.94 and 5.96 dB), and one has no figure (below) |
+| `nf_penalty_stretch` | the noise penalty read at OP/ON is 1.39 dB at tt and 1.63 dB at ss_cold against the 1 dB stretch, which gates nothing |
 | `srcnode_margin` | the main quad's source node adds about as much IM3 as the main pair itself, against 6 dB less that the revised back end asked for |
 | `model_iip3_sweep` | the model's IIP3 agrees only near the fitted code at tt, and its long sweeps were not rerun on the aux-quad design |
 | `iq_pair` | the I/Q pair of the specification's later work is not built yet |
